@@ -1,0 +1,222 @@
+.. ======================================================================
+.. design_review.rst    Design review findings and their coverage
+.. ======================================================================
+
+=============
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and who read only the requirements and the plan. Each reviewer worked
+concrete cases through the whole design, looking for one kind of failure:
+ordinary operation at tt, limits and mode changes at the worst corner, or the
+budgets. The figures in the failing cases are the review's own and come from
+hand calculations, the kit's model and LEF files, DC operating points of the
+first-cut schematic and a few timed ngspice transients at schematic level. No
+extracted netlist existed at the time. The plan was fixed for every finding.
+The findings keep the numbering of the design review of the plan, and each row
+gives the test or run that covers the finding now. A test or run that is not
+built yet keeps its row in signoff/pending open.
+
+
+1 Findings of the design review of the plan
+===========================================
+
+The findings, their fixes and their coverage are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 18 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - high
+     - MP1 drawn one finger wider shifts the offset of every sample by 14 to
+       59 mV, which a sigma row does not see. A 25 mV yield bar still passes a
+       good design (99.8% at a sigma of 4 mV), a shift past a fixed ramp span
+       voids the run instead of failing it, and a placer limited to ABBA cannot
+       draw N + 1 fingers against N.
+     - The locked row csl_offset_mean (mean of 50 samples within ±2 mV) is the
+       target of mp1_wider. Offset spans are at least ±100 mV. The placer
+       interdigitates unequal pairs.
+     - Generator test that draws an N + 1 against N finger pair and reads the
+       counts back from the GDS (tests/test_generator.py). The fault
+       mp1_wider against csl_offset_mean, and the hand calculation of the
+       shift per width step in the sizing study.
+     - Placer test in place. The fault, the offset row and the hand
+       calculation are not built yet, and fault:mp1_wider, saff:faults,
+       saff:spec and study:offset_budget stay open.
+   * - DR-2
+     - high
+     - Deleting MC3 cannot fail csl_offset_agree or csl_yield. The offset is
+       unchanged because MC3 scales the input and the MC1/MC2 mismatch alike,
+       the residual points the right way and can only raise the yield, and the
+       agreement row averages the up and down ramps. With a 25 mV input the
+       residual at the end of pre-discharge was 8.9 mV with MC3 and 30.4 mV
+       without it, and the hysteresis about 0 mV against 2.2 mV.
+     - A Monte Carlo row on the function of MC3 (residual or hysteresis), with
+       its bar set where a schematic run shows the healthy cell passing with
+       margin and the copy failing. The row is locked at the next review.
+     - The fault mc3_deleted against that row, with the schematic runs of both
+       copies recorded beside it.
+     - Not built yet. fault:mc3_deleted, saff:faults and saff:spec stay open.
+   * - DR-3
+     - high
+     - The CI budget was short by a factor of 2 to 7. Timed runs took 2.5 to
+       19 s for a 32-cycle resolve run and 24 s for a 256-cycle ramp, and the
+       locked counts implied 160 to 745 core-minutes against about 120.
+       Characterisation was undercounted at about 450 runs per cell and corner.
+     - An eight-decision resolve pattern, offset sigma and mean from the
+       search alone, ramp agreement on 10 samples with a coarse and a fine
+       ramp, baseline yield on 100 samples, faults aimed at cheap rows and a
+       3 by 3 characterisation grid. Sample counts are raised only inside
+       measured times.
+     - One timed sample of each bench on the extracted netlist, entered in the
+       budget table, and the CI wall time of each landing.
+     - Not built yet, because the benches are not written. saff:spec stays
+       open.
+   * - DR-4
+     - high
+     - The first cut cannot meet an 8 mV offset bar. MN1/MN2 at 1.0/0.13 um
+       give 15 mV of sigma, divided only by an integration gain of about 1.5,
+       which leaves about 11 mV in all. A pre-discharge window of Vthn − 100 mV
+       to Vthn − 20 mV lowers that gain to 0.1 to 0.6.
+     - An offset budget table in the sizing study with the integration gain as
+       a figure, MN1/MN2 near 1 um² (2.0/0.5 um) and the pre-discharge depth
+       set from the budget. No sigma bar is locked until measured. The stated
+       sensitivity of at most 50 mVpp at 99% yield stays locked.
+     - A 50-sample Monte Carlo run on the schematic and on the extracted
+       layout, compared with the budget table.
+     - Not built yet. study:offset_budget, study:sizing_predischarge and
+       saff:spec stay open.
+   * - DR-5
+     - high
+     - The CSL latch sees set and reset together. Both SA outputs rise to 0.65
+       to 0.70 V before MN1/MN2 regenerate, the loser is still at 0.47 V (above
+       Vthn) at the end of evaluation, and the winner rises above TAIL, where
+       its input device conducts backwards. Q falls only after CLK rises,
+       which gave a clock-to-Q delay of 262 ps and a skew of 106 ps at tt.
+     - The loser falls below Vthn − 100 mV within the sensing window, the
+       winner stays below TAIL and the latch trips above the common-mode peak
+       of the SA outputs. glitch_mv is a locked row, and skew and clock-to-Q
+       stay locked.
+     - The csl_dynamic rows (clk_q, skew, glitch) at tt and ss, and the
+       winner and loser levels printed by the sizing bench.
+     - Not built yet. saff:spec and study:sizing_latch_off stay open.
+   * - DR-6
+     - medium
+     - MP1/MP2 cannot stay saturated over the whole evaluation. The winner
+       reached 0.965 V against VB + abs(Vthp) = 0.717 V, and the plan's
+       statement of the output swing was wrong.
+     - Saturation is judged from the falling edge until the latch input trips,
+       and the swing is stated from measured levels.
+     - The sizing bench prints the saturation margin over that window at tt,
+       ss and ss_cold.
+     - Not built yet. study:sizing_saturation stays open.
+   * - DR-7
+     - medium
+     - At a common mode of 0.35 V MT leaves saturation and loses 27% of Is at
+       tt, 38% at ss and 50% at ss_cold, with VB at only 0.19 to 0.27 V. No
+       row set the common-mode range, and the first cut drew 312 uW
+       statically.
+     - Wider current sources at the same current raise VB to about 0.45 V. MT
+       saturation is a fourth sizing condition. The ranges are 0.10 to 0.30 V
+       for the CSL cell and 0.70 to 1.00 V for the baseline, locked as rows at
+       tt and ss.
+     - The rows csl_cm_range and cv_cm_range, and the tail margin printed by
+       the sizing bench.
+     - Not built yet. study:sizing_tail and saff:spec stay open.
+   * - DR-8
+     - medium
+     - A fixed span of ±4 sigma (32 mV) leaves a healthy baseline sample at a
+       sigma of 12 mV outside the span in 32% of 50-sample runs. The ramp
+       never switches, the run is void and the row fails.
+     - Spans of at least ±100 mV and at least four times half the stated
+       sensitivity, and a coarse ramp followed by a fine one. A bench that
+       finds no switching point fails its run.
+     - The offset bench on a deck with an injected 60 mV offset source must
+       return 60 mV within the agreement bar.
+     - Not built yet. saff:spec stays open.
+   * - DR-9
+     - high
+     - In the kit's sg13g2_io cells Metal3 is covered by rail bands except
+       for gaps of 2 to 7 um, vdd and vss change places between Metal3 and
+       Metal4, and neither has a TopMetal2 band. A block routed on Metal3, or
+       a template with one band per net, shorts the rails.
+     - Release 1 blocks use Metal1 and Metal2 only, with every port on
+       Metal2. The template holds the bands per net and per layer and is
+       compared with the kit's LEF layer by layer.
+     - Generator test that no shape of dr_csl_saff lies above Metal2
+       (tests/test_generator.py), with the LEF covering every metal shape. In
+       Release 2, the template test against the kit's LEF.
+     - Release 1 part in place for dr_csl_saff. dr_cv_saff is not drawn yet.
+       The template test is not built yet, and release2:template stays open.
+   * - DR-10
+     - medium
+     - The pending list conflicted with the sign-off command. saff:abutment
+       is stale for blocks, rows such as pads:template would clash with a
+       later pads configuration, and Release 2 sign-off rows could not be
+       added under a lock that may only be narrowed.
+     - saff:abutment is dropped, pads:* and ring:* are in the locked list,
+       and the project's own rows use keys that no configuration uses.
+     - ``signoff run``, which runs ``signoff lock`` against the locked list.
+     - In place.
+   * - DR-11
+     - medium
+     - MC3 is nearly off at ss_cold. At a pre-discharge level of 0.49 V its
+       on-resistance is 126 kohm, against 4.6 kohm at tt.
+     - The sizing study prints the on-resistance of MC1, MC2 and MC3 at every
+       corner and sets the pre-discharge depth and the size of MC3 for the
+       rated corners. ss_cold is rated only once the cells meet it.
+     - The sizing bench at ss_cold.
+     - Not built yet. study:sizing_predischarge and study:ss_cold stay open.
+
+
+2 Cases from a second review of the plan
+========================================
+
+A second review of the plan raised the cases in the following table. Each
+stays open in signoff/pending until its test or run is built and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 26 18 18
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - After a decision, while CLK is held low, the current source of the
+       winner can leave only through its own input device, and the winner
+       settles above TAIL. The loser's MN device must then sink 2 Id + Is
+       rather than Id. Sized for Id, it can lose the stored state while CLK
+       is low.
+     - MN1 and MN2 must hold the loser low while sinking 2 Id + Is.
+     - A hold bench (csl_hold) with CLK held low while D reverses.
+     - See signoff/pending.
+   * - 2
+     - The mean of 50 mismatch samples has a standard error of about 1.4 mV
+       for a CSL cell at a sigma of 9.7 mV, and 2.7 mV for the baseline at
+       19 mV. Both are comparable to the specification's 2 mV limit, so the
+       sampled mean rows cannot resolve a systematic offset.
+     - An offset row for each cell with mismatch off, on the extracted
+       netlist at tt and ss, held to ±2 mV beside the sampled rows.
+     - The offset bench with mismatch off at tt and ss.
+     - Not built yet. The offset benches belong to a later issue.
+   * - 3
+     - The requirements make ngspice on the klayout-pex netlists at tt and ss
+       the proof of Release 1, but the plan (deskew-ring architecture,
+       section 6.4) compares the two extractions at one point only, and
+       nothing gates on it.
+     - The resolve, offset and dynamic benches run on the klayout-pex
+       netlists of both cells at tt and ss against the locked limits, as a CI
+       gate.
+     - Those bench runs in CI.
+     - Not built yet. study:kpex_extraction stays open.

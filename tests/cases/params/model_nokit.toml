@@ -1,0 +1,19 @@
+# ============================================================================
+# model_nokit.toml   nMOS of a model outside the kit
+# ============================================================================
+cell    = "model_nokit"
+ports   = ["A", "Y", "VDD", "VSS"]
+outputs = ["Y"]
+
+device = [
+  { name = "MN", model = "nokit_nmos", w = 1.0, l = 0.13, fingers = 2, d = "Y", g = "A", s = "VSS", b = "VSS" },
+  { name = "MP", model = "sg13_lv_pmos", w = 2.0, l = 0.13, fingers = 2, d = "Y", g = "A", s = "VDD", b = "VDD" },
+]
+
+[[row]]
+kind   = "nmos"
+groups = [{ devices = ["MN"] }]
+
+[[row]]
+kind   = "pmos"
+groups = [{ devices = ["MP"] }]

@@ -1,0 +1,19 @@
+# ============================================================================
+# net_not_string.toml   nMOS drain given as a number
+# ============================================================================
+cell    = "net_not_string"
+ports   = ["A", "Y", "VDD", "VSS"]
+outputs = ["Y"]
+
+device = [
+  { name = "MN", model = "sg13_lv_nmos", w = 1.0, l = 0.13, fingers = 2, d = 7, g = "A", s = "VSS", b = "VSS" },
+  { name = "MP", model = "sg13_lv_pmos", w = 2.0, l = 0.13, fingers = 2, d = "Y", g = "A", s = "VDD", b = "VDD" },
+]
+
+[[row]]
+kind   = "nmos"
+groups = [{ devices = ["MN"] }]
+
+[[row]]
+kind   = "pmos"
+groups = [{ devices = ["MP"] }]

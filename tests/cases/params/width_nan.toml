@@ -1,0 +1,19 @@
+# ============================================================================
+# width_nan.toml   nMOS width not a number
+# ============================================================================
+cell    = "width_nan"
+ports   = ["A", "Y", "VDD", "VSS"]
+outputs = ["Y"]
+
+device = [
+  { name = "MN", model = "sg13_lv_nmos", w = nan, l = 0.13, fingers = 2, d = "Y", g = "A", s = "VSS", b = "VSS" },
+  { name = "MP", model = "sg13_lv_pmos", w = 2.0, l = 0.13, fingers = 2, d = "Y", g = "A", s = "VDD", b = "VDD" },
+]
+
+[[row]]
+kind   = "nmos"
+groups = [{ devices = ["MN"] }]
+
+[[row]]
+kind   = "pmos"
+groups = [{ devices = ["MP"] }]
