@@ -180,8 +180,10 @@ The findings, their fixes and their coverage are given in the following table.
 2 Cases from a second review of the plan
 ========================================
 
-A second review of the plan raised the cases in the following table. Each
-stays open in signoff/pending until its test or run is built and passes.
+A second review of the plan raised the cases in the following table, which
+gives the outcome of the shortest run that could show each. Case 1 did not
+hold as a failure, but its row stays in the configuration. Cases 2 and 3 hold
+for the plan and stay open in signoff/pending until their benches exist.
 
 .. list-table::
    :header-rows: 1
@@ -196,11 +198,19 @@ stays open in signoff/pending until its test or run is built and passes.
      - After a decision, while CLK is held low, the current source of the
        winner can leave only through its own input device, and the winner
        settles above TAIL. The loser's MN device must then sink 2 Id + Is
-       rather than Id. Sized for Id, it can lose the stored state while CLK
+       rather than Id. Sized for Id, it could lose the stored state while CLK
        is low.
-     - MN1 and MN2 must hold the loser low while sinking 2 Id + Is.
-     - A hold bench (csl_hold) with CLK held low while D reverses.
-     - See signoff/pending.
+     - None needed for the first cut. In schematic runs of csl_hold with
+       device current probes added, read at the end of the low hold, the
+       winner does settle 50 to 60 mV above TAIL and the loser's MN device
+       does sink about 2 Id + Is (155 uA at tt, 101 uA at ss), but its gate is the winner at 0.92 to 0.97 V, so
+       the loser stays at 0.20 to 0.25 V and Q holds. The margin is least at
+       ss with a common mode of 0.10 V (loser 0.40 V), which the sizing study
+       must keep.
+     - The rows csl_hold_low and csl_hold_high (bench csl_hold): one
+       decision each way, then CLK low for 20 ns while D and DB reverse.
+     - Passes on the schematic (``signoff sim ... csl_hold --schematic``)
+       and on the extracted layout in ``signoff run``, at tt and ss.
    * - 2
      - The mean of 50 mismatch samples has a standard error of about 1.4 mV
        for a CSL cell at a sigma of 9.7 mV, and 2.7 mV for the baseline at
@@ -208,8 +218,10 @@ stays open in signoff/pending until its test or run is built and passes.
        sampled mean rows cannot resolve a systematic offset.
      - An offset row for each cell with mismatch off, on the extracted
        netlist at tt and ss, held to ±2 mV beside the sampled rows.
-     - The offset bench with mismatch off at tt and ss.
-     - Not built yet. The offset benches belong to a later issue.
+     - The rows csl_offset_nominal and cv_offset_nominal.
+     - Rows written. Not run yet, because the offset benches are not
+       written; saff:spec:csl_offset_nominal and saff:spec:cv_offset_nominal
+       stay open.
    * - 3
      - The requirements make ngspice on the klayout-pex netlists at tt and ss
        the proof of Release 1, but the plan (deskew-ring architecture,
