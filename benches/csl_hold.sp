@@ -29,13 +29,16 @@ Cq    Q    0  {cload}
 Cqb   QB   0  {cload}
 
 * ---------------------------------------------------------------- figures ---
-* Q is read just before the input reverses and again at the end of the hold.
-* Held means Q and QB still show the captured data at the end, so a late
-* decision is not mistaken for a lost state.
+* Q is read before each decision, just before the input reverses, and at the
+* end of the hold. Held means Q and QB flipped to the captured data and still
+* show it at the end, so a late decision is not mistaken for a lost state and
+* an output stuck at a rail is not mistaken for a held one.
 .control
 tran 2p 43.6n
 
 meas tran supply        find v(vdd)        at=0.4n
+meas tran q_before_low  find v(q)          at=2.99n
+meas tran qb_before_low find v(qb)         at=2.99n
 meas tran q_after_low   find v(q)          at=3.95n
 meas tran q_end_low_v   find v(q)          at=22.99n
 meas tran qb_end_low_v  find v(qb)         at=22.99n
@@ -43,6 +46,8 @@ meas tran q_max_low     max  v(q)          from=3.95n  to=22.99n
 meas tran v_out_low     find v(xdut.out)   at=22.99n
 meas tran v_outb_low    find v(xdut.outb)  at=22.99n
 meas tran v_tail_low    find v(xdut.tail)  at=22.99n
+meas tran q_before_high find v(q)          at=23.49n
+meas tran qb_before_high find v(qb)        at=23.49n
 meas tran q_after_high  find v(q)          at=24.45n
 meas tran q_end_high_v  find v(q)          at=43.5n
 meas tran qb_end_high_v find v(qb)         at=43.5n
@@ -52,8 +57,10 @@ meas tran v_outb_high   find v(xdut.outb)  at=43.5n
 meas tran v_tail_high   find v(xdut.tail)  at=43.5n
 
 let half      = supply / 2
-let held_low  = (q_end_low_v lt half) and (qb_end_low_v gt half)
-let held_high = (q_end_high_v gt half) and (qb_end_high_v lt half)
+let was_high  = (q_before_low gt half) and (qb_before_low lt half)
+let was_low   = (q_before_high lt half) and (qb_before_high gt half)
+let held_low  = was_high and (q_end_low_v lt half) and (qb_end_low_v gt half)
+let held_high = was_low and (q_end_high_v gt half) and (qb_end_high_v lt half)
 print held_low held_high
 .endc
 

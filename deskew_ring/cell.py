@@ -269,7 +269,7 @@ def draw_ring(canvas, inner, kind, rules):
         keep = rules.nm("Cnt.b") - rules.nm("Cnt.c")
         contact_column(canvas, xc, y0 + keep, y1 - keep, rules, 0)
     if kind in ("nmos", "res"):
-        grow = rules.nm("pSD.c1")
+        grow = max(rules.nm("pSD.c1"), (rules.nm("pSD.a") - band + 1) // 2)
         rim = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
         cut = (x0 + grow, y0 + grow, x1 - grow, y1 - grow)
         canvas.add("pSD", rim[0], rim[1], rim[2], cut[1])
@@ -286,10 +286,11 @@ def build_block(params, devices, rules):
     via = rules.nm("V1.a")
     cap2 = rules.nm("M2.c1")
     cap1 = rules.nm("V1.c1")
-    track_width = rules.nm("M2.a")
-    track_pitch = snap(track_width + rules.nm("M2.b"), grid)
+    track_width = max(rules.nm("M2.a"), via + 2 * rules.nm("M2.c"))
+    track_pitch = snap(max(track_width + rules.nm("M2.b"), via + rules.nm("V1.b")), grid)
     stub = stub_width(rules)
-    clear = snap(max(rules.nm("pSD.j") + rules.nm("pSD.c1"), rules.nm("EXTB.c"), rules.nm("NW.c")) * 2, grid)
+    clear = snap(max(rules.nm("pSD.j") + rules.nm("pSD.c1"), rules.nm("pSD.d") + rules.nm("pSD.c1"),
+                     rules.nm("pSD.d1") + rules.nm("pSD.i"), rules.nm("EXTB.c"), rules.nm("NW.c")) * 2, grid)
     band = rules.nm("Cnt.a") + 2 * rules.nm("Cnt.c")
     row_gap = snap(max(rules.nm("NW.e") + rules.nm("NW.f") + rules.nm("Act.b"), rules.nm("NW.b")), grid)
     min_track = snap(-(-round(rules.um("M2.d") * 1e6) // track_width), grid)
@@ -333,6 +334,11 @@ def build_block(params, devices, rules):
         low = min(min(track_y.values()) - track_width // 2, row.bottom) - clear
         high = max(max(track_y.values()) + track_width // 2, row.top) + clear
         inner = (-clear, low, row.width + clear, high)
+        reach = rules.nm("LU.a" if kind == "pmos" else "LU.b")
+        for x0, y0, x1, y1 in row.actives:
+            nearest = min(x0 - inner[0], inner[2] - x1, y0 - inner[1], inner[3] - y1)
+            if max(x1 - x0, y1 - y0) / 2 + nearest > reach:
+                raise LayoutError(f"a {kind} device lies more than {reach} nm from its tap ring")
         outer, extent = draw_ring(local, inner, kind, rules)
         if kind == "pmos":
             xs = [a[0] for a in row.actives] + [a[2] for a in row.actives]

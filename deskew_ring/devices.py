@@ -67,7 +67,7 @@ def draw_strip(rules, gates, width, length):
     column running down from the contacts, and one on every gate head running
     up from its contact.
     """
-    if width < rules.nm("Cnt.a") + 2 * rules.nm("Cnt.c"):
+    if width < max(rules.nm("Act.a"), rules.nm("Cnt.a") + 2 * rules.nm("Cnt.c")):
         raise LayoutError(f"finger width {width} nm leaves no room for a contact")
     if length < rules.nm("Gat.a"):
         raise LayoutError(f"gate length {length} nm is below Gat.a")
@@ -99,7 +99,10 @@ def draw_strip(rules, gates, width, length):
 
     # gates and their heads
     pad = cnt + 2 * rules.nm("Cnt.d")
-    contact_bottom = max(width + rules.nm("Cnt.e"), strap_top + rules.nm("M1.b") + rules.nm("M1.c1"))
+    if pitch - max(pad, length) < rules.nm("Gat.b"):
+        raise LayoutError(f"gate heads of {length} nm fingers are closer than Gat.b")
+    contact_bottom = max(width + rules.nm("Cnt.e"), width + rules.nm("Gat.d") + rules.nm("Cnt.d"),
+                         strap_top + rules.nm("M1.b") + rules.nm("M1.c1"))
     contact_bottom = -(-contact_bottom // grid) * grid
     pad_bottom = contact_bottom - rules.nm("Cnt.d")
     pad_top = contact_bottom + cnt + rules.nm("Cnt.d")

@@ -36,12 +36,15 @@ class Rules:
     def __init__(self, rules, kit):
         self.kit = kit
         self._rules = {rule.name: rule for rule in rules}
+        self.read = set()
 
     def __getitem__(self, name):
         try:
-            return self._rules[name]
+            rule = self._rules[name]
         except KeyError:
             raise RuleError(f"rule {name} is not in the rule table") from None
+        self.read.add(name)
+        return rule
 
     def __contains__(self, name):
         return name in self._rules

@@ -130,3 +130,13 @@ def test_missing_deck_script_fails(tmp_path):
     (root / KIT / "libs.tech" / "klayout" / "tech" / "drc" / "ihp-sg13g2.drc").unlink()
     with pytest.raises(RuleError, match="DRC deck"):
         rules.deck_values(KIT, root)
+
+
+# ---------------------------------------------------------------- use -------
+def test_every_entry_is_drawn():
+    from deskew_ring.cell import build_block, read_params
+
+    table = rules.load()
+    params, devices = read_params(Path(__file__).resolve().parent.parent / "cells" / "dr_csl_saff" / "params.toml")
+    build_block(params, devices, table)
+    assert {rule.name for rule in table} - table.read == set()

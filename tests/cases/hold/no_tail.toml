@@ -1,0 +1,7 @@
+# ============================================================================
+# no_tail.toml   stand-in without the tail node
+# ============================================================================
+q    = [[0, 0.0], [0.5, 0.0], [0.6, 1.2], [3.0, 1.2], [3.1, 0.0], [23.5, 0.0], [23.6, 1.2]]
+qb   = [[0, 1.2], [0.5, 1.2], [0.6, 0.0], [3.0, 0.0], [3.1, 1.2], [23.5, 1.2], [23.6, 0.0]]
+out  = [[0, 0.0], [0.5, 0.0], [0.6, 1.2], [3.0, 1.2], [3.1, 0.0], [23.5, 0.0], [23.6, 1.2]]
+outb = [[0, 1.2], [0.5, 1.2], [0.6, 0.0], [3.0, 0.0], [3.1, 1.2], [23.5, 1.2], [23.6, 0.0]]
