@@ -37,6 +37,11 @@ def read_params(path):
         names = params.get(key, [])
         if not isinstance(names, list) or not all(isinstance(name, str) and name for name in names):
             raise LayoutError(f"{path}: {key} must be a list of names")
+    matched = params.get("matched", [])
+    if not isinstance(matched, list) or not all(
+            isinstance(pair, list) and len(pair) == 2 and all(isinstance(net, str) and net for net in pair)
+            and pair[0] != pair[1] for pair in matched):
+        raise LayoutError(f"{path}: matched must be a list of net pairs")
     if not isinstance(params["device"], list) or not all(isinstance(entry, dict) for entry in params["device"]):
         raise LayoutError(f"{path}: device must be a list of tables")
     if not isinstance(params["row"], list) or not all(isinstance(row, dict) for row in params["row"]):
@@ -166,7 +171,9 @@ def place_res_row(groups, devices, rules):
     cnt, enclosure = rules.nm("Cnt.a"), rules.nm("Cnt.d")
     salblock_space = rules.nm("Rppd.c")
     stub = stub_width(rules)
-    x = 0
+    outer = max(rules.nm("Rppd.b"), rules.nm("Rppd.d"))
+    margin = max(outer, rules.nm("Sal.c"))
+    x = margin
     for group in groups:
         for name in group["devices"]:
             device = devices[name]
@@ -199,10 +206,8 @@ def place_res_row(groups, devices, rules):
                 pads.append((bottom_pad, top_pad))
             x_last = x + (count - 1) * pitch + width
             row.canvas.add("SalBlock", x_first - rules.nm("Sal.c"), 0, x_last + rules.nm("Sal.c"), length)
-            outer = max(rules.nm("Rppd.b"), rules.nm("Rppd.d"))
             for layer in ("pSD", "EXTBlock"):
-                row.canvas.add(layer, x_first - max(outer, rules.nm("Sal.c")), -head - outer,
-                               x_last + max(outer, rules.nm("Sal.c")), length + head + outer)
+                row.canvas.add(layer, x_first - margin, -head - outer, x_last + margin, length + head + outer)
 
             # series chain, ends to the channel below
             nets = [device["a"]] + [f"{name}_{index}" for index in range(1, count)] + [device["b"]]
@@ -220,11 +225,11 @@ def place_res_row(groups, devices, rules):
                 bottom_pad = pads[index][0]
                 xc = (bottom_pad[0] + bottom_pad[2]) // 2
                 row.terminals.append(Terminal(net, xc, bottom_pad[1], "sd"))
-            row.actives.append((x_first - rules.nm("Sal.c"), -head, x_last + rules.nm("Sal.c"), length + head))
+            row.actives.append((x_first - margin, -head, x_last + margin, length + head))
             row.top = max(row.top, length + head)
             row.bottom = min(row.bottom, -head)
-            x = x_last + rules.nm("EXTB.c") + outer
-    row.width = x
+            row.width = x_last + margin
+            x = row.width + rules.nm("EXTB.c") + margin
     return row
 
 
@@ -281,6 +286,37 @@ def draw_ring(canvas, inner, kind, rules):
     return outer, (outer[0] - well, outer[1] - well, outer[2] + well, outer[3] + well)
 
 
+def track_order(nets, rail, matched, flip=False):
+    """Track nets of a channel, from the devices outward.
+
+    Each net of a matched pair lies between two rail tracks, so both nets see
+    the same neighbours and not each other. The stubs of the outer net cross
+    the inner one, so flip swaps the two in alternate channels. Every other
+    net lies beyond the pairs, so its stubs cross both nets of a pair or
+    neither.
+    """
+    pairs = [pair[::-1] if flip else pair for pair in matched if pair[0] in nets and pair[1] in nets]
+    paired = {net for pair in pairs for net in pair}
+    order = [rail] if pairs or rail in nets else []
+    for first, second in pairs:
+        order += [first, rail, second, rail]
+    return order + sorted(nets - paired - {rail})
+
+
+def trunk_order(nets, matched):
+    """Spine trunks from the core outward: each net of a pair between rails, then the rest."""
+    pairs = [pair for pair in matched if pair[0] in nets and pair[1] in nets]
+    paired = {net for pair in pairs for net in pair}
+    rails = [rail for rail in ("VSS", "VDD") if rail in nets]
+    order = []
+    for first, second in pairs:
+        order += rails[:1] + [first] + rails[-1:] + [second]
+    if pairs and rails:
+        order.append(rails[0])
+    order += sorted(nets - paired - set(rails))
+    return order + [rail for rail in rails if rail not in order]
+
+
 def build_block(params, devices, rules):
     grid = rules.nm("grid")
     via = rules.nm("V1.a")
@@ -289,50 +325,71 @@ def build_block(params, devices, rules):
     track_width = max(rules.nm("M2.a"), via + 2 * rules.nm("M2.c"))
     track_pitch = snap(max(track_width + rules.nm("M2.b"), via + rules.nm("V1.b")), grid)
     stub = stub_width(rules)
-    clear = snap(max(rules.nm("pSD.j") + rules.nm("pSD.c1"), rules.nm("pSD.d") + rules.nm("pSD.c1"),
-                     rules.nm("pSD.d1") + rules.nm("pSD.i"), rules.nm("EXTB.c"), rules.nm("NW.c")) * 2, grid)
+    trunk_pitch = snap(stub + rules.nm("M1.b"), grid)
     band = rules.nm("Cnt.a") + 2 * rules.nm("Cnt.c")
     row_gap = snap(max(rules.nm("NW.e") + rules.nm("NW.f") + rules.nm("Act.b"), rules.nm("NW.b")), grid)
     min_track = snap(-(-round(rules.um("M2.d") * 1e6) // track_width), grid)
+    matched = [tuple(pair) for pair in params.get("matched", [])]
+    pSD_rim = rules.nm("pSD.c1")
+    clear_mos = snap(max(rules.nm("pSD.j"), rules.nm("pSD.d")) + pSD_rim, grid)
+    clear_mos = max(clear_mos, snap(rules.nm("pSD.d1") + rules.nm("pSD.i"), grid))
+    clear_res = snap(rules.nm("EXTB.c") + max(rules.nm("Rppd.d"), rules.nm("Rppd.b")) + pSD_rim, grid)
+    clear_track = snap(via // 2 + cap1 - track_width // 2 + rules.nm("M1.b"), grid)
 
     canvas = Canvas()
-    tracks = []        # (net, y, x_lo, x_hi) in cell coordinates
-    vias = []
+    tracks = []        # dicts: net, channel, y, lo, hi, vias
     wells = []
     rings = []
     centroids, fingers = {}, {}
     y_cursor = 0
 
-    for spec in params["row"]:
+    for row_index, spec in enumerate(params["row"]):
         kind = spec["kind"]
         if kind == "res":
             row = place_res_row(spec["groups"], devices, rules)
         else:
             row = place_mos_row(kind, spec["groups"], devices, rules)
         rail = RAILS[kind]
+        clear = clear_res if kind == "res" else clear_mos
         local = Canvas()
         local.merge(row.canvas)
 
-        # channels
-        sd_nets = sorted({t.net for t in row.terminals if t.side == "sd"} | {rail}, key=lambda n: (n != rail, n))
-        gate_nets = sorted({t.net for t in row.terminals if t.side == "gate"})
-        sd_start = min([row.bottom] + [t.y for t in row.terminals if t.side == "sd"]) - via // 2 - cap1
-        gate_start = max([row.top] + [t.y for t in row.terminals if t.side == "gate"]) + via // 2 + cap1
-        track_y = {("sd", net): sd_start - index * track_pitch for index, net in enumerate(sd_nets)}
-        track_y.update({("gate", net): gate_start + index * track_pitch for index, net in enumerate(gate_nets)})
-        row_vias = {key: [] for key in track_y}
+        # channels, below for diffusions and above for gates
+        row_tracks = []
+        for side, step in (("sd", -1), ("gate", 1)):
+            ends = [t.y for t in row.terminals if t.side == side]
+            nets = {t.net for t in row.terminals if t.side == side} | ({rail} if side == "sd" else set())
+            if side == "sd":
+                start = min([row.bottom] + ends) - via // 2 - cap1
+            else:
+                start = max([row.top] + ends) + via // 2 + cap1
+            flip = (row_index + (side == "gate")) % 2 == 1
+            for index, net in enumerate(track_order(nets, rail, matched, flip)):
+                row_tracks.append({"net": net, "channel": (row_index, side), "y": start + step * index * track_pitch,
+                                   "vias": []})
+        # stubs of a matched pair all run to the outer of its two tracks, so
+        # both nets have the same Metal1 and cross the same tracks
+        reach = {}
+        for side in ("sd", "gate"):
+            own = {t["net"]: t["y"] for t in row_tracks if t["channel"][1] == side and t["net"] != rail}
+            for first, second in matched:
+                if first in own and second in own:
+                    outer_y = (min if side == "sd" else max)(own[first], own[second])
+                    reach[(side, first)] = reach[(side, second)] = outer_y
         for terminal in row.terminals:
-            y = track_y[(terminal.side, terminal.net)]
+            track = next(t for t in row_tracks if t["channel"][1] == terminal.side and t["net"] == terminal.net)
+            y = reach.get((terminal.side, terminal.net), track["y"])
             left, right = around(terminal.x, stub, grid)
             if terminal.side == "sd":
                 local.add("Metal1", left, y - via // 2 - cap1, right, terminal.y, terminal.net)
             else:
                 local.add("Metal1", left, terminal.y, right, y + via // 2 + cap1, terminal.net)
-            row_vias[(terminal.side, terminal.net)].append(terminal.x)
+            track["vias"].append(terminal.x)
 
         # ring and wells
-        low = min(min(track_y.values()) - track_width // 2, row.bottom) - clear
-        high = max(max(track_y.values()) + track_width // 2, row.top) + clear
+        ys = [t["y"] for t in row_tracks]
+        low = min(min(ys) - track_width // 2 - clear_track, row.bottom - clear)
+        high = max(max(ys) + track_width // 2 + clear_track, row.top + clear)
         inner = (-clear, low, row.width + clear, high)
         reach = rules.nm("LU.a" if kind == "pmos" else "LU.b")
         for x0, y0, x1, y1 in row.actives:
@@ -345,17 +402,19 @@ def build_block(params, devices, rules):
             ys = [a[1] for a in row.actives] + [a[3] for a in row.actives]
             grow = max(rules.nm("pSD.c"), rules.nm("pSD.i"))
             local.add("pSD", min(xs) - grow, min(ys) - grow, max(xs) + grow, max(ys) + grow)
-        band_x = -clear - band // 2
-        row_vias[("sd", rail)].append(band_x)
+        for track in row_tracks:
+            if track["net"] == rail:
+                track["vias"].append(-clear - band // 2)
 
-        # into cell coordinates
-        dx, dy = -extent[0], y_cursor - extent[1]
+        # into cell coordinates, ring outer edges at x = 0
+        dx, dy = -outer[0], y_cursor - extent[1]
         canvas.merge(local, dx, dy)
-        for (side, net), xs in row_vias.items():
-            y = track_y[(side, net)] + dy
-            xs = [x + dx for x in xs]
-            tracks.append([net, y, around(min(xs), via, grid)[0] - cap2, around(max(xs), via, grid)[1] + cap2])
-            vias += [(x, y) for x in xs]
+        for track in row_tracks:
+            track["y"] += dy
+            track["vias"] = [x + dx for x in track["vias"]]
+            track["lo"] = around(min(track["vias"]), via, grid)[0] - cap2
+            track["hi"] = around(max(track["vias"]), via, grid)[1] + cap2
+            tracks.append(track)
         moved = tuple(v + d for v, d in zip(extent, (dx, dy, dx, dy)))
         rings.append((kind, moved))
         if kind == "pmos":
@@ -372,43 +431,63 @@ def build_block(params, devices, rules):
         if kind == other == "pmos":
             canvas.add("NWell", max(below[0], above[0]), below[3], min(below[2], above[2]), above[1])
 
-    # spine: a Metal1 trunk for every net with tracks in more than one channel
-    count = {}
-    for net, *_ in tracks:
-        count[net] = count.get(net, 0) + 1
-    trunk_nets = sorted((net for net, number in count.items() if number > 1),
-                        key=lambda n: (n not in ("VDD", "VSS"), n))
-    trunk_pitch = snap(stub + rules.nm("M1.b"), grid)
-    trunk_x = {net: -clear - index * trunk_pitch for index, net in enumerate(trunk_nets)}
-    for net in trunk_nets:
-        ys = [track[1] for track in tracks if track[0] == net]
-        x = trunk_x[net]
+    # spine: Metal1 trunks for nets in more than one channel, left of the wells
+    channels = {}
+    for track in tracks:
+        channels.setdefault(track["net"], set()).add(track["channel"])
+    spread = {net for net, places in channels.items() if len(places) > 1}
+    edge = min(0, canvas.bbox()[0]) - rules.nm("M1.b") - stub
+    trunks = [(net, edge - index * trunk_pitch) for index, net in enumerate(trunk_order(spread, matched))]
+    span = {}
+    for net, _ in trunks:
+        ys = [track["y"] for track in tracks if track["net"] == net]
+        span[net] = (min(ys), max(ys))
+    for first, second in matched:
+        if first in span and second in span:
+            span[first] = span[second] = (min(span[first][0], span[second][0]), max(span[first][1], span[second][1]))
+    for index, (net, x) in enumerate(trunks):
+        low, high = span[net]
+        for neighbour, _ in trunks[max(0, index - 1):index + 2]:
+            if net in ("VSS", "VDD") and neighbour not in ("VSS", "VDD"):
+                low, high = min(low, span[neighbour][0]), max(high, span[neighbour][1])
         left, right = around(x, stub, grid)
-        canvas.add("Metal1", left, min(ys) - via // 2 - cap1, right, max(ys) + via // 2 + cap1, net)
+        canvas.add("Metal1", left, low - via // 2 - cap1, right, high + via // 2 + cap1, net)
         for track in tracks:
-            if track[0] == net:
-                track[2] = min(track[2], around(x, via, grid)[0] - cap2)
-                vias.append((x, track[1]))
+            if track["net"] == net:
+                track["lo"] = min(track["lo"], around(x, via, grid)[0] - cap2)
+                track["vias"].append(x)
 
     # ports at the right edge
     right = canvas.bbox()[2]
     ports = {}
     for port in params["ports"]:
-        candidates = sorted((track for track in tracks if track[0] == port), key=lambda t: t[1])
+        partner = next((a if b == port else b for a, b in matched if port in (a, b)), None)
+        candidates = [t for t in tracks if t["net"] == port]
+        both = [t for t in candidates if any(o["net"] == partner and o["channel"] == t["channel"] for o in tracks)]
         if not candidates:
             raise LayoutError(f"port {port} has no track")
-        track = candidates[0]
-        track[3] = right
-        ports[port] = (right - 2 * track_pitch, track[1] - track_width // 2, right, track[1] + track_width // 2)
+        track = min(both or candidates, key=lambda t: (t["channel"], t["y"]))
+        track["hi"] = right
+        ports[port] = (right - 2 * track_pitch, track["y"] - track_width // 2, right, track["y"] + track_width // 2)
 
-    for net, y, x_lo, x_hi in tracks:
-        if x_hi - x_lo < min_track:
-            x_hi = x_lo + min_track
-        canvas.add("Metal2", x_lo, y - track_width // 2, x_hi, y + track_width // 2, net)
-    for x, y in vias:
-        left, right = around(x, via, grid)
-        bottom, top = around(y, via, grid)
-        canvas.add("Via1", left, bottom, right, top)
+    # matched nets get tracks of one length in every channel
+    for first, second in matched:
+        for track in tracks:
+            if track["net"] != first:
+                continue
+            other = next((t for t in tracks if t["net"] == second and t["channel"] == track["channel"]), None)
+            if other is not None:
+                for key, pick in (("lo", min), ("hi", max)):
+                    track[key] = other[key] = pick(track[key], other[key])
+
+    for track in tracks:
+        hi = max(track["hi"], track["lo"] + min_track)
+        y = track["y"]
+        canvas.add("Metal2", track["lo"], y - track_width // 2, hi, y + track_width // 2, track["net"])
+        for x in track["vias"]:
+            left, right_edge = around(x, via, grid)
+            bottom, top = around(y, via, grid)
+            canvas.add("Via1", left, bottom, right_edge, top)
     for port, box in ports.items():
         canvas.add("Metal2.pin", *box, port)
         canvas.label("Metal2.pin", (box[0] + box[2]) // 2, (box[1] + box[3]) // 2, port)

@@ -20,11 +20,13 @@ def pair_order(count_a, count_b):
     """Strips of a matched pair, each a list of 'A' and 'B' fingers.
 
     Fingers go in units of two that share a drain, so every strip ends on the
-    common source and each side owns the same drain area. Equal counts that
-    are a multiple of four give units in ABBA order. Two fingers each give the
-    strips AB and BA side by side, one finger a unit. The centroids of A and
-    B coincide in both. Unequal counts are interleaved in units as evenly as
-    they allow, and an odd finger goes to a strip end.
+    common source and each side owns the same drain area. Equal counts are
+    drawn as two strips side by side, the second the first with A and B
+    swapped (ABBA beside BAAB for four units each, AB beside BA for two), so
+    the centroids coincide and each side has one strip end beside a dummy.
+    Two fingers each give the strips AB and BA of single fingers. Unequal
+    counts are interleaved in units as evenly as they allow, and an odd
+    finger goes to a strip end.
     """
     if count_a < 1 or count_b < 1:
         raise LayoutError("a pair needs at least one finger on each side")
@@ -33,8 +35,9 @@ def pair_order(count_a, count_b):
             raise LayoutError(f"a matched pair of {count_a} fingers each cannot share a centroid")
         strips = []
         if count_a >= 4:
-            units = count_a // 4 * 2
-            strips.append([letter for unit in "ABBA" * (units // 2) for letter in (unit, unit)])
+            half = spread(count_a // 4, count_a // 4)
+            first = [letter for unit in half for letter in (unit, unit)]
+            strips += [first, ["B" if letter == "A" else "A" for letter in first]]
         if count_a % 4:
             strips += [["A", "B"], ["B", "A"]]
         return strips

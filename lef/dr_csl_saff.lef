@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO dr_csl_saff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 28.205 BY 46.500 ;
+  SIZE 31.705 BY 45.220 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.385 13.435 28.205 13.635 ;
+        RECT 30.885 33.540 31.705 33.740 ;
     END
   END CLK
   PIN D
@@ -20,7 +20,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.385 28.540 28.205 28.740 ;
+        RECT 30.885 24.540 31.705 24.740 ;
     END
   END D
   PIN DB
@@ -28,7 +28,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.385 28.950 28.205 29.150 ;
+        RECT 30.885 23.720 31.705 23.920 ;
     END
   END DB
   PIN Q
@@ -36,7 +36,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.385 19.115 28.205 19.315 ;
+        RECT 30.885 17.280 31.705 17.480 ;
     END
   END Q
   PIN QB
@@ -44,7 +44,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.385 18.705 28.205 18.905 ;
+        RECT 30.885 16.460 31.705 16.660 ;
     END
   END QB
   PIN VDD
@@ -53,7 +53,7 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 27.385 26.640 28.205 26.840 ;
+        RECT 30.885 12.400 31.705 12.600 ;
     END
   END VDD
   PIN VSS
@@ -62,281 +62,327 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 27.385 1.400 28.205 1.600 ;
+        RECT 30.885 0.965 31.705 1.165 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 4.705 15.525 24.725 15.825 ;
-      RECT 4.705 9.905 24.725 10.205 ;
-      RECT 13.990 18.250 14.200 20.330 ;
-      RECT 4.705 16.815 5.005 23.220 ;
-      RECT 4.705 23.220 18.985 23.520 ;
-      RECT 18.685 16.815 18.985 23.220 ;
-      RECT 4.705 16.515 18.985 16.815 ;
-      RECT 2.770 11.230 2.980 33.715 ;
-      RECT 3.160 11.640 3.370 34.125 ;
-      RECT 13.870 34.245 14.080 35.685 ;
-      RECT 4.945 37.460 27.965 37.760 ;
-      RECT 4.945 31.690 27.965 31.990 ;
-      RECT 1.990 18.660 2.200 40.955 ;
-      RECT 2.380 19.070 2.590 41.365 ;
-      RECT 13.870 41.485 14.080 42.335 ;
-      RECT 1.600 18.250 1.810 44.115 ;
-      RECT 1.210 17.840 1.420 44.525 ;
-      RECT 0.430 0.945 0.640 44.935 ;
-      RECT 4.945 45.960 17.705 46.260 ;
-      RECT 4.945 38.930 17.705 39.230 ;
-      RECT 17.405 39.230 17.705 45.960 ;
-      RECT 27.665 31.990 27.965 37.460 ;
-      RECT 21.630 33.015 21.840 35.685 ;
-      RECT 22.510 34.245 22.720 35.685 ;
-      RECT 23.230 34.245 23.440 35.685 ;
-      RECT 24.110 32.605 24.320 35.685 ;
-      RECT 24.990 34.245 25.200 35.685 ;
-      RECT 25.870 32.605 26.080 35.685 ;
-      RECT 26.750 34.245 26.960 35.685 ;
-      RECT 15.910 35.865 16.120 36.435 ;
-      RECT 16.790 35.865 17.000 36.435 ;
-      RECT 17.670 35.865 17.880 36.435 ;
-      RECT 18.550 35.865 18.760 36.435 ;
-      RECT 19.430 35.865 19.640 36.435 ;
-      RECT 20.310 35.865 20.520 36.435 ;
-      RECT 21.190 35.865 21.400 36.435 ;
-      RECT 22.070 35.865 22.280 36.435 ;
-      RECT 23.670 35.865 23.880 36.435 ;
-      RECT 24.550 35.865 24.760 36.435 ;
-      RECT 25.430 35.865 25.640 36.435 ;
-      RECT 26.310 35.865 26.520 36.435 ;
-      RECT 14.310 35.865 14.520 36.845 ;
-      RECT 14.750 34.245 14.960 35.685 ;
-      RECT 15.470 34.245 15.680 35.685 ;
-      RECT 16.350 33.015 16.560 35.685 ;
-      RECT 17.230 34.245 17.440 35.685 ;
-      RECT 14.750 41.485 14.960 42.335 ;
-      RECT 15.470 41.075 15.680 43.345 ;
-      RECT 15.980 41.485 16.190 43.345 ;
-      RECT 16.490 40.665 16.700 43.345 ;
-      RECT 18.110 33.015 18.320 35.685 ;
-      RECT 16.235 43.545 16.445 44.115 ;
-      RECT 18.990 34.245 19.200 35.685 ;
-      RECT 15.725 43.545 15.935 44.525 ;
-      RECT 19.870 33.015 20.080 35.685 ;
-      RECT 14.310 42.545 14.520 45.345 ;
-      RECT 20.750 34.245 20.960 35.685 ;
-      RECT 4.945 31.990 5.245 37.460 ;
-      RECT 4.945 39.230 5.245 45.960 ;
-      RECT 10.285 28.215 10.495 28.785 ;
-      RECT 7.735 28.215 7.945 29.195 ;
-      RECT 8.245 28.215 8.455 29.195 ;
-      RECT 8.755 28.215 8.965 29.195 ;
-      RECT 7.270 35.865 7.480 36.435 ;
-      RECT 8.150 35.865 8.360 36.435 ;
-      RECT 9.030 35.865 9.240 36.435 ;
-      RECT 9.910 35.865 10.120 36.435 ;
-      RECT 10.790 35.865 11.000 36.435 ;
-      RECT 11.670 35.865 11.880 36.435 ;
-      RECT 12.550 35.865 12.760 36.435 ;
-      RECT 13.430 35.865 13.640 36.435 ;
-      RECT 9.265 28.215 9.475 29.195 ;
-      RECT 6.205 28.215 6.415 29.605 ;
-      RECT 10.795 28.215 11.005 29.605 ;
-      RECT 4.945 24.750 5.245 30.220 ;
-      RECT 4.945 30.220 12.265 30.520 ;
-      RECT 11.965 24.750 12.265 30.220 ;
-      RECT 4.945 24.450 12.265 24.750 ;
-      RECT 0.820 25.365 1.030 33.305 ;
-      RECT 5.950 25.365 6.160 28.035 ;
-      RECT 6.460 25.365 6.670 28.035 ;
-      RECT 5.950 34.245 6.160 35.685 ;
-      RECT 6.830 34.245 7.040 35.685 ;
-      RECT 7.710 33.835 7.920 35.685 ;
-      RECT 8.590 34.245 8.800 35.685 ;
-      RECT 9.470 33.425 9.680 35.685 ;
-      RECT 6.390 35.865 6.600 36.845 ;
-      RECT 10.350 34.245 10.560 35.685 ;
-      RECT 11.230 33.425 11.440 35.685 ;
-      RECT 12.110 34.245 12.320 35.685 ;
-      RECT 12.990 33.835 13.200 35.685 ;
-      RECT 5.950 41.485 6.160 42.335 ;
-      RECT 6.830 41.485 7.040 42.335 ;
-      RECT 7.710 39.845 7.920 42.335 ;
-      RECT 8.590 41.485 8.800 42.335 ;
-      RECT 9.470 40.255 9.680 42.335 ;
-      RECT 10.350 41.485 10.560 42.335 ;
-      RECT 11.230 40.255 11.440 42.335 ;
-      RECT 12.110 41.485 12.320 42.335 ;
-      RECT 12.990 39.845 13.200 42.335 ;
-      RECT 6.970 25.775 7.180 28.035 ;
-      RECT 7.480 25.365 7.690 28.035 ;
-      RECT 7.990 26.185 8.200 28.035 ;
-      RECT 8.500 25.365 8.710 28.035 ;
-      RECT 9.010 26.185 9.220 28.035 ;
-      RECT 9.520 25.365 9.730 28.035 ;
-      RECT 10.030 25.775 10.240 28.035 ;
-      RECT 10.540 25.365 10.750 28.035 ;
-      RECT 11.050 25.365 11.260 28.035 ;
-      RECT 6.715 28.215 6.925 28.785 ;
-      RECT 7.270 42.545 7.480 44.935 ;
-      RECT 8.150 42.545 8.360 44.935 ;
-      RECT 9.030 42.545 9.240 44.935 ;
-      RECT 9.910 42.545 10.120 44.935 ;
-      RECT 10.790 42.545 11.000 44.935 ;
-      RECT 11.670 42.545 11.880 44.935 ;
-      RECT 12.550 42.545 12.760 44.935 ;
-      RECT 13.430 42.545 13.640 44.935 ;
-      RECT 3.940 26.595 4.150 45.345 ;
-      RECT 6.390 42.545 6.600 45.345 ;
-      RECT 7.225 28.215 7.435 28.785 ;
-      RECT 9.775 28.215 9.985 28.785 ;
-      RECT 4.705 10.205 5.005 15.525 ;
-      RECT 12.505 20.540 12.715 22.605 ;
-      RECT 9.025 1.665 9.285 1.925 ;
-      RECT 9.050 1.355 9.260 1.665 ;
-      RECT 5.785 7.975 7.125 8.235 ;
-      RECT 7.945 7.975 9.285 8.235 ;
-      RECT 4.705 0.330 5.005 8.915 ;
-      RECT 4.705 8.915 10.855 9.215 ;
-      RECT 10.555 0.330 10.855 8.915 ;
-      RECT 4.705 0.030 10.855 0.330 ;
-      RECT 5.710 12.050 5.920 12.900 ;
-      RECT 6.590 12.050 6.800 12.900 ;
-      RECT 7.470 11.640 7.680 12.900 ;
-      RECT 8.350 12.050 8.560 12.900 ;
-      RECT 9.230 11.230 9.440 12.900 ;
-      RECT 10.110 12.050 10.320 12.900 ;
-      RECT 10.990 11.230 11.200 12.900 ;
-      RECT 11.870 12.050 12.080 12.900 ;
-      RECT 12.750 11.640 12.960 12.900 ;
-      RECT 13.630 12.050 13.840 12.900 ;
-      RECT 8.790 13.110 9.000 14.090 ;
-      RECT 9.670 13.110 9.880 14.090 ;
-      RECT 10.550 13.110 10.760 14.090 ;
-      RECT 11.430 13.110 11.640 14.090 ;
-      RECT 7.030 13.110 7.240 14.500 ;
-      RECT 7.910 13.110 8.120 14.500 ;
-      RECT 12.310 13.110 12.520 14.500 ;
-      RECT 13.190 13.110 13.400 14.500 ;
-      RECT 6.150 13.110 6.360 14.910 ;
-      RECT 5.785 1.665 6.045 1.925 ;
-      RECT 5.810 0.945 6.020 1.665 ;
-      RECT 0.040 10.820 0.250 17.720 ;
-      RECT 3.550 1.355 3.760 19.770 ;
-      RECT 5.710 17.840 5.920 20.330 ;
-      RECT 6.220 17.840 6.430 20.330 ;
-      RECT 6.730 19.480 6.940 20.330 ;
-      RECT 7.240 18.250 7.450 20.330 ;
-      RECT 7.750 18.250 7.960 20.330 ;
-      RECT 8.470 18.250 8.680 20.330 ;
-      RECT 8.980 18.250 9.190 20.330 ;
-      RECT 9.490 19.480 9.700 20.330 ;
-      RECT 10.000 17.840 10.210 20.330 ;
-      RECT 10.510 17.840 10.720 20.330 ;
-      RECT 11.230 17.840 11.440 20.330 ;
-      RECT 11.740 17.840 11.950 20.330 ;
-      RECT 12.250 17.430 12.460 20.330 ;
-      RECT 12.760 18.250 12.970 20.330 ;
-      RECT 13.270 18.250 13.480 20.330 ;
-      RECT 6.865 1.665 8.205 1.925 ;
-      RECT 6.475 20.540 6.685 21.375 ;
-      RECT 9.745 20.540 9.955 21.375 ;
-      RECT 6.985 20.540 7.195 21.785 ;
-      RECT 9.235 20.540 9.445 21.785 ;
-      RECT 7.495 20.540 7.705 22.195 ;
-      RECT 8.725 20.540 8.935 22.195 ;
-      RECT 11.995 20.540 12.205 22.195 ;
-      RECT 13.015 20.540 13.225 22.195 ;
-      RECT 5.965 20.540 6.175 22.605 ;
-      RECT 10.255 20.540 10.465 22.605 ;
-      RECT 11.485 20.540 11.695 22.605 ;
-      RECT 24.425 10.205 24.725 15.525 ;
-      RECT 16.030 17.840 16.240 20.330 ;
-      RECT 16.750 19.070 16.960 20.625 ;
-      RECT 17.260 19.480 17.470 20.625 ;
-      RECT 17.770 18.660 17.980 20.625 ;
-      RECT 16.250 12.050 16.460 12.900 ;
-      RECT 15.485 13.110 15.695 14.090 ;
-      RECT 19.775 13.110 19.985 14.090 ;
-      RECT 16.760 11.230 16.970 12.900 ;
-      RECT 17.270 11.230 17.480 12.900 ;
-      RECT 17.990 11.230 18.200 12.900 ;
-      RECT 18.500 11.230 18.710 12.900 ;
-      RECT 17.015 13.110 17.225 14.500 ;
-      RECT 14.245 20.540 14.455 22.195 ;
-      RECT 15.265 20.540 15.475 22.195 ;
-      RECT 17.515 20.805 17.725 22.195 ;
-      RECT 18.245 13.110 18.455 14.500 ;
-      RECT 19.010 12.050 19.220 12.900 ;
-      RECT 14.070 13.110 14.280 14.910 ;
-      RECT 19.520 11.640 19.730 12.900 ;
-      RECT 14.755 20.540 14.965 22.605 ;
-      RECT 15.775 20.540 15.985 22.605 ;
-      RECT 17.005 20.805 17.215 22.605 ;
-      RECT 20.030 11.640 20.240 12.900 ;
-      RECT 20.750 11.230 20.960 12.900 ;
-      RECT 21.260 11.640 21.470 12.900 ;
-      RECT 21.770 11.230 21.980 12.900 ;
-      RECT 22.490 12.050 22.700 12.900 ;
-      RECT 23.000 10.820 23.210 12.900 ;
-      RECT 23.510 12.050 23.720 12.900 ;
-      RECT 15.995 13.110 16.205 13.680 ;
-      RECT 16.505 13.110 16.715 13.680 ;
-      RECT 18.755 13.110 18.965 13.680 ;
-      RECT 19.265 13.110 19.475 13.680 ;
-      RECT 21.005 13.110 21.215 13.680 ;
-      RECT 21.515 13.110 21.725 13.680 ;
-      RECT 22.745 13.110 22.955 13.680 ;
-      RECT 23.255 13.110 23.465 13.680 ;
-      RECT 14.510 12.050 14.720 12.900 ;
-      RECT 15.230 11.640 15.440 12.900 ;
-      RECT 15.740 11.640 15.950 12.900 ;
-      RECT 14.500 18.250 14.710 20.330 ;
-      RECT 15.010 17.430 15.220 20.330 ;
-      RECT 15.520 17.840 15.730 20.330 ;
+      RECT 6.625 5.465 16.725 5.765 ;
+      RECT 6.625 0.030 16.725 0.330 ;
+      RECT 6.625 13.235 31.465 13.535 ;
+      RECT 6.625 6.695 31.465 6.995 ;
+      RECT 15.115 21.345 15.325 23.145 ;
+      RECT 15.625 21.345 15.835 23.145 ;
+      RECT 8.065 20.905 8.275 24.785 ;
+      RECT 8.575 20.905 8.785 24.785 ;
+      RECT 9.085 20.905 9.295 24.785 ;
+      RECT 9.595 20.905 9.805 24.785 ;
+      RECT 11.845 20.905 12.055 24.785 ;
+      RECT 12.355 20.905 12.565 24.785 ;
+      RECT 12.865 20.905 13.075 24.785 ;
+      RECT 13.375 20.905 13.585 24.785 ;
+      RECT 0.430 15.595 0.640 25.605 ;
+      RECT 7.555 20.905 7.765 25.605 ;
+      RECT 10.105 20.905 10.315 25.605 ;
+      RECT 11.335 20.905 11.545 25.605 ;
+      RECT 13.885 20.905 14.095 25.605 ;
+      RECT 0.040 0.510 0.250 26.015 ;
+      RECT 17.040 20.905 17.250 26.015 ;
+      RECT 17.920 20.905 18.130 26.015 ;
+      RECT 18.800 20.905 19.010 26.015 ;
+      RECT 19.680 20.905 19.890 26.015 ;
+      RECT 20.560 20.905 20.770 26.015 ;
+      RECT 21.440 20.905 21.650 26.015 ;
+      RECT 22.320 20.905 22.530 26.015 ;
+      RECT 23.200 20.905 23.410 26.015 ;
+      RECT 24.800 20.905 25.010 26.015 ;
+      RECT 25.680 20.905 25.890 26.015 ;
+      RECT 26.560 20.905 26.770 26.015 ;
+      RECT 27.440 20.905 27.650 26.015 ;
+      RECT 6.625 15.005 6.925 26.195 ;
+      RECT 6.625 26.195 28.765 26.495 ;
+      RECT 28.465 15.005 28.765 26.195 ;
+      RECT 6.625 14.705 28.765 15.005 ;
+      RECT 6.625 33.965 26.215 34.265 ;
+      RECT 6.625 27.425 26.215 27.725 ;
+      RECT 1.600 16.415 1.810 37.365 ;
+      RECT 1.990 7.175 2.200 37.365 ;
+      RECT 2.380 16.415 2.590 37.365 ;
+      RECT 15.580 37.895 15.790 39.975 ;
+      RECT 4.720 9.225 4.930 42.250 ;
+      RECT 5.110 7.175 5.320 42.250 ;
+      RECT 5.500 9.225 5.710 42.250 ;
+      RECT 3.160 7.585 3.370 43.890 ;
+      RECT 3.550 7.175 3.760 43.890 ;
+      RECT 3.940 7.585 4.150 43.890 ;
+      RECT 2.770 0.920 2.980 44.300 ;
+      RECT 4.330 0.920 4.540 44.300 ;
+      RECT 5.890 0.920 6.100 44.300 ;
+      RECT 1.210 0.920 1.420 44.710 ;
+      RECT 6.625 44.890 21.985 45.190 ;
+      RECT 6.625 34.955 21.985 35.255 ;
+      RECT 21.685 35.255 21.985 44.890 ;
+      RECT 25.915 27.725 26.215 33.965 ;
+      RECT 18.140 30.605 18.350 31.735 ;
+      RECT 16.380 30.605 16.590 32.965 ;
+      RECT 17.260 30.605 17.470 32.965 ;
+      RECT 19.555 30.605 19.765 32.965 ;
+      RECT 21.085 30.605 21.295 32.965 ;
+      RECT 22.315 30.605 22.525 32.965 ;
+      RECT 23.845 30.605 24.055 32.965 ;
+      RECT 20.065 30.605 20.275 33.785 ;
+      RECT 20.575 30.605 20.785 33.785 ;
+      RECT 22.825 30.605 23.035 33.785 ;
+      RECT 23.335 30.605 23.545 33.785 ;
+      RECT 25.075 31.165 25.285 33.785 ;
+      RECT 15.940 29.545 16.150 30.395 ;
+      RECT 16.820 28.315 17.030 30.395 ;
+      RECT 17.700 29.545 17.910 30.395 ;
+      RECT 18.580 29.545 18.790 30.395 ;
+      RECT 19.300 28.315 19.510 30.395 ;
+      RECT 16.090 37.895 16.300 39.975 ;
+      RECT 16.600 35.435 16.810 39.975 ;
+      RECT 17.110 37.895 17.320 39.975 ;
+      RECT 17.620 37.895 17.830 39.975 ;
+      RECT 18.340 39.125 18.550 39.975 ;
+      RECT 18.850 35.435 19.060 39.975 ;
+      RECT 19.360 39.125 19.570 39.975 ;
+      RECT 20.080 36.255 20.290 40.270 ;
+      RECT 20.590 39.125 20.800 40.270 ;
+      RECT 21.100 36.255 21.310 40.270 ;
+      RECT 19.810 28.315 20.020 30.395 ;
+      RECT 20.320 29.545 20.530 30.395 ;
+      RECT 20.830 28.315 21.040 30.395 ;
+      RECT 21.340 28.315 21.550 30.395 ;
+      RECT 22.060 28.315 22.270 30.395 ;
+      RECT 22.570 28.315 22.780 30.395 ;
+      RECT 15.835 40.185 16.045 43.890 ;
+      RECT 16.345 40.185 16.555 43.890 ;
+      RECT 16.855 40.185 17.065 43.890 ;
+      RECT 17.365 40.185 17.575 43.890 ;
+      RECT 20.335 40.450 20.545 43.890 ;
+      RECT 20.845 40.450 21.055 43.890 ;
+      RECT 23.080 29.545 23.290 30.395 ;
+      RECT 23.590 28.315 23.800 30.395 ;
+      RECT 24.100 28.315 24.310 30.395 ;
+      RECT 24.820 28.315 25.030 30.985 ;
+      RECT 18.595 40.185 18.805 44.710 ;
+      RECT 19.105 40.185 19.315 44.710 ;
+      RECT 25.330 28.315 25.540 30.985 ;
+      RECT 6.625 35.255 6.925 44.890 ;
+      RECT 6.625 27.725 6.925 33.965 ;
+      RECT 13.330 37.895 13.540 39.975 ;
+      RECT 13.840 35.435 14.050 39.975 ;
+      RECT 14.350 37.895 14.560 39.975 ;
+      RECT 14.860 37.895 15.070 39.975 ;
+      RECT 10.380 30.605 10.590 32.965 ;
+      RECT 11.260 30.605 11.470 32.965 ;
+      RECT 14.620 30.605 14.830 32.965 ;
+      RECT 15.500 30.605 15.710 32.965 ;
+      RECT 13.300 29.545 13.510 30.395 ;
+      RECT 14.180 29.545 14.390 30.395 ;
+      RECT 15.060 28.315 15.270 30.395 ;
+      RECT 7.300 29.545 7.510 30.395 ;
+      RECT 8.180 29.545 8.390 30.395 ;
+      RECT 9.060 28.315 9.270 30.395 ;
+      RECT 9.940 29.545 10.150 30.395 ;
+      RECT 10.820 28.315 11.030 30.395 ;
+      RECT 11.700 29.545 11.910 30.395 ;
+      RECT 7.740 30.605 7.950 31.735 ;
+      RECT 8.065 40.185 8.275 42.250 ;
+      RECT 8.575 40.185 8.785 42.250 ;
+      RECT 10.825 40.185 11.035 42.250 ;
+      RECT 11.335 40.185 11.545 42.250 ;
+      RECT 12.140 30.605 12.350 31.735 ;
+      RECT 13.740 30.605 13.950 31.735 ;
+      RECT 12.580 29.545 12.790 30.395 ;
+      RECT 7.555 40.185 7.765 43.890 ;
+      RECT 9.085 40.185 9.295 43.890 ;
+      RECT 10.315 40.185 10.525 43.890 ;
+      RECT 11.845 40.185 12.055 43.890 ;
+      RECT 13.075 40.185 13.285 43.890 ;
+      RECT 13.585 40.185 13.795 43.890 ;
+      RECT 14.095 40.185 14.305 43.890 ;
+      RECT 14.605 40.185 14.815 43.890 ;
+      RECT 8.620 30.605 8.830 32.965 ;
+      RECT 9.500 30.605 9.710 32.965 ;
+      RECT 7.300 37.895 7.510 39.975 ;
+      RECT 7.810 37.895 8.020 39.975 ;
+      RECT 8.320 39.125 8.530 39.975 ;
+      RECT 8.830 37.895 9.040 39.975 ;
+      RECT 9.340 37.895 9.550 39.975 ;
+      RECT 10.060 37.895 10.270 39.975 ;
+      RECT 10.570 37.895 10.780 39.975 ;
+      RECT 0.820 33.495 1.030 44.710 ;
+      RECT 11.080 39.125 11.290 39.975 ;
+      RECT 11.590 37.895 11.800 39.975 ;
+      RECT 12.100 37.895 12.310 39.975 ;
+      RECT 12.820 37.895 13.030 39.975 ;
+      RECT 6.625 6.995 6.925 13.235 ;
+      RECT 6.625 0.330 6.925 5.465 ;
+      RECT 14.245 4.665 15.585 4.925 ;
+      RECT 7.765 1.230 8.025 1.490 ;
+      RECT 7.790 0.510 8.000 1.230 ;
+      RECT 7.300 10.455 7.510 11.895 ;
+      RECT 8.180 10.455 8.390 11.895 ;
+      RECT 9.060 9.225 9.270 11.895 ;
+      RECT 9.940 10.455 10.150 11.895 ;
+      RECT 10.820 9.225 11.030 11.895 ;
+      RECT 11.700 10.455 11.910 11.895 ;
+      RECT 12.580 10.455 12.790 11.895 ;
+      RECT 13.300 10.455 13.510 11.895 ;
+      RECT 14.180 10.455 14.390 11.895 ;
+      RECT 15.060 9.225 15.270 11.895 ;
+      RECT 7.740 12.075 7.950 12.645 ;
+      RECT 12.140 12.075 12.350 12.645 ;
+      RECT 13.740 12.075 13.950 12.645 ;
+      RECT 8.620 12.075 8.830 13.055 ;
+      RECT 9.500 12.075 9.710 13.055 ;
+      RECT 10.380 12.075 10.590 13.055 ;
+      RECT 11.260 12.075 11.470 13.055 ;
+      RECT 14.620 12.075 14.830 13.055 ;
+      RECT 15.500 12.075 15.710 13.055 ;
+      RECT 8.845 1.230 10.185 1.490 ;
+      RECT 7.300 15.595 7.510 20.725 ;
+      RECT 7.810 15.595 8.020 20.725 ;
+      RECT 8.320 18.055 8.530 20.725 ;
+      RECT 8.830 15.595 9.040 20.725 ;
+      RECT 9.340 18.055 9.550 20.725 ;
+      RECT 9.850 15.595 10.060 20.725 ;
+      RECT 10.360 15.595 10.570 20.725 ;
+      RECT 11.080 15.595 11.290 20.725 ;
+      RECT 11.590 15.595 11.800 20.725 ;
+      RECT 12.100 18.055 12.310 20.725 ;
+      RECT 12.610 15.595 12.820 20.725 ;
+      RECT 13.120 18.055 13.330 20.725 ;
+      RECT 13.630 15.595 13.840 20.725 ;
+      RECT 14.140 15.595 14.350 20.725 ;
+      RECT 14.860 16.415 15.070 21.145 ;
+      RECT 15.370 19.285 15.580 21.145 ;
+      RECT 11.005 1.230 12.345 1.490 ;
+      RECT 13.165 1.230 14.505 1.490 ;
+      RECT 15.325 1.230 15.585 1.490 ;
+      RECT 15.350 0.920 15.560 1.230 ;
+      RECT 7.765 4.665 9.105 4.925 ;
+      RECT 9.925 4.665 11.265 4.925 ;
+      RECT 12.085 4.665 13.425 4.925 ;
+      RECT 16.425 0.330 16.725 5.465 ;
+      RECT 31.165 6.995 31.465 13.235 ;
+      RECT 26.120 19.285 26.330 20.725 ;
+      RECT 27.000 15.185 27.210 20.725 ;
+      RECT 27.880 19.285 28.090 20.725 ;
+      RECT 25.740 11.515 25.950 12.645 ;
+      RECT 30.140 11.515 30.350 12.645 ;
+      RECT 15.880 16.415 16.090 21.145 ;
+      RECT 30.580 10.455 30.790 11.305 ;
+      RECT 19.300 10.455 19.510 11.305 ;
+      RECT 20.180 10.455 20.390 11.305 ;
+      RECT 21.060 7.585 21.270 11.305 ;
+      RECT 21.940 10.455 22.150 11.305 ;
+      RECT 22.820 7.585 23.030 11.305 ;
+      RECT 16.380 12.075 16.590 13.055 ;
+      RECT 17.260 12.075 17.470 13.055 ;
+      RECT 20.620 11.515 20.830 13.055 ;
+      RECT 21.500 11.515 21.710 13.055 ;
+      RECT 22.380 11.515 22.590 13.055 ;
+      RECT 23.260 11.515 23.470 13.055 ;
+      RECT 26.620 11.515 26.830 13.055 ;
+      RECT 27.500 11.515 27.710 13.055 ;
+      RECT 28.380 11.515 28.590 13.055 ;
+      RECT 29.260 11.515 29.470 13.055 ;
+      RECT 23.700 10.455 23.910 11.305 ;
+      RECT 24.580 10.455 24.790 11.305 ;
+      RECT 25.300 10.455 25.510 11.305 ;
+      RECT 26.180 10.455 26.390 11.305 ;
+      RECT 27.060 7.585 27.270 11.305 ;
+      RECT 15.940 10.455 16.150 11.895 ;
+      RECT 16.820 9.225 17.030 11.895 ;
+      RECT 17.700 10.455 17.910 11.895 ;
+      RECT 18.580 10.455 18.790 11.895 ;
+      RECT 27.940 10.455 28.150 11.305 ;
+      RECT 28.820 7.585 29.030 11.305 ;
+      RECT 29.700 10.455 29.910 11.305 ;
+      RECT 18.140 12.075 18.350 12.645 ;
+      RECT 19.740 11.515 19.950 12.645 ;
+      RECT 24.140 11.515 24.350 12.645 ;
+      RECT 16.600 19.285 16.810 20.725 ;
+      RECT 17.480 15.595 17.690 20.725 ;
+      RECT 18.360 19.285 18.570 20.725 ;
+      RECT 19.240 15.595 19.450 20.725 ;
+      RECT 20.120 19.285 20.330 20.725 ;
+      RECT 21.000 15.595 21.210 20.725 ;
+      RECT 21.880 19.285 22.090 20.725 ;
+      RECT 22.760 15.595 22.970 20.725 ;
+      RECT 23.640 19.285 23.850 20.725 ;
+      RECT 24.360 19.285 24.570 20.725 ;
+      RECT 25.240 15.185 25.450 20.725 ;
     LAYER Metal2 ;
-      RECT 0.390 0.990 6.060 1.190 ;
-      RECT 3.510 1.400 27.385 1.600 ;
-      RECT 0.000 10.865 23.250 11.065 ;
-      RECT 2.730 11.275 22.020 11.475 ;
-      RECT 3.120 11.685 21.510 11.885 ;
-      RECT 3.510 12.095 23.760 12.295 ;
-      RECT 15.955 13.435 27.385 13.635 ;
-      RECT 3.120 13.845 20.025 14.045 ;
-      RECT 2.730 14.255 18.495 14.455 ;
-      RECT 3.510 14.665 14.320 14.865 ;
-      RECT 0.000 17.475 15.260 17.675 ;
-      RECT 1.170 17.885 16.280 18.085 ;
-      RECT 1.560 18.295 14.750 18.495 ;
-      RECT 1.950 18.705 27.385 18.905 ;
-      RECT 2.340 19.115 27.385 19.315 ;
-      RECT 3.510 19.525 17.510 19.725 ;
-      RECT 3.120 21.130 9.995 21.330 ;
-      RECT 2.730 21.540 9.485 21.740 ;
-      RECT 1.560 21.950 17.765 22.150 ;
-      RECT 1.170 22.360 17.255 22.560 ;
-      RECT 0.780 25.410 11.300 25.610 ;
-      RECT 2.730 25.820 10.280 26.020 ;
-      RECT 3.120 26.230 9.260 26.430 ;
-      RECT 3.900 26.640 27.385 26.840 ;
-      RECT 6.675 28.540 27.385 28.740 ;
-      RECT 7.695 28.950 27.385 29.150 ;
-      RECT 0.780 29.360 11.045 29.560 ;
-      RECT 0.390 32.650 26.120 32.850 ;
-      RECT 0.780 33.060 21.880 33.260 ;
-      RECT 2.730 33.470 11.480 33.670 ;
-      RECT 3.120 33.880 13.240 34.080 ;
-      RECT 3.900 34.290 27.000 34.490 ;
-      RECT 0.390 36.190 26.560 36.390 ;
-      RECT 3.900 36.600 14.560 36.800 ;
-      RECT 1.170 39.890 13.240 40.090 ;
-      RECT 1.560 40.300 11.480 40.500 ;
-      RECT 1.950 40.710 16.740 40.910 ;
-      RECT 2.340 41.120 15.720 41.320 ;
-      RECT 3.900 41.530 16.230 41.730 ;
-      RECT 1.560 43.870 16.485 44.070 ;
-      RECT 1.170 44.280 15.975 44.480 ;
-      RECT 0.390 44.690 13.680 44.890 ;
-      RECT 3.900 45.100 14.560 45.300 ;
+      RECT 0.000 0.555 8.040 0.755 ;
+      RECT 1.170 0.965 30.885 1.165 ;
+      RECT 1.950 7.220 6.920 7.420 ;
+      RECT 3.120 7.630 29.070 7.830 ;
+      RECT 1.950 8.040 6.920 8.240 ;
+      RECT 3.120 8.450 29.070 8.650 ;
+      RECT 1.950 8.860 6.920 9.060 ;
+      RECT 4.680 9.270 17.070 9.470 ;
+      RECT 1.950 9.680 6.920 9.880 ;
+      RECT 4.680 10.090 17.070 10.290 ;
+      RECT 1.950 10.500 30.830 10.700 ;
+      RECT 1.950 12.400 30.885 12.600 ;
+      RECT 0.000 12.810 29.510 13.010 ;
+      RECT 0.000 15.230 27.250 15.430 ;
+      RECT 0.390 15.640 23.010 15.840 ;
+      RECT 1.950 16.050 6.920 16.250 ;
+      RECT 1.560 16.460 30.885 16.660 ;
+      RECT 1.950 16.870 6.920 17.070 ;
+      RECT 1.560 17.280 30.885 17.480 ;
+      RECT 1.950 17.690 6.920 17.890 ;
+      RECT 4.680 18.100 13.370 18.300 ;
+      RECT 1.950 18.510 6.920 18.710 ;
+      RECT 4.680 18.920 13.370 19.120 ;
+      RECT 1.950 19.330 28.130 19.530 ;
+      RECT 1.950 21.670 6.920 21.870 ;
+      RECT 3.120 22.080 15.875 22.280 ;
+      RECT 1.950 22.490 6.920 22.690 ;
+      RECT 3.120 22.900 15.875 23.100 ;
+      RECT 1.950 23.310 6.920 23.510 ;
+      RECT 8.025 23.720 30.885 23.920 ;
+      RECT 1.950 24.130 6.920 24.330 ;
+      RECT 8.025 24.540 30.885 24.740 ;
+      RECT 1.950 24.950 6.920 25.150 ;
+      RECT 0.390 25.360 14.135 25.560 ;
+      RECT 0.000 25.770 27.690 25.970 ;
+      RECT 1.170 27.950 6.920 28.150 ;
+      RECT 4.680 28.360 25.580 28.560 ;
+      RECT 1.170 28.770 6.920 28.970 ;
+      RECT 4.680 29.180 25.580 29.380 ;
+      RECT 1.170 29.590 23.330 29.790 ;
+      RECT 1.170 31.490 18.390 31.690 ;
+      RECT 4.680 31.900 24.095 32.100 ;
+      RECT 1.170 32.310 6.920 32.510 ;
+      RECT 4.680 32.720 24.095 32.920 ;
+      RECT 1.170 33.130 6.920 33.330 ;
+      RECT 0.780 33.540 30.885 33.740 ;
+      RECT 13.800 35.480 19.100 35.680 ;
+      RECT 1.170 35.890 6.920 36.090 ;
+      RECT 1.560 36.300 21.350 36.500 ;
+      RECT 1.170 36.710 6.920 36.910 ;
+      RECT 1.560 37.120 21.350 37.320 ;
+      RECT 1.170 37.530 6.920 37.730 ;
+      RECT 3.120 37.940 17.870 38.140 ;
+      RECT 1.170 38.350 6.920 38.550 ;
+      RECT 3.120 38.760 17.870 38.960 ;
+      RECT 1.170 39.170 20.840 39.370 ;
+      RECT 1.170 40.775 6.920 40.975 ;
+      RECT 4.680 41.185 11.585 41.385 ;
+      RECT 1.170 41.595 6.920 41.795 ;
+      RECT 4.680 42.005 11.585 42.205 ;
+      RECT 1.170 42.415 6.920 42.615 ;
+      RECT 3.120 42.825 21.095 43.025 ;
+      RECT 1.170 43.235 6.920 43.435 ;
+      RECT 3.120 43.645 21.095 43.845 ;
+      RECT 1.170 44.055 6.920 44.255 ;
+      RECT 0.780 44.465 19.355 44.665 ;
   END
 END dr_csl_saff
 

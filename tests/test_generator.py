@@ -294,6 +294,28 @@ def test_equal_pair_shares_centroid(saff_block, pair):
             f"{first} at {block.centroids[first]}, {second} at {block.centroids[second]}"
 
 
+# ---------------------------------------------------------------- routing ---
+def wiring(block, net):
+    """Metal1 and Metal2 area in um2 and the Via1 count of one net."""
+    area = {}
+    for metal in ("Metal1", "Metal2"):
+        area[metal] = sum((r.x1 - r.x0) * (r.y1 - r.y0) for r in block.canvas.on(metal) if r.net == net) / 1e6
+    tracks = [r for r in block.canvas.on("Metal2") if r.net == net]
+    vias = [v for v in block.canvas.on("Via1")
+            if any(t.x0 <= v.x0 and v.x1 <= t.x1 and t.y0 <= v.y0 and v.y1 <= t.y1 for t in tracks)]
+    return area["Metal1"], area["Metal2"], len(vias)
+
+
+@pytest.mark.parametrize("pair", tomllib.loads(SAFF.read_text())["matched"], ids="/".join)
+def test_matched_nets_routed_alike(saff_block, pair):
+    _, _, block = saff_block
+    first, second = (wiring(block, net) for net in pair)
+    assert first[2] > 0
+    assert first[0] == pytest.approx(second[0], abs=1e-6)
+    assert first[1] == pytest.approx(second[1], abs=1e-6)
+    assert first[2] == second[2]
+
+
 @pytest.fixture(scope="module")
 def saff_fingers(built, saff_block):
     _, devices, block = saff_block

@@ -21,7 +21,7 @@ XMN1  OUT  OUTB VSS  VSS  sg13_lv_nmos w=2u    l=0.5u  ng=4
 XMN2  OUTB OUT  VSS  VSS  sg13_lv_nmos w=2u    l=0.5u  ng=4
 XMC1  OUT  CLK  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=2
 XMC2  OUTB CLK  VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=2
-XMC3  OUT  CLK  OUTB VSS  sg13_lv_nmos w=1u    l=0.13u ng=2
+XMC3  OUT  CLK  OUTB VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * ---------------------------------------------------------------- latch -----
 XMPS1 QN   VB   VDD  VDD  sg13_lv_pmos w=2u    l=0.5u  ng=4
