@@ -2,6 +2,7 @@
 # Makefile   deskew-ring build, test and sign-off
 # ============================================================================
 PYTHON ?= python3
+BUILD  ?= build
 CELLS  := dr_csl_saff
 
 .PHONY: all deps cells test pytest signoff benchmark clean
@@ -14,7 +15,7 @@ deps:
 		$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
 cells: deps
-	$(PYTHON) -m deskew_ring $(CELLS)
+	$(PYTHON) -m deskew_ring $(CELLS) --out $(BUILD)
 
 # ---------------------------------------------------------------- check -----
 test: pytest signoff
@@ -29,4 +30,4 @@ benchmark: deps
 	$(PYTHON) tests/bench_build.py
 
 clean:
-	rm -rf build
+	rm -rf $(BUILD)

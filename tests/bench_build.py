@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# bench_build.py   wall time of one dr_csl_saff build
+# bench_build.py   wall time of make for dr_csl_saff
 # ============================================================================
 import subprocess
 import sys
@@ -15,14 +15,14 @@ CELL = "dr_csl_saff"
 def main():
     with tempfile.TemporaryDirectory() as folder:
         start = time.perf_counter()
-        result = subprocess.run([sys.executable, "-m", "deskew_ring", CELL, "--out", folder],
+        result = subprocess.run(["make", "-s", "cells", f"BUILD={folder}"],
                                 cwd=ROOT, capture_output=True, text=True)
         seconds = time.perf_counter() - start
         if result.returncode != 0 or not (Path(folder) / "gds" / f"{CELL}.gds").is_file():
             sys.stderr.write(result.stderr)
             print(f"build {CELL}: failed", file=sys.stderr)
             return 1
-    print(f"build {CELL}: {seconds:.1f} s")
+    print(f"make cells ({CELL}): {seconds:.1f} s")
     return 0
 
 
