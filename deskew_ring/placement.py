@@ -19,14 +19,14 @@ def spread(first, second):
 def pair_order(count_a, count_b):
     """Strips of a matched pair, each a list of 'A' and 'B' fingers.
 
-    Fingers go in units of two that share a drain, so every strip ends on the
-    common source and each side owns the same drain area. Equal counts are
-    drawn as two strips side by side, the second the first with A and B
+    Fingers go in units of two that share a drain, so a strip of units ends
+    on the common source and each side owns the same drain area. Equal counts
+    are drawn as two strips side by side, the second the first with A and B
     swapped (ABBA beside BAAB for four units each, AB beside BA for two), so
     the centroids coincide and each side has one strip end beside a dummy.
-    Two fingers each give the strips AB and BA of single fingers. Unequal
-    counts are interleaved in units as evenly as they allow, and an odd
-    finger goes to a strip end.
+    Two fingers each give the strips AB and BA of single fingers, which end
+    on the two drains. Unequal counts are interleaved in units as evenly as
+    they allow, and an odd finger goes to a strip end.
     """
     if count_a < 1 or count_b < 1:
         raise LayoutError("a pair needs at least one finger on each side")

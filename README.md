@@ -16,7 +16,7 @@ Every port lies on Metal2 at the right edge of the block, and nothing is drawn a
 
 rules/sg13g2_rules.toml holds every rule value that the generators draw, each with the name of the rule in the SG13G2 layout rules and the key under which the kit's KLayout DRC deck reads its value. A test requires each value to equal the deck's. cells/CELL/params.toml gives the devices (model, width, length, fingers and nets) and the floorplan as rows of groups. A group is either a matched pair or a sequence of devices.
 
-The generator draws each transistor as fingers of one width. A matched pair is split into units of two fingers that share a drain, and is drawn as two strips side by side, the second the first with the two devices swapped (AABB beside BBAA for four fingers each, AB beside BA for two). The centroids coincide, every strip ends on the common source and each device has one strip end beside a dummy. Unequal pairs (N + 1 fingers against N) are interleaved in one strip as evenly as their counts allow. Every strip of a pair has a dummy finger at each end, tied to the diffusion it sits beside, so that LVS drops it as shorted.
+The generator draws each transistor as fingers of one width. A matched pair is split into units of two fingers that share a drain, and is drawn as two strips side by side, the second the first with the two devices swapped (AABB beside BBAA for four fingers each, AB beside BA for two). The centroids coincide, and each device has one strip end beside a dummy. A strip of two-finger units ends on the common source, and a strip of single fingers on the two drains. Unequal pairs (N + 1 fingers against N) are interleaved in one strip as evenly as their counts allow. Every strip of a pair has a dummy finger at each end, tied to the diffusion it sits beside, so that LVS drops it as shorted.
 
 Each row sits in a closed, fully contacted tap ring. Terminals reach Metal2 tracks in a channel below each row (diffusions) and above it (gates), and a spine of Metal1 trunks at the left edge joins the channels. The nets of a matched pair (OUT and OUTB, QN and QBN, Q and QB, D and DB) each lie between two rail tracks and two rail trunks, their order alternates from channel to channel, and their stubs, tracks and trunks are drawn to equal lengths with equal via counts. The LEF is written from the same geometry.
 
