@@ -219,9 +219,9 @@ for the plan and stay open in signoff/pending until their benches exist.
      - An offset row for each cell with mismatch off, on the extracted
        netlist at tt and ss, held to ±2 mV beside the sampled rows.
      - The rows csl_offset_nominal and cv_offset_nominal.
-     - Rows written. Not run yet, because the offset benches are not
-       written; saff:spec:csl_offset_nominal and saff:spec:cv_offset_nominal
-       stay open.
+     - Rows written. Not run yet, because the offset benches and the
+       baseline cell are not written; saff:spec:csl_offset_nominal and
+       saff:spec:cv_* stay open.
    * - 3
      - The requirements make ngspice on the klayout-pex netlists at tt and ss
        the proof of Release 1, but the plan (deskew-ring architecture,
