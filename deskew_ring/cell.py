@@ -391,11 +391,11 @@ def build_block(params, devices, rules):
         low = min(min(ys) - track_width // 2 - clear_track, row.bottom - clear)
         high = max(max(ys) + track_width // 2 + clear_track, row.top + clear)
         inner = (-clear, low, row.width + clear, high)
-        reach = rules.nm("LU.a" if kind == "pmos" else "LU.b")
+        tie_reach = rules.nm("LU.a" if kind == "pmos" else "LU.b")
         for x0, y0, x1, y1 in row.actives:
             nearest = min(x0 - inner[0], inner[2] - x1, y0 - inner[1], inner[3] - y1)
-            if max(x1 - x0, y1 - y0) / 2 + nearest > reach:
-                raise LayoutError(f"a {kind} device lies more than {reach} nm from its tap ring")
+            if max(x1 - x0, y1 - y0) / 2 + nearest > tie_reach:
+                raise LayoutError(f"a {kind} device lies more than {tie_reach} nm from its tap ring")
         outer, extent = draw_ring(local, inner, kind, rules)
         if kind == "pmos":
             xs = [a[0] for a in row.actives] + [a[2] for a in row.actives]
