@@ -1,0 +1,137 @@
+# ============================================================================
+# spice.py   ngspice runs of the study benches at SG13G2 corners
+# ============================================================================
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+at\s*=.*)?\s*$")
+ERROR = re.compile(r"error|failed|could not|singular|timestep too small", re.I)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passive: str
+
+
+# ss_cold is a study corner only; signoff carries tt and ss.
+CORNERS = {
+    "tt":      Corner("tt",      "tt", 1.20,  25, "typ"),
+    "ss":      Corner("ss",      "ss", 1.08, 125, "wcs"),
+    "ss_cold": Corner("ss_cold", "ss", 1.08, -40, "wcs"),
+}
+
+
+def corner(name):
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise SpiceError(f"corner {name} is not a study corner ({', '.join(CORNERS)})") from None
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    models = Path(root) / KIT / "libs.tech" / "ngspice"
+    if not (models / "models" / "cornerMOSlv.lib").is_file():
+        raise SpiceError(f"{models}: the kit's ngspice models are missing")
+    return models
+
+
+# ---------------------------------------------------------------- deck ------
+def header(where, seed=None):
+    """Model sections, temperature and supply of one corner; a seed draws mismatch."""
+    models = kit_root() / "models"
+    tail = "_mismatch" if seed is not None else ""
+    lines = [
+        f"* {where.name}: {where.process}, {where.vdd} V, {where.temp} C",
+        f".lib {models}/cornerMOSlv.lib mos_{where.process}{tail}",
+        f".lib {models}/cornerMOShv.lib mos_{where.process}{tail}",
+        f".lib {models}/cornerRES.lib res_{where.passive}{tail}",
+        f".lib {models}/cornerCAP.lib cap_{where.passive}{tail}",
+        f".temp {where.temp}",
+        f".param vdd={where.vdd}",
+    ]
+    if seed is not None:
+        lines.insert(1, f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    osdi = kit_root() / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {osdi / name}")
+    return "\n".join(lines) + "\n"
+
+
+def compose(bench, where, cells=(), seed=None, params=None):
+    """The bench with its title first, then the corner, cells and parameters."""
+    text = Path(bench).read_text()
+    title, _, body = text.partition("\n")
+    if not title.startswith("*"):
+        raise SpiceError(f"{bench}: the first line must be a title comment")
+    parts = [title + "\n", header(where, seed)]
+    for cell in cells:
+        parts.append(f".include {Path(cell).resolve()}\n")
+    for name, value in (params or {}).items():
+        parts.append(f".param {name}={value}\n")
+    parts.append(body)
+    return "".join(parts)
+
+
+# ---------------------------------------------------------------- run -------
+def figures(output, expected=()):
+    """Every 'name = number' line; an unparsed value or a missing name fails."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise SpiceError(f"figure {name} is not a number: {value}") from None
+    missing = [name for name in expected if name.lower() not in found]
+    if missing:
+        raise SpiceError(f"figures missing: {', '.join(missing)}")
+    return found
+
+
+def run(bench, where, folder, cells=(), seed=None, params=None, expected=()):
+    """One ngspice run in its own folder, one thread; returns its figures."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    deck = folder / "run.sp"
+    deck.write_text(compose(bench, where, cells, seed, params))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "run.out").write_text(output)
+    if result.returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exited {result.returncode}")
+    # ngspice echoes the title as 'Circuit: * title', which may hold any word
+    bad = [line for line in output.splitlines()
+           if ERROR.search(line) and "warning" not in line.lower() and not line.startswith("Circuit:")]
+    if bad:
+        raise SpiceError(f"{folder}: {bad[0].strip()}")
+    return figures(output, expected)
