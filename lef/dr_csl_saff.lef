@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO dr_csl_saff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 31.705 BY 45.220 ;
+  SIZE 33.785 BY 49.960 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 30.885 33.540 31.705 33.740 ;
+        RECT 32.965 37.985 33.785 38.185 ;
     END
   END CLK
   PIN D
@@ -20,7 +20,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 30.885 24.540 31.705 24.740 ;
+        RECT 32.965 29.245 33.785 29.445 ;
     END
   END D
   PIN DB
@@ -28,7 +28,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 30.885 23.720 31.705 23.920 ;
+        RECT 32.965 28.425 33.785 28.625 ;
     END
   END DB
   PIN Q
@@ -36,7 +36,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 30.885 17.280 31.705 17.480 ;
+        RECT 32.965 22.285 33.785 22.485 ;
     END
   END Q
   PIN QB
@@ -44,7 +44,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 30.885 16.460 31.705 16.660 ;
+        RECT 32.965 21.465 33.785 21.665 ;
     END
   END QB
   PIN VDD
@@ -53,7 +53,7 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 30.885 12.400 31.705 12.600 ;
+        RECT 32.965 15.765 33.785 15.965 ;
     END
   END VDD
   PIN VSS
@@ -62,327 +62,355 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 30.885 0.965 31.705 1.165 ;
+        RECT 32.965 0.965 33.785 1.165 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 6.625 5.465 16.725 5.765 ;
-      RECT 6.625 0.030 16.725 0.330 ;
-      RECT 6.625 13.235 31.465 13.535 ;
-      RECT 6.625 6.695 31.465 6.995 ;
-      RECT 15.115 21.345 15.325 23.145 ;
-      RECT 15.625 21.345 15.835 23.145 ;
-      RECT 8.065 20.905 8.275 24.785 ;
-      RECT 8.575 20.905 8.785 24.785 ;
-      RECT 9.085 20.905 9.295 24.785 ;
-      RECT 9.595 20.905 9.805 24.785 ;
-      RECT 11.845 20.905 12.055 24.785 ;
-      RECT 12.355 20.905 12.565 24.785 ;
-      RECT 12.865 20.905 13.075 24.785 ;
-      RECT 13.375 20.905 13.585 24.785 ;
-      RECT 0.430 15.595 0.640 25.605 ;
-      RECT 7.555 20.905 7.765 25.605 ;
-      RECT 10.105 20.905 10.315 25.605 ;
-      RECT 11.335 20.905 11.545 25.605 ;
-      RECT 13.885 20.905 14.095 25.605 ;
-      RECT 0.040 0.510 0.250 26.015 ;
-      RECT 17.040 20.905 17.250 26.015 ;
-      RECT 17.920 20.905 18.130 26.015 ;
-      RECT 18.800 20.905 19.010 26.015 ;
-      RECT 19.680 20.905 19.890 26.015 ;
-      RECT 20.560 20.905 20.770 26.015 ;
-      RECT 21.440 20.905 21.650 26.015 ;
-      RECT 22.320 20.905 22.530 26.015 ;
-      RECT 23.200 20.905 23.410 26.015 ;
-      RECT 24.800 20.905 25.010 26.015 ;
-      RECT 25.680 20.905 25.890 26.015 ;
-      RECT 26.560 20.905 26.770 26.015 ;
-      RECT 27.440 20.905 27.650 26.015 ;
-      RECT 6.625 15.005 6.925 26.195 ;
-      RECT 6.625 26.195 28.765 26.495 ;
-      RECT 28.465 15.005 28.765 26.195 ;
-      RECT 6.625 14.705 28.765 15.005 ;
-      RECT 6.625 33.965 26.215 34.265 ;
-      RECT 6.625 27.425 26.215 27.725 ;
-      RECT 1.600 16.415 1.810 37.365 ;
-      RECT 1.990 7.175 2.200 37.365 ;
-      RECT 2.380 16.415 2.590 37.365 ;
-      RECT 15.580 37.895 15.790 39.975 ;
-      RECT 4.720 9.225 4.930 42.250 ;
-      RECT 5.110 7.175 5.320 42.250 ;
-      RECT 5.500 9.225 5.710 42.250 ;
-      RECT 3.160 7.585 3.370 43.890 ;
-      RECT 3.550 7.175 3.760 43.890 ;
-      RECT 3.940 7.585 4.150 43.890 ;
-      RECT 2.770 0.920 2.980 44.300 ;
-      RECT 4.330 0.920 4.540 44.300 ;
-      RECT 5.890 0.920 6.100 44.300 ;
-      RECT 1.210 0.920 1.420 44.710 ;
-      RECT 6.625 44.890 21.985 45.190 ;
-      RECT 6.625 34.955 21.985 35.255 ;
-      RECT 21.685 35.255 21.985 44.890 ;
-      RECT 25.915 27.725 26.215 33.965 ;
-      RECT 18.140 30.605 18.350 31.735 ;
-      RECT 16.380 30.605 16.590 32.965 ;
-      RECT 17.260 30.605 17.470 32.965 ;
-      RECT 19.555 30.605 19.765 32.965 ;
-      RECT 21.085 30.605 21.295 32.965 ;
-      RECT 22.315 30.605 22.525 32.965 ;
-      RECT 23.845 30.605 24.055 32.965 ;
-      RECT 20.065 30.605 20.275 33.785 ;
-      RECT 20.575 30.605 20.785 33.785 ;
-      RECT 22.825 30.605 23.035 33.785 ;
-      RECT 23.335 30.605 23.545 33.785 ;
-      RECT 25.075 31.165 25.285 33.785 ;
-      RECT 15.940 29.545 16.150 30.395 ;
-      RECT 16.820 28.315 17.030 30.395 ;
-      RECT 17.700 29.545 17.910 30.395 ;
-      RECT 18.580 29.545 18.790 30.395 ;
-      RECT 19.300 28.315 19.510 30.395 ;
-      RECT 16.090 37.895 16.300 39.975 ;
-      RECT 16.600 35.435 16.810 39.975 ;
-      RECT 17.110 37.895 17.320 39.975 ;
-      RECT 17.620 37.895 17.830 39.975 ;
-      RECT 18.340 39.125 18.550 39.975 ;
-      RECT 18.850 35.435 19.060 39.975 ;
-      RECT 19.360 39.125 19.570 39.975 ;
-      RECT 20.080 36.255 20.290 40.270 ;
-      RECT 20.590 39.125 20.800 40.270 ;
-      RECT 21.100 36.255 21.310 40.270 ;
-      RECT 19.810 28.315 20.020 30.395 ;
-      RECT 20.320 29.545 20.530 30.395 ;
-      RECT 20.830 28.315 21.040 30.395 ;
-      RECT 21.340 28.315 21.550 30.395 ;
-      RECT 22.060 28.315 22.270 30.395 ;
-      RECT 22.570 28.315 22.780 30.395 ;
-      RECT 15.835 40.185 16.045 43.890 ;
-      RECT 16.345 40.185 16.555 43.890 ;
-      RECT 16.855 40.185 17.065 43.890 ;
-      RECT 17.365 40.185 17.575 43.890 ;
-      RECT 20.335 40.450 20.545 43.890 ;
-      RECT 20.845 40.450 21.055 43.890 ;
-      RECT 23.080 29.545 23.290 30.395 ;
-      RECT 23.590 28.315 23.800 30.395 ;
-      RECT 24.100 28.315 24.310 30.395 ;
-      RECT 24.820 28.315 25.030 30.985 ;
-      RECT 18.595 40.185 18.805 44.710 ;
-      RECT 19.105 40.185 19.315 44.710 ;
-      RECT 25.330 28.315 25.540 30.985 ;
-      RECT 6.625 35.255 6.925 44.890 ;
-      RECT 6.625 27.725 6.925 33.965 ;
-      RECT 13.330 37.895 13.540 39.975 ;
-      RECT 13.840 35.435 14.050 39.975 ;
-      RECT 14.350 37.895 14.560 39.975 ;
-      RECT 14.860 37.895 15.070 39.975 ;
-      RECT 10.380 30.605 10.590 32.965 ;
-      RECT 11.260 30.605 11.470 32.965 ;
-      RECT 14.620 30.605 14.830 32.965 ;
-      RECT 15.500 30.605 15.710 32.965 ;
-      RECT 13.300 29.545 13.510 30.395 ;
-      RECT 14.180 29.545 14.390 30.395 ;
-      RECT 15.060 28.315 15.270 30.395 ;
-      RECT 7.300 29.545 7.510 30.395 ;
-      RECT 8.180 29.545 8.390 30.395 ;
-      RECT 9.060 28.315 9.270 30.395 ;
-      RECT 9.940 29.545 10.150 30.395 ;
-      RECT 10.820 28.315 11.030 30.395 ;
-      RECT 11.700 29.545 11.910 30.395 ;
-      RECT 7.740 30.605 7.950 31.735 ;
-      RECT 8.065 40.185 8.275 42.250 ;
-      RECT 8.575 40.185 8.785 42.250 ;
-      RECT 10.825 40.185 11.035 42.250 ;
-      RECT 11.335 40.185 11.545 42.250 ;
-      RECT 12.140 30.605 12.350 31.735 ;
-      RECT 13.740 30.605 13.950 31.735 ;
-      RECT 12.580 29.545 12.790 30.395 ;
-      RECT 7.555 40.185 7.765 43.890 ;
-      RECT 9.085 40.185 9.295 43.890 ;
-      RECT 10.315 40.185 10.525 43.890 ;
-      RECT 11.845 40.185 12.055 43.890 ;
-      RECT 13.075 40.185 13.285 43.890 ;
-      RECT 13.585 40.185 13.795 43.890 ;
-      RECT 14.095 40.185 14.305 43.890 ;
-      RECT 14.605 40.185 14.815 43.890 ;
-      RECT 8.620 30.605 8.830 32.965 ;
-      RECT 9.500 30.605 9.710 32.965 ;
-      RECT 7.300 37.895 7.510 39.975 ;
-      RECT 7.810 37.895 8.020 39.975 ;
-      RECT 8.320 39.125 8.530 39.975 ;
-      RECT 8.830 37.895 9.040 39.975 ;
-      RECT 9.340 37.895 9.550 39.975 ;
-      RECT 10.060 37.895 10.270 39.975 ;
-      RECT 10.570 37.895 10.780 39.975 ;
-      RECT 0.820 33.495 1.030 44.710 ;
-      RECT 11.080 39.125 11.290 39.975 ;
-      RECT 11.590 37.895 11.800 39.975 ;
-      RECT 12.100 37.895 12.310 39.975 ;
-      RECT 12.820 37.895 13.030 39.975 ;
-      RECT 6.625 6.995 6.925 13.235 ;
-      RECT 6.625 0.330 6.925 5.465 ;
-      RECT 14.245 4.665 15.585 4.925 ;
+      RECT 6.625 18.240 33.545 18.540 ;
+      RECT 6.625 10.320 33.545 10.620 ;
+      RECT 16.600 24.290 16.810 25.460 ;
+      RECT 17.280 20.600 17.490 25.460 ;
+      RECT 17.960 24.290 18.170 25.460 ;
+      RECT 18.640 20.600 18.850 25.460 ;
+      RECT 19.320 24.290 19.530 25.460 ;
+      RECT 20.000 20.600 20.210 25.460 ;
+      RECT 20.680 24.290 20.890 25.460 ;
+      RECT 21.360 20.600 21.570 25.460 ;
+      RECT 22.040 24.290 22.250 25.460 ;
+      RECT 22.720 20.600 22.930 25.460 ;
+      RECT 23.400 24.290 23.610 25.460 ;
+      RECT 24.080 20.600 24.290 25.460 ;
+      RECT 24.760 24.290 24.970 25.460 ;
+      RECT 25.440 20.600 25.650 25.460 ;
+      RECT 26.120 24.290 26.330 25.460 ;
+      RECT 26.840 24.290 27.050 25.460 ;
+      RECT 27.520 20.190 27.730 25.460 ;
+      RECT 28.200 24.290 28.410 25.460 ;
+      RECT 7.300 20.600 7.510 25.730 ;
+      RECT 7.810 20.600 8.020 25.730 ;
+      RECT 8.320 23.060 8.530 25.730 ;
+      RECT 8.830 20.600 9.040 25.730 ;
+      RECT 9.340 23.060 9.550 25.730 ;
+      RECT 9.850 20.600 10.060 25.730 ;
+      RECT 10.360 20.600 10.570 25.730 ;
+      RECT 11.080 20.600 11.290 25.730 ;
+      RECT 11.590 20.600 11.800 25.730 ;
+      RECT 12.100 23.060 12.310 25.730 ;
+      RECT 12.610 20.600 12.820 25.730 ;
+      RECT 13.120 23.060 13.330 25.730 ;
+      RECT 13.630 20.600 13.840 25.730 ;
+      RECT 14.140 20.600 14.350 25.730 ;
+      RECT 14.860 21.420 15.070 25.830 ;
+      RECT 15.370 24.290 15.580 25.830 ;
+      RECT 15.880 21.420 16.090 25.830 ;
+      RECT 0.430 20.600 0.640 30.310 ;
+      RECT 0.040 0.510 0.250 30.720 ;
+      RECT 6.625 20.010 6.925 30.900 ;
+      RECT 6.625 30.900 29.085 31.200 ;
+      RECT 28.785 20.010 29.085 30.900 ;
+      RECT 6.625 19.710 29.085 20.010 ;
+      RECT 16.645 35.180 16.855 37.410 ;
+      RECT 6.625 38.410 21.775 38.710 ;
+      RECT 6.625 32.130 21.775 32.430 ;
+      RECT 1.600 21.420 1.810 41.810 ;
+      RECT 1.990 10.800 2.200 41.810 ;
+      RECT 2.380 21.420 2.590 41.810 ;
+      RECT 16.600 39.880 16.810 44.320 ;
+      RECT 4.720 12.850 4.930 46.990 ;
+      RECT 5.110 10.800 5.320 46.990 ;
+      RECT 5.500 12.850 5.710 46.990 ;
+      RECT 3.160 11.210 3.370 48.630 ;
+      RECT 3.550 10.800 3.760 48.630 ;
+      RECT 3.940 11.210 4.150 48.630 ;
+      RECT 2.770 0.920 2.980 49.040 ;
+      RECT 4.330 0.920 4.540 49.040 ;
+      RECT 5.890 0.920 6.100 49.040 ;
+      RECT 1.210 0.920 1.420 49.450 ;
+      RECT 6.625 49.630 21.475 49.930 ;
+      RECT 6.625 39.400 21.475 39.700 ;
+      RECT 21.175 39.700 21.475 49.630 ;
+      RECT 21.475 32.430 21.775 38.410 ;
+      RECT 17.620 33.020 17.830 35.000 ;
+      RECT 18.130 33.020 18.340 35.000 ;
+      RECT 18.640 34.250 18.850 35.000 ;
+      RECT 19.150 33.020 19.360 35.000 ;
+      RECT 19.660 33.020 19.870 35.000 ;
+      RECT 20.380 33.020 20.590 35.420 ;
+      RECT 20.890 33.020 21.100 35.420 ;
+      RECT 17.620 25.650 17.830 30.720 ;
+      RECT 17.875 35.180 18.085 37.410 ;
+      RECT 19.405 35.180 19.615 37.410 ;
+      RECT 18.385 35.180 18.595 38.230 ;
+      RECT 18.895 35.180 19.105 38.230 ;
+      RECT 20.635 35.610 20.845 38.230 ;
+      RECT 18.300 25.650 18.510 30.720 ;
+      RECT 18.980 25.650 19.190 30.720 ;
+      RECT 19.660 25.650 19.870 30.720 ;
+      RECT 20.340 25.650 20.550 30.720 ;
+      RECT 21.020 25.650 21.230 30.720 ;
+      RECT 17.110 42.340 17.320 44.320 ;
+      RECT 17.620 42.340 17.830 44.320 ;
+      RECT 18.340 43.570 18.550 44.370 ;
+      RECT 18.850 39.880 19.060 44.370 ;
+      RECT 19.570 40.700 19.780 45.010 ;
+      RECT 20.080 43.570 20.290 45.010 ;
+      RECT 20.590 40.700 20.800 45.010 ;
+      RECT 21.700 25.650 21.910 30.720 ;
+      RECT 22.380 25.650 22.590 30.720 ;
+      RECT 23.060 25.650 23.270 30.720 ;
+      RECT 23.740 25.650 23.950 30.720 ;
+      RECT 24.420 25.650 24.630 30.720 ;
+      RECT 25.100 25.650 25.310 30.720 ;
+      RECT 16.855 44.500 17.065 48.630 ;
+      RECT 17.365 44.500 17.575 48.630 ;
+      RECT 19.825 45.190 20.035 48.630 ;
+      RECT 20.335 45.190 20.545 48.630 ;
+      RECT 25.780 25.650 25.990 30.720 ;
+      RECT 27.180 25.650 27.390 30.720 ;
+      RECT 27.860 25.650 28.070 30.720 ;
+      RECT 16.940 25.650 17.150 30.720 ;
+      RECT 18.595 44.550 18.805 49.450 ;
+      RECT 16.900 33.020 17.110 35.000 ;
+      RECT 6.625 32.430 6.925 38.410 ;
+      RECT 6.625 39.700 6.925 49.630 ;
+      RECT 11.335 35.310 11.545 36.180 ;
+      RECT 13.885 35.310 14.095 36.180 ;
+      RECT 8.065 35.310 8.275 37.410 ;
+      RECT 8.575 35.310 8.785 37.410 ;
+      RECT 9.085 35.310 9.295 37.410 ;
+      RECT 9.595 35.310 9.805 37.410 ;
+      RECT 11.845 35.310 12.055 37.410 ;
+      RECT 12.355 35.310 12.565 37.410 ;
+      RECT 12.865 35.310 13.075 37.410 ;
+      RECT 13.375 35.310 13.585 37.410 ;
+      RECT 15.115 35.180 15.325 37.410 ;
+      RECT 11.335 25.910 11.545 30.310 ;
+      RECT 13.885 25.910 14.095 30.310 ;
+      RECT 15.625 26.050 15.835 27.850 ;
+      RECT 15.625 35.180 15.835 38.230 ;
+      RECT 16.135 35.180 16.345 38.230 ;
+      RECT 8.065 25.910 8.275 29.490 ;
+      RECT 8.575 25.910 8.785 29.490 ;
+      RECT 9.085 25.910 9.295 29.490 ;
+      RECT 14.860 33.020 15.070 35.000 ;
+      RECT 15.370 33.020 15.580 35.000 ;
+      RECT 15.880 34.250 16.090 35.000 ;
+      RECT 16.390 33.020 16.600 35.000 ;
+      RECT 12.820 42.340 13.030 44.320 ;
+      RECT 13.330 42.340 13.540 44.320 ;
+      RECT 13.840 39.880 14.050 44.320 ;
+      RECT 14.350 42.340 14.560 44.320 ;
+      RECT 14.860 42.340 15.070 44.320 ;
+      RECT 15.580 42.340 15.790 44.320 ;
+      RECT 16.090 42.340 16.300 44.320 ;
+      RECT 9.595 25.910 9.805 29.490 ;
+      RECT 11.845 25.910 12.055 29.490 ;
+      RECT 12.355 25.910 12.565 29.490 ;
+      RECT 12.865 25.910 13.075 29.490 ;
+      RECT 13.375 25.910 13.585 29.490 ;
+      RECT 7.300 42.340 7.510 44.740 ;
+      RECT 7.810 42.340 8.020 44.740 ;
+      RECT 8.320 43.570 8.530 44.740 ;
+      RECT 8.830 42.340 9.040 44.740 ;
+      RECT 9.340 42.340 9.550 44.740 ;
+      RECT 10.060 42.340 10.270 44.740 ;
+      RECT 10.570 42.340 10.780 44.740 ;
+      RECT 11.080 43.570 11.290 44.740 ;
+      RECT 11.590 42.340 11.800 44.740 ;
+      RECT 12.100 42.340 12.310 44.740 ;
+      RECT 15.115 26.050 15.325 27.850 ;
+      RECT 7.300 34.250 7.510 35.100 ;
+      RECT 7.810 34.250 8.020 35.100 ;
+      RECT 8.320 33.020 8.530 35.100 ;
+      RECT 8.830 34.250 9.040 35.100 ;
+      RECT 9.340 33.020 9.550 35.100 ;
+      RECT 8.065 44.930 8.275 46.990 ;
+      RECT 8.575 44.930 8.785 46.990 ;
+      RECT 10.825 44.930 11.035 46.990 ;
+      RECT 11.335 44.930 11.545 46.990 ;
+      RECT 9.850 34.250 10.060 35.100 ;
+      RECT 10.360 34.250 10.570 35.100 ;
+      RECT 11.080 34.250 11.290 35.100 ;
+      RECT 7.555 44.930 7.765 48.630 ;
+      RECT 9.085 44.930 9.295 48.630 ;
+      RECT 10.315 44.930 10.525 48.630 ;
+      RECT 11.845 44.930 12.055 48.630 ;
+      RECT 13.075 44.500 13.285 48.630 ;
+      RECT 13.585 44.500 13.795 48.630 ;
+      RECT 14.095 44.500 14.305 48.630 ;
+      RECT 14.605 44.500 14.815 48.630 ;
+      RECT 15.835 44.500 16.045 48.630 ;
+      RECT 16.345 44.500 16.555 48.630 ;
+      RECT 11.590 34.250 11.800 35.100 ;
+      RECT 12.100 33.020 12.310 35.100 ;
+      RECT 12.610 34.250 12.820 35.100 ;
+      RECT 13.120 33.020 13.330 35.100 ;
+      RECT 13.630 34.250 13.840 35.100 ;
+      RECT 14.140 34.250 14.350 35.100 ;
+      RECT 7.555 25.910 7.765 30.310 ;
+      RECT 0.820 37.940 1.030 49.450 ;
+      RECT 10.105 25.910 10.315 30.310 ;
+      RECT 7.555 35.310 7.765 36.180 ;
+      RECT 10.105 35.310 10.315 36.180 ;
+      RECT 6.625 10.620 6.925 18.240 ;
+      RECT 13.120 15.440 13.330 18.060 ;
+      RECT 13.800 15.440 14.010 18.060 ;
+      RECT 14.480 15.440 14.690 18.060 ;
+      RECT 15.160 15.440 15.370 18.060 ;
       RECT 7.765 1.230 8.025 1.490 ;
       RECT 7.790 0.510 8.000 1.230 ;
-      RECT 7.300 10.455 7.510 11.895 ;
-      RECT 8.180 10.455 8.390 11.895 ;
-      RECT 9.060 9.225 9.270 11.895 ;
-      RECT 9.940 10.455 10.150 11.895 ;
-      RECT 10.820 9.225 11.030 11.895 ;
-      RECT 11.700 10.455 11.910 11.895 ;
-      RECT 12.580 10.455 12.790 11.895 ;
-      RECT 13.300 10.455 13.510 11.895 ;
-      RECT 14.180 10.455 14.390 11.895 ;
-      RECT 15.060 9.225 15.270 11.895 ;
-      RECT 7.740 12.075 7.950 12.645 ;
-      RECT 12.140 12.075 12.350 12.645 ;
-      RECT 13.740 12.075 13.950 12.645 ;
-      RECT 8.620 12.075 8.830 13.055 ;
-      RECT 9.500 12.075 9.710 13.055 ;
-      RECT 10.380 12.075 10.590 13.055 ;
-      RECT 11.260 12.075 11.470 13.055 ;
-      RECT 14.620 12.075 14.830 13.055 ;
-      RECT 15.500 12.075 15.710 13.055 ;
       RECT 8.845 1.230 10.185 1.490 ;
-      RECT 7.300 15.595 7.510 20.725 ;
-      RECT 7.810 15.595 8.020 20.725 ;
-      RECT 8.320 18.055 8.530 20.725 ;
-      RECT 8.830 15.595 9.040 20.725 ;
-      RECT 9.340 18.055 9.550 20.725 ;
-      RECT 9.850 15.595 10.060 20.725 ;
-      RECT 10.360 15.595 10.570 20.725 ;
-      RECT 11.080 15.595 11.290 20.725 ;
-      RECT 11.590 15.595 11.800 20.725 ;
-      RECT 12.100 18.055 12.310 20.725 ;
-      RECT 12.610 15.595 12.820 20.725 ;
-      RECT 13.120 18.055 13.330 20.725 ;
-      RECT 13.630 15.595 13.840 20.725 ;
-      RECT 14.140 15.595 14.350 20.725 ;
-      RECT 14.860 16.415 15.070 21.145 ;
-      RECT 15.370 19.285 15.580 21.145 ;
       RECT 11.005 1.230 12.345 1.490 ;
       RECT 13.165 1.230 14.505 1.490 ;
       RECT 15.325 1.230 15.585 1.490 ;
       RECT 15.350 0.920 15.560 1.230 ;
-      RECT 7.765 4.665 9.105 4.925 ;
-      RECT 9.925 4.665 11.265 4.925 ;
-      RECT 12.085 4.665 13.425 4.925 ;
-      RECT 16.425 0.330 16.725 5.465 ;
-      RECT 31.165 6.995 31.465 13.235 ;
-      RECT 26.120 19.285 26.330 20.725 ;
-      RECT 27.000 15.185 27.210 20.725 ;
-      RECT 27.880 19.285 28.090 20.725 ;
-      RECT 25.740 11.515 25.950 12.645 ;
-      RECT 30.140 11.515 30.350 12.645 ;
-      RECT 15.880 16.415 16.090 21.145 ;
-      RECT 30.580 10.455 30.790 11.305 ;
-      RECT 19.300 10.455 19.510 11.305 ;
-      RECT 20.180 10.455 20.390 11.305 ;
-      RECT 21.060 7.585 21.270 11.305 ;
-      RECT 21.940 10.455 22.150 11.305 ;
-      RECT 22.820 7.585 23.030 11.305 ;
-      RECT 16.380 12.075 16.590 13.055 ;
-      RECT 17.260 12.075 17.470 13.055 ;
-      RECT 20.620 11.515 20.830 13.055 ;
-      RECT 21.500 11.515 21.710 13.055 ;
-      RECT 22.380 11.515 22.590 13.055 ;
-      RECT 23.260 11.515 23.470 13.055 ;
-      RECT 26.620 11.515 26.830 13.055 ;
-      RECT 27.500 11.515 27.710 13.055 ;
-      RECT 28.380 11.515 28.590 13.055 ;
-      RECT 29.260 11.515 29.470 13.055 ;
-      RECT 23.700 10.455 23.910 11.305 ;
-      RECT 24.580 10.455 24.790 11.305 ;
-      RECT 25.300 10.455 25.510 11.305 ;
-      RECT 26.180 10.455 26.390 11.305 ;
-      RECT 27.060 7.585 27.270 11.305 ;
-      RECT 15.940 10.455 16.150 11.895 ;
-      RECT 16.820 9.225 17.030 11.895 ;
-      RECT 17.700 10.455 17.910 11.895 ;
-      RECT 18.580 10.455 18.790 11.895 ;
-      RECT 27.940 10.455 28.150 11.305 ;
-      RECT 28.820 7.585 29.030 11.305 ;
-      RECT 29.700 10.455 29.910 11.305 ;
-      RECT 18.140 12.075 18.350 12.645 ;
-      RECT 19.740 11.515 19.950 12.645 ;
-      RECT 24.140 11.515 24.350 12.645 ;
-      RECT 16.600 19.285 16.810 20.725 ;
-      RECT 17.480 15.595 17.690 20.725 ;
-      RECT 18.360 19.285 18.570 20.725 ;
-      RECT 19.240 15.595 19.450 20.725 ;
-      RECT 20.120 19.285 20.330 20.725 ;
-      RECT 21.000 15.595 21.210 20.725 ;
-      RECT 21.880 19.285 22.090 20.725 ;
-      RECT 22.760 15.595 22.970 20.725 ;
-      RECT 23.640 19.285 23.850 20.725 ;
-      RECT 24.360 19.285 24.570 20.725 ;
-      RECT 25.240 15.185 25.450 20.725 ;
+      RECT 7.765 8.290 9.105 8.550 ;
+      RECT 9.925 8.290 11.265 8.550 ;
+      RECT 12.085 8.290 13.425 8.550 ;
+      RECT 14.245 8.290 15.585 8.550 ;
+      RECT 6.625 0.330 6.925 9.090 ;
+      RECT 6.625 9.090 16.725 9.390 ;
+      RECT 16.425 0.330 16.725 9.090 ;
+      RECT 6.625 0.030 16.725 0.330 ;
+      RECT 7.300 14.080 7.510 15.250 ;
+      RECT 7.980 14.080 8.190 15.250 ;
+      RECT 8.660 12.850 8.870 15.250 ;
+      RECT 9.340 14.080 9.550 15.250 ;
+      RECT 10.020 12.850 10.230 15.250 ;
+      RECT 10.700 14.080 10.910 15.250 ;
+      RECT 11.380 14.080 11.590 15.250 ;
+      RECT 12.100 14.080 12.310 15.250 ;
+      RECT 12.780 14.080 12.990 15.250 ;
+      RECT 13.460 12.850 13.670 15.250 ;
+      RECT 14.140 14.080 14.350 15.250 ;
+      RECT 14.820 12.850 15.030 15.250 ;
+      RECT 15.500 14.080 15.710 15.250 ;
+      RECT 16.180 14.080 16.390 15.250 ;
+      RECT 7.640 15.440 7.850 16.010 ;
+      RECT 11.040 15.440 11.250 16.010 ;
+      RECT 12.440 15.440 12.650 16.010 ;
+      RECT 15.840 15.440 16.050 16.010 ;
+      RECT 8.320 15.440 8.530 18.060 ;
+      RECT 9.000 15.440 9.210 18.060 ;
+      RECT 9.680 15.440 9.890 18.060 ;
+      RECT 10.360 15.440 10.570 18.060 ;
+      RECT 33.245 10.620 33.545 18.240 ;
+      RECT 25.100 14.080 25.310 15.250 ;
+      RECT 25.780 14.080 25.990 15.250 ;
+      RECT 26.500 11.210 26.710 15.250 ;
+      RECT 27.180 11.210 27.390 15.250 ;
+      RECT 27.860 14.080 28.070 15.250 ;
+      RECT 28.540 11.210 28.750 15.250 ;
+      RECT 29.220 11.210 29.430 15.250 ;
+      RECT 29.940 11.210 30.150 15.250 ;
+      RECT 30.620 11.210 30.830 15.250 ;
+      RECT 31.300 14.080 31.510 15.250 ;
+      RECT 31.980 11.210 32.190 15.250 ;
+      RECT 32.660 11.210 32.870 15.250 ;
+      RECT 16.900 14.080 17.110 15.250 ;
+      RECT 17.580 14.080 17.790 15.250 ;
+      RECT 18.260 11.210 18.470 15.250 ;
+      RECT 18.940 14.080 19.150 15.250 ;
+      RECT 17.240 15.440 17.450 16.010 ;
+      RECT 20.640 15.440 20.850 16.010 ;
+      RECT 22.040 15.440 22.250 16.010 ;
+      RECT 25.440 15.440 25.650 16.010 ;
+      RECT 26.840 15.440 27.050 17.240 ;
+      RECT 28.880 15.440 29.090 17.240 ;
+      RECT 30.280 15.440 30.490 17.240 ;
+      RECT 32.320 15.440 32.530 17.240 ;
+      RECT 19.620 11.210 19.830 15.250 ;
+      RECT 20.300 14.080 20.510 15.250 ;
+      RECT 20.980 14.080 21.190 15.250 ;
+      RECT 21.700 14.080 21.910 15.250 ;
+      RECT 22.380 14.080 22.590 15.250 ;
+      RECT 23.060 11.210 23.270 15.250 ;
+      RECT 23.740 14.080 23.950 15.250 ;
+      RECT 24.420 11.210 24.630 15.250 ;
+      RECT 17.920 15.440 18.130 18.060 ;
+      RECT 18.600 15.440 18.810 18.060 ;
+      RECT 19.280 15.440 19.490 18.060 ;
+      RECT 19.960 15.440 20.170 18.060 ;
+      RECT 22.720 15.440 22.930 18.060 ;
+      RECT 23.400 15.440 23.610 18.060 ;
+      RECT 24.080 15.440 24.290 18.060 ;
+      RECT 24.760 15.440 24.970 18.060 ;
+      RECT 27.520 15.440 27.730 18.060 ;
+      RECT 28.200 15.440 28.410 18.060 ;
+      RECT 30.960 15.440 31.170 18.060 ;
+      RECT 31.640 15.440 31.850 18.060 ;
     LAYER Metal2 ;
       RECT 0.000 0.555 8.040 0.755 ;
-      RECT 1.170 0.965 30.885 1.165 ;
-      RECT 1.950 7.220 6.920 7.420 ;
-      RECT 3.120 7.630 29.070 7.830 ;
-      RECT 1.950 8.040 6.920 8.240 ;
-      RECT 3.120 8.450 29.070 8.650 ;
-      RECT 1.950 8.860 6.920 9.060 ;
-      RECT 4.680 9.270 17.070 9.470 ;
-      RECT 1.950 9.680 6.920 9.880 ;
-      RECT 4.680 10.090 17.070 10.290 ;
-      RECT 1.950 10.500 30.830 10.700 ;
-      RECT 1.950 12.400 30.885 12.600 ;
-      RECT 0.000 12.810 29.510 13.010 ;
-      RECT 0.000 15.230 27.250 15.430 ;
-      RECT 0.390 15.640 23.010 15.840 ;
-      RECT 1.950 16.050 6.920 16.250 ;
-      RECT 1.560 16.460 30.885 16.660 ;
-      RECT 1.950 16.870 6.920 17.070 ;
-      RECT 1.560 17.280 30.885 17.480 ;
-      RECT 1.950 17.690 6.920 17.890 ;
-      RECT 4.680 18.100 13.370 18.300 ;
-      RECT 1.950 18.510 6.920 18.710 ;
-      RECT 4.680 18.920 13.370 19.120 ;
-      RECT 1.950 19.330 28.130 19.530 ;
-      RECT 1.950 21.670 6.920 21.870 ;
-      RECT 3.120 22.080 15.875 22.280 ;
-      RECT 1.950 22.490 6.920 22.690 ;
-      RECT 3.120 22.900 15.875 23.100 ;
-      RECT 1.950 23.310 6.920 23.510 ;
-      RECT 8.025 23.720 30.885 23.920 ;
-      RECT 1.950 24.130 6.920 24.330 ;
-      RECT 8.025 24.540 30.885 24.740 ;
-      RECT 1.950 24.950 6.920 25.150 ;
-      RECT 0.390 25.360 14.135 25.560 ;
-      RECT 0.000 25.770 27.690 25.970 ;
-      RECT 1.170 27.950 6.920 28.150 ;
-      RECT 4.680 28.360 25.580 28.560 ;
-      RECT 1.170 28.770 6.920 28.970 ;
-      RECT 4.680 29.180 25.580 29.380 ;
-      RECT 1.170 29.590 23.330 29.790 ;
-      RECT 1.170 31.490 18.390 31.690 ;
-      RECT 4.680 31.900 24.095 32.100 ;
-      RECT 1.170 32.310 6.920 32.510 ;
-      RECT 4.680 32.720 24.095 32.920 ;
-      RECT 1.170 33.130 6.920 33.330 ;
-      RECT 0.780 33.540 30.885 33.740 ;
-      RECT 13.800 35.480 19.100 35.680 ;
-      RECT 1.170 35.890 6.920 36.090 ;
-      RECT 1.560 36.300 21.350 36.500 ;
-      RECT 1.170 36.710 6.920 36.910 ;
-      RECT 1.560 37.120 21.350 37.320 ;
-      RECT 1.170 37.530 6.920 37.730 ;
-      RECT 3.120 37.940 17.870 38.140 ;
-      RECT 1.170 38.350 6.920 38.550 ;
-      RECT 3.120 38.760 17.870 38.960 ;
-      RECT 1.170 39.170 20.840 39.370 ;
-      RECT 1.170 40.775 6.920 40.975 ;
-      RECT 4.680 41.185 11.585 41.385 ;
-      RECT 1.170 41.595 6.920 41.795 ;
-      RECT 4.680 42.005 11.585 42.205 ;
-      RECT 1.170 42.415 6.920 42.615 ;
-      RECT 3.120 42.825 21.095 43.025 ;
-      RECT 1.170 43.235 6.920 43.435 ;
-      RECT 3.120 43.645 21.095 43.845 ;
-      RECT 1.170 44.055 6.920 44.255 ;
-      RECT 0.780 44.465 19.355 44.665 ;
+      RECT 1.170 0.965 32.965 1.165 ;
+      RECT 1.950 10.845 6.920 11.045 ;
+      RECT 3.120 11.255 32.910 11.455 ;
+      RECT 1.950 11.665 6.920 11.865 ;
+      RECT 3.120 12.075 32.910 12.275 ;
+      RECT 1.950 12.485 6.920 12.685 ;
+      RECT 4.680 12.895 15.070 13.095 ;
+      RECT 1.950 13.305 6.920 13.505 ;
+      RECT 4.680 13.715 15.070 13.915 ;
+      RECT 1.950 14.125 31.550 14.325 ;
+      RECT 1.950 15.765 32.965 15.965 ;
+      RECT 3.120 16.175 32.570 16.375 ;
+      RECT 1.950 16.585 6.920 16.785 ;
+      RECT 3.120 16.995 32.570 17.195 ;
+      RECT 1.950 17.405 6.920 17.605 ;
+      RECT 0.000 17.815 31.890 18.015 ;
+      RECT 0.000 20.235 27.770 20.435 ;
+      RECT 0.390 20.645 25.690 20.845 ;
+      RECT 1.950 21.055 6.920 21.255 ;
+      RECT 1.560 21.465 32.965 21.665 ;
+      RECT 1.950 21.875 6.920 22.075 ;
+      RECT 1.560 22.285 32.965 22.485 ;
+      RECT 1.950 22.695 6.920 22.895 ;
+      RECT 4.680 23.105 13.370 23.305 ;
+      RECT 1.950 23.515 6.920 23.715 ;
+      RECT 4.680 23.925 13.370 24.125 ;
+      RECT 1.950 24.335 28.450 24.535 ;
+      RECT 1.950 26.375 6.920 26.575 ;
+      RECT 3.120 26.785 15.875 26.985 ;
+      RECT 1.950 27.195 6.920 27.395 ;
+      RECT 3.120 27.605 15.875 27.805 ;
+      RECT 1.950 28.015 6.920 28.215 ;
+      RECT 8.025 28.425 32.965 28.625 ;
+      RECT 1.950 28.835 6.920 29.035 ;
+      RECT 8.025 29.245 32.965 29.445 ;
+      RECT 1.950 29.655 6.920 29.855 ;
+      RECT 0.390 30.065 14.135 30.265 ;
+      RECT 0.000 30.475 28.110 30.675 ;
+      RECT 1.170 32.655 6.920 32.855 ;
+      RECT 4.680 33.065 21.140 33.265 ;
+      RECT 1.170 33.475 6.920 33.675 ;
+      RECT 4.680 33.885 21.140 34.085 ;
+      RECT 1.170 34.295 18.890 34.495 ;
+      RECT 1.170 35.935 14.135 36.135 ;
+      RECT 4.680 36.345 19.655 36.545 ;
+      RECT 1.170 36.755 6.920 36.955 ;
+      RECT 4.680 37.165 19.655 37.365 ;
+      RECT 1.170 37.575 6.920 37.775 ;
+      RECT 0.780 37.985 32.965 38.185 ;
+      RECT 13.800 39.925 19.100 40.125 ;
+      RECT 1.170 40.335 6.920 40.535 ;
+      RECT 1.560 40.745 20.840 40.945 ;
+      RECT 1.170 41.155 6.920 41.355 ;
+      RECT 1.560 41.565 20.840 41.765 ;
+      RECT 1.170 41.975 6.920 42.175 ;
+      RECT 3.120 42.385 17.870 42.585 ;
+      RECT 1.170 42.795 6.920 42.995 ;
+      RECT 3.120 43.205 17.870 43.405 ;
+      RECT 1.170 43.615 20.330 43.815 ;
+      RECT 1.170 45.515 6.920 45.715 ;
+      RECT 4.680 45.925 11.585 46.125 ;
+      RECT 1.170 46.335 6.920 46.535 ;
+      RECT 4.680 46.745 11.585 46.945 ;
+      RECT 1.170 47.155 6.920 47.355 ;
+      RECT 3.120 47.565 20.585 47.765 ;
+      RECT 1.170 47.975 6.920 48.175 ;
+      RECT 3.120 48.385 20.585 48.585 ;
+      RECT 1.170 48.795 6.920 48.995 ;
+      RECT 0.780 49.205 18.845 49.405 ;
   END
 END dr_csl_saff
 
