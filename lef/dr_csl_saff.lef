@@ -209,33 +209,33 @@ MACRO dr_csl_saff
       RECT 12.355 25.910 12.565 29.490 ;
       RECT 12.865 25.910 13.075 29.490 ;
       RECT 13.375 25.910 13.585 29.490 ;
-      RECT 7.300 42.340 7.510 44.740 ;
-      RECT 7.810 42.340 8.020 44.740 ;
-      RECT 8.320 43.570 8.530 44.740 ;
-      RECT 8.830 42.340 9.040 44.740 ;
-      RECT 9.340 42.340 9.550 44.740 ;
-      RECT 10.060 42.340 10.270 44.740 ;
-      RECT 10.570 42.340 10.780 44.740 ;
-      RECT 11.080 43.570 11.290 44.740 ;
-      RECT 11.590 42.340 11.800 44.740 ;
-      RECT 12.100 42.340 12.310 44.740 ;
+      RECT 7.300 42.340 7.510 45.010 ;
+      RECT 7.810 42.340 8.020 45.010 ;
+      RECT 8.320 43.570 8.530 45.010 ;
+      RECT 8.830 42.340 9.040 45.010 ;
+      RECT 9.340 42.340 9.550 45.010 ;
+      RECT 10.060 42.340 10.270 45.010 ;
+      RECT 10.570 42.340 10.780 45.010 ;
+      RECT 11.080 43.570 11.290 45.010 ;
+      RECT 11.590 42.340 11.800 45.010 ;
+      RECT 12.100 42.340 12.310 45.010 ;
       RECT 15.115 26.050 15.325 27.850 ;
       RECT 7.300 34.250 7.510 35.100 ;
       RECT 7.810 34.250 8.020 35.100 ;
       RECT 8.320 33.020 8.530 35.100 ;
       RECT 8.830 34.250 9.040 35.100 ;
       RECT 9.340 33.020 9.550 35.100 ;
-      RECT 8.065 44.930 8.275 46.990 ;
-      RECT 8.575 44.930 8.785 46.990 ;
-      RECT 10.825 44.930 11.035 46.990 ;
-      RECT 11.335 44.930 11.545 46.990 ;
+      RECT 8.065 45.190 8.275 46.990 ;
+      RECT 8.575 45.190 8.785 46.990 ;
+      RECT 10.825 45.190 11.035 46.990 ;
+      RECT 11.335 45.190 11.545 46.990 ;
       RECT 9.850 34.250 10.060 35.100 ;
       RECT 10.360 34.250 10.570 35.100 ;
       RECT 11.080 34.250 11.290 35.100 ;
-      RECT 7.555 44.930 7.765 48.630 ;
-      RECT 9.085 44.930 9.295 48.630 ;
-      RECT 10.315 44.930 10.525 48.630 ;
-      RECT 11.845 44.930 12.055 48.630 ;
+      RECT 7.555 45.190 7.765 48.630 ;
+      RECT 9.085 45.190 9.295 48.630 ;
+      RECT 10.315 45.190 10.525 48.630 ;
+      RECT 11.845 45.190 12.055 48.630 ;
       RECT 13.075 44.500 13.285 48.630 ;
       RECT 13.585 44.500 13.795 48.630 ;
       RECT 14.095 44.500 14.305 48.630 ;

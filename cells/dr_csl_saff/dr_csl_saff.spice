@@ -26,8 +26,8 @@ XMC3  OUT  CLK  OUTB VSS  sg13_lv_nmos w=0.8u   l=0.13u ng=1
 * ---------------------------------------------------------------- latch -----
 XMPS1 QN   VB   VDD  VDD  sg13_lv_pmos w=4.8u   l=0.3u  ng=6
 XMPS2 QBN  VB   VDD  VDD  sg13_lv_pmos w=4.8u   l=0.3u  ng=6
-XMS   QN   OUT  VSS  VSS  sg13_lv_nmos w=1.6u   l=0.13u ng=2
-XMR   QBN  OUTB VSS  VSS  sg13_lv_nmos w=1.6u   l=0.13u ng=2
+XMS   QN   OUT  VSS  VSS  sg13_lv_nmos w=2.0u   l=0.13u ng=2
+XMR   QBN  OUTB VSS  VSS  sg13_lv_nmos w=2.0u   l=0.13u ng=2
 XMN3  QN   QBN  X    VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2
 XMN4  QBN  QN   X    VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2
 XMNC  X    CLK  VSS  VSS  sg13_lv_nmos w=0.4u   l=0.13u ng=1
