@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO dr_csl_saff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 33.785 BY 49.960 ;
+  SIZE 34.845 BY 52.500 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 32.965 37.985 33.785 38.185 ;
+        RECT 34.025 40.525 34.845 40.725 ;
     END
   END CLK
   PIN D
@@ -20,7 +20,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 32.965 29.245 33.785 29.445 ;
+        RECT 34.025 31.785 34.845 31.985 ;
     END
   END D
   PIN DB
@@ -28,7 +28,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 32.965 28.425 33.785 28.625 ;
+        RECT 34.025 30.965 34.845 31.165 ;
     END
   END DB
   PIN Q
@@ -36,7 +36,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 32.965 22.285 33.785 22.485 ;
+        RECT 34.025 23.185 34.845 23.385 ;
     END
   END Q
   PIN QB
@@ -44,7 +44,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 32.965 21.465 33.785 21.665 ;
+        RECT 34.025 22.365 34.845 22.565 ;
     END
   END QB
   PIN VDD
@@ -53,7 +53,7 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 32.965 15.765 33.785 15.965 ;
+        RECT 34.025 16.665 34.845 16.865 ;
     END
   END VDD
   PIN VSS
@@ -62,355 +62,377 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 32.965 0.965 33.785 1.165 ;
+        RECT 34.025 0.965 34.845 1.165 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 6.625 18.240 33.545 18.540 ;
-      RECT 6.625 10.320 33.545 10.620 ;
-      RECT 16.600 24.290 16.810 25.460 ;
-      RECT 17.280 20.600 17.490 25.460 ;
-      RECT 17.960 24.290 18.170 25.460 ;
-      RECT 18.640 20.600 18.850 25.460 ;
-      RECT 19.320 24.290 19.530 25.460 ;
-      RECT 20.000 20.600 20.210 25.460 ;
-      RECT 20.680 24.290 20.890 25.460 ;
-      RECT 21.360 20.600 21.570 25.460 ;
-      RECT 22.040 24.290 22.250 25.460 ;
-      RECT 22.720 20.600 22.930 25.460 ;
-      RECT 23.400 24.290 23.610 25.460 ;
-      RECT 24.080 20.600 24.290 25.460 ;
-      RECT 24.760 24.290 24.970 25.460 ;
-      RECT 25.440 20.600 25.650 25.460 ;
-      RECT 26.120 24.290 26.330 25.460 ;
-      RECT 26.840 24.290 27.050 25.460 ;
-      RECT 27.520 20.190 27.730 25.460 ;
-      RECT 28.200 24.290 28.410 25.460 ;
-      RECT 7.300 20.600 7.510 25.730 ;
-      RECT 7.810 20.600 8.020 25.730 ;
-      RECT 8.320 23.060 8.530 25.730 ;
-      RECT 8.830 20.600 9.040 25.730 ;
-      RECT 9.340 23.060 9.550 25.730 ;
-      RECT 9.850 20.600 10.060 25.730 ;
-      RECT 10.360 20.600 10.570 25.730 ;
-      RECT 11.080 20.600 11.290 25.730 ;
-      RECT 11.590 20.600 11.800 25.730 ;
-      RECT 12.100 23.060 12.310 25.730 ;
-      RECT 12.610 20.600 12.820 25.730 ;
-      RECT 13.120 23.060 13.330 25.730 ;
-      RECT 13.630 20.600 13.840 25.730 ;
-      RECT 14.140 20.600 14.350 25.730 ;
-      RECT 14.860 21.420 15.070 25.830 ;
-      RECT 15.370 24.290 15.580 25.830 ;
-      RECT 15.880 21.420 16.090 25.830 ;
-      RECT 0.430 20.600 0.640 30.310 ;
-      RECT 0.040 0.510 0.250 30.720 ;
-      RECT 6.625 20.010 6.925 30.900 ;
-      RECT 6.625 30.900 29.085 31.200 ;
-      RECT 28.785 20.010 29.085 30.900 ;
-      RECT 6.625 19.710 29.085 20.010 ;
-      RECT 16.645 35.180 16.855 37.410 ;
-      RECT 6.625 38.410 21.775 38.710 ;
-      RECT 6.625 32.130 21.775 32.430 ;
-      RECT 1.600 21.420 1.810 41.810 ;
-      RECT 1.990 10.800 2.200 41.810 ;
-      RECT 2.380 21.420 2.590 41.810 ;
-      RECT 16.600 39.880 16.810 44.320 ;
-      RECT 4.720 12.850 4.930 46.990 ;
-      RECT 5.110 10.800 5.320 46.990 ;
-      RECT 5.500 12.850 5.710 46.990 ;
-      RECT 3.160 11.210 3.370 48.630 ;
-      RECT 3.550 10.800 3.760 48.630 ;
-      RECT 3.940 11.210 4.150 48.630 ;
-      RECT 2.770 0.920 2.980 49.040 ;
-      RECT 4.330 0.920 4.540 49.040 ;
-      RECT 5.890 0.920 6.100 49.040 ;
-      RECT 1.210 0.920 1.420 49.450 ;
-      RECT 6.625 49.630 21.475 49.930 ;
-      RECT 6.625 39.400 21.475 39.700 ;
-      RECT 21.175 39.700 21.475 49.630 ;
-      RECT 21.475 32.430 21.775 38.410 ;
-      RECT 17.620 33.020 17.830 35.000 ;
-      RECT 18.130 33.020 18.340 35.000 ;
-      RECT 18.640 34.250 18.850 35.000 ;
-      RECT 19.150 33.020 19.360 35.000 ;
-      RECT 19.660 33.020 19.870 35.000 ;
-      RECT 20.380 33.020 20.590 35.420 ;
-      RECT 20.890 33.020 21.100 35.420 ;
-      RECT 17.620 25.650 17.830 30.720 ;
-      RECT 17.875 35.180 18.085 37.410 ;
-      RECT 19.405 35.180 19.615 37.410 ;
-      RECT 18.385 35.180 18.595 38.230 ;
-      RECT 18.895 35.180 19.105 38.230 ;
-      RECT 20.635 35.610 20.845 38.230 ;
-      RECT 18.300 25.650 18.510 30.720 ;
-      RECT 18.980 25.650 19.190 30.720 ;
-      RECT 19.660 25.650 19.870 30.720 ;
-      RECT 20.340 25.650 20.550 30.720 ;
-      RECT 21.020 25.650 21.230 30.720 ;
-      RECT 17.110 42.340 17.320 44.320 ;
-      RECT 17.620 42.340 17.830 44.320 ;
-      RECT 18.340 43.570 18.550 44.370 ;
-      RECT 18.850 39.880 19.060 44.370 ;
-      RECT 19.570 40.700 19.780 45.010 ;
-      RECT 20.080 43.570 20.290 45.010 ;
-      RECT 20.590 40.700 20.800 45.010 ;
-      RECT 21.700 25.650 21.910 30.720 ;
-      RECT 22.380 25.650 22.590 30.720 ;
-      RECT 23.060 25.650 23.270 30.720 ;
-      RECT 23.740 25.650 23.950 30.720 ;
-      RECT 24.420 25.650 24.630 30.720 ;
-      RECT 25.100 25.650 25.310 30.720 ;
-      RECT 16.855 44.500 17.065 48.630 ;
-      RECT 17.365 44.500 17.575 48.630 ;
-      RECT 19.825 45.190 20.035 48.630 ;
-      RECT 20.335 45.190 20.545 48.630 ;
-      RECT 25.780 25.650 25.990 30.720 ;
-      RECT 27.180 25.650 27.390 30.720 ;
-      RECT 27.860 25.650 28.070 30.720 ;
-      RECT 16.940 25.650 17.150 30.720 ;
-      RECT 18.595 44.550 18.805 49.450 ;
-      RECT 16.900 33.020 17.110 35.000 ;
-      RECT 6.625 32.430 6.925 38.410 ;
-      RECT 6.625 39.700 6.925 49.630 ;
-      RECT 11.335 35.310 11.545 36.180 ;
-      RECT 13.885 35.310 14.095 36.180 ;
-      RECT 8.065 35.310 8.275 37.410 ;
-      RECT 8.575 35.310 8.785 37.410 ;
-      RECT 9.085 35.310 9.295 37.410 ;
-      RECT 9.595 35.310 9.805 37.410 ;
-      RECT 11.845 35.310 12.055 37.410 ;
-      RECT 12.355 35.310 12.565 37.410 ;
-      RECT 12.865 35.310 13.075 37.410 ;
-      RECT 13.375 35.310 13.585 37.410 ;
-      RECT 15.115 35.180 15.325 37.410 ;
-      RECT 11.335 25.910 11.545 30.310 ;
-      RECT 13.885 25.910 14.095 30.310 ;
-      RECT 15.625 26.050 15.835 27.850 ;
-      RECT 15.625 35.180 15.835 38.230 ;
-      RECT 16.135 35.180 16.345 38.230 ;
-      RECT 8.065 25.910 8.275 29.490 ;
-      RECT 8.575 25.910 8.785 29.490 ;
-      RECT 9.085 25.910 9.295 29.490 ;
-      RECT 14.860 33.020 15.070 35.000 ;
-      RECT 15.370 33.020 15.580 35.000 ;
-      RECT 15.880 34.250 16.090 35.000 ;
-      RECT 16.390 33.020 16.600 35.000 ;
-      RECT 12.820 42.340 13.030 44.320 ;
-      RECT 13.330 42.340 13.540 44.320 ;
-      RECT 13.840 39.880 14.050 44.320 ;
-      RECT 14.350 42.340 14.560 44.320 ;
-      RECT 14.860 42.340 15.070 44.320 ;
-      RECT 15.580 42.340 15.790 44.320 ;
-      RECT 16.090 42.340 16.300 44.320 ;
-      RECT 9.595 25.910 9.805 29.490 ;
-      RECT 11.845 25.910 12.055 29.490 ;
-      RECT 12.355 25.910 12.565 29.490 ;
-      RECT 12.865 25.910 13.075 29.490 ;
-      RECT 13.375 25.910 13.585 29.490 ;
-      RECT 7.300 42.340 7.510 45.010 ;
-      RECT 7.810 42.340 8.020 45.010 ;
-      RECT 8.320 43.570 8.530 45.010 ;
-      RECT 8.830 42.340 9.040 45.010 ;
-      RECT 9.340 42.340 9.550 45.010 ;
-      RECT 10.060 42.340 10.270 45.010 ;
-      RECT 10.570 42.340 10.780 45.010 ;
-      RECT 11.080 43.570 11.290 45.010 ;
-      RECT 11.590 42.340 11.800 45.010 ;
-      RECT 12.100 42.340 12.310 45.010 ;
-      RECT 15.115 26.050 15.325 27.850 ;
-      RECT 7.300 34.250 7.510 35.100 ;
-      RECT 7.810 34.250 8.020 35.100 ;
-      RECT 8.320 33.020 8.530 35.100 ;
-      RECT 8.830 34.250 9.040 35.100 ;
-      RECT 9.340 33.020 9.550 35.100 ;
-      RECT 8.065 45.190 8.275 46.990 ;
-      RECT 8.575 45.190 8.785 46.990 ;
-      RECT 10.825 45.190 11.035 46.990 ;
-      RECT 11.335 45.190 11.545 46.990 ;
-      RECT 9.850 34.250 10.060 35.100 ;
-      RECT 10.360 34.250 10.570 35.100 ;
-      RECT 11.080 34.250 11.290 35.100 ;
-      RECT 7.555 45.190 7.765 48.630 ;
-      RECT 9.085 45.190 9.295 48.630 ;
-      RECT 10.315 45.190 10.525 48.630 ;
-      RECT 11.845 45.190 12.055 48.630 ;
-      RECT 13.075 44.500 13.285 48.630 ;
-      RECT 13.585 44.500 13.795 48.630 ;
-      RECT 14.095 44.500 14.305 48.630 ;
-      RECT 14.605 44.500 14.815 48.630 ;
-      RECT 15.835 44.500 16.045 48.630 ;
-      RECT 16.345 44.500 16.555 48.630 ;
-      RECT 11.590 34.250 11.800 35.100 ;
-      RECT 12.100 33.020 12.310 35.100 ;
-      RECT 12.610 34.250 12.820 35.100 ;
-      RECT 13.120 33.020 13.330 35.100 ;
-      RECT 13.630 34.250 13.840 35.100 ;
-      RECT 14.140 34.250 14.350 35.100 ;
-      RECT 7.555 25.910 7.765 30.310 ;
-      RECT 0.820 37.940 1.030 49.450 ;
-      RECT 10.105 25.910 10.315 30.310 ;
-      RECT 7.555 35.310 7.765 36.180 ;
-      RECT 10.105 35.310 10.315 36.180 ;
-      RECT 6.625 10.620 6.925 18.240 ;
-      RECT 13.120 15.440 13.330 18.060 ;
-      RECT 13.800 15.440 14.010 18.060 ;
-      RECT 14.480 15.440 14.690 18.060 ;
-      RECT 15.160 15.440 15.370 18.060 ;
+      RECT 17.240 16.340 17.450 16.910 ;
+      RECT 6.625 19.140 33.545 19.440 ;
+      RECT 6.625 10.820 33.545 11.120 ;
+      RECT 7.300 21.500 7.510 26.630 ;
+      RECT 7.810 21.500 8.020 26.630 ;
+      RECT 8.320 23.960 8.530 26.630 ;
+      RECT 8.830 21.500 9.040 26.630 ;
+      RECT 9.340 23.960 9.550 26.630 ;
+      RECT 9.850 21.500 10.060 26.630 ;
+      RECT 10.360 21.500 10.570 26.630 ;
+      RECT 11.080 21.500 11.290 26.630 ;
+      RECT 11.590 21.500 11.800 26.630 ;
+      RECT 12.100 23.960 12.310 26.630 ;
+      RECT 12.610 21.500 12.820 26.630 ;
+      RECT 13.120 23.960 13.330 26.630 ;
+      RECT 13.630 21.500 13.840 26.630 ;
+      RECT 14.140 21.500 14.350 26.630 ;
+      RECT 14.860 23.960 15.070 26.630 ;
+      RECT 15.370 23.960 15.580 26.630 ;
+      RECT 15.880 21.500 16.090 26.630 ;
+      RECT 16.390 23.960 16.600 26.630 ;
+      RECT 16.900 23.960 17.110 26.630 ;
+      RECT 17.620 23.960 17.830 26.630 ;
+      RECT 18.130 23.960 18.340 26.630 ;
+      RECT 18.640 21.500 18.850 26.630 ;
+      RECT 19.150 23.960 19.360 26.630 ;
+      RECT 19.660 23.960 19.870 26.630 ;
+      RECT 20.380 22.320 20.590 26.730 ;
+      RECT 20.890 25.190 21.100 26.730 ;
+      RECT 21.400 22.320 21.610 26.730 ;
+      RECT 22.120 25.190 22.330 26.730 ;
+      RECT 22.800 21.500 23.010 26.730 ;
+      RECT 23.480 25.190 23.690 26.730 ;
+      RECT 24.160 21.500 24.370 26.730 ;
+      RECT 24.840 25.190 25.050 26.730 ;
+      RECT 25.520 21.500 25.730 26.730 ;
+      RECT 26.200 25.190 26.410 26.730 ;
+      RECT 26.880 21.500 27.090 26.730 ;
+      RECT 27.560 25.190 27.770 26.730 ;
+      RECT 28.240 21.500 28.450 26.730 ;
+      RECT 28.920 25.190 29.130 26.730 ;
+      RECT 29.600 21.500 29.810 26.730 ;
+      RECT 30.280 25.190 30.490 26.730 ;
+      RECT 30.960 21.500 31.170 26.730 ;
+      RECT 31.640 25.190 31.850 26.730 ;
+      RECT 32.360 25.190 32.570 26.730 ;
+      RECT 33.040 21.090 33.250 26.730 ;
+      RECT 33.720 25.190 33.930 26.730 ;
+      RECT 0.430 21.500 0.640 32.850 ;
+      RECT 0.040 0.510 0.250 33.260 ;
+      RECT 6.625 20.910 6.925 33.440 ;
+      RECT 6.625 33.440 34.605 33.740 ;
+      RECT 34.305 20.910 34.605 33.440 ;
+      RECT 6.625 20.610 34.605 20.910 ;
+      RECT 6.625 40.950 21.775 41.250 ;
+      RECT 6.625 34.670 21.775 34.970 ;
+      RECT 1.600 22.320 1.810 44.350 ;
+      RECT 1.990 11.300 2.200 44.350 ;
+      RECT 2.380 22.320 2.590 44.350 ;
+      RECT 4.720 13.350 4.930 49.530 ;
+      RECT 5.110 11.300 5.320 49.530 ;
+      RECT 5.500 13.350 5.710 49.530 ;
+      RECT 3.160 11.710 3.370 51.170 ;
+      RECT 3.550 11.300 3.760 51.170 ;
+      RECT 3.940 11.710 4.150 51.170 ;
+      RECT 2.770 0.920 2.980 51.580 ;
+      RECT 4.330 0.920 4.540 51.580 ;
+      RECT 5.890 0.920 6.100 51.580 ;
+      RECT 1.210 0.920 1.420 51.990 ;
+      RECT 6.625 52.170 21.475 52.470 ;
+      RECT 6.625 41.940 21.475 42.240 ;
+      RECT 21.175 42.240 21.475 52.170 ;
+      RECT 21.475 34.970 21.775 40.950 ;
+      RECT 29.260 26.950 29.470 33.260 ;
+      RECT 29.940 26.950 30.150 33.260 ;
+      RECT 30.620 26.950 30.830 33.260 ;
+      RECT 31.300 26.950 31.510 33.260 ;
+      RECT 32.700 26.950 32.910 33.260 ;
+      RECT 33.380 26.950 33.590 33.260 ;
+      RECT 20.635 26.950 20.845 30.390 ;
+      RECT 17.620 35.560 17.830 37.540 ;
+      RECT 18.130 35.560 18.340 37.540 ;
+      RECT 18.640 36.790 18.850 37.540 ;
+      RECT 19.150 35.560 19.360 37.540 ;
+      RECT 19.660 35.560 19.870 37.540 ;
+      RECT 20.380 35.560 20.590 37.960 ;
+      RECT 20.890 35.560 21.100 37.960 ;
+      RECT 17.875 37.720 18.085 39.950 ;
+      RECT 19.405 37.720 19.615 39.950 ;
+      RECT 18.385 37.720 18.595 40.770 ;
+      RECT 18.895 37.720 19.105 40.770 ;
+      RECT 20.635 38.150 20.845 40.770 ;
+      RECT 21.145 26.950 21.355 30.390 ;
+      RECT 18.385 26.810 18.595 32.030 ;
+      RECT 18.895 26.810 19.105 32.030 ;
+      RECT 17.875 26.810 18.085 28.750 ;
+      RECT 17.620 44.880 17.830 46.860 ;
+      RECT 18.340 46.110 18.550 46.910 ;
+      RECT 18.850 42.420 19.060 46.910 ;
+      RECT 19.570 43.240 19.780 47.550 ;
+      RECT 20.080 46.110 20.290 47.550 ;
+      RECT 20.590 43.240 20.800 47.550 ;
+      RECT 19.405 26.810 19.615 28.750 ;
+      RECT 22.460 26.950 22.670 33.260 ;
+      RECT 23.140 26.950 23.350 33.260 ;
+      RECT 23.820 26.950 24.030 33.260 ;
+      RECT 24.500 26.950 24.710 33.260 ;
+      RECT 25.180 26.950 25.390 33.260 ;
+      RECT 17.365 47.040 17.575 51.170 ;
+      RECT 19.825 47.730 20.035 51.170 ;
+      RECT 20.335 47.730 20.545 51.170 ;
+      RECT 25.860 26.950 26.070 33.260 ;
+      RECT 26.540 26.950 26.750 33.260 ;
+      RECT 27.220 26.950 27.430 33.260 ;
+      RECT 27.900 26.950 28.110 33.260 ;
+      RECT 18.595 47.090 18.805 51.990 ;
+      RECT 28.580 26.950 28.790 33.260 ;
+      RECT 6.625 42.240 6.925 52.170 ;
+      RECT 6.625 34.970 6.925 40.950 ;
+      RECT 13.120 35.560 13.330 37.690 ;
+      RECT 13.630 36.790 13.840 37.690 ;
+      RECT 14.140 36.790 14.350 37.690 ;
+      RECT 15.625 26.810 15.835 32.030 ;
+      RECT 16.135 26.810 16.345 32.030 ;
+      RECT 7.555 37.950 7.765 38.720 ;
+      RECT 10.105 37.950 10.315 38.720 ;
+      RECT 11.335 37.950 11.545 38.720 ;
+      RECT 13.885 37.950 14.095 38.720 ;
+      RECT 8.065 37.950 8.275 39.950 ;
+      RECT 8.575 37.950 8.785 39.950 ;
+      RECT 9.085 37.950 9.295 39.950 ;
+      RECT 9.595 37.950 9.805 39.950 ;
+      RECT 11.845 37.950 12.055 39.950 ;
+      RECT 12.355 37.950 12.565 39.950 ;
+      RECT 12.865 37.950 13.075 39.950 ;
+      RECT 13.375 37.950 13.585 39.950 ;
+      RECT 15.115 37.720 15.325 39.950 ;
+      RECT 16.645 37.720 16.855 39.950 ;
+      RECT 15.115 26.810 15.325 28.750 ;
+      RECT 16.645 26.810 16.855 28.750 ;
+      RECT 15.625 37.720 15.835 40.770 ;
+      RECT 16.135 37.720 16.345 40.770 ;
+      RECT 8.065 26.810 8.275 32.030 ;
+      RECT 7.555 26.810 7.765 32.850 ;
+      RECT 10.105 26.810 10.315 32.850 ;
+      RECT 11.335 26.810 11.545 32.850 ;
+      RECT 13.885 26.810 14.095 32.850 ;
+      RECT 8.575 26.810 8.785 32.030 ;
+      RECT 9.085 26.810 9.295 32.030 ;
+      RECT 12.820 44.880 13.030 46.860 ;
+      RECT 13.330 44.880 13.540 46.860 ;
+      RECT 13.840 42.420 14.050 46.860 ;
+      RECT 14.350 44.880 14.560 46.860 ;
+      RECT 14.860 44.880 15.070 46.860 ;
+      RECT 15.580 44.880 15.790 46.860 ;
+      RECT 16.090 44.880 16.300 46.860 ;
+      RECT 16.600 42.420 16.810 46.860 ;
+      RECT 17.110 44.880 17.320 46.860 ;
+      RECT 14.860 35.560 15.070 37.540 ;
+      RECT 15.370 35.560 15.580 37.540 ;
+      RECT 15.880 36.790 16.090 37.540 ;
+      RECT 7.300 44.880 7.510 47.550 ;
+      RECT 7.810 44.880 8.020 47.550 ;
+      RECT 8.320 46.110 8.530 47.550 ;
+      RECT 8.830 44.880 9.040 47.550 ;
+      RECT 9.340 44.880 9.550 47.550 ;
+      RECT 10.060 44.880 10.270 47.550 ;
+      RECT 10.570 44.880 10.780 47.550 ;
+      RECT 11.080 46.110 11.290 47.550 ;
+      RECT 11.590 44.880 11.800 47.550 ;
+      RECT 12.100 44.880 12.310 47.550 ;
+      RECT 16.390 35.560 16.600 37.540 ;
+      RECT 16.900 35.560 17.110 37.540 ;
+      RECT 9.595 26.810 9.805 32.030 ;
+      RECT 11.845 26.810 12.055 32.030 ;
+      RECT 12.355 26.810 12.565 32.030 ;
+      RECT 12.865 26.810 13.075 32.030 ;
+      RECT 8.065 47.730 8.275 49.530 ;
+      RECT 8.575 47.730 8.785 49.530 ;
+      RECT 10.825 47.730 11.035 49.530 ;
+      RECT 11.335 47.730 11.545 49.530 ;
+      RECT 13.375 26.810 13.585 32.030 ;
+      RECT 7.300 36.790 7.510 37.690 ;
+      RECT 7.810 36.790 8.020 37.690 ;
+      RECT 7.555 47.730 7.765 51.170 ;
+      RECT 9.085 47.730 9.295 51.170 ;
+      RECT 10.315 47.730 10.525 51.170 ;
+      RECT 11.845 47.730 12.055 51.170 ;
+      RECT 13.075 47.040 13.285 51.170 ;
+      RECT 13.585 47.040 13.795 51.170 ;
+      RECT 14.095 47.040 14.305 51.170 ;
+      RECT 14.605 47.040 14.815 51.170 ;
+      RECT 15.835 47.040 16.045 51.170 ;
+      RECT 16.345 47.040 16.555 51.170 ;
+      RECT 16.855 47.040 17.065 51.170 ;
+      RECT 8.320 35.560 8.530 37.690 ;
+      RECT 8.830 36.790 9.040 37.690 ;
+      RECT 9.340 35.560 9.550 37.690 ;
+      RECT 9.850 36.790 10.060 37.690 ;
+      RECT 10.360 36.790 10.570 37.690 ;
+      RECT 11.080 36.790 11.290 37.690 ;
+      RECT 0.820 40.480 1.030 51.990 ;
+      RECT 11.590 36.790 11.800 37.690 ;
+      RECT 12.100 35.560 12.310 37.690 ;
+      RECT 12.610 36.790 12.820 37.690 ;
+      RECT 6.625 11.120 6.925 19.140 ;
+      RECT 7.300 14.580 7.510 16.120 ;
+      RECT 7.980 14.580 8.190 16.120 ;
+      RECT 8.660 13.350 8.870 16.120 ;
+      RECT 9.340 14.580 9.550 16.120 ;
+      RECT 10.020 13.350 10.230 16.120 ;
+      RECT 10.700 14.580 10.910 16.120 ;
+      RECT 11.380 14.580 11.590 16.120 ;
+      RECT 12.100 14.580 12.310 16.120 ;
+      RECT 12.780 14.580 12.990 16.120 ;
+      RECT 13.460 13.350 13.670 16.120 ;
+      RECT 14.140 14.580 14.350 16.120 ;
+      RECT 14.820 13.350 15.030 16.120 ;
+      RECT 15.500 14.580 15.710 16.120 ;
+      RECT 16.180 14.580 16.390 16.120 ;
+      RECT 16.900 14.580 17.110 16.120 ;
+      RECT 7.640 16.340 7.850 16.910 ;
+      RECT 11.040 16.340 11.250 16.910 ;
+      RECT 12.440 16.340 12.650 16.910 ;
+      RECT 15.840 16.340 16.050 16.910 ;
       RECT 7.765 1.230 8.025 1.490 ;
       RECT 7.790 0.510 8.000 1.230 ;
+      RECT 8.320 16.340 8.530 18.960 ;
+      RECT 9.000 16.340 9.210 18.960 ;
+      RECT 9.680 16.340 9.890 18.960 ;
+      RECT 10.360 16.340 10.570 18.960 ;
+      RECT 13.120 16.340 13.330 18.960 ;
+      RECT 13.800 16.340 14.010 18.960 ;
+      RECT 14.480 16.340 14.690 18.960 ;
+      RECT 15.160 16.340 15.370 18.960 ;
       RECT 8.845 1.230 10.185 1.490 ;
       RECT 11.005 1.230 12.345 1.490 ;
       RECT 13.165 1.230 14.505 1.490 ;
       RECT 15.325 1.230 15.585 1.490 ;
       RECT 15.350 0.920 15.560 1.230 ;
-      RECT 7.765 8.290 9.105 8.550 ;
-      RECT 9.925 8.290 11.265 8.550 ;
-      RECT 12.085 8.290 13.425 8.550 ;
-      RECT 14.245 8.290 15.585 8.550 ;
-      RECT 6.625 0.330 6.925 9.090 ;
-      RECT 6.625 9.090 16.725 9.390 ;
-      RECT 16.425 0.330 16.725 9.090 ;
+      RECT 7.765 8.790 9.105 9.050 ;
+      RECT 9.925 8.790 11.265 9.050 ;
+      RECT 12.085 8.790 13.425 9.050 ;
+      RECT 14.245 8.790 15.585 9.050 ;
+      RECT 6.625 0.330 6.925 9.590 ;
+      RECT 6.625 9.590 16.725 9.890 ;
+      RECT 16.425 0.330 16.725 9.590 ;
       RECT 6.625 0.030 16.725 0.330 ;
-      RECT 7.300 14.080 7.510 15.250 ;
-      RECT 7.980 14.080 8.190 15.250 ;
-      RECT 8.660 12.850 8.870 15.250 ;
-      RECT 9.340 14.080 9.550 15.250 ;
-      RECT 10.020 12.850 10.230 15.250 ;
-      RECT 10.700 14.080 10.910 15.250 ;
-      RECT 11.380 14.080 11.590 15.250 ;
-      RECT 12.100 14.080 12.310 15.250 ;
-      RECT 12.780 14.080 12.990 15.250 ;
-      RECT 13.460 12.850 13.670 15.250 ;
-      RECT 14.140 14.080 14.350 15.250 ;
-      RECT 14.820 12.850 15.030 15.250 ;
-      RECT 15.500 14.080 15.710 15.250 ;
-      RECT 16.180 14.080 16.390 15.250 ;
-      RECT 7.640 15.440 7.850 16.010 ;
-      RECT 11.040 15.440 11.250 16.010 ;
-      RECT 12.440 15.440 12.650 16.010 ;
-      RECT 15.840 15.440 16.050 16.010 ;
-      RECT 8.320 15.440 8.530 18.060 ;
-      RECT 9.000 15.440 9.210 18.060 ;
-      RECT 9.680 15.440 9.890 18.060 ;
-      RECT 10.360 15.440 10.570 18.060 ;
-      RECT 33.245 10.620 33.545 18.240 ;
-      RECT 25.100 14.080 25.310 15.250 ;
-      RECT 25.780 14.080 25.990 15.250 ;
-      RECT 26.500 11.210 26.710 15.250 ;
-      RECT 27.180 11.210 27.390 15.250 ;
-      RECT 27.860 14.080 28.070 15.250 ;
-      RECT 28.540 11.210 28.750 15.250 ;
-      RECT 29.220 11.210 29.430 15.250 ;
-      RECT 29.940 11.210 30.150 15.250 ;
-      RECT 30.620 11.210 30.830 15.250 ;
-      RECT 31.300 14.080 31.510 15.250 ;
-      RECT 31.980 11.210 32.190 15.250 ;
-      RECT 32.660 11.210 32.870 15.250 ;
-      RECT 16.900 14.080 17.110 15.250 ;
-      RECT 17.580 14.080 17.790 15.250 ;
-      RECT 18.260 11.210 18.470 15.250 ;
-      RECT 18.940 14.080 19.150 15.250 ;
-      RECT 17.240 15.440 17.450 16.010 ;
-      RECT 20.640 15.440 20.850 16.010 ;
-      RECT 22.040 15.440 22.250 16.010 ;
-      RECT 25.440 15.440 25.650 16.010 ;
-      RECT 26.840 15.440 27.050 17.240 ;
-      RECT 28.880 15.440 29.090 17.240 ;
-      RECT 30.280 15.440 30.490 17.240 ;
-      RECT 32.320 15.440 32.530 17.240 ;
-      RECT 19.620 11.210 19.830 15.250 ;
-      RECT 20.300 14.080 20.510 15.250 ;
-      RECT 20.980 14.080 21.190 15.250 ;
-      RECT 21.700 14.080 21.910 15.250 ;
-      RECT 22.380 14.080 22.590 15.250 ;
-      RECT 23.060 11.210 23.270 15.250 ;
-      RECT 23.740 14.080 23.950 15.250 ;
-      RECT 24.420 11.210 24.630 15.250 ;
-      RECT 17.920 15.440 18.130 18.060 ;
-      RECT 18.600 15.440 18.810 18.060 ;
-      RECT 19.280 15.440 19.490 18.060 ;
-      RECT 19.960 15.440 20.170 18.060 ;
-      RECT 22.720 15.440 22.930 18.060 ;
-      RECT 23.400 15.440 23.610 18.060 ;
-      RECT 24.080 15.440 24.290 18.060 ;
-      RECT 24.760 15.440 24.970 18.060 ;
-      RECT 27.520 15.440 27.730 18.060 ;
-      RECT 28.200 15.440 28.410 18.060 ;
-      RECT 30.960 15.440 31.170 18.060 ;
-      RECT 31.640 15.440 31.850 18.060 ;
+      RECT 33.245 11.120 33.545 19.140 ;
+      RECT 23.740 14.580 23.950 16.120 ;
+      RECT 24.420 11.710 24.630 16.120 ;
+      RECT 25.100 14.580 25.310 16.120 ;
+      RECT 25.780 14.580 25.990 16.120 ;
+      RECT 17.920 16.340 18.130 18.960 ;
+      RECT 18.600 16.340 18.810 18.960 ;
+      RECT 19.280 16.340 19.490 18.960 ;
+      RECT 19.960 16.340 20.170 18.960 ;
+      RECT 22.720 16.340 22.930 18.960 ;
+      RECT 23.400 16.340 23.610 18.960 ;
+      RECT 24.080 16.340 24.290 18.960 ;
+      RECT 24.760 16.340 24.970 18.960 ;
+      RECT 27.520 16.340 27.730 18.960 ;
+      RECT 28.200 16.340 28.410 18.960 ;
+      RECT 30.960 16.340 31.170 18.960 ;
+      RECT 31.640 16.340 31.850 18.960 ;
+      RECT 26.500 11.710 26.710 16.120 ;
+      RECT 27.180 11.710 27.390 16.120 ;
+      RECT 27.860 14.580 28.070 16.120 ;
+      RECT 28.540 11.710 28.750 16.120 ;
+      RECT 29.220 11.710 29.430 16.120 ;
+      RECT 29.940 11.710 30.150 16.120 ;
+      RECT 30.620 11.710 30.830 16.120 ;
+      RECT 31.300 14.580 31.510 16.120 ;
+      RECT 31.980 11.710 32.190 16.120 ;
+      RECT 32.660 11.710 32.870 16.120 ;
+      RECT 17.580 14.580 17.790 16.120 ;
+      RECT 18.260 11.710 18.470 16.120 ;
+      RECT 18.940 14.580 19.150 16.120 ;
+      RECT 19.620 11.710 19.830 16.120 ;
+      RECT 20.300 14.580 20.510 16.120 ;
+      RECT 20.640 16.340 20.850 16.910 ;
+      RECT 22.040 16.340 22.250 16.910 ;
+      RECT 25.440 16.340 25.650 16.910 ;
+      RECT 26.840 16.340 27.050 18.140 ;
+      RECT 28.880 16.340 29.090 18.140 ;
+      RECT 30.280 16.340 30.490 18.140 ;
+      RECT 32.320 16.340 32.530 18.140 ;
+      RECT 20.980 14.580 21.190 16.120 ;
+      RECT 21.700 14.580 21.910 16.120 ;
+      RECT 22.380 14.580 22.590 16.120 ;
+      RECT 23.060 11.710 23.270 16.120 ;
     LAYER Metal2 ;
       RECT 0.000 0.555 8.040 0.755 ;
-      RECT 1.170 0.965 32.965 1.165 ;
-      RECT 1.950 10.845 6.920 11.045 ;
-      RECT 3.120 11.255 32.910 11.455 ;
-      RECT 1.950 11.665 6.920 11.865 ;
-      RECT 3.120 12.075 32.910 12.275 ;
-      RECT 1.950 12.485 6.920 12.685 ;
-      RECT 4.680 12.895 15.070 13.095 ;
-      RECT 1.950 13.305 6.920 13.505 ;
-      RECT 4.680 13.715 15.070 13.915 ;
-      RECT 1.950 14.125 31.550 14.325 ;
-      RECT 1.950 15.765 32.965 15.965 ;
-      RECT 3.120 16.175 32.570 16.375 ;
-      RECT 1.950 16.585 6.920 16.785 ;
-      RECT 3.120 16.995 32.570 17.195 ;
-      RECT 1.950 17.405 6.920 17.605 ;
-      RECT 0.000 17.815 31.890 18.015 ;
-      RECT 0.000 20.235 27.770 20.435 ;
-      RECT 0.390 20.645 25.690 20.845 ;
-      RECT 1.950 21.055 6.920 21.255 ;
-      RECT 1.560 21.465 32.965 21.665 ;
-      RECT 1.950 21.875 6.920 22.075 ;
-      RECT 1.560 22.285 32.965 22.485 ;
-      RECT 1.950 22.695 6.920 22.895 ;
-      RECT 4.680 23.105 13.370 23.305 ;
-      RECT 1.950 23.515 6.920 23.715 ;
-      RECT 4.680 23.925 13.370 24.125 ;
-      RECT 1.950 24.335 28.450 24.535 ;
-      RECT 1.950 26.375 6.920 26.575 ;
-      RECT 3.120 26.785 15.875 26.985 ;
-      RECT 1.950 27.195 6.920 27.395 ;
-      RECT 3.120 27.605 15.875 27.805 ;
-      RECT 1.950 28.015 6.920 28.215 ;
-      RECT 8.025 28.425 32.965 28.625 ;
-      RECT 1.950 28.835 6.920 29.035 ;
-      RECT 8.025 29.245 32.965 29.445 ;
-      RECT 1.950 29.655 6.920 29.855 ;
-      RECT 0.390 30.065 14.135 30.265 ;
-      RECT 0.000 30.475 28.110 30.675 ;
-      RECT 1.170 32.655 6.920 32.855 ;
-      RECT 4.680 33.065 21.140 33.265 ;
-      RECT 1.170 33.475 6.920 33.675 ;
-      RECT 4.680 33.885 21.140 34.085 ;
-      RECT 1.170 34.295 18.890 34.495 ;
-      RECT 1.170 35.935 14.135 36.135 ;
-      RECT 4.680 36.345 19.655 36.545 ;
-      RECT 1.170 36.755 6.920 36.955 ;
-      RECT 4.680 37.165 19.655 37.365 ;
-      RECT 1.170 37.575 6.920 37.775 ;
-      RECT 0.780 37.985 32.965 38.185 ;
-      RECT 13.800 39.925 19.100 40.125 ;
-      RECT 1.170 40.335 6.920 40.535 ;
-      RECT 1.560 40.745 20.840 40.945 ;
-      RECT 1.170 41.155 6.920 41.355 ;
-      RECT 1.560 41.565 20.840 41.765 ;
-      RECT 1.170 41.975 6.920 42.175 ;
-      RECT 3.120 42.385 17.870 42.585 ;
-      RECT 1.170 42.795 6.920 42.995 ;
-      RECT 3.120 43.205 17.870 43.405 ;
-      RECT 1.170 43.615 20.330 43.815 ;
-      RECT 1.170 45.515 6.920 45.715 ;
-      RECT 4.680 45.925 11.585 46.125 ;
-      RECT 1.170 46.335 6.920 46.535 ;
-      RECT 4.680 46.745 11.585 46.945 ;
-      RECT 1.170 47.155 6.920 47.355 ;
-      RECT 3.120 47.565 20.585 47.765 ;
-      RECT 1.170 47.975 6.920 48.175 ;
-      RECT 3.120 48.385 20.585 48.585 ;
-      RECT 1.170 48.795 6.920 48.995 ;
-      RECT 0.780 49.205 18.845 49.405 ;
+      RECT 1.170 0.965 34.025 1.165 ;
+      RECT 1.950 11.345 6.920 11.545 ;
+      RECT 3.120 11.755 32.910 11.955 ;
+      RECT 1.950 12.165 6.920 12.365 ;
+      RECT 3.120 12.575 32.910 12.775 ;
+      RECT 1.950 12.985 6.920 13.185 ;
+      RECT 4.680 13.395 15.070 13.595 ;
+      RECT 1.950 13.805 6.920 14.005 ;
+      RECT 4.680 14.215 15.070 14.415 ;
+      RECT 1.950 14.625 31.550 14.825 ;
+      RECT 1.950 16.665 34.025 16.865 ;
+      RECT 3.120 17.075 32.570 17.275 ;
+      RECT 1.950 17.485 6.920 17.685 ;
+      RECT 3.120 17.895 32.570 18.095 ;
+      RECT 1.950 18.305 6.920 18.505 ;
+      RECT 0.000 18.715 31.890 18.915 ;
+      RECT 0.000 21.135 33.290 21.335 ;
+      RECT 0.390 21.545 31.210 21.745 ;
+      RECT 1.950 21.955 6.920 22.155 ;
+      RECT 1.560 22.365 34.025 22.565 ;
+      RECT 1.950 22.775 6.920 22.975 ;
+      RECT 1.560 23.185 34.025 23.385 ;
+      RECT 1.950 23.595 6.920 23.795 ;
+      RECT 4.680 24.005 19.910 24.205 ;
+      RECT 1.950 24.415 6.920 24.615 ;
+      RECT 4.680 24.825 19.910 25.025 ;
+      RECT 1.950 25.235 33.970 25.435 ;
+      RECT 1.950 27.275 6.920 27.475 ;
+      RECT 4.680 27.685 19.655 27.885 ;
+      RECT 1.950 28.095 6.920 28.295 ;
+      RECT 4.680 28.505 19.655 28.705 ;
+      RECT 1.950 28.915 6.920 29.115 ;
+      RECT 3.120 29.325 21.395 29.525 ;
+      RECT 1.950 29.735 6.920 29.935 ;
+      RECT 3.120 30.145 21.395 30.345 ;
+      RECT 1.950 30.555 6.920 30.755 ;
+      RECT 8.025 30.965 34.025 31.165 ;
+      RECT 1.950 31.375 6.920 31.575 ;
+      RECT 8.025 31.785 34.025 31.985 ;
+      RECT 1.950 32.195 6.920 32.395 ;
+      RECT 0.390 32.605 14.135 32.805 ;
+      RECT 0.000 33.015 33.630 33.215 ;
+      RECT 1.170 35.195 6.920 35.395 ;
+      RECT 4.680 35.605 21.140 35.805 ;
+      RECT 1.170 36.015 6.920 36.215 ;
+      RECT 4.680 36.425 21.140 36.625 ;
+      RECT 1.170 36.835 18.890 37.035 ;
+      RECT 1.170 38.475 14.135 38.675 ;
+      RECT 4.680 38.885 19.655 39.085 ;
+      RECT 1.170 39.295 6.920 39.495 ;
+      RECT 4.680 39.705 19.655 39.905 ;
+      RECT 1.170 40.115 6.920 40.315 ;
+      RECT 0.780 40.525 34.025 40.725 ;
+      RECT 13.800 42.465 19.100 42.665 ;
+      RECT 1.170 42.875 6.920 43.075 ;
+      RECT 1.560 43.285 20.840 43.485 ;
+      RECT 1.170 43.695 6.920 43.895 ;
+      RECT 1.560 44.105 20.840 44.305 ;
+      RECT 1.170 44.515 6.920 44.715 ;
+      RECT 3.120 44.925 17.870 45.125 ;
+      RECT 1.170 45.335 6.920 45.535 ;
+      RECT 3.120 45.745 17.870 45.945 ;
+      RECT 1.170 46.155 20.330 46.355 ;
+      RECT 1.170 48.055 6.920 48.255 ;
+      RECT 4.680 48.465 11.585 48.665 ;
+      RECT 1.170 48.875 6.920 49.075 ;
+      RECT 4.680 49.285 11.585 49.485 ;
+      RECT 1.170 49.695 6.920 49.895 ;
+      RECT 3.120 50.105 20.585 50.305 ;
+      RECT 1.170 50.515 6.920 50.715 ;
+      RECT 3.120 50.925 20.585 51.125 ;
+      RECT 1.170 51.335 6.920 51.535 ;
+      RECT 0.780 51.745 18.845 51.945 ;
   END
 END dr_csl_saff
 
