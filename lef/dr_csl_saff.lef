@@ -5,7 +5,7 @@ DIVIDERCHAR "/" ;
 MACRO dr_csl_saff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 34.845 BY 52.500 ;
+  SIZE 34.845 BY 52.640 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
@@ -67,7 +67,7 @@ MACRO dr_csl_saff
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 17.240 16.340 17.450 16.910 ;
+      RECT 17.240 16.250 17.450 16.910 ;
       RECT 6.625 19.140 33.545 19.440 ;
       RECT 6.625 10.820 33.545 11.120 ;
       RECT 7.300 21.500 7.510 26.630 ;
@@ -126,19 +126,19 @@ MACRO dr_csl_saff
       RECT 1.600 22.320 1.810 44.350 ;
       RECT 1.990 11.300 2.200 44.350 ;
       RECT 2.380 22.320 2.590 44.350 ;
-      RECT 4.720 13.350 4.930 49.530 ;
-      RECT 5.110 11.300 5.320 49.530 ;
-      RECT 5.500 13.350 5.710 49.530 ;
-      RECT 3.160 11.710 3.370 51.170 ;
-      RECT 3.550 11.300 3.760 51.170 ;
-      RECT 3.940 11.710 4.150 51.170 ;
-      RECT 2.770 0.920 2.980 51.580 ;
-      RECT 4.330 0.920 4.540 51.580 ;
-      RECT 5.890 0.920 6.100 51.580 ;
-      RECT 1.210 0.920 1.420 51.990 ;
-      RECT 6.625 52.170 21.475 52.470 ;
+      RECT 4.720 13.350 4.930 49.670 ;
+      RECT 5.110 11.300 5.320 49.670 ;
+      RECT 5.500 13.350 5.710 49.670 ;
+      RECT 3.160 11.710 3.370 51.310 ;
+      RECT 3.550 11.300 3.760 51.310 ;
+      RECT 3.940 11.710 4.150 51.310 ;
+      RECT 2.770 0.920 2.980 51.720 ;
+      RECT 4.330 0.920 4.540 51.720 ;
+      RECT 5.890 0.920 6.100 51.720 ;
+      RECT 1.210 0.920 1.420 52.130 ;
+      RECT 6.625 52.310 21.475 52.610 ;
       RECT 6.625 41.940 21.475 42.240 ;
-      RECT 21.175 42.240 21.475 52.170 ;
+      RECT 21.175 42.240 21.475 52.310 ;
       RECT 21.475 34.970 21.775 40.950 ;
       RECT 29.260 26.950 29.470 33.260 ;
       RECT 29.940 26.950 30.150 33.260 ;
@@ -175,34 +175,34 @@ MACRO dr_csl_saff
       RECT 23.820 26.950 24.030 33.260 ;
       RECT 24.500 26.950 24.710 33.260 ;
       RECT 25.180 26.950 25.390 33.260 ;
-      RECT 17.365 47.040 17.575 51.170 ;
-      RECT 19.825 47.730 20.035 51.170 ;
-      RECT 20.335 47.730 20.545 51.170 ;
+      RECT 17.365 47.040 17.575 51.310 ;
+      RECT 19.825 47.730 20.035 51.310 ;
+      RECT 20.335 47.730 20.545 51.310 ;
       RECT 25.860 26.950 26.070 33.260 ;
       RECT 26.540 26.950 26.750 33.260 ;
       RECT 27.220 26.950 27.430 33.260 ;
       RECT 27.900 26.950 28.110 33.260 ;
-      RECT 18.595 47.090 18.805 51.990 ;
+      RECT 18.595 47.090 18.805 52.130 ;
       RECT 28.580 26.950 28.790 33.260 ;
-      RECT 6.625 42.240 6.925 52.170 ;
+      RECT 6.625 42.240 6.925 52.310 ;
       RECT 6.625 34.970 6.925 40.950 ;
-      RECT 13.120 35.560 13.330 37.690 ;
-      RECT 13.630 36.790 13.840 37.690 ;
-      RECT 14.140 36.790 14.350 37.690 ;
+      RECT 13.120 35.560 13.330 37.960 ;
+      RECT 13.630 36.790 13.840 37.960 ;
+      RECT 14.140 36.790 14.350 37.960 ;
       RECT 15.625 26.810 15.835 32.030 ;
       RECT 16.135 26.810 16.345 32.030 ;
-      RECT 7.555 37.950 7.765 38.720 ;
-      RECT 10.105 37.950 10.315 38.720 ;
-      RECT 11.335 37.950 11.545 38.720 ;
-      RECT 13.885 37.950 14.095 38.720 ;
-      RECT 8.065 37.950 8.275 39.950 ;
-      RECT 8.575 37.950 8.785 39.950 ;
-      RECT 9.085 37.950 9.295 39.950 ;
-      RECT 9.595 37.950 9.805 39.950 ;
-      RECT 11.845 37.950 12.055 39.950 ;
-      RECT 12.355 37.950 12.565 39.950 ;
-      RECT 12.865 37.950 13.075 39.950 ;
-      RECT 13.375 37.950 13.585 39.950 ;
+      RECT 7.555 38.150 7.765 38.720 ;
+      RECT 10.105 38.150 10.315 38.720 ;
+      RECT 11.335 38.150 11.545 38.720 ;
+      RECT 13.885 38.150 14.095 38.720 ;
+      RECT 8.065 38.150 8.275 39.950 ;
+      RECT 8.575 38.150 8.785 39.950 ;
+      RECT 9.085 38.150 9.295 39.950 ;
+      RECT 9.595 38.150 9.805 39.950 ;
+      RECT 11.845 38.150 12.055 39.950 ;
+      RECT 12.355 38.150 12.565 39.950 ;
+      RECT 12.865 38.150 13.075 39.950 ;
+      RECT 13.375 38.150 13.585 39.950 ;
       RECT 15.115 37.720 15.325 39.950 ;
       RECT 16.645 37.720 16.855 39.950 ;
       RECT 15.115 26.810 15.325 28.750 ;
@@ -228,51 +228,52 @@ MACRO dr_csl_saff
       RECT 14.860 35.560 15.070 37.540 ;
       RECT 15.370 35.560 15.580 37.540 ;
       RECT 15.880 36.790 16.090 37.540 ;
-      RECT 7.300 44.880 7.510 47.550 ;
-      RECT 7.810 44.880 8.020 47.550 ;
-      RECT 8.320 46.110 8.530 47.550 ;
-      RECT 8.830 44.880 9.040 47.550 ;
-      RECT 9.340 44.880 9.550 47.550 ;
-      RECT 10.060 44.880 10.270 47.550 ;
-      RECT 10.570 44.880 10.780 47.550 ;
-      RECT 11.080 46.110 11.290 47.550 ;
-      RECT 11.590 44.880 11.800 47.550 ;
-      RECT 12.100 44.880 12.310 47.550 ;
       RECT 16.390 35.560 16.600 37.540 ;
       RECT 16.900 35.560 17.110 37.540 ;
       RECT 9.595 26.810 9.805 32.030 ;
+      RECT 7.300 44.880 7.510 47.650 ;
+      RECT 7.810 44.880 8.020 47.650 ;
+      RECT 8.320 46.110 8.530 47.650 ;
+      RECT 8.830 44.880 9.040 47.650 ;
+      RECT 9.340 44.880 9.550 47.650 ;
+      RECT 10.060 44.880 10.270 47.650 ;
+      RECT 10.570 44.880 10.780 47.650 ;
+      RECT 11.080 46.110 11.290 47.650 ;
+      RECT 11.590 44.880 11.800 47.650 ;
+      RECT 12.100 44.880 12.310 47.650 ;
       RECT 11.845 26.810 12.055 32.030 ;
       RECT 12.355 26.810 12.565 32.030 ;
       RECT 12.865 26.810 13.075 32.030 ;
-      RECT 8.065 47.730 8.275 49.530 ;
-      RECT 8.575 47.730 8.785 49.530 ;
-      RECT 10.825 47.730 11.035 49.530 ;
-      RECT 11.335 47.730 11.545 49.530 ;
+      RECT 8.065 47.870 8.275 49.670 ;
+      RECT 8.575 47.870 8.785 49.670 ;
+      RECT 10.825 47.870 11.035 49.670 ;
+      RECT 11.335 47.870 11.545 49.670 ;
       RECT 13.375 26.810 13.585 32.030 ;
-      RECT 7.300 36.790 7.510 37.690 ;
-      RECT 7.810 36.790 8.020 37.690 ;
-      RECT 7.555 47.730 7.765 51.170 ;
-      RECT 9.085 47.730 9.295 51.170 ;
-      RECT 10.315 47.730 10.525 51.170 ;
-      RECT 11.845 47.730 12.055 51.170 ;
-      RECT 13.075 47.040 13.285 51.170 ;
-      RECT 13.585 47.040 13.795 51.170 ;
-      RECT 14.095 47.040 14.305 51.170 ;
-      RECT 14.605 47.040 14.815 51.170 ;
-      RECT 15.835 47.040 16.045 51.170 ;
-      RECT 16.345 47.040 16.555 51.170 ;
-      RECT 16.855 47.040 17.065 51.170 ;
-      RECT 8.320 35.560 8.530 37.690 ;
-      RECT 8.830 36.790 9.040 37.690 ;
-      RECT 9.340 35.560 9.550 37.690 ;
-      RECT 9.850 36.790 10.060 37.690 ;
-      RECT 10.360 36.790 10.570 37.690 ;
-      RECT 11.080 36.790 11.290 37.690 ;
-      RECT 0.820 40.480 1.030 51.990 ;
-      RECT 11.590 36.790 11.800 37.690 ;
-      RECT 12.100 35.560 12.310 37.690 ;
-      RECT 12.610 36.790 12.820 37.690 ;
+      RECT 7.300 36.790 7.510 37.960 ;
+      RECT 7.810 36.790 8.020 37.960 ;
+      RECT 7.555 47.870 7.765 51.310 ;
+      RECT 9.085 47.870 9.295 51.310 ;
+      RECT 10.315 47.870 10.525 51.310 ;
+      RECT 11.845 47.870 12.055 51.310 ;
+      RECT 13.075 47.040 13.285 51.310 ;
+      RECT 13.585 47.040 13.795 51.310 ;
+      RECT 14.095 47.040 14.305 51.310 ;
+      RECT 14.605 47.040 14.815 51.310 ;
+      RECT 15.835 47.040 16.045 51.310 ;
+      RECT 16.345 47.040 16.555 51.310 ;
+      RECT 16.855 47.040 17.065 51.310 ;
+      RECT 8.320 35.560 8.530 37.960 ;
+      RECT 8.830 36.790 9.040 37.960 ;
+      RECT 9.340 35.560 9.550 37.960 ;
+      RECT 9.850 36.790 10.060 37.960 ;
+      RECT 10.360 36.790 10.570 37.960 ;
+      RECT 11.080 36.790 11.290 37.960 ;
+      RECT 0.820 40.480 1.030 52.130 ;
+      RECT 11.590 36.790 11.800 37.960 ;
+      RECT 12.100 35.560 12.310 37.960 ;
+      RECT 12.610 36.790 12.820 37.960 ;
       RECT 6.625 11.120 6.925 19.140 ;
+      RECT 16.900 14.580 17.110 16.070 ;
       RECT 7.300 14.580 7.510 16.120 ;
       RECT 7.980 14.580 8.190 16.120 ;
       RECT 8.660 13.350 8.870 16.120 ;
@@ -287,7 +288,6 @@ MACRO dr_csl_saff
       RECT 14.820 13.350 15.030 16.120 ;
       RECT 15.500 14.580 15.710 16.120 ;
       RECT 16.180 14.580 16.390 16.120 ;
-      RECT 16.900 14.580 17.110 16.120 ;
       RECT 7.640 16.340 7.850 16.910 ;
       RECT 11.040 16.340 11.250 16.910 ;
       RECT 12.440 16.340 12.650 16.910 ;
@@ -316,48 +316,48 @@ MACRO dr_csl_saff
       RECT 16.425 0.330 16.725 9.590 ;
       RECT 6.625 0.030 16.725 0.330 ;
       RECT 33.245 11.120 33.545 19.140 ;
-      RECT 23.740 14.580 23.950 16.120 ;
-      RECT 24.420 11.710 24.630 16.120 ;
-      RECT 25.100 14.580 25.310 16.120 ;
-      RECT 25.780 14.580 25.990 16.120 ;
-      RECT 17.920 16.340 18.130 18.960 ;
-      RECT 18.600 16.340 18.810 18.960 ;
-      RECT 19.280 16.340 19.490 18.960 ;
-      RECT 19.960 16.340 20.170 18.960 ;
-      RECT 22.720 16.340 22.930 18.960 ;
-      RECT 23.400 16.340 23.610 18.960 ;
-      RECT 24.080 16.340 24.290 18.960 ;
-      RECT 24.760 16.340 24.970 18.960 ;
-      RECT 27.520 16.340 27.730 18.960 ;
-      RECT 28.200 16.340 28.410 18.960 ;
-      RECT 30.960 16.340 31.170 18.960 ;
-      RECT 31.640 16.340 31.850 18.960 ;
-      RECT 26.500 11.710 26.710 16.120 ;
-      RECT 27.180 11.710 27.390 16.120 ;
-      RECT 27.860 14.580 28.070 16.120 ;
-      RECT 28.540 11.710 28.750 16.120 ;
-      RECT 29.220 11.710 29.430 16.120 ;
-      RECT 29.940 11.710 30.150 16.120 ;
-      RECT 30.620 11.710 30.830 16.120 ;
-      RECT 31.300 14.580 31.510 16.120 ;
-      RECT 31.980 11.710 32.190 16.120 ;
-      RECT 32.660 11.710 32.870 16.120 ;
-      RECT 17.580 14.580 17.790 16.120 ;
-      RECT 18.260 11.710 18.470 16.120 ;
-      RECT 18.940 14.580 19.150 16.120 ;
-      RECT 19.620 11.710 19.830 16.120 ;
-      RECT 20.300 14.580 20.510 16.120 ;
-      RECT 20.640 16.340 20.850 16.910 ;
-      RECT 22.040 16.340 22.250 16.910 ;
-      RECT 25.440 16.340 25.650 16.910 ;
-      RECT 26.840 16.340 27.050 18.140 ;
-      RECT 28.880 16.340 29.090 18.140 ;
-      RECT 30.280 16.340 30.490 18.140 ;
-      RECT 32.320 16.340 32.530 18.140 ;
-      RECT 20.980 14.580 21.190 16.120 ;
-      RECT 21.700 14.580 21.910 16.120 ;
-      RECT 22.380 14.580 22.590 16.120 ;
-      RECT 23.060 11.710 23.270 16.120 ;
+      RECT 17.580 14.580 17.790 16.070 ;
+      RECT 18.260 11.710 18.470 16.070 ;
+      RECT 18.940 14.580 19.150 16.070 ;
+      RECT 19.620 11.710 19.830 16.070 ;
+      RECT 17.920 16.250 18.130 18.960 ;
+      RECT 18.600 16.250 18.810 18.960 ;
+      RECT 19.280 16.250 19.490 18.960 ;
+      RECT 19.960 16.250 20.170 18.960 ;
+      RECT 22.720 16.250 22.930 18.960 ;
+      RECT 23.400 16.250 23.610 18.960 ;
+      RECT 24.080 16.250 24.290 18.960 ;
+      RECT 24.760 16.250 24.970 18.960 ;
+      RECT 27.520 16.250 27.730 18.960 ;
+      RECT 28.200 16.250 28.410 18.960 ;
+      RECT 30.960 16.250 31.170 18.960 ;
+      RECT 31.640 16.250 31.850 18.960 ;
+      RECT 20.300 14.580 20.510 16.070 ;
+      RECT 20.980 14.580 21.190 16.070 ;
+      RECT 21.700 14.580 21.910 16.070 ;
+      RECT 22.380 14.580 22.590 16.070 ;
+      RECT 23.060 11.710 23.270 16.070 ;
+      RECT 23.740 14.580 23.950 16.070 ;
+      RECT 24.420 11.710 24.630 16.070 ;
+      RECT 25.100 14.580 25.310 16.070 ;
+      RECT 25.780 14.580 25.990 16.070 ;
+      RECT 26.500 11.710 26.710 16.070 ;
+      RECT 27.180 11.710 27.390 16.070 ;
+      RECT 27.860 14.580 28.070 16.070 ;
+      RECT 28.540 11.710 28.750 16.070 ;
+      RECT 29.220 11.710 29.430 16.070 ;
+      RECT 29.940 11.710 30.150 16.070 ;
+      RECT 20.640 16.250 20.850 16.910 ;
+      RECT 22.040 16.250 22.250 16.910 ;
+      RECT 25.440 16.250 25.650 16.910 ;
+      RECT 26.840 16.250 27.050 18.140 ;
+      RECT 28.880 16.250 29.090 18.140 ;
+      RECT 30.280 16.250 30.490 18.140 ;
+      RECT 32.320 16.250 32.530 18.140 ;
+      RECT 30.620 11.710 30.830 16.070 ;
+      RECT 31.300 14.580 31.510 16.070 ;
+      RECT 31.980 11.710 32.190 16.070 ;
+      RECT 32.660 11.710 32.870 16.070 ;
     LAYER Metal2 ;
       RECT 0.000 0.555 8.040 0.755 ;
       RECT 1.170 0.965 34.025 1.165 ;
@@ -423,16 +423,16 @@ MACRO dr_csl_saff
       RECT 1.170 45.335 6.920 45.535 ;
       RECT 3.120 45.745 17.870 45.945 ;
       RECT 1.170 46.155 20.330 46.355 ;
-      RECT 1.170 48.055 6.920 48.255 ;
-      RECT 4.680 48.465 11.585 48.665 ;
-      RECT 1.170 48.875 6.920 49.075 ;
-      RECT 4.680 49.285 11.585 49.485 ;
-      RECT 1.170 49.695 6.920 49.895 ;
-      RECT 3.120 50.105 20.585 50.305 ;
-      RECT 1.170 50.515 6.920 50.715 ;
-      RECT 3.120 50.925 20.585 51.125 ;
-      RECT 1.170 51.335 6.920 51.535 ;
-      RECT 0.780 51.745 18.845 51.945 ;
+      RECT 1.170 48.195 6.920 48.395 ;
+      RECT 4.680 48.605 11.585 48.805 ;
+      RECT 1.170 49.015 6.920 49.215 ;
+      RECT 4.680 49.425 11.585 49.625 ;
+      RECT 1.170 49.835 6.920 50.035 ;
+      RECT 3.120 50.245 20.585 50.445 ;
+      RECT 1.170 50.655 6.920 50.855 ;
+      RECT 3.120 51.065 20.585 51.265 ;
+      RECT 1.170 51.475 6.920 51.675 ;
+      RECT 0.780 51.885 18.845 52.085 ;
   END
 END dr_csl_saff
 

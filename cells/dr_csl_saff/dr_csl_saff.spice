@@ -17,17 +17,17 @@ XMI1  OUTB D    TAIL VDD  sg13_lv_pmos w=6.0u   l=0.13u ng=6
 XMI2  OUT  DB   TAIL VDD  sg13_lv_pmos w=6.0u   l=0.13u ng=6
 
 * ---------------------------------------------------------------- core ------
-XMN1  OUT  OUTB VSS  VSS  sg13_lv_nmos w=2.4u   l=0.13u ng=4
-XMN2  OUTB OUT  VSS  VSS  sg13_lv_nmos w=2.4u   l=0.13u ng=4
+XMN1  OUT  OUTB VSS  VSS  sg13_lv_nmos w=3.2u   l=0.13u ng=4
+XMN2  OUTB OUT  VSS  VSS  sg13_lv_nmos w=3.2u   l=0.13u ng=4
 XMC1  OUT  CLK  VSS  VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2
 XMC2  OUTB CLK  VSS  VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2
 XMC3  OUT  CLK  OUTB VSS  sg13_lv_nmos w=0.8u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- latch -----
-XMPS1 QN   VB   VDD  VDD  sg13_lv_pmos w=7.2u   l=0.3u  ng=6
-XMPS2 QBN  VB   VDD  VDD  sg13_lv_pmos w=7.2u   l=0.3u  ng=6
-XMS   QN   OUT  VSS  VSS  sg13_lv_nmos w=2.0u   l=0.13u ng=2
-XMR   QBN  OUTB VSS  VSS  sg13_lv_nmos w=2.0u   l=0.13u ng=2
+XMPS1 QN   VB   VDD  VDD  sg13_lv_pmos w=6.6u   l=0.3u  ng=6
+XMPS2 QBN  VB   VDD  VDD  sg13_lv_pmos w=6.6u   l=0.3u  ng=6
+XMS   QN   OUT  VSS  VSS  sg13_lv_nmos w=2.4u   l=0.13u ng=2
+XMR   QBN  OUTB VSS  VSS  sg13_lv_nmos w=2.4u   l=0.13u ng=2
 XMN3  QN   QBN  X    VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2
 XMN4  QBN  QN   X    VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2
 XMNC  X    CLK  VSS  VSS  sg13_lv_nmos w=0.4u   l=0.13u ng=1
