@@ -5,17 +5,24 @@ PYTHON ?= python3
 BUILD  ?= build
 CELLS  := dr_csl_saff
 
-.PHONY: all deps cells test pytest signoff benchmark clean
+.PHONY: all deps cells study test pytest signoff benchmark clean
 
 all: cells
 
 # ---------------------------------------------------------------- build -----
 deps:
-	@$(PYTHON) -c "import gdstk, klayout.db, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import gdstk, klayout.db, numpy, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
 cells: deps
 	$(PYTHON) -m deskew_ring $(CELLS) --out $(BUILD)
+
+# ---------------------------------------------------------------- study -----
+# Sizing study of dr_csl_saff on the schematic at tt, ss and ss_cold
+study: deps
+	$(PYTHON) -m deskew_ring.threshold --out $(BUILD)/study/vth
+	$(PYTHON) -m deskew_ring.sizing --out $(BUILD)/study/sizing
+	$(PYTHON) -m deskew_ring.budget --out $(BUILD)/study/offset
 
 # ---------------------------------------------------------------- check -----
 test: pytest signoff

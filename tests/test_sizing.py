@@ -1,0 +1,1066 @@
+# ============================================================================
+# test_sizing.py   sizing judge on drawn waveforms and one kit run
+# ============================================================================
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from deskew_ring import sizing, spice
+from deskew_ring.sizing import Decision, Result, SizingError
+
+CASES = sizing.ROOT / "tests" / "cases" / "sizing"
+CELL = CASES / "cell.spice"
+VDD = 1.2
+PERIOD = 500e-12
+EDGE = 20e-12
+STEP = 1e-12
+PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 1]
+VDSS = {"out": 0.10, "outb": 0.15, "tail": 0.20}
+
+
+# ---------------------------------------------------------------- drawing ---
+def trace(points, time):
+    moments, levels = zip(*points)
+    assert all(later > earlier for earlier, later in zip(moments, moments[1:]))
+    return np.interp(time, moments, levels)
+
+
+def drawn(bits=PATTERN, winner=0.90, loser=0.10, peak=0.60, pre=0.20, vb=0.50, tail=1.00,
+          delay=120e-12, stuck=(), bumps=None, delays=None, bump_at=100e-12):
+    """Waveforms of an ideal cell: CLK high first, one bit per falling edge."""
+    stop = (len(bits) + 0.5) * PERIOD + EDGE
+    time = np.arange(0.0, stop + STEP / 2, STEP)
+
+    clock = [(0.0, VDD)]
+    for index in range(len(bits) + 1):
+        fall, rise = (index + 0.5) * PERIOD, (index + 1) * PERIOD
+        clock += [(fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0), (rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD)]
+
+    data, out, outb = [(0.0, bits[0])], [(0.0, pre)], [(0.0, pre)]
+    for index, bit in enumerate(bits):
+        if index:
+            data += [(index * PERIOD - EDGE / 2, bits[index - 1]), (index * PERIOD + EDGE / 2, bit)]
+        fall, rise = (index + 0.5) * PERIOD, (index + 1) * PERIOD
+        high, low = (winner, loser) if bit else (loser, winner)
+        for node, final in ((out, high), (outb, low)):
+            node += [(fall, pre), (fall + 40e-12, peak), (fall + 150e-12, final), (rise - EDGE / 2, final),
+                     (rise + 50e-12, pre)]
+    data.append((stop, bits[-1]))
+    out.append((stop, pre))
+    outb.append((stop, pre))
+
+    # The latch starts opposite to the first bit, so decision 0 flips it.
+    state = 1 - bits[0]
+    qn, qbn = [(0.0, VDD * (1 - state))], [(0.0, VDD * state)]
+    for index, bit in enumerate(bits):
+        if bit == state or index in stuck:
+            continue
+        moment = (index + 0.5) * PERIOD + (delays or {}).get(index, delay)
+        qn += [(moment - EDGE / 2, VDD * (1 - state)), (moment + EDGE / 2, VDD * (1 - bit))]
+        qbn += [(moment - EDGE / 2, VDD * state), (moment + EDGE / 2, VDD * bit)]
+        state = bit
+    qn.append((stop, VDD * (1 - state)))
+    qbn.append((stop, VDD * state))
+
+    wave = {"time": time, "clk": trace(clock, time)}
+    level = trace(data, time)
+    wave["d"] = 0.2 + 0.0125 * (2 * level - 1)
+    wave["db"] = 0.2 - 0.0125 * (2 * level - 1)
+    wave["out"], wave["outb"] = trace(out, time), trace(outb, time)
+    wave["qn"], wave["qbn"] = trace(qn, time), trace(qbn, time)
+    wave["q"], wave["qb"] = VDD - wave["qn"], VDD - wave["qbn"]
+    wave["vb"] = np.full_like(time, vb)
+    wave["tail"] = np.full_like(time, tail)
+    wave["mp1_vdss"] = np.full_like(time, VDSS["out"])
+    wave["mp2_vdss"] = np.full_like(time, VDSS["outb"])
+    wave["mt_vdss"] = np.full_like(time, VDSS["tail"])
+    for (index, node), size in (bumps or {}).items():
+        centre = (index + 0.5) * PERIOD + bump_at
+        wave[node] = wave[node] + size * np.clip(1 - np.abs(time - centre) / 20e-12, 0, None)
+    return wave
+
+
+def decision(fall=250e-12, trip=None, kind="flip"):
+    return Decision(index=1, rise=fall - PERIOD / 2, fall=fall, end=fall + PERIOD / 2 - EDGE / 2,
+                    read=fall + PERIOD - EDGE / 2, next_fall=fall + PERIOD, bit=1, kind=kind, trip=trip, right=True)
+
+
+def flat(time, **levels):
+    return {"time": time, **{name: np.full_like(time, value) for name, value in levels.items()}}
+
+
+# ---------------------------------------------------------------- tables ----
+def test_table_reads_named_columns():
+    data = sizing.read_table(CASES / "good.dat", ("time", "out"))
+
+    assert list(data) == ["time", "out"]
+    assert data["time"] == pytest.approx([0.0, 1e-12, 2e-12])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_out", "no column out"),
+    ("empty", "empty"),
+    ("header_only", "fewer than two data rows"),
+    ("garbled", "line 3 is garbled"),
+    ("short_row", "line 3 has 2 fields"),
+    ("not_finite", "not finite"),
+    ("time_backwards", "does not rise"),
+    ("absent", "not found"),
+])
+def test_bad_table_fails(case, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.read_table(CASES / f"{case}.dat", ("time", "clk", "out"))
+
+
+# ---------------------------------------------------------------- schematic -
+def test_schematic_sizes_and_continuation():
+    devices = sizing.read_schematic(CELL)
+
+    assert devices["XMT"].finger == 0.8 and devices["XMT"].length == 0.5
+    assert devices["XMPS2"].width == pytest.approx(4.8) and devices["XMPS2"].fingers == 6
+    assert devices["XMC3"].nets == ("OUT", "CLK", "OUTB", "VSS")
+    assert "XRB" not in devices
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_width", "XMN4 has no w"),
+    ("garbled_width", "not a SPICE number"),
+    ("absent", "not found"),
+])
+def test_bad_schematic_fails(case, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.read_schematic(CASES / f"{case}.spice")
+
+
+def test_missing_device_fails():
+    devices = sizing.read_schematic(CASES / "no_mnc.spice")
+
+    with pytest.raises(SizingError, match="lacks XMNC"):
+        sizing.replica(devices)
+
+
+def test_replica_keeps_the_device_lines():
+    text = sizing.replica(sizing.read_schematic(CELL))
+    source = CELL.read_text()
+
+    assert text.startswith(".subckt dr_csl_latch OUT OUTB CLK VB VDD VSS\n")
+    body = text.splitlines()[1:-1]
+    assert [line.split()[0] for line in body if not line.startswith("+")] == list(sizing.LATCH)
+    assert all(line in source.splitlines() for line in body)
+
+
+def test_switch_sizes_from_the_schematic():
+    params = sizing.switch_params(sizing.read_schematic(CELL))
+
+    assert params == {"w1": "0.6u", "l1": "0.26u", "ng1": 2, "w2": "0.6u", "l2": "0.26u", "ng2": 2,
+                      "w3": "0.5u", "l3": "0.13u", "ng3": 1}
+
+
+# ---------------------------------------------------------------- decisions -
+def test_decisions_follow_the_pattern():
+    found = sizing.decisions(drawn(), VDD, EDGE)
+
+    assert [item.bit for item in found] == PATTERN
+    assert [item.kind for item in found] == ["first", "flip", "flip", "repeat", "flip", "repeat", "flip",
+                                             "flip", "flip"]
+    assert all(item.right for item in found)
+    assert found[0].rise is None
+    for item in found:
+        if item.index:
+            assert item.rise == pytest.approx(item.index * PERIOD, abs=1e-15)
+        assert item.fall == pytest.approx((item.index + 0.5) * PERIOD, abs=1e-15)
+        assert item.end == pytest.approx((item.index + 1) * PERIOD - EDGE / 2, abs=1e-15)
+        assert item.read == pytest.approx((item.index + 1.5) * PERIOD - EDGE / 2, abs=1e-15)
+        if item.kind == "flip":
+            assert item.trip - item.fall == pytest.approx(120e-12, abs=1e-15)
+
+
+def test_decision_not_taken_is_wrong():
+    found = sizing.decisions(drawn(stuck={4}), VDD, EDGE)
+
+    assert [item.index for item in found if not item.right] == [4]
+    assert found[4].trip is None
+
+
+def test_repeat_window_ends_at_the_mean_flip_delay():
+    rows, delay = sizing.judge_wave(drawn(), VDD, EDGE, 0.4, 0.4, 0.4)
+
+    assert delay == pytest.approx(120e-12, abs=1e-15)
+    repeat = next(row for row in rows if row["kind"] == "repeat")
+    assert repeat["window_end"] - repeat["fall"] == pytest.approx(120e-12, abs=1e-15)
+    assert rows[0]["kind"] == "first" and "saturation_margin" not in rows[0]
+    assert repeat["predischarge_level"] == pytest.approx(0.20)
+
+
+def test_flip_window_ends_at_its_own_trip():
+    rows, delay = sizing.judge_wave(drawn(delays={2: 150e-12, 4: 100e-12}), VDD, EDGE, 0.4, 0.4, 0.4)
+
+    assert rows[2]["window_end"] - rows[2]["fall"] == pytest.approx(150e-12, abs=1e-15)
+    assert rows[4]["window_end"] - rows[4]["fall"] == pytest.approx(100e-12, abs=1e-15)
+    flips = [120e-12] * 4 + [150e-12, 100e-12]
+    assert delay == pytest.approx(np.mean(flips), abs=1e-15)
+    assert rows[3]["window_end"] - rows[3]["fall"] == pytest.approx(delay, abs=1e-15)
+
+
+def test_no_flip_trips_fails():
+    with pytest.raises(SizingError, match="no flip tripped"):
+        sizing.judge_wave(drawn(stuck=set(range(len(PATTERN)))), VDD, EDGE, 0.4, 0.4, 0.4)
+
+
+def test_one_falling_edge_fails():
+    wave = drawn()
+    keep = wave["time"] < 600e-12
+    with pytest.raises(SizingError, match="1 falling CLK edges"):
+        sizing.decisions({name: values[keep] for name, values in wave.items()}, VDD, EDGE)
+
+
+# ---------------------------------------------------------------- margins ---
+# The winner rises to 0.90 V along a straight line from 0.60 V at 40 ps to
+# 0.90 V at 150 ps, so at the trip (120 ps) it is at 0.60 + 0.3 * 80 / 110 V.
+AT_TRIP = 0.60 + 0.30 * 80 / 110
+
+
+@pytest.mark.parametrize("bit", [1, 0])
+def test_saturation_margin_on_the_winner(bit):
+    bits = [bit, 1 - bit, 1 - bit]
+    rows, _ = sizing.judge_wave(drawn(bits), VDD, EDGE, 0.4, 0.4, 0.4)
+
+    flip = rows[1]
+    assert flip["saturation_margin"] == pytest.approx(0.5 + 0.4 - AT_TRIP, abs=1e-6)
+    assert flip["saturation_side"] == ("outb" if bit else "out")
+
+
+@pytest.mark.parametrize("offset, passed", [(+1e-3, True), (-1e-3, False)])
+def test_saturation_margin_limit(offset, passed):
+    vthp = AT_TRIP - 0.5 + offset
+    rows, _ = sizing.judge_wave(drawn(), VDD, EDGE, vthp, vthp, 0.4)
+    least = min(row["saturation_margin"] for row in rows if row["kind"] == "flip")
+
+    assert least == pytest.approx(offset, abs=1e-6)
+    assert sizing.passes({"saturation_margin": least}, "saturation_margin") is passed
+
+
+@pytest.mark.parametrize("low_side", ["out", "outb"])
+def test_saturation_margin_takes_the_lesser_side(low_side):
+    time = np.linspace(0, 1e-9, 1001)
+    wave = flat(time, vb=0.5, out=0.7, outb=0.7)
+    # MP with the smaller abs(Vthp) leaves saturation first
+    vthp = {"out": 0.40, "outb": 0.40}
+    vthp[low_side] = 0.30
+
+    margin, _, side = sizing.saturation_margin(wave, decision(), 100e-12, vthp["out"], vthp["outb"])
+
+    assert margin == pytest.approx(0.10) and side == low_side
+
+
+@pytest.mark.parametrize("bit", [1, 0])
+def test_model_reading_on_the_side_of_the_least_margin(bit):
+    rows, _ = sizing.judge_wave(drawn([bit, 1 - bit, 1 - bit]), VDD, EDGE, 0.4, 0.4, 0.4)
+
+    side = rows[1]["saturation_side"]
+    assert rows[1]["saturation_model"] == pytest.approx(VDD - AT_TRIP - VDSS[side], abs=1e-6)
+
+
+def test_tail_model_reading_at_the_least_point():
+    rows, _ = sizing.judge_wave(drawn(vb=0.5, tail=0.8), VDD, EDGE, 0.4, 0.4, 0.4)
+
+    assert rows[1]["tail_model"] == pytest.approx(VDD - 0.8 - VDSS["tail"], abs=1e-9)
+
+
+# MT: VB 0.50 V, abs(Vthp) 0.40 V and TAIL 0.80 V leave 0.10 V of margin, and
+# a bump on TAIL of 0.10 V plus or minus 1 mV takes it just past zero. Decision 4
+# flips at 120 ps and its CLK rose 250 ps before the falling edge. A bump is a
+# triangle 20 ps either side of its centre.
+@pytest.mark.parametrize("size, passed", [(0.099, True), (0.101, False)])
+def test_tail_margin_limit_in_the_window(size, passed):
+    wave = drawn(vb=0.5, tail=0.8, bumps={(4, "tail"): size}, bump_at=60e-12)
+    rows, _ = sizing.judge_wave(wave, VDD, EDGE, 0.4, 0.4, 0.4)
+
+    assert rows[4]["tail_margin"] == pytest.approx(0.1 - size, abs=1e-9)
+    assert (rows[4]["tail_margin"] > 0) is passed
+
+
+@pytest.mark.parametrize("bump_at, judged, rise", [
+    (150e-12, 0.10, 0.10),      # after the trip, CLK still low
+    (200e-12, 0.10, 0.10),      # hold, until CLK rises
+    (90e-12, -0.05, -0.05),     # evaluation before the trip
+    (25e-12, -0.05, -0.05),     # starts 5 ps after the falling edge
+    (-25e-12, 0.10, -0.05),     # ends 5 ps before the falling edge
+    (-100e-12, 0.10, -0.05),    # pre-discharge
+])
+def test_tail_window_runs_from_the_falling_edge_to_the_trip(bump_at, judged, rise):
+    wave = drawn(vb=0.5, tail=0.8, bumps={(4, "tail"): 0.15}, bump_at=bump_at)
+    rows, _ = sizing.judge_wave(wave, VDD, EDGE, 0.4, 0.4, 0.4)
+
+    assert rows[4]["tail_margin"] == pytest.approx(judged, abs=1e-9)
+    assert rows[4]["tail_rise"] == pytest.approx(rise, abs=1e-9)
+    cycle = rows[3] if bump_at < 0 else rows[4]
+    assert cycle["tail_cycle"] == pytest.approx(-0.05, abs=1e-9)
+    if bump_at < 0:
+        assert rows[3]["tail_margin"] == pytest.approx(0.10, abs=1e-9)
+
+
+# The judged rows of a drawn run at the top of the range, through to the verdict
+@pytest.mark.parametrize("bump_at, passed", [(-100e-12, True), (-25e-12, True), (25e-12, False),
+                                             (90e-12, False), (150e-12, True)])
+def test_tail_negative_only_before_the_falling_edge_passes(bump_at, passed):
+    wave = drawn(vb=0.5, tail=0.8, bumps={(4, "tail"): 0.15}, bump_at=bump_at)
+    rows, _ = sizing.judge_wave(wave, VDD, EDGE, 0.4, 0.4, 0.4)
+    figures = figures_of(result(sizing.read_schematic(CELL), top=rows))
+
+    assert sizing.conditions(figures)["tail"] is passed
+    assert figures["tail_margin_030"] == pytest.approx(figures["tail_margin"])
+    assert figures["tail_range_levels"] == (5 if passed else 4)
+    if bump_at < 0:
+        assert figures["tail_rise"] == pytest.approx(-0.05, abs=1e-9)
+
+
+# Winner: 0.60 V at 40 ps to 0.90 V at 150 ps, so AT_TRIP at the 120 ps trip.
+# With TAIL at 0.85 V the winner settles above TAIL after the trip (the hold
+# case), which is judged as a pass.
+@pytest.mark.parametrize("bit", [1, 0])
+def test_winner_above_tail_only_after_the_trip_passes(bit):
+    rows, _ = sizing.judge_wave(drawn([bit, 1 - bit, bit], tail=0.85), VDD, EDGE, 0.4, 0.4, 0.4)
+
+    assert rows[1]["winner_over_tail"] == pytest.approx(AT_TRIP - 0.85, abs=1e-6)
+    assert rows[1]["winner_over_tail_end"] == pytest.approx(0.90 - 0.85, abs=1e-9)
+    assert rows[1]["winner_time"] == pytest.approx(rows[1]["trip"], abs=1e-15)
+
+
+@pytest.mark.parametrize("bump_at, over", [(90e-12, 0.60 + 0.30 * 50 / 110 + 0.20 - 0.85),
+                                           (150e-12, AT_TRIP - 0.85)])
+def test_winner_bump_counts_only_before_the_trip(bump_at, over):
+    winner = "out" if PATTERN[4] else "outb"
+    wave = drawn(tail=0.85, bumps={(4, winner): 0.20}, bump_at=bump_at)
+    rows, _ = sizing.judge_wave(wave, VDD, EDGE, 0.4, 0.4, 0.4)
+
+    assert rows[4]["winner_over_tail"] == pytest.approx(over, abs=1e-6)
+    assert (rows[4]["winner_over_tail"] < 0) is (bump_at > 120e-12)
+
+
+@pytest.mark.parametrize("offset", [+1e-3, -1e-3])
+def test_winner_limit(offset):
+    rows, _ = sizing.judge_wave(drawn(tail=AT_TRIP + offset), VDD, EDGE, 0.4, 0.4, 0.4)
+    worst = max(row["winner_over_tail"] for row in rows if row["kind"] != "first")
+
+    assert worst == pytest.approx(-offset, abs=1e-6)
+
+
+@pytest.mark.parametrize("higher", ["out", "outb"])
+def test_peak_is_the_lower_output(higher):
+    time = np.linspace(0, 1e-9, 1001)
+    wave = flat(time, out=0.2, outb=0.2)
+    bump = np.clip(1 - np.abs(time - 300e-12) / 40e-12, 0, None)
+    wave["out"] = wave["out"] + 0.5 * bump
+    wave["outb"] = wave["outb"] + 0.5 * bump
+    wave[higher] = wave[higher] + 0.2 * bump
+
+    assert sizing.common_mode_peak(wave, decision()) == pytest.approx(0.7, abs=1e-9)
+
+
+@pytest.mark.parametrize("winner_side", ["out", "outb"])
+def test_end_levels_in_both_orders(winner_side):
+    time = np.linspace(0, 1e-9, 1001)
+    wave = flat(time, out=0.15, outb=0.15, tail=0.95)
+    wave[winner_side] = np.full_like(time, 0.97)
+
+    loser, winner, tail = sizing.end_levels(wave, decision())
+
+    assert (loser, winner, tail) == pytest.approx((0.15, 0.97, 0.95))
+
+
+@pytest.mark.parametrize("higher", ["out", "outb"])
+def test_predischarge_level_before_the_edge(higher):
+    time = np.linspace(0, 1e-9, 1001)
+    wave = flat(time, out=0.20, outb=0.20)
+    wave[higher] = np.where(time < 250e-12, 0.23, 0.60)
+
+    assert sizing.predischarge_level(wave, decision(), EDGE) == pytest.approx(0.23)
+
+
+# A bump 25 ps after the edge starts inside the clock edge, so the held level
+# must be read before the edge.
+@pytest.mark.parametrize("bump_at", [100e-12, 25e-12])
+@pytest.mark.parametrize("node, other", [("q", "qb"), ("qb", "q")])
+def test_glitch_takes_the_larger_excursion(node, other, bump_at):
+    bumps = {(3, node): -0.030, (3, other): +0.010}
+    rows, _ = sizing.judge_wave(drawn(bumps=bumps, bump_at=bump_at), VDD, EDGE, 0.4, 0.4, 0.4)
+
+    assert rows[3]["kind"] == "repeat"
+    assert rows[3]["glitch"] == pytest.approx(0.030, abs=1e-9)
+    assert rows[5]["glitch"] == pytest.approx(0.0, abs=1e-9)
+    assert rows[4]["glitch"] is None
+
+
+def test_window_outside_the_run_fails():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(SizingError, match="outside the run"):
+        sizing.common_mode_peak(flat(time, out=0.2, outb=0.2), decision(fall=800e-12))
+
+
+# ---------------------------------------------------------------- sweeps ----
+def test_half_current_level_interpolates():
+    sweep = np.linspace(0, 1.2, 1201)
+    current = np.where(sweep < 0.5, 60e-6, np.maximum(60e-6 - (sweep - 0.5) * 300e-6, 1e-9))
+
+    assert sizing.half_current_level(sweep, current) == pytest.approx(0.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("current, message", [
+    (np.full(11, 60e-6), "never falls"),
+    (np.zeros(11), "does not hold"),
+])
+def test_half_current_failures(current, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.half_current_level(np.linspace(0, 1.2, 11), current)
+
+
+def sweep_pair(qn_start=1.2, qbn_start=0.25):
+    sweep = np.linspace(0, 1.2, 1201)
+    qn = np.where(sweep < 0.64, qn_start, 0.1)
+    hold = np.where(sweep < 0.64, 60e-6, 1e-11)
+    high = {"v-sweep": sweep, "qn": qn, "qbn": np.where(sweep < 0.64, qbn_start, 1.2), "mn4_id": hold}
+    low = {"v-sweep": sweep, "qn": np.clip(1.2 - (sweep - 0.5) * 4, 0.05, 1.2)}
+    return high, low
+
+
+def test_trip_levels():
+    high, low = sweep_pair()
+
+    found = sizing.judge_sweeps(high, low, VDD)
+
+    assert found["trip_high"] == pytest.approx(0.6395, abs=1e-3)
+    assert found["trip_low"] == pytest.approx(0.65, abs=1e-9)
+
+
+def test_sweep_from_the_wrong_state_fails():
+    with pytest.raises(SizingError, match="not holding QN high"):
+        sizing.judge_sweeps(*sweep_pair(qn_start=0.25, qbn_start=1.2), VDD)
+
+
+# ---------------------------------------------------------------- corner ----
+def thresholds(devices, sense=0.45, latch_input=0.46):
+    table = {}
+    for name in sizing.SENSE + sizing.HOLD + tuple(sizing.SOURCE.values()) + (sizing.TAIL,):
+        device = devices[name]
+        table[(device.model, device.finger, device.length)] = 0.40 if device.model.endswith("pmos") else 0.46
+    mn1, ms = devices["XMN1"], devices["XMS"]
+    table[(mn1.model, mn1.finger, mn1.length)] = sense
+    table[(ms.model, ms.finger, ms.length)] = latch_input
+    return table
+
+
+def point(level=0.20):
+    found = {}
+    for case, (_, _, high) in sizing.CASES.items():
+        found.update({f"out_{case}": level, f"outb_{case}": level - 0.01, f"supply_{case}": 250e-6,
+                      f"vb_{case}": 0.5})
+    found["supply_held_early"] = 250e-6
+    return found
+
+
+def row(index, kind="flip", **values):
+    fall = (index + 0.5) * PERIOD
+    base = {"decision": index, "kind": kind, "bit": PATTERN[index], "right": True, "rise": index * PERIOD,
+            "fall": fall, "predischarge_level": 0.21, "saturation_margin": 0.05, "saturation_side": "out",
+            "saturation_model": 0.04, "tail_margin": 0.05, "tail_time": fall + 50e-12, "tail_model": 0.04,
+            "tail_rise": 0.04, "tail_rise_time": fall - 200e-12, "tail_cycle": -0.02, "winner_over_tail": -0.05,
+            "winner_over_tail_end": 0.02, "peak": 0.55, "loser": 0.10, "glitch": 0.02 if kind == "repeat" else None}
+    base.update(values)
+    return base
+
+
+def rows():
+    return [row(0, "first"), row(1), row(2, "repeat")]
+
+
+def result(devices, top=None, **values):
+    found = Result("tt", vth=thresholds(devices), predischarge=point(),
+                   latch={"trip_high": 0.95, "trip_high_flip": 0.95, "trip_low": 0.68},
+                   switches={"r_mc1": 1500.0, "r_mc2": 1500.0, "r_mc3": 1200.0})
+    found.decisions = {level: ({}, rows(), 100e-12, None) for level in sizing.LEVELS}
+    if top is not None:
+        found.decisions[sizing.TOP] = ({}, top, 100e-12, None)
+    for name, value in values.items():
+        setattr(found, name, value)
+    return found
+
+
+def figures_of(found):
+    devices = sizing.read_schematic(CELL)
+    return sizing.corner_figures(found, devices)
+
+
+def test_healthy_corner_passes_every_condition():
+    devices = sizing.read_schematic(CELL)
+    figures = sizing.corner_figures(result(devices), devices)
+
+    assert sizing.conditions(figures) == {key: True for key in sizing.KEYS}
+    assert sizing.all_right(figures)
+    assert all(figures.get(key) is not None for key in sizing.REQUIRED)
+    assert figures["vthn_hold_pair"] == pytest.approx(0.92)
+    assert figures["trip_over_2vthn"] == pytest.approx(0.95 - 0.92)
+    assert figures["decisions"] == 15 and figures["right"] == 15
+
+
+def test_zero_margin_fails():
+    assert not sizing.passes({"latch_margin": 0.0}, "latch_margin")
+    assert not sizing.passes({"latch_margin": None}, "latch_margin")
+    assert not sizing.passes({}, "latch_margin")
+
+
+@pytest.mark.parametrize("sense, latch_input", [(0.44, 0.47), (0.47, 0.44)])
+def test_vthn_is_the_lowest_of_the_sense_devices(sense, latch_input):
+    devices = sizing.read_schematic(CELL)
+    found = result(devices)
+    found.vth = thresholds(devices, sense, latch_input)
+
+    assert sizing.corner_figures(found, devices)["vthn_sense"] == pytest.approx(0.44)
+
+
+# Limits: the healthy row with one figure set just past its limit, either side
+@pytest.mark.parametrize("key, figure, limit_value, sense", [
+    ("predischarge_level", "predischarge_margin", 0.45, -1),
+    ("saturation_margin", "saturation_margin", 0.0, +1),
+    ("tail_margin", "tail_margin", 0.0, +1),
+    ("loser", "loser_margin", 0.45 - 0.100, -1),
+    ("winner_over_tail", "winner_margin", 0.0, -1),
+])
+@pytest.mark.parametrize("side", [+1, -1])
+def test_window_limits(key, figure, limit_value, sense, side):
+    devices = sizing.read_schematic(CELL)
+    top = [row(0, "first"), row(1, **{key: limit_value + side * 1e-3}), row(2, "repeat")]
+    figures = sizing.corner_figures(result(devices, top=top), devices)
+
+    assert figures[figure] == pytest.approx(sense * side * 1e-3)
+    assert sizing.passes(figures, figure) is (side * sense > 0)
+
+
+@pytest.mark.parametrize("peak, passed", [(0.68 - 1e-3, True), (0.68 + 1e-3, False)])
+def test_latch_limit_is_the_trip_with_clock_low(peak, passed):
+    devices = sizing.read_schematic(CELL)
+    top = [row(0, "first"), row(1, peak=peak), row(2, "repeat")]
+    figures = sizing.corner_figures(result(devices, top=top), devices)
+
+    assert figures["latch_margin"] == pytest.approx(0.68 - peak)
+    assert figures["trip_high_over_peak"] == pytest.approx(0.95 - peak)
+    assert sizing.passes(figures, "latch_margin") is passed
+
+
+@pytest.mark.parametrize("level, passed", [(0.92 + 1e-3, True), (0.92 - 1e-3, False)])
+def test_seed_paper_latch_limit(level, passed):
+    devices = sizing.read_schematic(CELL)
+    found = result(devices, latch={"trip_high": level, "trip_high_flip": level, "trip_low": 0.68})
+    figures = sizing.corner_figures(found, devices)
+
+    assert figures["trip_over_2vthn"] == pytest.approx(level - 0.92)
+    assert sizing.passes(figures, "trip_over_2vthn") is passed
+    assert sizing.passes(figures, "latch_margin")
+
+
+@pytest.mark.parametrize("key, pick, name", [("predischarge_level", max, "predischarge"),
+                                             ("loser", max, "loser"),
+                                             ("winner_over_tail", max, "winner"),
+                                             ("saturation_margin", min, "saturation")])
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_names_its_vcm_and_decision(key, pick, name, order):
+    values = [0.11, 0.13] if order else [0.13, 0.11]
+    found = result(sizing.read_schematic(CELL))
+    found.decisions = {0.10: ({}, [row(0, "first"), row(1), row(2, "repeat", **{key: values[0]})], 1e-10, None),
+                       0.30: ({}, [row(0, "first"), row(1, **{key: values[1]}), row(2, "repeat")], 1e-10, None)}
+    for level in (0.10, 0.30):
+        found.decisions[level][1][1 if level == 0.10 else 2][key] = 0.12
+    figures = figures_of(found)
+
+    assert figures[key] == pick(values)
+    place = values.index(pick(values))
+    assert figures[f"{name}_vcm"] == (0.10, 0.30)[place]
+    assert figures[f"{name}_decision"] == (2, 1)[place]
+
+
+@pytest.mark.parametrize("key, pick", [("peak", max), ("glitch", max), ("winner_over_tail_end", max)])
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_over_runs_in_both_orders(key, pick, order):
+    values = [0.11, 0.13] if order else [0.13, 0.11]
+    kind = "repeat" if key == "glitch" else "flip"
+    found = result(sizing.read_schematic(CELL))
+    found.decisions = {0.10: ({}, [row(0, "first"), row(1, kind, **{key: values[0]})], 1e-10, None),
+                       0.30: ({}, [row(0, "first"), row(1, kind, **{key: values[1]})], 1e-10, None)}
+
+    assert figures_of(found)[key] == pick(values)
+
+
+@pytest.mark.parametrize("bit, case, level", [(1, "c20_p25", 0.18), (0, "c20_n25", 0.23)])
+def test_settling_is_against_the_dc_level_of_the_same_input(bit, case, level):
+    found = result(sizing.read_schematic(CELL))
+    found.predischarge.update(out_c20_p25=0.18, outb_c20_p25=0.17, out_c20_n25=0.22, outb_c20_n25=0.23)
+    found.decisions[0.20][1][1].update(bit=bit, predischarge_level=0.25)
+    figures = figures_of(found)
+
+    assert (figures["predischarge_vcm"], figures["predischarge_decision"]) == (0.20, 1)
+    assert figures["predischarge_dc_case"] == case
+    assert figures["predischarge_dc"] == pytest.approx(level)
+    assert figures["predischarge_settling"] == pytest.approx(0.25 - level)
+    assert figures["predischarge_margin"] == pytest.approx(0.45 - 0.25)
+
+
+def test_every_decision_run_has_its_dc_cases():
+    for level in sizing.LEVELS:
+        for bit in (0, 1):
+            case = sizing.case_name(level, bit)
+            assert sizing.CASES[case][:2] == pytest.approx((level, (2 * bit - 1) * sizing.VDIFF))
+
+
+def test_missing_dc_case_fails():
+    found = result(sizing.read_schematic(CELL))
+    found.decisions[0.35] = ({}, [row(0, "first"), row(1, predischarge_level=0.25)], 1e-10, None)
+
+    with pytest.raises(SizingError, match="no DC case c35_n25"):
+        figures_of(found)
+
+
+@pytest.mark.parametrize("higher", ["out", "outb"])
+def test_dc_predischarge_takes_the_higher_output(higher):
+    found = point(0.20)
+    found[f"{higher}_c30_n25"] = 0.33
+    figures = sizing.predischarge_figures(found, 0.45)
+
+    assert figures["dc_max"] == pytest.approx(0.33)
+    assert figures["dc_max_case"] == "c30_n25"
+    assert figures["depth"] == pytest.approx(0.45 - 0.195)
+
+
+def test_tail_margin_only_at_the_top_of_the_range():
+    found = result(sizing.read_schematic(CELL))
+    found.decisions[0.10][1][1]["tail_margin"] = -0.2
+
+    assert figures_of(found)["tail_margin"] == pytest.approx(0.05)
+    del found.decisions[sizing.TOP]
+    assert "tail_margin" not in figures_of(found)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tail_least_names_its_decision_and_time(order):
+    margins = [0.01, 0.02] if order else [0.02, 0.01]
+    top = [row(0, "first"), row(1, tail_margin=margins[0], tail_time=1.5 * PERIOD + 30e-12, tail_model=-0.02),
+           row(2, "repeat", tail_margin=margins[1], tail_time=2.5 * PERIOD + 40e-12, tail_model=-0.03)]
+    figures = figures_of(result(sizing.read_schematic(CELL), top=top))
+
+    index = 1 if order else 2
+    assert figures["tail_margin"] == pytest.approx(0.01)
+    assert figures["tail_decision"] == index
+    assert figures["tail_after"] == pytest.approx((30e-12, 40e-12)[index - 1])
+    assert figures["tail_model"] == pytest.approx((-0.02, -0.03)[index - 1])
+
+
+@pytest.mark.parametrize("rise_time, phase, after", [(250e-12 + 30e-12, "evaluation", 30e-12),
+                                                     (250e-12 - 30e-12, "pre-discharge", 220e-12)])
+def test_tail_least_from_the_rise_names_its_phase(rise_time, phase, after):
+    top = [row(0, "first"), row(1), row(2, "repeat")]
+    top[1].update(tail_rise=-0.01, tail_rise_time=PERIOD + rise_time)
+    figures = figures_of(result(sizing.read_schematic(CELL), top=top))
+
+    assert figures["tail_rise_phase"] == phase
+    assert figures["tail_rise_after"] == pytest.approx(after)
+    assert figures["tail_rise_decision"] == 1
+
+
+@pytest.mark.parametrize("key", ["tail_cycle", "tail_rise"])
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_from_the_rise_and_over_the_cycle_are_printed_not_judged(key, order):
+    values = [-0.03, -0.01] if order else [-0.01, -0.03]
+    top = [row(0, "first"), row(1, **{key: values[0]}), row(2, "repeat", **{key: values[1]})]
+    figures = figures_of(result(sizing.read_schematic(CELL), top=top))
+
+    assert figures[key] == pytest.approx(-0.03)
+    assert sizing.conditions(figures)["tail"]
+    assert figures["tail_range_levels"] == 5
+
+
+@pytest.mark.parametrize("margins, held, top", [
+    ((0.02, 0.01, 0.001, 0.001, 0.001), 5, 0.30),
+    ((0.02, 0.01, -0.001, 0.001, -0.01), 2, 0.15),
+    ((-0.001, 0.01, 0.02, 0.03, 0.04), 0, None),
+    ((0.02, 0.0, 0.02, 0.03, 0.04), 1, 0.10),
+])
+def test_common_mode_reach_of_the_tail_margin(margins, held, top):
+    found = result(sizing.read_schematic(CELL))
+    for level, margin in zip(sizing.LEVELS, margins):
+        found.decisions[level] = ({}, [row(0, "first"), row(1, tail_margin=margin + 0.01),
+                                       row(2, "repeat", tail_margin=margin)], 1e-10, None)
+    figures = figures_of(found)
+
+    assert figures["tail_range_levels"] == held
+    assert figures.get("tail_range_top") == top
+    assert figures["tail_margin_020"] == pytest.approx(margins[2])
+
+
+def test_common_mode_reach_needs_every_level():
+    found = result(sizing.read_schematic(CELL))
+    del found.decisions[0.15]
+
+    assert "tail_range_levels" not in figures_of(found)
+
+
+def test_wrong_decision_fails():
+    found = result(sizing.read_schematic(CELL))
+    found.decisions[0.10][1][2]["right"] = False
+
+    assert not sizing.all_right(figures_of(found))
+
+
+def test_unknown_threshold_fails():
+    devices = sizing.read_schematic(CELL)
+    found = result(devices)
+    del found.vth[(devices["XMT"].model, devices["XMT"].finger, devices["XMT"].length)]
+
+    with pytest.raises(SizingError, match="no threshold for XMT"):
+        sizing.corner_figures(found, devices)
+
+
+def test_run_without_a_judged_decision_fails():
+    found = result(sizing.read_schematic(CELL))
+    found.decisions = {0.10: ({}, [row(0, "first")], 1e-10, None)}
+
+    with pytest.raises(SizingError, match="no decision past the first"):
+        figures_of(found)
+
+
+# ---------------------------------------------------------------- agreement -
+@pytest.mark.parametrize("corner, compared", [("tt", True), ("ss", False), ("ss_cold", False)])
+def test_model_readings_are_compared_at_tt_only(corner, compared):
+    found = result(sizing.read_schematic(CELL))
+    found.corner = corner
+    figures = figures_of(found)
+
+    names = [check.name for check in sizing.model_checks(found, figures)]
+    assert names == ([sizing.MP_MODEL, sizing.MT_MODEL] if compared else [])
+
+
+# Healthy rows: MT margin 0.05 V against a model reading of 0.04 V
+@pytest.mark.parametrize("model, passed", [(0.05 - 0.029, True), (0.05 - 0.031, False), (0.05 + 0.029, True),
+                                           (0.05 + 0.031, False), (-0.05, False)])
+def test_mt_model_comparison_limit(model, passed):
+    top = [row(0, "first"), row(1, tail_model=model), row(2, "repeat")]
+    found = result(sizing.read_schematic(CELL), top=top)
+
+    check = next(check for check in sizing.model_checks(found, figures_of(found)) if check.name == sizing.MT_MODEL)
+    assert (check.first, check.second) == pytest.approx((0.05, model))
+    assert check.passed is passed
+
+
+def meas_figures(**changes):
+    found = {"out_end6": 0.10, "outb_end6": 0.90, "tail_end6": 0.95, "peak6": 0.55, "pre6": 0.21, "trip6": 3.37e-9,
+             "over6": -0.05, "over_fall6": -0.7, "over_trip6": -0.06, "gap6": -0.35, "gap_open6": -0.30,
+             "gap_trip6": -0.32, "gap_sense6": -0.33, "gap_fall6": -0.20, "q_held5": 0.0, "q_low5": 0.0,
+             "q_high5": 0.02, "qb_held5": 1.2,
+             "qb_low5": 1.19, "qb_high5": 1.2}
+    found.update(changes)
+    return found
+
+
+# MT: the bench's gap plus abs(Vthp) 0.40 V gives 0.07 V from the falling edge
+# and 0.05 V from the CLK rise
+def meas_rows(tail_margin=0.07, tail_rise=0.05):
+    return [row(index, "repeat" if index == 5 else ("first" if index == 0 else "flip"), loser=0.10,
+                winner_over_tail_end=-0.05, trip=3.37e-9, tail_margin=tail_margin, tail_rise=tail_rise)
+            for index in range(9)]
+
+
+def test_bench_measurements_agree_with_the_judge():
+    found = result(sizing.read_schematic(CELL))
+    found.decisions[0.20] = (meas_figures(), meas_rows(), 1e-10, None)
+
+    checks = sizing.decision_checks(found, figures_of(found))
+    assert len(checks) == 9 and all(check.passed for check in checks)
+
+
+def test_swapped_mt_windows_disagree_with_the_bench():
+    found = result(sizing.read_schematic(CELL))
+    found.decisions[0.20] = (meas_figures(), meas_rows(tail_margin=0.05, tail_rise=0.07), 1e-10, None)
+
+    failed = [check.name for check in sizing.decision_checks(found, figures_of(found)) if not check.passed]
+    assert failed == ["MT margin from the falling edge until the trip of decision 6, judge against meas",
+                      "MT margin from the CLK rise until the trip of decision 6, judge against meas"]
+
+
+# Endpoints: meas max skips the window's ends, so a worse end value must win
+@pytest.mark.parametrize("name, value, passed", [("over_trip6", -0.05 + 0.0009, True),
+                                                 ("over_trip6", -0.05 + 0.0011, False),
+                                                 ("over_trip6", -0.06, True),
+                                                 ("gap_open6", -0.35 - 0.0009, True),
+                                                 ("gap_trip6", -0.35 - 0.0011, False),
+                                                 ("gap_fall6", -0.33 - 0.0009, True),
+                                                 ("gap_fall6", -0.33 - 0.0011, False),
+                                                 ("gap_sense6", -0.33 + 0.0011, False)])
+def test_window_ends_of_the_bench_count(name, value, passed):
+    found = result(sizing.read_schematic(CELL))
+    found.decisions[0.20] = (meas_figures(**{name: value}), meas_rows(), 1e-10, None)
+
+    checks = sizing.decision_checks(found, figures_of(found))
+    assert all(check.passed for check in checks) is passed
+
+
+def test_bench_pattern_change_fails():
+    found = result(sizing.read_schematic(CELL))
+    rows_ = meas_rows()
+    rows_[5]["kind"] = "flip"
+    found.decisions[0.20] = (meas_figures(), rows_, 1e-10, None)
+
+    with pytest.raises(SizingError, match="not a repeat and a flip"):
+        sizing.decision_checks(found, figures_of(found))
+
+
+# ---------------------------------------------------------------- exit ------
+def compared(*args):
+    return [sizing.Agreement("tt", sizing.MP_MODEL, 0.10, 0.11, 0.03, "V"),
+            sizing.Agreement("tt", sizing.MT_MODEL, 0.05, 0.04, 0.03, "V")]
+
+
+def corners(devices):
+    results = {}
+    for name in ("tt", "ss", "ss_cold"):
+        results[name] = result(devices)
+        results[name].corner = name
+    return results
+
+
+WRONG_LATCH = {"trip_high": 0.90, "trip_high_flip": 0.90, "trip_low": 0.68}
+
+
+def spoil(results, corner, change):
+    """One corner's results with figures of the top run's decision 1 or whole benches replaced."""
+    change = dict(change)
+    for key in ("peak", "tail_margin", "predischarge_level", "right"):
+        if key in change:
+            results[corner].decisions[sizing.TOP][1][1][key] = change.pop(key)
+    for key, value in change.items():
+        setattr(results[corner], key, value)
+
+
+def run_main(monkeypatch, tmp_path, changes, *options):
+    devices = sizing.read_schematic(CELL)
+    results = corners(devices)
+    for corner, change in changes:
+        spoil(results, corner, change)
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (results, devices, {}))
+    monkeypatch.setattr(sizing, "agreement", compared)
+    return sizing.main(["--out", str(tmp_path), *options])
+
+
+@pytest.mark.parametrize("change, status", [
+    ({}, 0),
+    ({"corner": "ss_cold", "peak": 0.70}, 0),
+    ({"corner": "ss_cold", "tail_margin": -0.05}, 0),
+    ({"corner": "ss", "peak": 0.70}, 1),
+    ({"corner": "tt", "tail_margin": -0.001}, 1),
+    ({"corner": "ss", "predischarge_level": 0.46}, 1),
+    ({"corner": "tt", "latch": WRONG_LATCH}, 1),
+    ({"corner": "tt", "right": False}, 1),
+    ({"corner": "tt", "latch": None}, 1),
+    ({"corner": "ss_cold", "switches": None}, 1),
+    ({"corner": "ss_cold", "errors": ["decisions at 0.20 V: ngspice exited 1"]}, 1),
+])
+def test_exit_status(monkeypatch, tmp_path, change, status):
+    change = dict(change)
+    corner = change.pop("corner", None)
+
+    assert run_main(monkeypatch, tmp_path, [(corner, change)] if corner else []) == status
+    assert (tmp_path / "sizing.csv").is_file()
+
+
+# Open conditions: failing ones are forgiven, passing ones are stale
+@pytest.mark.parametrize("opened, changes, status, message", [
+    ("tail", [("tt", {"tail_margin": -0.001})], 0, None),
+    ("tail", [("ss", {"tail_margin": -0.001})], 0, None),
+    ("tail", [], 1, "open item tail is stale"),
+    ("tail", [("tt", {"tail_margin": +0.001})], 1, "open item tail is stale"),
+    ("tail", [("ss_cold", {"tail_margin": -0.05})], 1, "open item tail is stale"),
+    ("tail", [("tt", {"tail_margin": -0.001}), ("ss", {"predischarge_level": 0.46})], 1,
+     "ss: predischarge fails"),
+    ("latch_paper,tail", [("tt", {"latch": WRONG_LATCH}), ("ss", {"tail_margin": -0.001})], 0, None),
+    (" latch_paper , tail ", [("tt", {"latch": WRONG_LATCH}), ("ss", {"tail_margin": -0.001})], 0, None),
+    ("latch_paper,tail", [("tt", {"latch": WRONG_LATCH})], 1, "open item tail is stale"),
+    ("decisions", [("ss", {"right": False})], 0, None),
+    ("latch,latch_paper", [("tt", {"latch": None})], 1, "tt: figures missing"),
+    ("tail", [("tt", {"tail_margin": -0.001}), ("ss_cold", {"errors": ["vth: ngspice exited 1"]})], 1,
+     "ss_cold: vth"),
+])
+def test_open_conditions(monkeypatch, tmp_path, capsys, opened, changes, status, message):
+    assert run_main(monkeypatch, tmp_path, changes, "--open", opened) == status
+
+    printed = capsys.readouterr()
+    if message:
+        assert message in printed.err
+    else:
+        assert printed.err == ""
+
+
+def test_failing_open_condition_is_marked_open(monkeypatch, tmp_path, capsys):
+    run_main(monkeypatch, tmp_path, [("ss", {"tail_margin": -0.001}), ("tt", {"peak": 0.70})], "--open", "tail")
+
+    printed = capsys.readouterr().out
+    block = printed[printed.index("MT saturation"):].split("\n\n")[0]
+    rows_ = {line.split()[0]: line.split() for line in block.splitlines()[2:]}
+    assert rows_["ss"][4:7] == ["+50", "ps", "open"] and rows_["tt"][6] == "pass"
+    block = printed[printed.index("Latch: trip"):].split("\n\n")[0]
+    assert block.splitlines()[2].split() == ["tt", "0.6800", "0.7000", "-0.0200", "FAIL"]
+
+
+def test_unknown_open_key_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: pytest.fail("study ran"))
+
+    assert sizing.main(["--out", str(tmp_path), "--open", "tail,nokey"]) == 1
+    assert "unknown condition nokey" in capsys.readouterr().err
+
+
+def test_condition_keys():
+    assert sizing.KEYS == ("predischarge", "saturation", "latch", "latch_paper", "tail", "winner", "loser",
+                           "decisions")
+    assert sizing.open_items("") == set()
+    assert sizing.open_items("tail, latch_paper,,tail") == {"tail", "latch_paper"}
+
+
+@pytest.mark.parametrize("figures, opened, shown", [
+    ({"tail_margin": -0.01}, {"tail"}, "open"),
+    ({"tail_margin": -0.01}, set(), "FAIL"),
+    ({"tail_margin": 0.01}, {"tail"}, "pass"),
+    ({}, {"tail"}, "MISSING"),
+])
+def test_result_column(figures, opened, shown):
+    assert sizing.verdict(figures, "tail", opened) == shown
+
+
+def verdicts_of(**failing):
+    """Made-up verdicts of tt and ss: every key passes but the ones named with their failing corners."""
+    return {corner: {key: corner not in failing.get(key, ()) for key in sizing.KEYS} for corner in ("tt", "ss")}
+
+
+@pytest.mark.parametrize("failing, opened, faults", [
+    ({}, set(), []),
+    ({"tail": ("ss",)}, set(), ["ss: tail fails"]),
+    ({"tail": ("ss",)}, {"tail"}, []),
+    ({"tail": ("tt", "ss")}, {"tail"}, []),
+    ({}, {"tail"}, ["open item tail is stale"]),
+    ({"tail": ("ss",), "loser": ("tt",)}, {"tail"}, ["tt: loser fails"]),
+    ({"tail": ("ss",)}, {"tail", "latch"}, ["open item latch is stale"]),
+])
+def test_exit_faults(failing, opened, faults):
+    found = sizing.exit_faults(verdicts_of(**failing), ("tt", "ss"), opened)
+
+    assert [fault.split(":")[0] if fault.startswith("open") else ":".join(fault.split(":")[:2]) for fault in found] \
+        == faults
+
+
+def test_verdicts_of_a_study(monkeypatch):
+    devices = sizing.read_schematic(CELL)
+    results = corners(devices)
+    spoil(results, "ss", {"tail_margin": -0.001})
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (results, devices, {}))
+    monkeypatch.setattr(sizing, "agreement", compared)
+
+    found = sizing.verdicts()
+
+    assert set(found) == {"tt", "ss", "ss_cold"}
+    assert [key for key, passed in found["ss"].items() if not passed] == ["tail"]
+    assert all(found["tt"].values())
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"errors": ["predischarge: ngspice exited 1"]}, "ss: predischarge"),
+    ({"switches": None}, "figures missing"),
+])
+def test_verdicts_of_an_incomplete_study_fail(monkeypatch, change, message):
+    devices = sizing.read_schematic(CELL)
+    results = corners(devices)
+    spoil(results, "ss", change)
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (results, devices, {}))
+    monkeypatch.setattr(sizing, "agreement", compared)
+
+    with pytest.raises(SizingError, match=message):
+        sizing.verdicts()
+
+
+@pytest.mark.parametrize("second, status", [(1.0 + 1e-3, 0), (1.0 + 3e-3, 1)])
+def test_second_reading_outside_its_tolerance_fails(monkeypatch, tmp_path, second, status):
+    devices = sizing.read_schematic(CELL)
+    results = {"tt": result(devices)}
+    check = sizing.Agreement("tt", "level", 1.0, second, 0.002, "V")
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (results, devices, {}))
+    monkeypatch.setattr(sizing, "agreement", lambda *args: compared() + [check])
+
+    assert sizing.main(["--corners", "tt", "--rated", "tt", "--out", str(tmp_path)]) == status
+
+
+@pytest.mark.parametrize("kept, message", [
+    ((), "the MP margin was not compared"),
+    ((sizing.MP_MODEL,), "the MT margin was not compared"),
+    ((sizing.MT_MODEL,), "the MP margin was not compared"),
+])
+def test_missing_model_comparison_fails(monkeypatch, tmp_path, capsys, kept, message):
+    devices = sizing.read_schematic(CELL)
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (corners(devices), devices, {}))
+    monkeypatch.setattr(sizing, "agreement", lambda *args: [check for check in compared() if check.name in kept])
+
+    assert sizing.main(["--out", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_model_comparison_away_from_tt_does_not_count(monkeypatch, tmp_path, capsys):
+    devices = sizing.read_schematic(CELL)
+    elsewhere = [sizing.Agreement("ss", check.name, check.first, check.second, check.tolerance, check.unit)
+                 for check in compared()]
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (corners(devices), devices, {}))
+    monkeypatch.setattr(sizing, "agreement", lambda *args: elsewhere)
+
+    assert sizing.main(["--out", str(tmp_path)]) == 1
+    assert "tt: the MT margin was not compared" in capsys.readouterr().err
+
+
+def test_rated_corner_must_be_studied(monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: pytest.fail("study ran"))
+
+    assert sizing.main(["--corners", "tt", "--out", str(tmp_path)]) == 1
+
+
+def test_candidate_schematic_is_studied(monkeypatch, tmp_path):
+    devices = sizing.read_schematic(CELL)
+    seen = []
+
+    def study(corners_, out, fclk, jobs, schematic):
+        seen.append(schematic)
+        return corners(devices), devices, {}
+
+    monkeypatch.setattr(sizing, "study", study)
+    monkeypatch.setattr(sizing, "agreement", compared)
+
+    assert sizing.main(["--schematic", str(CELL), "--out", str(tmp_path)]) == 0
+    assert seen == [str(CELL)]
+
+
+def test_missing_schematic_fails(tmp_path):
+    assert sizing.main(["--schematic", str(CASES / "absent.spice"), "--out", str(tmp_path)]) == 1
+
+
+# ---------------------------------------------------------------- kit -------
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_predischarge_bench_at_tt(tmp_path):
+    cell = sizing.snapshot(CELL, tmp_path)
+    runner = sizing.Runner(tmp_path, 1)
+
+    figures = sizing.run_predischarge(runner, "tt", cell)
+
+    vdd = spice.corner("tt").vdd
+    for case, (_, difference, high) in sizing.CASES.items():
+        out, outb = figures[f"out_{case}"], figures[f"outb_{case}"]
+        assert 10e-6 < figures[f"supply_{case}"] < 2e-3
+        assert 0.2 < figures[f"vb_{case}"] < 0.9
+        if high:
+            assert 0.0 < outb < vdd / 2 and 0.0 < out < vdd / 2 < figures[f"tail_{case}"] < vdd
+            assert math.copysign(1, out - outb) == math.copysign(1, difference) or difference == 0
+            assert figures[f"mc1_{case}"] > 0 and figures[f"mc2_{case}"] > 0
+        else:
+            assert out > outb + 0.3
+    assert ("tt", "predischarge", "") in runner.seconds
