@@ -5,6 +5,9 @@ PYTHON ?= python3
 BUILD  ?= build
 CELLS  := dr_csl_saff
 
+# Sizing conditions that signoff/pending keeps open
+STUDY_OPEN := latch_paper,tail
+
 .PHONY: all deps cells study test pytest signoff benchmark clean
 
 all: cells
@@ -21,7 +24,7 @@ cells: deps
 # Sizing study of dr_csl_saff on the schematic at tt, ss and ss_cold
 study: deps
 	$(PYTHON) -m deskew_ring.threshold --out $(BUILD)/study/vth
-	$(PYTHON) -m deskew_ring.sizing --out $(BUILD)/study/sizing
+	$(PYTHON) -m deskew_ring.sizing --open $(STUDY_OPEN) --out $(BUILD)/study/sizing
 	$(PYTHON) -m deskew_ring.budget --out $(BUILD)/study/offset
 
 # ---------------------------------------------------------------- check -----

@@ -133,3 +133,12 @@ def test_open_sizing_rows_match_the_study(tmp_path):
     assert set(verdicts) == set(RATED)
     faults = mismatches(PENDING, verdicts)
     assert not faults, f"open rows {sorted(opened)}: " + "; ".join(faults)
+
+
+# ---------------------------------------------------------------- make ------
+def test_make_study_opens_the_listed_rows():
+    makefile = (sizing.ROOT / "Makefile").read_text()
+    match = re.search(r"^STUDY_OPEN\s*:=\s*(\S*)\s*$", makefile, re.M)
+    assert match, "the Makefile names no STUDY_OPEN"
+
+    assert set(match.group(1).split(",")) - {""} == listed(pending_keys(PENDING))
