@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO dr_csl_saff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 34.845 BY 52.640 ;
+  SIZE 34.845 BY 53.040 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 34.025 40.525 34.845 40.725 ;
+        RECT 34.025 40.925 34.845 41.125 ;
     END
   END CLK
   PIN D
@@ -121,26 +121,26 @@ MACRO dr_csl_saff
       RECT 6.625 33.440 34.605 33.740 ;
       RECT 34.305 20.910 34.605 33.440 ;
       RECT 6.625 20.610 34.605 20.910 ;
-      RECT 6.625 40.950 21.775 41.250 ;
+      RECT 6.625 41.350 21.775 41.650 ;
       RECT 6.625 34.670 21.775 34.970 ;
-      RECT 1.600 22.320 1.810 44.350 ;
-      RECT 1.990 11.300 2.200 44.350 ;
-      RECT 2.380 22.320 2.590 44.350 ;
-      RECT 4.720 13.350 4.930 49.670 ;
-      RECT 5.110 11.300 5.320 49.670 ;
-      RECT 5.500 13.350 5.710 49.670 ;
-      RECT 3.160 11.710 3.370 51.310 ;
-      RECT 3.550 11.300 3.760 51.310 ;
-      RECT 3.940 11.710 4.150 51.310 ;
-      RECT 2.770 0.920 2.980 51.720 ;
-      RECT 4.330 0.920 4.540 51.720 ;
-      RECT 5.890 0.920 6.100 51.720 ;
-      RECT 1.210 0.920 1.420 52.130 ;
-      RECT 6.625 52.310 21.475 52.610 ;
-      RECT 6.625 41.940 21.475 42.240 ;
-      RECT 21.175 42.240 21.475 52.310 ;
-      RECT 21.475 34.970 21.775 40.950 ;
-      RECT 29.260 26.950 29.470 33.260 ;
+      RECT 1.600 22.320 1.810 44.750 ;
+      RECT 1.990 11.300 2.200 44.750 ;
+      RECT 2.380 22.320 2.590 44.750 ;
+      RECT 17.320 45.280 17.530 47.410 ;
+      RECT 4.720 13.350 4.930 50.070 ;
+      RECT 5.110 11.300 5.320 50.070 ;
+      RECT 5.500 13.350 5.710 50.070 ;
+      RECT 3.160 11.710 3.370 51.710 ;
+      RECT 3.550 11.300 3.760 51.710 ;
+      RECT 3.940 11.710 4.150 51.710 ;
+      RECT 2.770 0.920 2.980 52.120 ;
+      RECT 4.330 0.920 4.540 52.120 ;
+      RECT 5.890 0.920 6.100 52.120 ;
+      RECT 1.210 0.920 1.420 52.530 ;
+      RECT 6.625 52.710 30.475 53.010 ;
+      RECT 6.625 42.340 30.475 42.640 ;
+      RECT 30.175 42.640 30.475 52.710 ;
+      RECT 21.475 34.970 21.775 41.350 ;
       RECT 29.940 26.950 30.150 33.260 ;
       RECT 30.620 26.950 30.830 33.260 ;
       RECT 31.300 26.950 31.510 33.260 ;
@@ -152,127 +152,168 @@ MACRO dr_csl_saff
       RECT 18.640 36.790 18.850 37.540 ;
       RECT 19.150 35.560 19.360 37.540 ;
       RECT 19.660 35.560 19.870 37.540 ;
-      RECT 20.380 35.560 20.590 37.960 ;
-      RECT 20.890 35.560 21.100 37.960 ;
-      RECT 17.875 37.720 18.085 39.950 ;
-      RECT 19.405 37.720 19.615 39.950 ;
-      RECT 18.385 37.720 18.595 40.770 ;
-      RECT 18.895 37.720 19.105 40.770 ;
-      RECT 20.635 38.150 20.845 40.770 ;
+      RECT 20.380 35.560 20.590 38.330 ;
+      RECT 20.890 35.560 21.100 38.330 ;
+      RECT 17.875 37.720 18.085 40.350 ;
+      RECT 19.405 37.720 19.615 40.350 ;
+      RECT 18.385 37.720 18.595 41.170 ;
+      RECT 18.895 37.720 19.105 41.170 ;
+      RECT 20.635 38.550 20.845 41.170 ;
       RECT 21.145 26.950 21.355 30.390 ;
       RECT 18.385 26.810 18.595 32.030 ;
       RECT 18.895 26.810 19.105 32.030 ;
       RECT 17.875 26.810 18.085 28.750 ;
-      RECT 17.620 44.880 17.830 46.860 ;
-      RECT 18.340 46.110 18.550 46.910 ;
-      RECT 18.850 42.420 19.060 46.910 ;
-      RECT 19.570 43.240 19.780 47.550 ;
-      RECT 20.080 46.110 20.290 47.550 ;
-      RECT 20.590 43.240 20.800 47.550 ;
+      RECT 21.820 45.280 22.030 47.260 ;
+      RECT 22.330 45.280 22.540 47.260 ;
+      RECT 22.840 42.820 23.050 47.260 ;
+      RECT 23.350 45.280 23.560 47.260 ;
+      RECT 23.860 45.280 24.070 47.260 ;
+      RECT 24.580 45.280 24.790 47.260 ;
+      RECT 25.090 45.280 25.300 47.260 ;
+      RECT 25.600 42.820 25.810 47.260 ;
+      RECT 26.110 45.280 26.320 47.260 ;
+      RECT 26.620 45.280 26.830 47.260 ;
+      RECT 27.340 46.510 27.550 47.310 ;
+      RECT 27.850 42.820 28.060 47.310 ;
       RECT 19.405 26.810 19.615 28.750 ;
+      RECT 17.830 45.280 18.040 47.410 ;
+      RECT 18.340 45.280 18.550 47.410 ;
+      RECT 18.850 45.280 19.060 47.410 ;
+      RECT 19.570 45.280 19.780 47.410 ;
+      RECT 20.080 45.280 20.290 47.410 ;
+      RECT 20.590 45.280 20.800 47.410 ;
+      RECT 21.100 45.280 21.310 47.410 ;
+      RECT 28.570 43.640 28.780 47.950 ;
+      RECT 29.080 46.510 29.290 47.950 ;
+      RECT 29.590 43.640 29.800 47.950 ;
       RECT 22.460 26.950 22.670 33.260 ;
       RECT 23.140 26.950 23.350 33.260 ;
       RECT 23.820 26.950 24.030 33.260 ;
+      RECT 18.085 47.670 18.295 50.070 ;
+      RECT 20.335 47.670 20.545 50.070 ;
       RECT 24.500 26.950 24.710 33.260 ;
       RECT 25.180 26.950 25.390 33.260 ;
-      RECT 17.365 47.040 17.575 51.310 ;
-      RECT 19.825 47.730 20.035 51.310 ;
-      RECT 20.335 47.730 20.545 51.310 ;
       RECT 25.860 26.950 26.070 33.260 ;
+      RECT 17.575 47.670 17.785 51.710 ;
+      RECT 18.595 47.670 18.805 51.710 ;
+      RECT 19.825 47.670 20.035 51.710 ;
+      RECT 20.845 47.670 21.055 51.710 ;
+      RECT 22.075 47.440 22.285 51.710 ;
+      RECT 22.585 47.440 22.795 51.710 ;
+      RECT 23.095 47.440 23.305 51.710 ;
+      RECT 23.605 47.440 23.815 51.710 ;
+      RECT 24.835 47.440 25.045 51.710 ;
+      RECT 25.345 47.440 25.555 51.710 ;
+      RECT 25.855 47.440 26.065 51.710 ;
+      RECT 26.365 47.440 26.575 51.710 ;
+      RECT 28.825 48.130 29.035 51.710 ;
+      RECT 29.335 48.130 29.545 51.710 ;
       RECT 26.540 26.950 26.750 33.260 ;
       RECT 27.220 26.950 27.430 33.260 ;
       RECT 27.900 26.950 28.110 33.260 ;
-      RECT 18.595 47.090 18.805 52.130 ;
       RECT 28.580 26.950 28.790 33.260 ;
-      RECT 6.625 42.240 6.925 52.310 ;
-      RECT 6.625 34.970 6.925 40.950 ;
-      RECT 13.120 35.560 13.330 37.960 ;
-      RECT 13.630 36.790 13.840 37.960 ;
-      RECT 14.140 36.790 14.350 37.960 ;
-      RECT 15.625 26.810 15.835 32.030 ;
-      RECT 16.135 26.810 16.345 32.030 ;
-      RECT 7.555 38.150 7.765 38.720 ;
-      RECT 10.105 38.150 10.315 38.720 ;
-      RECT 11.335 38.150 11.545 38.720 ;
-      RECT 13.885 38.150 14.095 38.720 ;
-      RECT 8.065 38.150 8.275 39.950 ;
-      RECT 8.575 38.150 8.785 39.950 ;
-      RECT 9.085 38.150 9.295 39.950 ;
-      RECT 9.595 38.150 9.805 39.950 ;
-      RECT 11.845 38.150 12.055 39.950 ;
-      RECT 12.355 38.150 12.565 39.950 ;
-      RECT 12.865 38.150 13.075 39.950 ;
-      RECT 13.375 38.150 13.585 39.950 ;
-      RECT 15.115 37.720 15.325 39.950 ;
-      RECT 16.645 37.720 16.855 39.950 ;
-      RECT 15.115 26.810 15.325 28.750 ;
-      RECT 16.645 26.810 16.855 28.750 ;
-      RECT 15.625 37.720 15.835 40.770 ;
-      RECT 16.135 37.720 16.345 40.770 ;
-      RECT 8.065 26.810 8.275 32.030 ;
-      RECT 7.555 26.810 7.765 32.850 ;
-      RECT 10.105 26.810 10.315 32.850 ;
-      RECT 11.335 26.810 11.545 32.850 ;
-      RECT 13.885 26.810 14.095 32.850 ;
-      RECT 8.575 26.810 8.785 32.030 ;
-      RECT 9.085 26.810 9.295 32.030 ;
-      RECT 12.820 44.880 13.030 46.860 ;
-      RECT 13.330 44.880 13.540 46.860 ;
-      RECT 13.840 42.420 14.050 46.860 ;
-      RECT 14.350 44.880 14.560 46.860 ;
-      RECT 14.860 44.880 15.070 46.860 ;
-      RECT 15.580 44.880 15.790 46.860 ;
-      RECT 16.090 44.880 16.300 46.860 ;
-      RECT 16.600 42.420 16.810 46.860 ;
-      RECT 17.110 44.880 17.320 46.860 ;
+      RECT 27.595 47.490 27.805 52.530 ;
+      RECT 29.260 26.950 29.470 33.260 ;
+      RECT 6.625 34.970 6.925 41.350 ;
+      RECT 6.625 42.640 6.925 52.710 ;
       RECT 14.860 35.560 15.070 37.540 ;
       RECT 15.370 35.560 15.580 37.540 ;
       RECT 15.880 36.790 16.090 37.540 ;
       RECT 16.390 35.560 16.600 37.540 ;
       RECT 16.900 35.560 17.110 37.540 ;
       RECT 9.595 26.810 9.805 32.030 ;
-      RECT 7.300 44.880 7.510 47.650 ;
-      RECT 7.810 44.880 8.020 47.650 ;
-      RECT 8.320 46.110 8.530 47.650 ;
-      RECT 8.830 44.880 9.040 47.650 ;
-      RECT 9.340 44.880 9.550 47.650 ;
-      RECT 10.060 44.880 10.270 47.650 ;
-      RECT 10.570 44.880 10.780 47.650 ;
-      RECT 11.080 46.110 11.290 47.650 ;
-      RECT 11.590 44.880 11.800 47.650 ;
-      RECT 12.100 44.880 12.310 47.650 ;
       RECT 11.845 26.810 12.055 32.030 ;
       RECT 12.355 26.810 12.565 32.030 ;
       RECT 12.865 26.810 13.075 32.030 ;
-      RECT 8.065 47.870 8.275 49.670 ;
-      RECT 8.575 47.870 8.785 49.670 ;
-      RECT 10.825 47.870 11.035 49.670 ;
-      RECT 11.335 47.870 11.545 49.670 ;
       RECT 13.375 26.810 13.585 32.030 ;
       RECT 7.300 36.790 7.510 37.960 ;
       RECT 7.810 36.790 8.020 37.960 ;
-      RECT 7.555 47.870 7.765 51.310 ;
-      RECT 9.085 47.870 9.295 51.310 ;
-      RECT 10.315 47.870 10.525 51.310 ;
-      RECT 11.845 47.870 12.055 51.310 ;
-      RECT 13.075 47.040 13.285 51.310 ;
-      RECT 13.585 47.040 13.795 51.310 ;
-      RECT 14.095 47.040 14.305 51.310 ;
-      RECT 14.605 47.040 14.815 51.310 ;
-      RECT 15.835 47.040 16.045 51.310 ;
-      RECT 16.345 47.040 16.555 51.310 ;
-      RECT 16.855 47.040 17.065 51.310 ;
+      RECT 12.820 45.280 13.030 47.410 ;
+      RECT 13.330 45.280 13.540 47.410 ;
+      RECT 13.840 45.280 14.050 47.410 ;
+      RECT 14.350 45.280 14.560 47.410 ;
+      RECT 15.070 45.280 15.280 47.410 ;
+      RECT 15.580 45.280 15.790 47.410 ;
+      RECT 16.090 45.280 16.300 47.410 ;
+      RECT 16.600 45.280 16.810 47.410 ;
       RECT 8.320 35.560 8.530 37.960 ;
       RECT 8.830 36.790 9.040 37.960 ;
       RECT 9.340 35.560 9.550 37.960 ;
       RECT 9.850 36.790 10.060 37.960 ;
       RECT 10.360 36.790 10.570 37.960 ;
       RECT 11.080 36.790 11.290 37.960 ;
-      RECT 0.820 40.480 1.030 52.130 ;
       RECT 11.590 36.790 11.800 37.960 ;
       RECT 12.100 35.560 12.310 37.960 ;
       RECT 12.610 36.790 12.820 37.960 ;
+      RECT 13.120 35.560 13.330 37.960 ;
+      RECT 13.630 36.790 13.840 37.960 ;
+      RECT 7.300 45.280 7.510 48.050 ;
+      RECT 7.810 45.280 8.020 48.050 ;
+      RECT 8.320 46.510 8.530 48.050 ;
+      RECT 8.830 45.280 9.040 48.050 ;
+      RECT 9.340 45.280 9.550 48.050 ;
+      RECT 10.060 45.280 10.270 48.050 ;
+      RECT 10.570 45.280 10.780 48.050 ;
+      RECT 11.080 46.510 11.290 48.050 ;
+      RECT 11.590 45.280 11.800 48.050 ;
+      RECT 12.100 45.280 12.310 48.050 ;
+      RECT 14.140 36.790 14.350 37.960 ;
+      RECT 15.625 26.810 15.835 32.030 ;
+      RECT 16.135 26.810 16.345 32.030 ;
+      RECT 8.065 48.270 8.275 50.070 ;
+      RECT 8.575 48.270 8.785 50.070 ;
+      RECT 10.825 48.270 11.035 50.070 ;
+      RECT 11.335 48.270 11.545 50.070 ;
+      RECT 13.585 47.670 13.795 50.070 ;
+      RECT 15.835 47.670 16.045 50.070 ;
+      RECT 7.555 38.150 7.765 39.120 ;
+      RECT 10.105 38.150 10.315 39.120 ;
+      RECT 11.335 38.150 11.545 39.120 ;
+      RECT 13.885 38.150 14.095 39.120 ;
+      RECT 8.065 38.150 8.275 40.350 ;
+      RECT 7.555 48.270 7.765 51.710 ;
+      RECT 9.085 48.270 9.295 51.710 ;
+      RECT 10.315 48.270 10.525 51.710 ;
+      RECT 11.845 48.270 12.055 51.710 ;
+      RECT 13.075 47.670 13.285 51.710 ;
+      RECT 14.095 47.670 14.305 51.710 ;
+      RECT 15.325 47.670 15.535 51.710 ;
+      RECT 16.345 47.670 16.555 51.710 ;
+      RECT 8.575 38.150 8.785 40.350 ;
+      RECT 9.085 38.150 9.295 40.350 ;
+      RECT 9.595 38.150 9.805 40.350 ;
+      RECT 11.845 38.150 12.055 40.350 ;
+      RECT 12.355 38.150 12.565 40.350 ;
+      RECT 12.865 38.150 13.075 40.350 ;
+      RECT 13.375 38.150 13.585 40.350 ;
+      RECT 15.115 37.720 15.325 40.350 ;
+      RECT 16.645 37.720 16.855 40.350 ;
+      RECT 15.115 26.810 15.325 28.750 ;
+      RECT 16.645 26.810 16.855 28.750 ;
+      RECT 15.625 37.720 15.835 41.170 ;
+      RECT 16.135 37.720 16.345 41.170 ;
+      RECT 8.065 26.810 8.275 32.030 ;
+      RECT 7.555 26.810 7.765 32.850 ;
+      RECT 10.105 26.810 10.315 32.850 ;
+      RECT 11.335 26.810 11.545 32.850 ;
+      RECT 0.820 40.880 1.030 52.530 ;
+      RECT 13.885 26.810 14.095 32.850 ;
+      RECT 8.575 26.810 8.785 32.030 ;
+      RECT 9.085 26.810 9.295 32.030 ;
       RECT 6.625 11.120 6.925 19.140 ;
+      RECT 8.845 1.230 10.185 1.490 ;
+      RECT 11.005 1.230 12.345 1.490 ;
+      RECT 13.165 1.230 14.505 1.490 ;
+      RECT 15.325 1.230 15.585 1.490 ;
+      RECT 15.350 0.920 15.560 1.230 ;
+      RECT 7.765 8.790 9.105 9.050 ;
+      RECT 9.925 8.790 11.265 9.050 ;
+      RECT 12.085 8.790 13.425 9.050 ;
+      RECT 14.245 8.790 15.585 9.050 ;
+      RECT 6.625 0.330 6.925 9.590 ;
+      RECT 6.625 9.590 16.725 9.890 ;
+      RECT 16.425 0.330 16.725 9.590 ;
+      RECT 6.625 0.030 16.725 0.330 ;
       RECT 16.900 14.580 17.110 16.070 ;
       RECT 7.300 14.580 7.510 16.120 ;
       RECT 7.980 14.580 8.190 16.120 ;
@@ -302,20 +343,21 @@ MACRO dr_csl_saff
       RECT 13.800 16.340 14.010 18.960 ;
       RECT 14.480 16.340 14.690 18.960 ;
       RECT 15.160 16.340 15.370 18.960 ;
-      RECT 8.845 1.230 10.185 1.490 ;
-      RECT 11.005 1.230 12.345 1.490 ;
-      RECT 13.165 1.230 14.505 1.490 ;
-      RECT 15.325 1.230 15.585 1.490 ;
-      RECT 15.350 0.920 15.560 1.230 ;
-      RECT 7.765 8.790 9.105 9.050 ;
-      RECT 9.925 8.790 11.265 9.050 ;
-      RECT 12.085 8.790 13.425 9.050 ;
-      RECT 14.245 8.790 15.585 9.050 ;
-      RECT 6.625 0.330 6.925 9.590 ;
-      RECT 6.625 9.590 16.725 9.890 ;
-      RECT 16.425 0.330 16.725 9.590 ;
-      RECT 6.625 0.030 16.725 0.330 ;
       RECT 33.245 11.120 33.545 19.140 ;
+      RECT 28.540 11.710 28.750 16.070 ;
+      RECT 29.220 11.710 29.430 16.070 ;
+      RECT 29.940 11.710 30.150 16.070 ;
+      RECT 20.640 16.250 20.850 16.910 ;
+      RECT 22.040 16.250 22.250 16.910 ;
+      RECT 25.440 16.250 25.650 16.910 ;
+      RECT 26.840 16.250 27.050 18.140 ;
+      RECT 28.880 16.250 29.090 18.140 ;
+      RECT 30.280 16.250 30.490 18.140 ;
+      RECT 32.320 16.250 32.530 18.140 ;
+      RECT 30.620 11.710 30.830 16.070 ;
+      RECT 31.300 14.580 31.510 16.070 ;
+      RECT 31.980 11.710 32.190 16.070 ;
+      RECT 32.660 11.710 32.870 16.070 ;
       RECT 17.580 14.580 17.790 16.070 ;
       RECT 18.260 11.710 18.470 16.070 ;
       RECT 18.940 14.580 19.150 16.070 ;
@@ -344,20 +386,6 @@ MACRO dr_csl_saff
       RECT 26.500 11.710 26.710 16.070 ;
       RECT 27.180 11.710 27.390 16.070 ;
       RECT 27.860 14.580 28.070 16.070 ;
-      RECT 28.540 11.710 28.750 16.070 ;
-      RECT 29.220 11.710 29.430 16.070 ;
-      RECT 29.940 11.710 30.150 16.070 ;
-      RECT 20.640 16.250 20.850 16.910 ;
-      RECT 22.040 16.250 22.250 16.910 ;
-      RECT 25.440 16.250 25.650 16.910 ;
-      RECT 26.840 16.250 27.050 18.140 ;
-      RECT 28.880 16.250 29.090 18.140 ;
-      RECT 30.280 16.250 30.490 18.140 ;
-      RECT 32.320 16.250 32.530 18.140 ;
-      RECT 30.620 11.710 30.830 16.070 ;
-      RECT 31.300 14.580 31.510 16.070 ;
-      RECT 31.980 11.710 32.190 16.070 ;
-      RECT 32.660 11.710 32.870 16.070 ;
     LAYER Metal2 ;
       RECT 0.000 0.555 8.040 0.755 ;
       RECT 1.170 0.965 34.025 1.165 ;
@@ -407,32 +435,32 @@ MACRO dr_csl_saff
       RECT 1.170 36.015 6.920 36.215 ;
       RECT 4.680 36.425 21.140 36.625 ;
       RECT 1.170 36.835 18.890 37.035 ;
-      RECT 1.170 38.475 14.135 38.675 ;
-      RECT 4.680 38.885 19.655 39.085 ;
-      RECT 1.170 39.295 6.920 39.495 ;
-      RECT 4.680 39.705 19.655 39.905 ;
-      RECT 1.170 40.115 6.920 40.315 ;
-      RECT 0.780 40.525 34.025 40.725 ;
-      RECT 13.800 42.465 19.100 42.665 ;
-      RECT 1.170 42.875 6.920 43.075 ;
-      RECT 1.560 43.285 20.840 43.485 ;
-      RECT 1.170 43.695 6.920 43.895 ;
-      RECT 1.560 44.105 20.840 44.305 ;
-      RECT 1.170 44.515 6.920 44.715 ;
-      RECT 3.120 44.925 17.870 45.125 ;
-      RECT 1.170 45.335 6.920 45.535 ;
-      RECT 3.120 45.745 17.870 45.945 ;
-      RECT 1.170 46.155 20.330 46.355 ;
-      RECT 1.170 48.195 6.920 48.395 ;
-      RECT 4.680 48.605 11.585 48.805 ;
-      RECT 1.170 49.015 6.920 49.215 ;
-      RECT 4.680 49.425 11.585 49.625 ;
-      RECT 1.170 49.835 6.920 50.035 ;
-      RECT 3.120 50.245 20.585 50.445 ;
-      RECT 1.170 50.655 6.920 50.855 ;
-      RECT 3.120 51.065 20.585 51.265 ;
-      RECT 1.170 51.475 6.920 51.675 ;
-      RECT 0.780 51.885 18.845 52.085 ;
+      RECT 1.170 38.875 14.135 39.075 ;
+      RECT 4.680 39.285 19.655 39.485 ;
+      RECT 1.170 39.695 6.920 39.895 ;
+      RECT 4.680 40.105 19.655 40.305 ;
+      RECT 1.170 40.515 6.920 40.715 ;
+      RECT 0.780 40.925 34.025 41.125 ;
+      RECT 22.800 42.865 28.100 43.065 ;
+      RECT 1.170 43.275 6.920 43.475 ;
+      RECT 1.560 43.685 29.840 43.885 ;
+      RECT 1.170 44.095 6.920 44.295 ;
+      RECT 1.560 44.505 29.840 44.705 ;
+      RECT 1.170 44.915 6.920 45.115 ;
+      RECT 3.120 45.325 26.870 45.525 ;
+      RECT 1.170 45.735 6.920 45.935 ;
+      RECT 3.120 46.145 26.870 46.345 ;
+      RECT 1.170 46.555 29.330 46.755 ;
+      RECT 1.170 48.595 6.920 48.795 ;
+      RECT 4.680 49.005 20.585 49.205 ;
+      RECT 1.170 49.415 6.920 49.615 ;
+      RECT 4.680 49.825 20.585 50.025 ;
+      RECT 1.170 50.235 6.920 50.435 ;
+      RECT 3.120 50.645 29.585 50.845 ;
+      RECT 1.170 51.055 6.920 51.255 ;
+      RECT 3.120 51.465 29.585 51.665 ;
+      RECT 1.170 51.875 6.920 52.075 ;
+      RECT 0.780 52.285 27.845 52.485 ;
   END
 END dr_csl_saff
 

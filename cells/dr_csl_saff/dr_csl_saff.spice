@@ -21,7 +21,7 @@ XMN1  OUT  OUTB VSS  VSS  sg13_lv_nmos w=3.2u   l=0.13u ng=4
 XMN2  OUTB OUT  VSS  VSS  sg13_lv_nmos w=3.2u   l=0.13u ng=4
 XMC1  OUT  CLK  VSS  VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2
 XMC2  OUTB CLK  VSS  VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2
-XMC3  OUT  CLK  OUTB VSS  sg13_lv_nmos w=0.8u   l=0.13u ng=1
+XMC3  OUT  CLK  OUTB VSS  sg13_lv_nmos w=1.2u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- latch -----
 XMPS1 QN   VB   VDD  VDD  sg13_lv_pmos w=6.6u   l=0.3u  ng=6
@@ -31,6 +31,13 @@ XMR   QBN  OUTB VSS  VSS  sg13_lv_nmos w=2.4u   l=0.13u ng=2
 XMN3  QN   QBN  X    VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2
 XMN4  QBN  QN   X    VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=2
 XMNC  X    CLK  VSS  VSS  sg13_lv_nmos w=0.4u   l=0.13u ng=1
+
+* The low latch node jumps when MNC turns off and kicks the SA output that
+* won the last decision through MS or MR. MK1 and MK2 give the other output
+* the same coupling, which takes the resulting hysteresis from 12.6 mV to
+* 0.2 mV at tt.
+XMK1  QN   OUTB QN   VSS  sg13_lv_nmos w=1.2u   l=0.13u ng=2
+XMK2  QBN  OUT  QBN  VSS  sg13_lv_nmos w=1.2u   l=0.13u ng=2
 
 * ---------------------------------------------------------------- outputs ---
 XMQP  Q    QN   VDD  VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1
