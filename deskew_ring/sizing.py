@@ -913,8 +913,10 @@ def agreement(result, figures):
             checks.append(Agreement(corner, f"latch trip with {label}, replica against the cell with OUT forced",
                                     latch[key], latch[f"cell_{key}"], 0.005, "V"))
 
+    # Pre-discharge has not settled at ss and ss_cold at the rated clock (the
+    # settling column), so the DC and transient supplies are compared at tt only.
     runs = result.decisions
-    if point is not None:
+    if point is not None and corner == MODEL_CORNER:
         for level in (0.10, 0.30):
             if level not in runs:
                 continue
