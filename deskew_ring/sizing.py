@@ -312,6 +312,16 @@ def trip_delay(found):
     return float(np.mean(delays))
 
 
+def output_crossing(wave, decision, vdd):
+    """Q through vdd/2 on a flip before the read, rising on a decision to 1 and falling on a 0."""
+    times = crossings(wave["time"], wave["q"], vdd / 2, rising=bool(decision.bit))
+    times = times[(times > decision.fall) & (times <= decision.read)]
+    if not len(times):
+        raise SizingError(f"decision {decision.index}: Q does not {'rise' if decision.bit else 'fall'} "
+                          f"through {vdd / 2:.4g} V before the read")
+    return float(times[0])
+
+
 def window_end(decision, delay):
     return decision.trip if decision.trip is not None else decision.fall + delay
 
@@ -420,6 +430,11 @@ def judge_wave(wave, vdd, edge, vthp_out, vthp_outb, vthp_tail):
                 "loser": loser, "winner": winner, "winner_over_tail_end": winner - tail_level,
                 "glitch": glitch(wave, decision, edge) if decision.kind == "repeat" else None,
             })
+        # A flip whose Q has not crossed by the read raises, so the whole run
+        # is left out with its error rather than counted as one wrong decision.
+        if decision.kind == "flip":
+            moment = output_crossing(wave, decision, vdd)
+            row.update({"q_cross": moment, "clk_q": moment - decision.fall})
         rows.append(row)
     return rows, delay
 
@@ -534,7 +549,8 @@ def run_decisions(runner, corner, cell, level, fclk):
                                            "outb_end6", "tail_end6", "peak6", "pre6", "trip6", "over6",
                                            "over_fall6", "over_trip6", "gap6", "gap_open6", "gap_trip6",
                                            "gap_sense6", "gap_fall6",
-                                           "q_held5", "q_low5", "q_high5", "qb_held5", "qb_low5", "qb_high5"])
+                                           "q_held5", "q_low5", "q_high5", "qb_held5", "qb_low5", "qb_high5",
+                                           "q_rise6", "clk_fall6"])
     wave = read_table(path / "decisions.dat", WAVE)
     if len(wave["time"]) != figures["points"]:
         raise SizingError(f"{path}: {len(wave['time'])} rows written, {figures['points']:g} simulated")
@@ -719,6 +735,27 @@ def predischarge_figures(point, vthn):
     }
 
 
+def clock_to_q(runs):
+    """Mean clock-to-Q of rising and of falling Q over the flips of every run, their mean and skew."""
+    delays = {1: [], 0: []}
+    for level, (_, rows, _, _) in sorted(runs.items()):
+        for row in rows:
+            if row["kind"] != "flip":
+                continue
+            if row.get("clk_q") is None:
+                raise SizingError(f"vcm {level:.2f} decision {row['decision']}: a flip without a clock-to-Q")
+            delays[row["bit"]].append(row["clk_q"])
+    figures = {}
+    for name, bit in (("rise", 1), ("fall", 0)):
+        if delays[bit]:
+            figures[f"clk_q_{name}"] = float(np.mean(delays[bit]))
+            figures[f"clk_q_{name}_flips"] = len(delays[bit])
+    if delays[1] and delays[0]:
+        figures["clk_q"] = (figures["clk_q_rise"] + figures["clk_q_fall"]) / 2
+        figures["clk_q_skew"] = abs(figures["clk_q_rise"] - figures["clk_q_fall"])
+    return figures
+
+
 def tail_range(runs):
     """Judged MT margin at each vcm, and how many levels from the bottom hold it."""
     margins = {}
@@ -813,6 +850,8 @@ def corner_figures(result, devices):
             figures["tail_range_levels"] = held
             if held:
                 figures["tail_range_top"] = LEVELS[held - 1]
+    if runs:
+        figures.update(clock_to_q(runs))
     if result.latch is not None:
         figures.update(result.latch)
         if "peak" in figures:
@@ -943,6 +982,8 @@ def decision_checks(result, figures):
     if by_index.get(5, {}).get("kind") != "repeat" or by_index.get(6, {}).get("kind") != "flip":
         raise SizingError("decisions 5 and 6 at vcm 0.20 are not a repeat and a flip, as the bench measures them")
     row = by_index[6]
+    if row["bit"] != 1:
+        raise SizingError("decision 6 at vcm 0.20 is not a decision to 1, as the bench measures a rising Q")
     ends = run_figures["out_end6"], run_figures["outb_end6"]
     checks = [
         Agreement(corner, "pre-discharge level of decision 6, judge against meas", row["predischarge_level"],
@@ -956,6 +997,10 @@ def decision_checks(result, figures):
                   max(ends) - run_figures["tail_end6"], 0.001, "V"),
         Agreement(corner, "common-mode peak of decision 6, judge against meas", row["peak"], run_figures["peak6"],
                   0.001, "V"),
+        Agreement(corner, "Q rising through VDD/2 on decision 6, judge against meas", row["q_cross"],
+                  run_figures["q_rise6"], 1e-12, "s"),
+        Agreement(corner, "clock-to-Q of decision 6, judge against meas", row["clk_q"],
+                  run_figures["q_rise6"] - run_figures["clk_fall6"], 1e-12, "s"),
     ]
     if figures.get("vthp_tail") is not None:
         gap = min(run_figures[name] for name in ("gap_sense6", "gap_fall6", "gap_trip6"))
@@ -1107,6 +1152,12 @@ def tables(every, opened=()):
           [[name, column(f, "glitch", 1e3, 1), column(f, "supply_high", 1e6, 1), column(f, "supply_low", 1e6, 1),
             column(f, "vpre"), column(f, "r_mc1", 1e-3, 3), column(f, "r_mc2", 1e-3, 3), column(f, "r_mc3", 1e-3, 3)]
            for name, f in every.items()])
+    block("Printed clock-to-Q: CLK falling through VDD/2 to Q through VDD/2 on every flip, mean over the flips "
+          "of every run (ps)",
+          ["corner", "Q rising", "flips", "Q falling", "flips", "clk_q", "skew"],
+          [[name, column(f, "clk_q_rise", 1e12, 1), text(f, "clk_q_rise_flips"), column(f, "clk_q_fall", 1e12, 1),
+            text(f, "clk_q_fall_flips"), column(f, "clk_q", 1e12, 1), column(f, "clk_q_skew", 1e12, 1)]
+           for name, f in every.items()])
     return "\n\n".join(blocks)
 
 
@@ -1170,7 +1221,7 @@ REQUIRED = ("predischarge_margin", "predischarge_settling", "saturation_margin",
             "latch_margin", "trip_over_2vthn", "tail_margin", "tail_model", "tail_rise", "tail_cycle",
             "tail_range_levels",
             "loser_margin", "winner_margin", "winner_over_tail_end", "glitch", "supply_high", "supply_low",
-            "r_mc1", "r_mc2", "r_mc3", "decisions")
+            "r_mc1", "r_mc2", "r_mc3", "clk_q_rise", "clk_q_fall", "clk_q", "clk_q_skew", "decisions")
 
 
 def assess(results, devices):

@@ -28,8 +28,8 @@ def trace(points, time):
 
 
 def drawn(bits=PATTERN, winner=0.90, loser=0.10, peak=0.60, pre=0.20, vb=0.50, tail=1.00,
-          delay=120e-12, stuck=(), bumps=None, delays=None, bump_at=100e-12):
-    """Waveforms of an ideal cell: CLK high first, one bit per falling edge."""
+          delay=120e-12, stuck=(), bumps=None, delays=None, bump_at=100e-12, lags=None):
+    """Waveforms of an ideal cell: CLK high first, one bit per falling edge; Q lags its latch node by bit."""
     stop = (len(bits) + 0.5) * PERIOD + EDGE
     time = np.arange(0.0, stop + STEP / 2, STEP)
 
@@ -54,15 +54,19 @@ def drawn(bits=PATTERN, winner=0.90, loser=0.10, peak=0.60, pre=0.20, vb=0.50, t
     # The latch starts opposite to the first bit, so decision 0 flips it.
     state = 1 - bits[0]
     qn, qbn = [(0.0, VDD * (1 - state))], [(0.0, VDD * state)]
+    q, qb = [(0.0, VDD * state)], [(0.0, VDD * (1 - state))]
     for index, bit in enumerate(bits):
         if bit == state or index in stuck:
             continue
         moment = (index + 0.5) * PERIOD + (delays or {}).get(index, delay)
         qn += [(moment - EDGE / 2, VDD * (1 - state)), (moment + EDGE / 2, VDD * (1 - bit))]
         qbn += [(moment - EDGE / 2, VDD * state), (moment + EDGE / 2, VDD * bit)]
+        moment += (lags or {}).get(bit, 0.0)
+        q += [(moment - EDGE / 2, VDD * state), (moment + EDGE / 2, VDD * bit)]
+        qb += [(moment - EDGE / 2, VDD * (1 - state)), (moment + EDGE / 2, VDD * (1 - bit))]
         state = bit
-    qn.append((stop, VDD * (1 - state)))
-    qbn.append((stop, VDD * state))
+    for node, level in ((qn, 1 - state), (qbn, state), (q, state), (qb, 1 - state)):
+        node.append((stop, VDD * level))
 
     wave = {"time": time, "clk": trace(clock, time)}
     level = trace(data, time)
@@ -70,7 +74,7 @@ def drawn(bits=PATTERN, winner=0.90, loser=0.10, peak=0.60, pre=0.20, vb=0.50, t
     wave["db"] = 0.2 - 0.0125 * (2 * level - 1)
     wave["out"], wave["outb"] = trace(out, time), trace(outb, time)
     wave["qn"], wave["qbn"] = trace(qn, time), trace(qbn, time)
-    wave["q"], wave["qb"] = VDD - wave["qn"], VDD - wave["qbn"]
+    wave["q"], wave["qb"] = trace(q, time), trace(qb, time)
     wave["vb"] = np.full_like(time, vb)
     wave["tail"] = np.full_like(time, tail)
     wave["mp1_vdss"] = np.full_like(time, VDSS["out"])
@@ -214,6 +218,67 @@ def test_one_falling_edge_fails():
     keep = wave["time"] < 600e-12
     with pytest.raises(SizingError, match="1 falling CLK edges"):
         sizing.decisions({name: values[keep] for name, values in wave.items()}, VDD, EDGE)
+
+
+# ---------------------------------------------------------------- clock-to-Q
+# Q of the drawn cell crosses VDD/2 at the latch trip plus its lag, so a flip
+# takes 120 ps plus the lag of its direction.
+@pytest.mark.parametrize("rising, falling", [(30e-12, 10e-12), (10e-12, 30e-12)])
+def test_clock_to_q_by_direction(rising, falling):
+    rows, _ = sizing.judge_wave(drawn(lags={1: rising, 0: falling}), VDD, EDGE, 0.4, 0.4, 0.4)
+
+    for item in rows:
+        if item["kind"] != "flip":
+            assert "clk_q" not in item
+            continue
+        lag = rising if item["bit"] else falling
+        assert item["clk_q"] == pytest.approx(120e-12 + lag, abs=1e-15)
+        assert item["q_cross"] == pytest.approx((item["decision"] + 0.5) * PERIOD + 120e-12 + lag, abs=1e-15)
+    figures = sizing.clock_to_q({0.20: ({}, rows, 120e-12, None)})
+    assert figures["clk_q_rise"] == pytest.approx(120e-12 + rising, abs=1e-15)
+    assert figures["clk_q_fall"] == pytest.approx(120e-12 + falling, abs=1e-15)
+    assert figures["clk_q"] == pytest.approx(140e-12, abs=1e-15)
+    assert figures["clk_q_skew"] == pytest.approx(20e-12, abs=1e-15)
+    assert (figures["clk_q_rise_flips"], figures["clk_q_fall_flips"]) == (3, 3)
+
+
+# Flips to 1 are decisions 2, 6 and 8, flips to 0 are 1, 4 and 7
+def test_clock_to_q_is_the_mean_over_the_flips():
+    wave = drawn(delays={2: 150e-12, 4: 100e-12, 7: 90e-12})
+    rows, _ = sizing.judge_wave(wave, VDD, EDGE, 0.4, 0.4, 0.4)
+    figures = sizing.clock_to_q({0.20: ({}, rows, 0.0, None)})
+
+    rising, falling = (150e-12 + 120e-12 + 120e-12) / 3, (120e-12 + 100e-12 + 90e-12) / 3
+    assert figures["clk_q_rise"] == pytest.approx(rising, abs=1e-15)
+    assert figures["clk_q_fall"] == pytest.approx(falling, abs=1e-15)
+    assert figures["clk_q"] == pytest.approx((rising + falling) / 2, abs=1e-15)
+    assert figures["clk_q_skew"] == pytest.approx(rising - falling, abs=1e-15)
+
+
+# The read lies 490 ps after the falling edge, and Q of decision 1 (a flip to
+# 0) crosses 120 ps plus its lag after it.
+@pytest.mark.parametrize("lag, passed", [(369e-12, True), (371e-12, False)])
+def test_q_must_cross_before_the_read(lag, passed):
+    wave = drawn(lags={0: lag})
+
+    if passed:
+        rows, _ = sizing.judge_wave(wave, VDD, EDGE, 0.4, 0.4, 0.4)
+        assert rows[1]["clk_q"] == pytest.approx(489e-12, abs=1e-15)
+    else:
+        with pytest.raises(SizingError, match="decision 1: Q does not fall through 0.6 V before the read"):
+            sizing.judge_wave(wave, VDD, EDGE, 0.4, 0.4, 0.4)
+
+
+@pytest.mark.parametrize("spoil", ["flat", "swapped"])
+def test_q_that_never_crosses_fails(spoil):
+    wave = drawn()
+    if spoil == "flat":
+        wave["q"] = np.full_like(wave["time"], VDD)
+    else:
+        wave["q"], wave["qb"] = wave["qb"], wave["q"]
+
+    with pytest.raises(SizingError, match="decision 1: Q does not fall"):
+        sizing.judge_wave(wave, VDD, EDGE, 0.4, 0.4, 0.4)
 
 
 # ---------------------------------------------------------------- margins ---
@@ -467,13 +532,17 @@ def row(index, kind="flip", **values):
             "fall": fall, "predischarge_level": 0.21, "saturation_margin": 0.05, "saturation_side": "out",
             "saturation_model": 0.04, "tail_margin": 0.05, "tail_time": fall + 50e-12, "tail_model": 0.04,
             "tail_rise": 0.04, "tail_rise_time": fall - 200e-12, "tail_cycle": -0.02, "winner_over_tail": -0.05,
-            "winner_over_tail_end": 0.02, "peak": 0.55, "loser": 0.10, "glitch": 0.02 if kind == "repeat" else None}
+            "winner_over_tail_end": 0.02, "peak": 0.55, "loser": 0.10, "glitch": 0.02 if kind == "repeat" else None,
+            "clk_q": 150e-12 if kind == "flip" else None}
     base.update(values)
+    if base["clk_q"] is not None:
+        base.setdefault("q_cross", fall + base["clk_q"])
     return base
 
 
+# Decision 1 flips to 0 and decision 6 to 1
 def rows():
-    return [row(0, "first"), row(1), row(2, "repeat")]
+    return [row(0, "first"), row(1), row(2, "repeat"), row(6)]
 
 
 def result(devices, top=None, **values):
@@ -502,7 +571,7 @@ def test_healthy_corner_passes_every_condition():
     assert all(figures.get(key) is not None for key in sizing.REQUIRED)
     assert figures["vthn_hold_pair"] == pytest.approx(0.92)
     assert figures["trip_over_2vthn"] == pytest.approx(0.95 - 0.92)
-    assert figures["decisions"] == 15 and figures["right"] == 15
+    assert figures["decisions"] == 20 and figures["right"] == 20
 
 
 def test_zero_margin_fails():
@@ -728,6 +797,33 @@ def test_run_without_a_judged_decision_fails():
         figures_of(found)
 
 
+# Unequal counts per run, so the mean over every flip differs from the mean of
+# the run means (172.5 ps rising)
+def test_clock_to_q_is_the_mean_over_every_run():
+    found = result(sizing.read_schematic(CELL))
+    found.decisions = {
+        0.10: ({}, [row(0, "first"), row(1, clk_q=100e-12), row(2, clk_q=140e-12), row(6, clk_q=150e-12)], 1e-10,
+               None),
+        0.30: ({}, [row(0, "first"), row(1, clk_q=130e-12), row(6, clk_q=200e-12)], 1e-10, None),
+    }
+    figures = figures_of(found)
+
+    assert figures["clk_q_rise"] == pytest.approx(490e-12 / 3)
+    assert figures["clk_q_fall"] == pytest.approx(115e-12)
+    assert figures["clk_q"] == pytest.approx((490e-12 / 3 + 115e-12) / 2)
+    assert figures["clk_q_skew"] == pytest.approx(490e-12 / 3 - 115e-12)
+    assert (figures["clk_q_rise_flips"], figures["clk_q_fall_flips"]) == (3, 2)
+    assert sizing.conditions(figures) == sizing.conditions(figures_of(result(sizing.read_schematic(CELL))))
+
+
+def test_flip_without_clock_to_q_fails():
+    found = result(sizing.read_schematic(CELL))
+    found.decisions[0.10][1][1]["clk_q"] = None
+
+    with pytest.raises(SizingError, match="vcm 0.10 decision 1: a flip without a clock-to-Q"):
+        figures_of(found)
+
+
 # ---------------------------------------------------------------- agreement -
 @pytest.mark.parametrize("corner, compared", [("tt", True), ("ss", False), ("ss_cold", False)])
 def test_model_readings_are_compared_at_tt_only(corner, compared):
@@ -756,7 +852,7 @@ def meas_figures(**changes):
              "over6": -0.05, "over_fall6": -0.7, "over_trip6": -0.06, "gap6": -0.35, "gap_open6": -0.30,
              "gap_trip6": -0.32, "gap_sense6": -0.33, "gap_fall6": -0.20, "q_held5": 0.0, "q_low5": 0.0,
              "q_high5": 0.02, "qb_held5": 1.2,
-             "qb_low5": 1.19, "qb_high5": 1.2}
+             "qb_low5": 1.19, "qb_high5": 1.2, "q_rise6": 3.40e-9, "clk_fall6": 3.25e-9}
     found.update(changes)
     return found
 
@@ -774,7 +870,7 @@ def test_bench_measurements_agree_with_the_judge():
     found.decisions[0.20] = (meas_figures(), meas_rows(), 1e-10, None)
 
     checks = sizing.decision_checks(found, figures_of(found))
-    assert len(checks) == 9 and all(check.passed for check in checks)
+    assert len(checks) == 11 and all(check.passed for check in checks)
 
 
 def test_swapped_mt_windows_disagree_with_the_bench():
@@ -806,11 +902,50 @@ def test_window_ends_of_the_bench_count(name, value, passed):
 def test_bench_pattern_change_fails():
     found = result(sizing.read_schematic(CELL))
     rows_ = meas_rows()
-    rows_[5]["kind"] = "flip"
+    rows_[5].update(kind="flip", clk_q=150e-12)
     found.decisions[0.20] = (meas_figures(), rows_, 1e-10, None)
 
     with pytest.raises(SizingError, match="not a repeat and a flip"):
         sizing.decision_checks(found, figures_of(found))
+
+
+def test_decision_6_to_0_fails():
+    found = result(sizing.read_schematic(CELL))
+    rows_ = meas_rows()
+    rows_[6]["bit"] = 0
+    found.decisions[0.20] = (meas_figures(), rows_, 1e-10, None)
+
+    with pytest.raises(SizingError, match="not a decision to 1"):
+        sizing.decision_checks(found, figures_of(found))
+
+
+# Drawn decision 6: CLK falls at 3.25 ns and Q rises 120 + 30 ps later. The
+# falling Q of decision 7 (3.88 ns) and the next CLK rise (3.50 ns) are the
+# readings of a swapped edge.
+Q_RISE = "Q rising through VDD/2 on decision 6, judge against meas"
+CLK_Q = "clock-to-Q of decision 6, judge against meas"
+
+
+@pytest.mark.parametrize("changes, q_passed, delay_passed", [
+    ({}, True, True),
+    ({"q_rise6": 3.40e-9 + 0.9e-12}, True, True),
+    ({"q_rise6": 3.40e-9 - 1.1e-12}, False, False),
+    ({"clk_fall6": 3.25e-9 + 1.1e-12}, True, False),
+    ({"clk_fall6": 3.25e-9 - 0.9e-12}, True, True),
+    ({"q_rise6": 3.88e-9}, False, False),
+    ({"clk_fall6": 3.50e-9}, True, False),
+])
+def test_clock_to_q_of_decision_6_against_the_bench(changes, q_passed, delay_passed):
+    rows_, delay = sizing.judge_wave(drawn(lags={1: 30e-12, 0: 10e-12}), VDD, EDGE, 0.4, 0.4, 0.4)
+    found = result(sizing.read_schematic(CELL))
+    found.decisions[0.20] = (meas_figures(**{"q_rise6": 3.40e-9, "clk_fall6": 3.25e-9, **changes}), rows_, delay,
+                             None)
+    checks = {check.name: check for check in sizing.decision_checks(found, figures_of(found))}
+
+    assert checks[Q_RISE].first == pytest.approx(3.40e-9, abs=1e-15)
+    assert checks[CLK_Q].first == pytest.approx(150e-12, abs=1e-15)
+    assert checks[Q_RISE].passed is q_passed
+    assert checks[CLK_Q].passed is delay_passed
 
 
 # ---------------------------------------------------------------- exit ------
@@ -914,6 +1049,38 @@ def test_unknown_open_key_fails(monkeypatch, tmp_path, capsys):
 
     assert sizing.main(["--out", str(tmp_path), "--open", "tail,nokey"]) == 1
     assert "unknown condition nokey" in capsys.readouterr().err
+
+
+# tt: every run has a flip to 0 of 150 ps and one to 1 of 170 ps
+def test_clock_to_q_is_printed_and_written(monkeypatch, tmp_path, capsys):
+    devices = sizing.read_schematic(CELL)
+    results = corners(devices)
+    for _, rows_, _, _ in results["tt"].decisions.values():
+        rows_[3]["clk_q"] = 170e-12
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (results, devices, {}))
+    monkeypatch.setattr(sizing, "agreement", compared)
+
+    assert sizing.main(["--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    block = printed[printed.index("Printed clock-to-Q"):].split("\n\n")[0]
+    shown = {line.split()[0]: line.split()[1:] for line in block.splitlines()[2:]}
+    assert shown["tt"] == ["170.0", "5", "150.0", "5", "160.0", "20.0"]
+    assert shown["ss"] == ["150.0", "5", "150.0", "5", "150.0", "0.0"]
+    written = (tmp_path / "sizing.csv").read_text().splitlines()
+    assert "tt,summary,,clk_q_skew,2e-11" in written
+    assert "tt,decisions,vcm 0.20 decision 6,clk_q,1.7e-10" in written
+
+
+def test_clock_to_q_of_one_direction_leaves_the_study_incomplete(monkeypatch, tmp_path, capsys):
+    devices = sizing.read_schematic(CELL)
+    results = corners(devices)
+    for _, rows_, _, _ in results["ss"].decisions.values():
+        rows_.pop(3)
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (results, devices, {}))
+    monkeypatch.setattr(sizing, "agreement", compared)
+
+    assert sizing.main(["--out", str(tmp_path)]) == 1
+    assert "ss: figures missing: clk_q_rise, clk_q, clk_q_skew" in capsys.readouterr().err
 
 
 def test_condition_keys():

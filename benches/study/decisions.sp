@@ -52,7 +52,8 @@ Cqb   QB   0  {cload}
 * ---------------------------------------------------------------- figures ---
 * Decision 6 (D from 0 to 1) and decision 5 (0 held) are also measured here,
 * at times set from the clock period alone, to cross-check the judge. CLK of
-* decision 6 rises at 6 periods and falls at 6.5, and the flip pulls QN low.
+* decision 6 rises at 6 periods and falls at 6.5, and the flip pulls QN low
+* and Q high.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -92,6 +93,7 @@ let rise6    = 7 * period_s - edge_s / 2
 let held5    = 5.5 * period_s - edge_s / 2
 let fall5    = 5.5 * period_s
 let read5    = 6.5 * period_s - edge_s / 2
+let read6    = 7.5 * period_s - edge_s / 2
 
 * meas max and min skip the interpolated ends of a window, so both ends are
 * found as well and the worst of the three is compared.
@@ -115,6 +117,11 @@ meas tran q_high5     max  q       from=$&fall5 to=$&read5
 meas tran qb_held5    find qb      at=$&held5
 meas tran qb_low5     min  qb      from=$&fall5 to=$&read5
 meas tran qb_high5    max  qb      from=$&fall5 to=$&read5
+
+* Q rises exactly once between the falling edge and the read of decision 6,
+* and falls nowhere in that window, so a swapped edge fails the run.
+meas tran q_rise6     when q=$&half rise=1 from=$&fall6 to=$&read6
+meas tran clk_fall6   when clk=$&half fall=1 from=$&open6 to=$&rise6
 print points rail clock_hz edge_ps load_ff
 .endc
 
