@@ -92,8 +92,12 @@ The findings, their fixes and their coverage are given in the following table.
        sensitivity of at most 50 mVpp at 99% yield stays locked.
      - A 50-sample Monte Carlo run on the schematic and on the extracted
        layout, compared with the budget table.
-     - Not built yet. study:offset_budget, study:sizing_predischarge and
-       saff:spec stay open.
+     - Schematic part in place: the budget of the sizing study (dr_csl_saff
+       sizing study, section 5) gives 6.24 mV at tt and 6.36 mV at ss, and
+       50 samples of the search bench give 6.91 mV and 6.95 mV. MN1/MN2 are
+       3.2/0.13 um (0.42 um²) with an integration gain of 1.76 at tt and
+       1.26 at ss, so MN1/MN2 give 3.9 mV and 4.4 mV. The extracted layout
+       is not sampled yet, and saff:spec stays open.
    * - DR-5
      - high
      - The CSL latch sees set and reset together. Both SA outputs rise to 0.65
@@ -107,7 +111,14 @@ The findings, their fixes and their coverage are given in the following table.
        stay locked.
      - The csl_dynamic rows (clk_q, skew, glitch) at tt and ss, and the
        winner and loser levels printed by the sizing bench.
-     - Not built yet. saff:spec and study:sizing_latch_off stay open.
+     - Schematic part in place (sizing study, sections 3.3 and 4): the loser
+       ends at 0.13 V (tt) and 0.20 V (ss), the winner stays 20 mV below
+       TAIL until the latch trips, the latch trips 58 mV (tt) and 43 mV (ss)
+       above the common-mode peak, the glitch on a repeat is 41 mV and
+       39 mV, and clock-to-Q is 185 ps and 233 ps with 9 ps of skew. The
+       seed paper's 2 Vthn condition is not met and study:sizing_latch_off
+       stays open. The csl_dynamic rows are not built yet, and saff:spec
+       stays open.
    * - DR-6
      - medium
      - MP1/MP2 cannot stay saturated over the whole evaluation. The winner
@@ -117,7 +128,8 @@ The findings, their fixes and their coverage are given in the following table.
        and the swing is stated from measured levels.
      - The sizing bench prints the saturation margin over that window at tt,
        ss and ss_cold.
-     - Not built yet. study:sizing_saturation stays open.
+     - In place (sizing study, section 3.2): 156 mV at tt, 68 mV at ss and
+       90 mV at ss_cold, from the falling edge until the latch trips.
    * - DR-7
      - medium
      - At a common mode of 0.35 V MT leaves saturation and loses 27% of Is at
@@ -130,7 +142,12 @@ The findings, their fixes and their coverage are given in the following table.
        tt and ss.
      - The rows csl_cm_range and cv_cm_range, and the tail margin printed by
        the sizing bench.
-     - Not built yet. study:sizing_tail and saff:spec stay open.
+     - Sizing part in place (sizing study, sections 1.2 and 3.4): overdrive
+       0.22 V at tt and ss, VB 0.58 V (tt) and 0.48 V (ss). MT stays
+       saturated up to 0.30 V at tt but only up to 0.20 V at ss and ss_cold,
+       so study:sizing_tail stays open. Every decision is still right at
+       0.30 V on the schematic. The rows csl_cm_range and cv_cm_range are
+       not run yet, and saff:spec stays open.
    * - DR-8
      - medium
      - A fixed span of ±4 sigma (32 mV) leaves a healthy baseline sample at a
@@ -174,7 +191,9 @@ The findings, their fixes and their coverage are given in the following table.
        corner and sets the pre-discharge depth and the size of MC3 for the
        rated corners. ss_cold is rated only once the cells meet it.
      - The sizing bench at ss_cold.
-     - Not built yet. study:sizing_predischarge and study:ss_cold stay open.
+     - In place (sizing study, section 3.5): with a pre-discharge level of
+       0.16 V, MC3 is 1.21 kohm at ss_cold (0.78 kohm at tt, 1.73 kohm at
+       ss). The cell is not rated at ss_cold, and study:ss_cold stays open.
 
 
 2 Cases from a second review of the plan

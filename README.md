@@ -8,7 +8,7 @@ The cells built today are listed in the following table. Sizes are those of the 
 
 | Cell | Function | Ports | Size |
 |---|---|---|---|
-| dr_csl_saff | CSL-SAFF, captures on the falling edge of CLK | CLK, D, DB, Q, QB, VDD, VSS | 31.705 um x 45.220 um |
+| dr_csl_saff | CSL-SAFF, captures on the falling edge of CLK | CLK, D, DB, Q, QB, VDD, VSS | 34.845 um x 53.040 um |
 
 Every port lies on Metal2 at the right edge of the block, and nothing is drawn above Metal2, so a pad slice keeps Metal3 and up for its rails. Cells that are planned but not built yet are listed in signoff/pending.
 
@@ -31,7 +31,7 @@ make        # build every cell into build/gds and build/lef
 make test   # pytest, then signoff run signoff/saff.toml
 ```
 
-`make benchmark` prints the time of one build of dr_csl_saff.
+`make benchmark` prints the time of one build of dr_csl_saff. `make study` runs the sizing study of dr_csl_saff on its schematic at tt, ss and ss_cold: the thresholds of its devices, the sizing conditions and the offset budget with a 50-sample Monte Carlo run. It takes about 12 minutes on 8 cores, and its results are written up in doc/sizing.rst.
 
 ## 4 Sign-off
 
