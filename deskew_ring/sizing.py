@@ -70,6 +70,8 @@ CASES = {
 REFERENCE = "c20_0"
 NODES = ("clk", "d", "db", "out", "outb", "vb", "tail", "qn", "qbn", "supply")
 SWITCH_CURRENTS = ("mc1", "mc2", "mc3")
+BIAS_CURRENTS = ("mb1", "mp1", "mp2", "mt", "mps1", "mps2")
+BIAS_TOLERANCE = 0.02    # of the supply current
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(?:(meg|[fpnumkgt])[a-z]*)?$", re.I)
@@ -526,7 +528,8 @@ def vth(table, device):
 
 def run_predischarge(runner, corner, cell):
     expected = [f"{node}_{case}" for case in CASES for node in NODES]
-    expected += [f"{name}_{case}" for case, (_, _, high) in CASES.items() if high for name in SWITCH_CURRENTS]
+    expected += [f"{name}_{case}" for case, (_, _, high) in CASES.items() if high
+                 for name in SWITCH_CURRENTS + BIAS_CURRENTS]
     expected.append("supply_held_early")
     figures, _ = runner.bench((corner, "predischarge", ""), "predischarge", spice.corner(corner),
                               f"{corner}/predischarge", cells=[cell], expected=expected)
@@ -735,6 +738,15 @@ def predischarge_figures(point, vthn):
     }
 
 
+def bias_figures(point):
+    """Currents of the pMOS sources at the reference point, and their sum once every one is read."""
+    found = {f"current_{name}": point[f"{name}_{REFERENCE}"] for name in BIAS_CURRENTS
+             if f"{name}_{REFERENCE}" in point}
+    if len(found) == len(BIAS_CURRENTS):
+        found["current_sum"] = sum(found.values())
+    return found
+
+
 def clock_to_q(runs):
     """Mean clock-to-Q of rising and of falling Q over the flips of every run, their mean and skew."""
     delays = {1: [], 0: []}
@@ -791,6 +803,7 @@ def corner_figures(result, devices):
             "supply_low_early": point["supply_held_early"], "vb": point[f"vb_{REFERENCE}"],
             "vpre": (point[f"out_{REFERENCE}"] + point[f"outb_{REFERENCE}"]) / 2,
         })
+        figures.update(bias_figures(point))
         if table is not None:
             found = predischarge_figures(point, figures["vthn_sense"])
             figures.update({f"predischarge_{key}": value for key, value in found.items()})
@@ -967,11 +980,25 @@ def agreement(result, figures):
             checks.append(Agreement(corner, f"supply with CLK high, DC {case} against the transient",
                                     supply, at(wave["time"], wave["supply"], start), 0.05 * supply, "A"))
 
+    # Every static branch of the cell draws from VDD through one of the six
+    # pMOS sources, except the output inverters, whose static current is near
+    # zero with Q and QB at the rails.
+    if corner == MODEL_CORNER and figures.get("current_sum") is not None and figures.get("supply_high") is not None:
+        checks.append(bias_check(corner, figures))
+
     if 0.20 in runs:
         checks += decision_checks(result, figures)
     if runs:
         checks += model_checks(result, figures)
     return checks
+
+
+SUPPLY_SUM = f"IB + Id1 + Id2 + Is + IL1 + IL2 against the supply, DC {REFERENCE}"
+
+
+def bias_check(corner, figures):
+    supply = figures["supply_high"]
+    return Agreement(corner, SUPPLY_SUM, figures["current_sum"], supply, BIAS_TOLERANCE * supply, "A")
 
 
 def decision_checks(result, figures):
@@ -1152,6 +1179,11 @@ def tables(every, opened=()):
           [[name, column(f, "glitch", 1e3, 1), column(f, "supply_high", 1e6, 1), column(f, "supply_low", 1e6, 1),
             column(f, "vpre"), column(f, "r_mc1", 1e-3, 3), column(f, "r_mc2", 1e-3, 3), column(f, "r_mc3", 1e-3, 3)]
            for name, f in every.items()])
+    block(f"Bias point with CLK high, case {REFERENCE} (uA, VB in V); one latch load carries the low latch node",
+          ["corner", "IB MB1", "Id MP1", "Id MP2", "Is MT", "IL MPS1", "IL MPS2", "sum", "supply", "VB"],
+          [[name] + [column(f, f"current_{source}", 1e6, 3) for source in BIAS_CURRENTS + ("sum",)]
+           + [column(f, "supply_high", 1e6, 3), column(f, "vb")]
+           for name, f in every.items()])
     block("Printed clock-to-Q: CLK falling through VDD/2 to Q through VDD/2 on every flip, mean over the flips "
           "of every run (ps)",
           ["corner", "Q rising", "flips", "Q falling", "flips", "clk_q", "skew"],
@@ -1221,6 +1253,7 @@ REQUIRED = ("predischarge_margin", "predischarge_settling", "saturation_margin",
             "latch_margin", "trip_over_2vthn", "tail_margin", "tail_model", "tail_rise", "tail_cycle",
             "tail_range_levels",
             "loser_margin", "winner_margin", "winner_over_tail_end", "glitch", "supply_high", "supply_low",
+            "vb", "current_mb1", "current_mp1", "current_mp2", "current_mt", "current_mps1", "current_mps2",
             "r_mc1", "r_mc2", "r_mc3", "clk_q_rise", "clk_q_fall", "clk_q", "clk_q_skew", "decisions")
 
 
@@ -1244,6 +1277,8 @@ def assess(results, devices):
     for label, name in (("MP", MP_MODEL), ("MT", MT_MODEL)):
         if not any(check.corner == MODEL_CORNER and check.name == name for check in checks):
             faults.append(f"{MODEL_CORNER}: the {label} margin was not compared with the model's Vdsat")
+    if not any(check.corner == MODEL_CORNER and check.name == SUPPLY_SUM for check in checks):
+        faults.append(f"{MODEL_CORNER}: the bias currents were not compared with the supply")
     return every, checks, faults
 
 

@@ -73,21 +73,23 @@ inputs.
 1.3 Bias point
 --------------
 
-The bias point with CLK high, D - DB = 25 mV at a common mode of 0.20 V, is
-given in the following table. The currents are read from the devices of the
-schematic at the operating point.
+The bias point with CLK high, D = DB at a common mode of 0.20 V and Q held
+low, is given in the following table. The currents are read from the devices
+of the schematic at the operating point (bench predischarge, case c20_0).
 
-=========  ======  ======  ======  ======  ======  ================  ===============
-Corner     VB (V)  IB      Id      Is      IL      Supply, CLK high  Supply, CLK low
-=========  ======  ======  ======  ======  ======  ================  ===============
-tt         0.579   20 uA   43 uA   135 uA  45 uA   298 uA            287 uA
-ss         0.483   15 uA   31 uA   97 uA   42 uA   217 uA            201 uA
-ss_cold    0.442   14 uA   30 uA   86 uA   40 uA   200 uA            184 uA
-=========  ======  ======  ======  ======  ======  ================  ===============
+=========  ======  ======  ======  =======  ======  ================  ===============
+Corner     VB (V)  IB      Id      Is       IL      Supply, CLK high  Supply, CLK low
+=========  ======  ======  ======  =======  ======  ================  ===============
+tt         0.579   20 uA   43 uA   134 uA   58 uA   298 uA            287 uA
+ss         0.483   15 uA   31 uA   97 uA    42 uA   217 uA            201 uA
+ss_cold    0.442   14 uA   30 uA   86 uA    40 uA   200 uA            184 uA
+=========  ======  ======  ======  =======  ======  ================  ===============
 
-IL is the current of one latch load. The supply columns are the static
-current of the whole cell with the clock stopped high and stopped low with a
-decision held (benches predischarge and decisions). At 1.2 V the static power
+IL is the current of the latch load on the low latch node, and the other
+load carries almost none. The sum of the source currents equals the supply
+current within 0.02 uA at tt. The supply columns are the static current of
+the whole cell with the clock stopped high and stopped low with a decision
+held (benches predischarge and decisions). At 1.2 V the static power
 is 358 uW at tt, which exceeds the 300 uW of the stretch row csl_power.
 
 
@@ -422,16 +424,13 @@ not rated at ss_cold.
 Every figure above comes from one of the runs in the following table, on the
 schematic of commit 3d7172a, all on 2026-12-19.
 
-=========================================================  ===========================
-Run                                                        Figures
-=========================================================  ===========================
-``python3 -m deskew_ring.threshold``                       section 2
-``python3 -m deskew_ring.sizing --open latch_paper,tail``  sections 1.3, 3 and 4
-``python3 -m deskew_ring.budget``                          section 5, tt and ss
-``python3 -m deskew_ring.budget --corners ss``             section 5, ss Monte Carlo
-``--sample-corner ss``
-operating point of the schematic, device currents          section 1.3 (IB to IL)
-=========================================================  ===========================
+=================================================================================  ==========================
+Run                                                                                Figures
+=================================================================================  ==========================
+``python3 -m deskew_ring.threshold``                                               section 2
+``python3 -m deskew_ring.sizing --open latch_paper,tail``                          sections 1.3, 3 and 4
+``python3 -m deskew_ring.budget``                                                  section 5, tt and ss
+``python3 -m deskew_ring.budget --corners ss --sample-corner ss``                  section 5.3, ss samples
+=================================================================================  ==========================
 
-``make study`` runs the first three. The device currents of section 1.3
-come from an operating point that ``make study`` does not repeat.
+``make study`` runs the first three.

@@ -517,11 +517,17 @@ def thresholds(devices, sense=0.45, latch_input=0.46):
     return table
 
 
+# Source currents summing to 250.006 uA against a supply of 250 uA
+BIAS = {"mb1": 20e-6, "mp1": 40e-6, "mp2": 42e-6, "mt": 100e-6, "mps1": 48e-6, "mps2": 6e-9}
+
+
 def point(level=0.20):
     found = {}
     for case, (_, _, high) in sizing.CASES.items():
         found.update({f"out_{case}": level, f"outb_{case}": level - 0.01, f"supply_{case}": 250e-6,
                       f"vb_{case}": 0.5})
+        if high:
+            found.update({f"{name}_{case}": value for name, value in BIAS.items()})
     found["supply_held_early"] = 250e-6
     return found
 
@@ -951,7 +957,8 @@ def test_clock_to_q_of_decision_6_against_the_bench(changes, q_passed, delay_pas
 # ---------------------------------------------------------------- exit ------
 def compared(*args):
     return [sizing.Agreement("tt", sizing.MP_MODEL, 0.10, 0.11, 0.03, "V"),
-            sizing.Agreement("tt", sizing.MT_MODEL, 0.05, 0.04, 0.03, "V")]
+            sizing.Agreement("tt", sizing.MT_MODEL, 0.05, 0.04, 0.03, "V"),
+            sizing.Agreement("tt", sizing.SUPPLY_SUM, 250.006e-6, 250e-6, 5e-6, "A")]
 
 
 def corners(devices):
@@ -1081,6 +1088,85 @@ def test_clock_to_q_of_one_direction_leaves_the_study_incomplete(monkeypatch, tm
 
     assert sizing.main(["--out", str(tmp_path)]) == 1
     assert "ss: figures missing: clk_q_rise, clk_q, clk_q_skew" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- bias ------
+def bias_table(printed):
+    block = printed[printed.index("Bias point with CLK high, case c20_0"):].split("\n\n")[0]
+    lines = block.splitlines()
+    return lines[1].split("  "), {line.split()[0]: line.split()[1:] for line in lines[2:]}
+
+
+def test_bias_point_is_printed_and_written(monkeypatch, tmp_path, capsys):
+    devices = sizing.read_schematic(CELL)
+    results = corners(devices)
+    results["ss"].predischarge.update(mt_c20_0=90e-6, mps1_c20_0=3e-9, mps2_c20_0=45e-6, vb_c20_0=0.45,
+                                      supply_c20_0=197e-6)
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (results, devices, {}))
+    monkeypatch.setattr(sizing, "agreement", compared)
+
+    assert sizing.main(["--out", str(tmp_path)]) == 0
+    header, shown = bias_table(capsys.readouterr().out)
+    assert [cell.strip() for cell in header if cell.strip()] == ["corner", "IB MB1", "Id MP1", "Id MP2", "Is MT",
+                                                                 "IL MPS1", "IL MPS2", "sum", "supply", "VB"]
+    assert shown["tt"] == ["20.000", "40.000", "42.000", "100.000", "48.000", "0.006", "250.006", "250.000", "0.5000"]
+    assert shown["ss"] == ["20.000", "40.000", "42.000", "90.000", "0.003", "45.000", "237.003", "197.000", "0.4500"]
+    written = (tmp_path / "sizing.csv").read_text().splitlines()
+    assert "ss,summary,,current_mps2,4.5e-05" in written
+    assert "ss,summary,,current_sum,0.000237003" in written
+    assert "tt,predischarge,c20_0,mps1,4.8e-05" in written
+
+
+@pytest.mark.parametrize("name", sizing.BIAS_CURRENTS)
+def test_missing_bias_current_leaves_the_corner_incomplete(monkeypatch, tmp_path, capsys, name):
+    devices = sizing.read_schematic(CELL)
+    results = corners(devices)
+    del results["ss_cold"].predischarge[f"{name}_c20_0"]
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (results, devices, {}))
+    monkeypatch.setattr(sizing, "agreement", compared)
+
+    assert sizing.main(["--out", str(tmp_path)]) == 1
+    assert f"ss_cold: figures missing: current_{name}\n" in capsys.readouterr().err
+    figures = figures_of(results["ss_cold"])
+    assert "current_sum" not in figures
+
+
+def bias_checks(corner="tt", **currents):
+    found = Result(corner, predischarge=point())
+    found.predischarge.update({f"{name}_c20_0": value for name, value in currents.items()})
+    return sizing.agreement(found, figures_of(found))
+
+
+# Supply 250 uA, so 2% is 5 uA; MT moves the sum off the supply
+@pytest.mark.parametrize("offset, passed", [(+4.7e-6, True), (+5.3e-6, False), (-4.7e-6, True), (-5.3e-6, False)])
+def test_bias_sum_against_the_supply(offset, passed):
+    checks = bias_checks(mt=100e-6 + offset)
+
+    assert [check.name for check in checks] == [sizing.SUPPLY_SUM]
+    assert checks[0].first == pytest.approx(250.006e-6 + offset, abs=1e-12)
+    assert checks[0].second == pytest.approx(250e-6)
+    assert checks[0].tolerance == pytest.approx(5e-6)
+    assert checks[0].passed is passed
+
+
+# A load current read with the wrong sign, and MB1 read twice over
+@pytest.mark.parametrize("currents", [{"mps1": -48e-6}, {"mb1": 40e-6}])
+def test_bias_sum_catches_a_sign_or_a_factor_of_2(currents):
+    assert not bias_checks(**currents)[0].passed
+
+
+@pytest.mark.parametrize("corner", ["ss", "ss_cold"])
+def test_bias_sum_is_compared_at_tt_only(corner):
+    assert bias_checks(corner) == []
+
+
+def test_bias_sum_not_compared_fails(monkeypatch, tmp_path, capsys):
+    devices = sizing.read_schematic(CELL)
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (corners(devices), devices, {}))
+    monkeypatch.setattr(sizing, "agreement", lambda *args: compared()[:2])
+
+    assert sizing.main(["--out", str(tmp_path)]) == 1
+    assert "tt: the bias currents were not compared with the supply" in capsys.readouterr().err
 
 
 def test_condition_keys():
@@ -1228,6 +1314,10 @@ def test_predischarge_bench_at_tt(tmp_path):
             assert 0.0 < outb < vdd / 2 and 0.0 < out < vdd / 2 < figures[f"tail_{case}"] < vdd
             assert math.copysign(1, out - outb) == math.copysign(1, difference) or difference == 0
             assert figures[f"mc1_{case}"] > 0 and figures[f"mc2_{case}"] > 0
+            sources = [figures[f"{name}_{case}"] for name in sizing.BIAS_CURRENTS]
+            assert all(current > 1e-6 for current in sources[:4])
+            assert max(sources[4:]) > 1e-6 > min(sources[4:])
+            assert sum(sources) == pytest.approx(figures[f"supply_{case}"], rel=0.02)
         else:
             assert out > outb + 0.3
     assert ("tt", "predischarge", "") in runner.seconds

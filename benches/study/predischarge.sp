@@ -27,6 +27,8 @@ Xdut  CLK D DB Q QB VDD VSS  dr_csl_saff
 * mV (p plus, n minus). c20_0 is the reference point for the replica benches
 * and c20_p25 the MC3 cross-check. The 25 mV cases match the inputs of the
 * decision runs, whose levels at the falling edge are set against them.
+* The model gives ids of a pMOS conducting from source to drain as positive,
+* so the source currents are printed as read, with the sign of the supply.
 .control
 set names  = ( c10_p200 c10_n200 c10_p25 c10_n25 c30_p200 c30_n200 c30_p25 c30_n25 c20_0 c20_p25 c20_n25 c15_p25 c15_n25 c25_p25 c25_n25 )
 set levels = ( 0.10     0.10     0.10    0.10    0.30     0.30     0.30    0.30    0.20  0.20    0.20    0.15    0.15    0.25    0.25    )
@@ -52,6 +54,12 @@ foreach name $names
   let mc1_a    = @n.xdut.xmc1.nsg13_lv_nmos[ids]
   let mc2_a    = @n.xdut.xmc2.nsg13_lv_nmos[ids]
   let mc3_a    = @n.xdut.xmc3.nsg13_lv_nmos[ids]
+  let mb1_a    = @n.xdut.xmb1.nsg13_lv_pmos[ids]
+  let mp1_a    = @n.xdut.xmp1.nsg13_lv_pmos[ids]
+  let mp2_a    = @n.xdut.xmp2.nsg13_lv_pmos[ids]
+  let mt_a     = @n.xdut.xmt.nsg13_lv_pmos[ids]
+  let mps1_a   = @n.xdut.xmps1.nsg13_lv_pmos[ids]
+  let mps2_a   = @n.xdut.xmps2.nsg13_lv_pmos[ids]
   echo "clk_$name = $&clock_v"
   echo "d_$name = $&d_v"
   echo "db_$name = $&db_v"
@@ -65,6 +73,12 @@ foreach name $names
   echo "mc1_$name = $&mc1_a"
   echo "mc2_$name = $&mc2_a"
   echo "mc3_$name = $&mc3_a"
+  echo "mb1_$name = $&mb1_a"
+  echo "mp1_$name = $&mp1_a"
+  echo "mp2_$name = $&mp2_a"
+  echo "mt_$name = $&mt_a"
+  echo "mps1_$name = $&mps1_a"
+  echo "mps2_$name = $&mps2_a"
   let index = index + 1
 end
 
