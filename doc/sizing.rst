@@ -354,7 +354,9 @@ Total      5.30        6.24         5.92         6.36        6.66
 =========  ==========  ===========  ===========  ==========  ==========
 
 The total columns add the current-factor and length terms to the threshold
-term. The latch pairs are left out, because a delvto of 1 mV on MS moves the
+term. At the total sigma, 99 % of samples resolve an input of twice 2.576
+sigma, that is 32.2 mVpp at tt and 32.8 mVpp at ss (34.3 mVpp and 44.5 mVpp
+with the hand referrals). The latch pairs are left out, because a delvto of 1 mV on MS moves the
 offset by 0.037 mV and one on MPS1 by 0.027 mV.
 
 5.3 Monte Carlo
