@@ -251,3 +251,75 @@ for the plan and stay open in signoff/pending until their benches exist.
        gate.
      - Those bench runs in CI.
      - Not built yet. study:kpex_extraction stays open.
+
+
+3 Review of the re-sizing
+=========================
+
+The re-sizing of dr_csl_saff in the sizing study adds two devices to the
+plan's circuit, the kickback cancellation MK1 and MK2. It was reviewed by a
+reviewer who had no part in it and who read the requirements, the plan, the
+design review and the re-sized schematic. The findings are given in the
+following table, with the figures of the review's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run, status
+   * - RV-1
+     - high
+     - The drawn cell still has the first floorplan, and the larger devices
+       made its wiring worse. Magic's netlist gives 328 fF of wiring
+       (OUT 50 fF, QN 67 fF), 19.5 fF of clock load at tt against the
+       specification's 6 fF (4.85 fF on the schematic) and 1848 um². At
+       2 GHz with 50 mVpp it repeats the held state, and at 500 MHz and ss
+       its hysteresis is 58 mV.
+     - None in the sizing study. The floorplan of the plan's section 5.6 is
+       drawn by the floorplan issue, and the sizes are judged again on its
+       extracted netlist.
+     - The specification rows on the extracted netlist. Open:
+       saff:spec:csl_clock_load lists the clock load, and saff:spec stays
+       open until the benches exist.
+   * - RV-2
+     - high
+     - Clock-to-Q misses the specification's 200 ps at ss already on the
+       schematic: 233 ps at ss, 185 ps at tt and 254 ps at ss_cold (sizing
+       study, section 4). At ss about 91 ps go to the SA, 54 ps to the
+       latch node and 69 ps to the output inverter, and doubling the
+       inverter leaves 213 ps.
+     - None yet. More speed at ss needs more current or less capacitance on
+       OUT and the latch nodes, and is left to the specification issue,
+       where the figure is judged on the extracted netlist.
+     - csl_dynamic on the extracted netlist. Open: saff:spec:csl_clk_q.
+   * - RV-3
+     - medium
+     - MK1 and MK2 cancel the kickback only while QN couples equally to OUT
+       and OUTB (and QBN likewise). A mirror-symmetric 0.5 fF from QN to OUT
+       and from QBN to OUTB passes every wiring limit of the plan's section
+       5.6, which holds only the paired sums, yet raises the hysteresis from
+       0.11 to 6.1 mV at tt and from 1.5 to 7.3 mV at ss, about 12 mV per
+       fF.
+     - A per-net limit on abs(C(QN,OUT) - C(QN,OUTB)) and on the QBN pair of
+       about 0.1 fF, or a hysteresis row on the extracted netlist, is needed
+       in the floorplan issue. The plan's table is not changed here.
+     - Not covered yet. The agreement bench of the Monte Carlo issue prints
+       hysteresis_mv on the extracted netlist.
+   * - RV-4
+     - medium
+     - A hysteresis row for the fault mc3_deleted, with its bar set at tt
+       from the schematic, cannot separate the fault from a healthy drawn
+       cell. With MC3 deleted the schematic shows 7.3 mV at tt (126.6 mV at
+       ss), and a healthy cell with the coupling of RV-3 shows 6.1 mV at tt.
+     - Judge that row at ss, and set its bar from healthy runs on the
+       extracted netlist.
+     - Not built yet. fault:mc3_deleted stays open.
+
+The review found no fault in MK1 and MK2 themselves. Their threshold mismatch
+moves the offset by less than 0.01 mV per mV, they survive LVS and
+extraction, and every decision at 100 MHz and every hold of 20 ns is right at
+tt, ss and ss_cold.
