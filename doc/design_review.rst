@@ -280,8 +280,8 @@ following table, with the figures of the review's own runs.
        2 GHz with 50 mVpp it repeats the held state, and at 500 MHz and ss
        its hysteresis is 58 mV.
      - None in the sizing study. The floorplan of the plan's section 5.6 is
-       drawn by the floorplan issue, and the sizes are judged again on its
-       extracted netlist.
+       not drawn yet, and the sizes are judged again on its extracted
+       netlist.
      - The specification rows on the extracted netlist. Open:
        saff:spec:csl_clock_load lists the clock load, and saff:spec stays
        open until the benches exist.
@@ -293,8 +293,10 @@ following table, with the figures of the review's own runs.
        latch node and 69 ps to the output inverter, and doubling the
        inverter leaves 213 ps.
      - None yet. More speed at ss needs more current or less capacitance on
-       OUT and the latch nodes, and is left to the specification issue,
-       where the figure is judged on the extracted netlist.
+       OUT and the latch nodes. On the schematic, doubling the output
+       inverters gave 241 ps at ss and MS and MR of 3.2 um gave 247 ps.
+       About 10 % more bias current with MC1 and MC2 at 0.8 um gave 214 ps
+       but 64 ps of skew, against the specification's 30 ps.
      - csl_dynamic on the extracted netlist. Open: saff:spec:csl_clk_q.
    * - RV-3
      - medium
@@ -305,10 +307,11 @@ following table, with the figures of the review's own runs.
        0.11 to 6.1 mV at tt and from 1.5 to 7.3 mV at ss, about 12 mV per
        fF.
      - A per-net limit on abs(C(QN,OUT) - C(QN,OUTB)) and on the QBN pair of
-       about 0.1 fF, or a hysteresis row on the extracted netlist, is needed
-       in the floorplan issue. The plan's table is not changed here.
-     - Not covered yet. The agreement bench of the Monte Carlo issue prints
-       hysteresis_mv on the extracted netlist.
+       about 0.1 fF, or a hysteresis row on the extracted netlist, must come
+       with the wiring limits of the plan's section 5.6, whose table is not
+       changed here.
+     - Not covered yet. The agreement bench of the plan's section 6.3 prints
+       hysteresis_mv on the extracted netlist once it exists.
    * - RV-4
      - medium
      - A hysteresis row for the fault mc3_deleted, with its bar set at tt

@@ -12,8 +12,8 @@ SG13G2 models for sg13_lv devices at 1.2 V, adds a fourth for the tail
 source, and gives the sizes that the generator now draws. Every figure below
 is from ngspice on the schematic, cells/dr_csl_saff/dr_csl_saff.spice, with
 the kit's models. The netlist that ``signoff extract`` writes is not studied
-here. Its wiring is that of the first floorplan and is replaced by the
-floorplan issue.
+here, because its wiring is still that of the first floorplan, which the
+floorplan of the deskew-ring architecture (section 5.6) replaces.
 
 
 1 Design
