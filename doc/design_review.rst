@@ -290,8 +290,7 @@ following table, with the figures of the review's own runs.
      - Clock-to-Q misses the specification's 200 ps at ss already on the
        schematic: 233 ps at ss, 185 ps at tt and 254 ps at ss_cold (sizing
        study, section 4). At ss about 91 ps go to the SA, 54 ps to the
-       latch node and 69 ps to the output inverter, and doubling the
-       inverter leaves 213 ps.
+       latch node and 69 ps to the output inverter.
      - None yet. More speed at ss needs more current or less capacitance on
        OUT and the latch nodes. On the schematic, doubling the output
        inverters gave 241 ps at ss and MS and MR of 3.2 um gave 247 ps.
