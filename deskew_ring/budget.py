@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import spice, threshold
+from . import sizing, spice, threshold
 from .cell import read_params
 from .devices import LayoutError
 
@@ -161,17 +161,13 @@ class Device:
     fingers: int
 
 
-INSTANCE = re.compile(r"^\s*X(\w+)\s.*?\bw=([\d.eE+-]+)u\s+l=([\d.eE+-]+)u\s+ng=(\d+)", re.I)
-
-
 def schematic_sizes(path=SCHEMATIC):
-    sizes = {}
-    for line in Path(path).read_text().splitlines():
-        match = INSTANCE.match(line)
-        if match:
-            name, w, l, fingers = match.groups()
-            sizes[name.upper()] = (float(w), float(l), int(fingers))
-    return sizes
+    """(w, l, fingers) in um of every transistor, by name without the X."""
+    try:
+        drawn = sizing.read_schematic(path)
+    except sizing.SizingError as error:
+        raise BudgetError(str(error)) from None
+    return {name[1:]: (device.width, device.length, device.fingers) for name, device in drawn.items()}
 
 
 def devices(params=PARAMS, schematic=SCHEMATIC):

@@ -279,3 +279,9 @@ def test_capacitor_copy(tmp_path):
     text = budget.copy_with_capacitor(tmp_path, 1e-15).read_text()
 
     assert "Cextra OUT VSS 1e-15\n.ends" in text
+
+
+@pytest.mark.parametrize("case", ["garbled_width", "no_width"])
+def test_garbled_schematic_raises(case):
+    with pytest.raises(BudgetError):
+        budget.devices(schematic=budget.ROOT / "tests" / "cases" / "sizing" / f"{case}.spice")
