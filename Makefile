@@ -8,7 +8,7 @@ CELLS  := dr_csl_saff
 # Sizing conditions that signoff/pending keeps open
 STUDY_OPEN := latch_paper,tail
 
-.PHONY: all deps cells study test pytest signoff benchmark clean
+.PHONY: all deps cells picture study test pytest signoff benchmark clean
 
 all: cells
 
@@ -19,6 +19,10 @@ deps:
 
 cells: deps
 	$(PYTHON) -m deskew_ring $(CELLS) --out $(BUILD)
+
+# Datasheet pictures drawn from the built GDS
+picture: cells
+	$(PYTHON) -m deskew_ring.picture $(CELLS) --gds $(BUILD)/gds --out $(BUILD)/doc
 
 # ---------------------------------------------------------------- study -----
 # Sizing study of dr_csl_saff on the schematic at tt, ss and ss_cold

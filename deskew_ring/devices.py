@@ -106,6 +106,7 @@ def draw_strip(rules, gates, width, length):
     contact_bottom = -(-contact_bottom // grid) * grid
     pad_bottom = contact_bottom - rules.nm("Cnt.d")
     pad_top = contact_bottom + cnt + rules.nm("Cnt.d")
+    heads = []
     for index, gate in enumerate(gates):
         x0 = end + index * pitch
         xc = x0 + length // 2
@@ -117,7 +118,28 @@ def draw_strip(rules, gates, width, length):
         top = contact_bottom + cnt + rules.nm("M1.c1")
         left, right = around(xc, stub, grid)
         canvas.add("Metal1", left, contact_bottom - rules.nm("M1.c1"), right, top, gate.net)
-        terminals.append(Terminal(gate.net, xc, top, "gate"))
+        outer = {0: (columns[0], nets[0]), len(gates) - 1: (columns[-1], nets[-1])}.get(index)
+        if gate.device is None and outer is not None and outer[1] == gate.net:
+            # a dummy at a strip end ties its gate to its outer diffusion
+            column_left, column_right = around(outer[0], stub, grid)
+            canvas.add("Metal1", column_left, strap_top - rules.nm("M1.c1"), column_right, top, gate.net)
+            canvas.add("Metal1", min(column_left, left), contact_bottom - rules.nm("M1.c1"),
+                       max(column_right, right), top, gate.net)
+            continue
+        heads.append((gate.net, xc, left, right, top))
+
+    # neighbouring gates of one net share a Metal1 bar and one terminal
+    bottom = contact_bottom - rules.nm("M1.c1")
+    run = []
+    for head in heads + [None]:
+        if run and (head is None or head[0] != run[-1][0] or head[1] - run[-1][1] != pitch):
+            if len(run) > 1:
+                canvas.add("Metal1", run[0][2], bottom, run[-1][3], run[0][4], run[0][0])
+            middle = run[(len(run) - 1) // 2]
+            terminals.append(Terminal(middle[0], middle[1], middle[4], "gate"))
+            run = []
+        if head is not None:
+            run.append(head)
     return canvas, terminals, (total, pad_top)
 
 

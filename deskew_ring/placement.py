@@ -94,12 +94,13 @@ def diffusions(gates, devices):
     return strips
 
 
-def with_dummies(strip):
-    """A dummy finger at each end, gate and both sides on the end diffusion's net.
+def with_dummies(strip, rail):
+    """A dummy finger at each end that is rail diffusion, gate and both sides on the rail.
 
-    The end net is the common source wherever the strip ends on a unit, so the
-    dummy is gated to the rail there. Beside a drain the dummy is tied to that
-    drain, which keeps it off and lets LVS drop it as shorted.
+    A strip that ends on a drain or on an inner net gets no dummy there, so
+    no dummy gate or diffusion loads a signal net.
     """
     first, last = strip[0].left, strip[-1].right
-    return [Gate(None, first, first, first)] + strip + [Gate(None, last, last, last)]
+    head = [Gate(None, rail, rail, rail)] if first == rail else []
+    tail = [Gate(None, rail, rail, rail)] if last == rail else []
+    return head + strip + tail

@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO dr_csl_saff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 34.845 BY 53.040 ;
+  SIZE 24.590 BY 38.370 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 34.025 40.925 34.845 41.125 ;
+        RECT 0.000 13.935 0.820 14.135 ;
     END
   END CLK
   PIN D
@@ -20,7 +20,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 34.025 31.785 34.845 31.985 ;
+        RECT 0.000 27.025 0.820 27.225 ;
     END
   END D
   PIN DB
@@ -28,7 +28,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 34.025 30.965 34.845 31.165 ;
+        RECT 23.770 27.435 24.590 27.635 ;
     END
   END DB
   PIN Q
@@ -36,7 +36,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 34.025 23.185 34.845 23.385 ;
+        RECT 0.000 9.395 0.820 9.595 ;
     END
   END Q
   PIN QB
@@ -44,423 +44,294 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 34.025 22.365 34.845 22.565 ;
+        RECT 23.770 10.215 24.590 10.415 ;
     END
   END QB
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal2 ;
-        RECT 34.025 16.665 34.845 16.865 ;
-    END
-  END VDD
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 34.025 0.965 34.845 1.165 ;
+        RECT 0.000 0.000 24.590 0.330 ;
     END
   END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 37.830 24.590 38.370 ;
+    END
+  END VDD
   OBS
     LAYER Metal1 ;
-      RECT 17.240 16.250 17.450 16.910 ;
-      RECT 6.625 19.140 33.545 19.440 ;
-      RECT 6.625 10.820 33.545 11.120 ;
-      RECT 7.300 21.500 7.510 26.630 ;
-      RECT 7.810 21.500 8.020 26.630 ;
-      RECT 8.320 23.960 8.530 26.630 ;
-      RECT 8.830 21.500 9.040 26.630 ;
-      RECT 9.340 23.960 9.550 26.630 ;
-      RECT 9.850 21.500 10.060 26.630 ;
-      RECT 10.360 21.500 10.570 26.630 ;
-      RECT 11.080 21.500 11.290 26.630 ;
-      RECT 11.590 21.500 11.800 26.630 ;
-      RECT 12.100 23.960 12.310 26.630 ;
-      RECT 12.610 21.500 12.820 26.630 ;
-      RECT 13.120 23.960 13.330 26.630 ;
-      RECT 13.630 21.500 13.840 26.630 ;
-      RECT 14.140 21.500 14.350 26.630 ;
-      RECT 14.860 23.960 15.070 26.630 ;
-      RECT 15.370 23.960 15.580 26.630 ;
-      RECT 15.880 21.500 16.090 26.630 ;
-      RECT 16.390 23.960 16.600 26.630 ;
-      RECT 16.900 23.960 17.110 26.630 ;
-      RECT 17.620 23.960 17.830 26.630 ;
-      RECT 18.130 23.960 18.340 26.630 ;
-      RECT 18.640 21.500 18.850 26.630 ;
-      RECT 19.150 23.960 19.360 26.630 ;
-      RECT 19.660 23.960 19.870 26.630 ;
-      RECT 20.380 22.320 20.590 26.730 ;
-      RECT 20.890 25.190 21.100 26.730 ;
-      RECT 21.400 22.320 21.610 26.730 ;
-      RECT 22.120 25.190 22.330 26.730 ;
-      RECT 22.800 21.500 23.010 26.730 ;
-      RECT 23.480 25.190 23.690 26.730 ;
-      RECT 24.160 21.500 24.370 26.730 ;
-      RECT 24.840 25.190 25.050 26.730 ;
-      RECT 25.520 21.500 25.730 26.730 ;
-      RECT 26.200 25.190 26.410 26.730 ;
-      RECT 26.880 21.500 27.090 26.730 ;
-      RECT 27.560 25.190 27.770 26.730 ;
-      RECT 28.240 21.500 28.450 26.730 ;
-      RECT 28.920 25.190 29.130 26.730 ;
-      RECT 29.600 21.500 29.810 26.730 ;
-      RECT 30.280 25.190 30.490 26.730 ;
-      RECT 30.960 21.500 31.170 26.730 ;
-      RECT 31.640 25.190 31.850 26.730 ;
-      RECT 32.360 25.190 32.570 26.730 ;
-      RECT 33.040 21.090 33.250 26.730 ;
-      RECT 33.720 25.190 33.930 26.730 ;
-      RECT 0.430 21.500 0.640 32.850 ;
-      RECT 0.040 0.510 0.250 33.260 ;
-      RECT 6.625 20.910 6.925 33.440 ;
-      RECT 6.625 33.440 34.605 33.740 ;
-      RECT 34.305 20.910 34.605 33.440 ;
-      RECT 6.625 20.610 34.605 20.910 ;
-      RECT 6.625 41.350 21.775 41.650 ;
-      RECT 6.625 34.670 21.775 34.970 ;
-      RECT 1.600 22.320 1.810 44.750 ;
-      RECT 1.990 11.300 2.200 44.750 ;
-      RECT 2.380 22.320 2.590 44.750 ;
-      RECT 17.320 45.280 17.530 47.410 ;
-      RECT 4.720 13.350 4.930 50.070 ;
-      RECT 5.110 11.300 5.320 50.070 ;
-      RECT 5.500 13.350 5.710 50.070 ;
-      RECT 3.160 11.710 3.370 51.710 ;
-      RECT 3.550 11.300 3.760 51.710 ;
-      RECT 3.940 11.710 4.150 51.710 ;
-      RECT 2.770 0.920 2.980 52.120 ;
-      RECT 4.330 0.920 4.540 52.120 ;
-      RECT 5.890 0.920 6.100 52.120 ;
-      RECT 1.210 0.920 1.420 52.530 ;
-      RECT 6.625 52.710 30.475 53.010 ;
-      RECT 6.625 42.340 30.475 42.640 ;
-      RECT 30.175 42.640 30.475 52.710 ;
-      RECT 21.475 34.970 21.775 41.350 ;
-      RECT 29.940 26.950 30.150 33.260 ;
-      RECT 30.620 26.950 30.830 33.260 ;
-      RECT 31.300 26.950 31.510 33.260 ;
-      RECT 32.700 26.950 32.910 33.260 ;
-      RECT 33.380 26.950 33.590 33.260 ;
-      RECT 20.635 26.950 20.845 30.390 ;
-      RECT 17.620 35.560 17.830 37.540 ;
-      RECT 18.130 35.560 18.340 37.540 ;
-      RECT 18.640 36.790 18.850 37.540 ;
-      RECT 19.150 35.560 19.360 37.540 ;
-      RECT 19.660 35.560 19.870 37.540 ;
-      RECT 20.380 35.560 20.590 38.330 ;
-      RECT 20.890 35.560 21.100 38.330 ;
-      RECT 17.875 37.720 18.085 40.350 ;
-      RECT 19.405 37.720 19.615 40.350 ;
-      RECT 18.385 37.720 18.595 41.170 ;
-      RECT 18.895 37.720 19.105 41.170 ;
-      RECT 20.635 38.550 20.845 41.170 ;
-      RECT 21.145 26.950 21.355 30.390 ;
-      RECT 18.385 26.810 18.595 32.030 ;
-      RECT 18.895 26.810 19.105 32.030 ;
-      RECT 17.875 26.810 18.085 28.750 ;
-      RECT 21.820 45.280 22.030 47.260 ;
-      RECT 22.330 45.280 22.540 47.260 ;
-      RECT 22.840 42.820 23.050 47.260 ;
-      RECT 23.350 45.280 23.560 47.260 ;
-      RECT 23.860 45.280 24.070 47.260 ;
-      RECT 24.580 45.280 24.790 47.260 ;
-      RECT 25.090 45.280 25.300 47.260 ;
-      RECT 25.600 42.820 25.810 47.260 ;
-      RECT 26.110 45.280 26.320 47.260 ;
-      RECT 26.620 45.280 26.830 47.260 ;
-      RECT 27.340 46.510 27.550 47.310 ;
-      RECT 27.850 42.820 28.060 47.310 ;
-      RECT 19.405 26.810 19.615 28.750 ;
-      RECT 17.830 45.280 18.040 47.410 ;
-      RECT 18.340 45.280 18.550 47.410 ;
-      RECT 18.850 45.280 19.060 47.410 ;
-      RECT 19.570 45.280 19.780 47.410 ;
-      RECT 20.080 45.280 20.290 47.410 ;
-      RECT 20.590 45.280 20.800 47.410 ;
-      RECT 21.100 45.280 21.310 47.410 ;
-      RECT 28.570 43.640 28.780 47.950 ;
-      RECT 29.080 46.510 29.290 47.950 ;
-      RECT 29.590 43.640 29.800 47.950 ;
-      RECT 22.460 26.950 22.670 33.260 ;
-      RECT 23.140 26.950 23.350 33.260 ;
-      RECT 23.820 26.950 24.030 33.260 ;
-      RECT 18.085 47.670 18.295 50.070 ;
-      RECT 20.335 47.670 20.545 50.070 ;
-      RECT 24.500 26.950 24.710 33.260 ;
-      RECT 25.180 26.950 25.390 33.260 ;
-      RECT 25.860 26.950 26.070 33.260 ;
-      RECT 17.575 47.670 17.785 51.710 ;
-      RECT 18.595 47.670 18.805 51.710 ;
-      RECT 19.825 47.670 20.035 51.710 ;
-      RECT 20.845 47.670 21.055 51.710 ;
-      RECT 22.075 47.440 22.285 51.710 ;
-      RECT 22.585 47.440 22.795 51.710 ;
-      RECT 23.095 47.440 23.305 51.710 ;
-      RECT 23.605 47.440 23.815 51.710 ;
-      RECT 24.835 47.440 25.045 51.710 ;
-      RECT 25.345 47.440 25.555 51.710 ;
-      RECT 25.855 47.440 26.065 51.710 ;
-      RECT 26.365 47.440 26.575 51.710 ;
-      RECT 28.825 48.130 29.035 51.710 ;
-      RECT 29.335 48.130 29.545 51.710 ;
-      RECT 26.540 26.950 26.750 33.260 ;
-      RECT 27.220 26.950 27.430 33.260 ;
-      RECT 27.900 26.950 28.110 33.260 ;
-      RECT 28.580 26.950 28.790 33.260 ;
-      RECT 27.595 47.490 27.805 52.530 ;
-      RECT 29.260 26.950 29.470 33.260 ;
-      RECT 6.625 34.970 6.925 41.350 ;
-      RECT 6.625 42.640 6.925 52.710 ;
-      RECT 14.860 35.560 15.070 37.540 ;
-      RECT 15.370 35.560 15.580 37.540 ;
-      RECT 15.880 36.790 16.090 37.540 ;
-      RECT 16.390 35.560 16.600 37.540 ;
-      RECT 16.900 35.560 17.110 37.540 ;
-      RECT 9.595 26.810 9.805 32.030 ;
-      RECT 11.845 26.810 12.055 32.030 ;
-      RECT 12.355 26.810 12.565 32.030 ;
-      RECT 12.865 26.810 13.075 32.030 ;
-      RECT 13.375 26.810 13.585 32.030 ;
-      RECT 7.300 36.790 7.510 37.960 ;
-      RECT 7.810 36.790 8.020 37.960 ;
-      RECT 12.820 45.280 13.030 47.410 ;
-      RECT 13.330 45.280 13.540 47.410 ;
-      RECT 13.840 45.280 14.050 47.410 ;
-      RECT 14.350 45.280 14.560 47.410 ;
-      RECT 15.070 45.280 15.280 47.410 ;
-      RECT 15.580 45.280 15.790 47.410 ;
-      RECT 16.090 45.280 16.300 47.410 ;
-      RECT 16.600 45.280 16.810 47.410 ;
-      RECT 8.320 35.560 8.530 37.960 ;
-      RECT 8.830 36.790 9.040 37.960 ;
-      RECT 9.340 35.560 9.550 37.960 ;
-      RECT 9.850 36.790 10.060 37.960 ;
-      RECT 10.360 36.790 10.570 37.960 ;
-      RECT 11.080 36.790 11.290 37.960 ;
-      RECT 11.590 36.790 11.800 37.960 ;
-      RECT 12.100 35.560 12.310 37.960 ;
-      RECT 12.610 36.790 12.820 37.960 ;
-      RECT 13.120 35.560 13.330 37.960 ;
-      RECT 13.630 36.790 13.840 37.960 ;
-      RECT 7.300 45.280 7.510 48.050 ;
-      RECT 7.810 45.280 8.020 48.050 ;
-      RECT 8.320 46.510 8.530 48.050 ;
-      RECT 8.830 45.280 9.040 48.050 ;
-      RECT 9.340 45.280 9.550 48.050 ;
-      RECT 10.060 45.280 10.270 48.050 ;
-      RECT 10.570 45.280 10.780 48.050 ;
-      RECT 11.080 46.510 11.290 48.050 ;
-      RECT 11.590 45.280 11.800 48.050 ;
-      RECT 12.100 45.280 12.310 48.050 ;
-      RECT 14.140 36.790 14.350 37.960 ;
-      RECT 15.625 26.810 15.835 32.030 ;
-      RECT 16.135 26.810 16.345 32.030 ;
-      RECT 8.065 48.270 8.275 50.070 ;
-      RECT 8.575 48.270 8.785 50.070 ;
-      RECT 10.825 48.270 11.035 50.070 ;
-      RECT 11.335 48.270 11.545 50.070 ;
-      RECT 13.585 47.670 13.795 50.070 ;
-      RECT 15.835 47.670 16.045 50.070 ;
-      RECT 7.555 38.150 7.765 39.120 ;
-      RECT 10.105 38.150 10.315 39.120 ;
-      RECT 11.335 38.150 11.545 39.120 ;
-      RECT 13.885 38.150 14.095 39.120 ;
-      RECT 8.065 38.150 8.275 40.350 ;
-      RECT 7.555 48.270 7.765 51.710 ;
-      RECT 9.085 48.270 9.295 51.710 ;
-      RECT 10.315 48.270 10.525 51.710 ;
-      RECT 11.845 48.270 12.055 51.710 ;
-      RECT 13.075 47.670 13.285 51.710 ;
-      RECT 14.095 47.670 14.305 51.710 ;
-      RECT 15.325 47.670 15.535 51.710 ;
-      RECT 16.345 47.670 16.555 51.710 ;
-      RECT 8.575 38.150 8.785 40.350 ;
-      RECT 9.085 38.150 9.295 40.350 ;
-      RECT 9.595 38.150 9.805 40.350 ;
-      RECT 11.845 38.150 12.055 40.350 ;
-      RECT 12.355 38.150 12.565 40.350 ;
-      RECT 12.865 38.150 13.075 40.350 ;
-      RECT 13.375 38.150 13.585 40.350 ;
-      RECT 15.115 37.720 15.325 40.350 ;
-      RECT 16.645 37.720 16.855 40.350 ;
-      RECT 15.115 26.810 15.325 28.750 ;
-      RECT 16.645 26.810 16.855 28.750 ;
-      RECT 15.625 37.720 15.835 41.170 ;
-      RECT 16.135 37.720 16.345 41.170 ;
-      RECT 8.065 26.810 8.275 32.030 ;
-      RECT 7.555 26.810 7.765 32.850 ;
-      RECT 10.105 26.810 10.315 32.850 ;
-      RECT 11.335 26.810 11.545 32.850 ;
-      RECT 0.820 40.880 1.030 52.530 ;
-      RECT 13.885 26.810 14.095 32.850 ;
-      RECT 8.575 26.810 8.785 32.030 ;
-      RECT 9.085 26.810 9.295 32.030 ;
-      RECT 6.625 11.120 6.925 19.140 ;
-      RECT 8.845 1.230 10.185 1.490 ;
-      RECT 11.005 1.230 12.345 1.490 ;
-      RECT 13.165 1.230 14.505 1.490 ;
-      RECT 15.325 1.230 15.585 1.490 ;
-      RECT 15.350 0.920 15.560 1.230 ;
-      RECT 7.765 8.790 9.105 9.050 ;
-      RECT 9.925 8.790 11.265 9.050 ;
-      RECT 12.085 8.790 13.425 9.050 ;
-      RECT 14.245 8.790 15.585 9.050 ;
-      RECT 6.625 0.330 6.925 9.590 ;
-      RECT 6.625 9.590 16.725 9.890 ;
-      RECT 16.425 0.330 16.725 9.590 ;
-      RECT 6.625 0.030 16.725 0.330 ;
-      RECT 16.900 14.580 17.110 16.070 ;
-      RECT 7.300 14.580 7.510 16.120 ;
-      RECT 7.980 14.580 8.190 16.120 ;
-      RECT 8.660 13.350 8.870 16.120 ;
-      RECT 9.340 14.580 9.550 16.120 ;
-      RECT 10.020 13.350 10.230 16.120 ;
-      RECT 10.700 14.580 10.910 16.120 ;
-      RECT 11.380 14.580 11.590 16.120 ;
-      RECT 12.100 14.580 12.310 16.120 ;
-      RECT 12.780 14.580 12.990 16.120 ;
-      RECT 13.460 13.350 13.670 16.120 ;
-      RECT 14.140 14.580 14.350 16.120 ;
-      RECT 14.820 13.350 15.030 16.120 ;
-      RECT 15.500 14.580 15.710 16.120 ;
-      RECT 16.180 14.580 16.390 16.120 ;
-      RECT 7.640 16.340 7.850 16.910 ;
-      RECT 11.040 16.340 11.250 16.910 ;
-      RECT 12.440 16.340 12.650 16.910 ;
-      RECT 15.840 16.340 16.050 16.910 ;
-      RECT 7.765 1.230 8.025 1.490 ;
-      RECT 7.790 0.510 8.000 1.230 ;
-      RECT 8.320 16.340 8.530 18.960 ;
-      RECT 9.000 16.340 9.210 18.960 ;
-      RECT 9.680 16.340 9.890 18.960 ;
-      RECT 10.360 16.340 10.570 18.960 ;
-      RECT 13.120 16.340 13.330 18.960 ;
-      RECT 13.800 16.340 14.010 18.960 ;
-      RECT 14.480 16.340 14.690 18.960 ;
-      RECT 15.160 16.340 15.370 18.960 ;
-      RECT 33.245 11.120 33.545 19.140 ;
-      RECT 28.540 11.710 28.750 16.070 ;
-      RECT 29.220 11.710 29.430 16.070 ;
-      RECT 29.940 11.710 30.150 16.070 ;
-      RECT 20.640 16.250 20.850 16.910 ;
-      RECT 22.040 16.250 22.250 16.910 ;
-      RECT 25.440 16.250 25.650 16.910 ;
-      RECT 26.840 16.250 27.050 18.140 ;
-      RECT 28.880 16.250 29.090 18.140 ;
-      RECT 30.280 16.250 30.490 18.140 ;
-      RECT 32.320 16.250 32.530 18.140 ;
-      RECT 30.620 11.710 30.830 16.070 ;
-      RECT 31.300 14.580 31.510 16.070 ;
-      RECT 31.980 11.710 32.190 16.070 ;
-      RECT 32.660 11.710 32.870 16.070 ;
-      RECT 17.580 14.580 17.790 16.070 ;
-      RECT 18.260 11.710 18.470 16.070 ;
-      RECT 18.940 14.580 19.150 16.070 ;
-      RECT 19.620 11.710 19.830 16.070 ;
-      RECT 17.920 16.250 18.130 18.960 ;
-      RECT 18.600 16.250 18.810 18.960 ;
-      RECT 19.280 16.250 19.490 18.960 ;
-      RECT 19.960 16.250 20.170 18.960 ;
-      RECT 22.720 16.250 22.930 18.960 ;
-      RECT 23.400 16.250 23.610 18.960 ;
-      RECT 24.080 16.250 24.290 18.960 ;
-      RECT 24.760 16.250 24.970 18.960 ;
-      RECT 27.520 16.250 27.730 18.960 ;
-      RECT 28.200 16.250 28.410 18.960 ;
-      RECT 30.960 16.250 31.170 18.960 ;
-      RECT 31.640 16.250 31.850 18.960 ;
-      RECT 20.300 14.580 20.510 16.070 ;
-      RECT 20.980 14.580 21.190 16.070 ;
-      RECT 21.700 14.580 21.910 16.070 ;
-      RECT 22.380 14.580 22.590 16.070 ;
-      RECT 23.060 11.710 23.270 16.070 ;
-      RECT 23.740 14.580 23.950 16.070 ;
-      RECT 24.420 11.710 24.630 16.070 ;
-      RECT 25.100 14.580 25.310 16.070 ;
-      RECT 25.780 14.580 25.990 16.070 ;
-      RECT 26.500 11.710 26.710 16.070 ;
-      RECT 27.180 11.710 27.390 16.070 ;
-      RECT 27.860 14.580 28.070 16.070 ;
+      RECT 11.625 8.710 12.965 8.970 ;
+      RECT 11.800 14.710 12.520 15.000 ;
+      RECT 12.190 12.920 12.400 14.710 ;
+      RECT 10.765 18.110 10.975 19.500 ;
+      RECT 13.345 17.510 13.555 19.500 ;
+      RECT 14.635 17.510 14.845 19.500 ;
+      RECT 17.220 13.890 17.430 20.320 ;
+      RECT 12.190 20.030 12.400 20.600 ;
+      RECT 7.060 18.390 7.270 20.740 ;
+      RECT 8.455 18.110 8.665 19.210 ;
+      RECT 16.810 18.390 17.020 20.740 ;
+      RECT 5.410 18.390 5.620 24.000 ;
+      RECT 18.970 18.390 19.180 24.000 ;
+      RECT 0.180 0.330 0.390 24.560 ;
+      RECT 24.200 0.330 24.410 24.560 ;
+      RECT 0.000 0.000 24.590 0.330 ;
+      RECT 12.140 28.210 12.350 30.250 ;
+      RECT 11.460 30.250 13.710 30.510 ;
+      RECT 21.860 10.990 22.070 32.180 ;
+      RECT 2.520 11.810 2.730 33.000 ;
+      RECT 1.740 9.350 1.950 34.640 ;
+      RECT 22.640 10.170 22.850 35.460 ;
+      RECT 0.570 9.760 0.780 37.500 ;
+      RECT 6.700 36.930 15.750 37.190 ;
+      RECT 23.810 9.760 24.020 37.500 ;
+      RECT 0.000 37.830 24.590 38.370 ;
+      RECT 16.810 20.740 17.530 21.000 ;
+      RECT 24.200 24.940 24.410 37.830 ;
+      RECT 13.735 21.610 13.945 22.360 ;
+      RECT 12.580 24.000 12.790 26.380 ;
+      RECT 12.445 20.820 12.655 23.710 ;
+      RECT 12.445 23.710 12.790 24.000 ;
+      RECT 13.090 24.530 13.300 26.380 ;
+      RECT 13.225 21.610 13.435 22.890 ;
+      RECT 13.600 23.180 13.810 26.380 ;
+      RECT 13.225 22.890 13.810 23.180 ;
+      RECT 14.380 24.530 14.590 26.380 ;
+      RECT 14.890 23.710 15.100 26.380 ;
+      RECT 15.400 24.530 15.610 26.380 ;
+      RECT 15.910 22.890 16.255 23.180 ;
+      RECT 15.910 23.180 16.120 26.380 ;
+      RECT 16.045 21.190 16.255 22.890 ;
+      RECT 16.420 24.530 16.630 26.380 ;
+      RECT 17.880 24.940 18.090 26.480 ;
+      RECT 18.560 22.890 18.770 26.480 ;
+      RECT 19.240 24.940 19.450 26.480 ;
+      RECT 19.920 23.710 20.130 26.480 ;
+      RECT 20.600 24.940 20.810 26.480 ;
+      RECT 17.200 24.940 17.410 26.700 ;
+      RECT 17.200 26.700 17.750 26.960 ;
+      RECT 20.940 26.700 21.490 26.960 ;
+      RECT 21.280 24.940 21.490 26.700 ;
+      RECT 12.835 26.560 13.045 27.680 ;
+      RECT 13.345 26.560 13.555 27.680 ;
+      RECT 14.635 26.560 15.355 26.820 ;
+      RECT 14.635 26.820 14.845 27.680 ;
+      RECT 15.655 26.560 16.375 26.820 ;
+      RECT 15.655 26.820 15.865 27.680 ;
+      RECT 18.220 26.700 20.470 26.960 ;
+      RECT 18.900 26.960 19.110 28.500 ;
+      RECT 19.835 29.030 20.045 30.420 ;
+      RECT 15.025 20.740 15.490 21.000 ;
+      RECT 15.025 21.000 15.235 22.360 ;
+      RECT 15.640 28.210 15.850 30.250 ;
+      RECT 15.640 30.250 16.530 30.510 ;
+      RECT 17.780 28.210 17.990 30.250 ;
+      RECT 17.780 30.250 18.670 30.510 ;
+      RECT 15.535 21.190 15.745 22.360 ;
+      RECT 16.555 21.190 16.765 22.360 ;
+      RECT 13.160 30.690 13.370 33.000 ;
+      RECT 15.300 30.690 15.510 33.000 ;
+      RECT 16.660 30.690 16.870 33.000 ;
+      RECT 17.440 30.690 17.650 33.000 ;
+      RECT 18.800 30.690 19.010 33.000 ;
+      RECT 12.480 30.690 12.690 33.820 ;
+      RECT 13.840 30.690 14.050 33.820 ;
+      RECT 19.580 30.640 19.790 33.820 ;
+      RECT 17.575 21.190 17.785 22.360 ;
+      RECT 23.420 24.530 23.630 35.050 ;
+      RECT 20.090 30.640 20.300 35.460 ;
+      RECT 18.085 21.000 18.295 22.360 ;
+      RECT 17.830 20.740 18.295 21.000 ;
+      RECT 12.480 34.760 12.690 36.710 ;
+      RECT 13.160 33.530 13.370 36.710 ;
+      RECT 13.840 34.760 14.050 36.710 ;
+      RECT 14.520 30.510 14.730 36.710 ;
+      RECT 14.180 30.250 14.730 30.510 ;
+      RECT 15.200 34.760 15.410 36.710 ;
+      RECT 15.880 33.530 16.190 33.820 ;
+      RECT 15.880 33.820 16.090 36.710 ;
+      RECT 15.980 30.690 16.190 33.530 ;
+      RECT 16.660 33.530 16.870 36.710 ;
+      RECT 17.340 33.940 17.550 36.710 ;
+      RECT 18.020 33.530 18.330 33.820 ;
+      RECT 18.020 33.820 18.230 36.710 ;
+      RECT 18.120 30.690 18.330 33.530 ;
+      RECT 15.790 19.210 16.000 20.740 ;
+      RECT 15.790 20.740 16.510 21.000 ;
+      RECT 14.245 21.610 14.455 24.000 ;
+      RECT 17.000 36.930 17.890 37.190 ;
+      RECT 17.000 37.190 17.210 37.500 ;
+      RECT 17.065 21.190 17.275 24.000 ;
+      RECT 13.480 20.030 13.690 21.170 ;
+      RECT 13.480 21.170 14.200 21.430 ;
+      RECT 8.080 19.210 8.665 19.500 ;
+      RECT 8.080 19.500 8.290 20.740 ;
+      RECT 10.780 37.190 10.990 37.500 ;
+      RECT 8.080 20.740 8.800 21.000 ;
+      RECT 7.060 20.740 7.780 21.000 ;
+      RECT 0.180 24.940 0.390 37.830 ;
+      RECT 7.280 28.210 7.490 30.250 ;
+      RECT 6.600 30.250 8.850 30.510 ;
+      RECT 10.645 21.610 10.855 22.360 ;
+      RECT 7.315 21.190 7.525 24.000 ;
+      RECT 10.135 21.610 10.345 24.000 ;
+      RECT 10.390 20.030 10.600 21.170 ;
+      RECT 10.390 21.170 11.110 21.430 ;
+      RECT 6.295 20.740 6.760 21.000 ;
+      RECT 6.295 21.000 6.505 22.360 ;
+      RECT 6.940 30.690 7.150 33.000 ;
+      RECT 8.300 30.690 8.510 33.000 ;
+      RECT 11.800 30.690 12.010 33.000 ;
+      RECT 3.780 24.940 3.990 26.480 ;
+      RECT 4.460 23.710 4.670 26.480 ;
+      RECT 5.140 24.940 5.350 26.480 ;
+      RECT 5.820 22.890 6.030 26.480 ;
+      RECT 6.500 24.940 6.710 26.480 ;
+      RECT 4.290 30.640 4.500 33.820 ;
+      RECT 5.580 30.250 6.130 30.510 ;
+      RECT 5.580 30.510 5.790 33.820 ;
+      RECT 9.660 30.510 9.870 33.820 ;
+      RECT 9.320 30.250 9.870 30.510 ;
+      RECT 11.120 30.690 11.330 33.820 ;
+      RECT 6.805 21.190 7.015 22.360 ;
+      RECT 7.825 21.190 8.035 22.360 ;
+      RECT 7.960 24.530 8.170 26.380 ;
+      RECT 8.470 23.180 8.680 26.380 ;
+      RECT 8.335 21.190 8.545 22.890 ;
+      RECT 8.335 22.890 8.680 23.180 ;
+      RECT 0.960 24.530 1.170 35.050 ;
+      RECT 8.980 24.530 9.190 26.380 ;
+      RECT 4.800 30.640 5.010 35.460 ;
+      RECT 3.100 24.940 3.310 26.700 ;
+      RECT 3.100 26.700 3.650 26.960 ;
+      RECT 6.840 26.700 7.390 26.960 ;
+      RECT 7.180 24.940 7.390 26.700 ;
+      RECT 6.360 33.820 6.570 36.710 ;
+      RECT 6.260 30.690 6.470 33.530 ;
+      RECT 6.260 33.530 6.570 33.820 ;
+      RECT 7.040 34.760 7.250 36.710 ;
+      RECT 7.720 33.820 7.930 36.710 ;
+      RECT 7.620 30.690 7.830 33.530 ;
+      RECT 7.620 33.530 7.930 33.820 ;
+      RECT 8.400 34.760 8.610 36.710 ;
+      RECT 9.080 33.820 9.290 36.710 ;
+      RECT 8.980 30.690 9.190 33.530 ;
+      RECT 8.980 33.530 9.290 33.820 ;
+      RECT 9.760 34.760 9.970 36.710 ;
+      RECT 10.440 30.250 10.990 30.510 ;
+      RECT 10.440 30.510 10.650 36.710 ;
+      RECT 11.120 34.760 11.330 36.710 ;
+      RECT 11.800 33.530 12.010 36.710 ;
+      RECT 9.490 23.710 9.700 26.380 ;
+      RECT 10.000 24.530 10.210 26.380 ;
+      RECT 8.215 26.560 8.935 26.820 ;
+      RECT 8.215 26.820 8.425 27.680 ;
+      RECT 9.235 26.560 9.955 26.820 ;
+      RECT 9.235 26.820 9.445 27.680 ;
+      RECT 11.035 26.560 11.245 27.680 ;
+      RECT 11.545 26.560 11.755 27.680 ;
+      RECT 10.780 22.890 11.365 23.180 ;
+      RECT 11.155 21.610 11.365 22.890 ;
+      RECT 10.780 23.180 10.990 26.380 ;
+      RECT 11.290 24.530 11.500 26.380 ;
+      RECT 11.800 23.710 12.010 26.380 ;
+      RECT 8.845 21.190 9.055 22.360 ;
+      RECT 4.120 26.700 6.370 26.960 ;
+      RECT 4.800 26.960 5.010 28.500 ;
+      RECT 9.355 21.000 9.565 22.360 ;
+      RECT 9.100 20.740 9.565 21.000 ;
+      RECT 4.545 29.030 4.755 30.420 ;
+      RECT 11.935 20.820 12.145 23.180 ;
+      RECT 11.800 15.000 12.010 17.250 ;
+      RECT 10.135 10.990 10.345 12.740 ;
+      RECT 10.645 11.400 10.855 12.740 ;
+      RECT 11.155 10.990 11.365 12.740 ;
+      RECT 11.935 10.990 12.145 12.740 ;
+      RECT 8.845 10.580 9.055 13.430 ;
+      RECT 9.355 9.350 9.565 13.430 ;
+      RECT 9.100 13.610 9.310 15.000 ;
+      RECT 10.545 1.150 11.885 1.410 ;
+      RECT 8.200 14.710 8.410 17.890 ;
+      RECT 8.710 16.350 8.920 17.890 ;
+      RECT 9.220 15.530 9.430 17.890 ;
+      RECT 10.000 15.530 10.600 15.820 ;
+      RECT 10.000 15.820 10.210 17.890 ;
+      RECT 10.390 12.920 10.600 15.530 ;
+      RECT 10.510 16.350 10.720 17.890 ;
+      RECT 11.020 15.000 11.230 17.890 ;
+      RECT 10.900 12.920 11.110 14.710 ;
+      RECT 10.900 14.710 11.230 15.000 ;
+      RECT 8.965 18.110 9.175 18.680 ;
+      RECT 10.255 18.110 10.465 18.680 ;
+      RECT 12.055 17.510 12.265 18.680 ;
+      RECT 9.465 8.710 10.805 8.970 ;
+      RECT 8.385 1.150 9.725 1.410 ;
+      RECT 8.410 8.970 8.620 10.050 ;
+      RECT 8.385 8.710 8.645 8.970 ;
+      RECT 12.310 15.000 12.520 17.250 ;
+      RECT 15.535 9.350 15.745 13.430 ;
+      RECT 13.990 12.970 14.200 14.180 ;
+      RECT 15.925 17.510 16.135 18.680 ;
+      RECT 12.705 1.150 14.045 1.410 ;
+      RECT 15.970 8.970 16.180 10.870 ;
+      RECT 15.945 8.710 16.205 8.970 ;
+      RECT 13.090 15.820 13.300 17.250 ;
+      RECT 12.700 12.920 12.910 15.530 ;
+      RECT 12.700 15.530 13.300 15.820 ;
+      RECT 13.600 15.530 13.810 17.250 ;
+      RECT 14.380 15.530 14.590 17.250 ;
+      RECT 14.890 15.530 15.490 15.820 ;
+      RECT 14.890 15.820 15.100 17.250 ;
+      RECT 15.280 13.610 15.490 15.530 ;
+      RECT 15.670 14.710 15.880 17.250 ;
+      RECT 16.180 14.710 16.390 17.250 ;
+      RECT 12.445 11.400 12.655 12.740 ;
+      RECT 12.955 10.990 13.165 12.740 ;
+      RECT 13.735 10.580 13.945 12.790 ;
+      RECT 14.245 11.400 14.455 12.790 ;
+      RECT 14.865 1.150 16.205 1.410 ;
+      RECT 13.785 8.710 15.125 8.970 ;
+      RECT 15.025 10.580 15.235 13.430 ;
     LAYER Metal2 ;
-      RECT 0.000 0.555 8.040 0.755 ;
-      RECT 1.170 0.965 34.025 1.165 ;
-      RECT 1.950 11.345 6.920 11.545 ;
-      RECT 3.120 11.755 32.910 11.955 ;
-      RECT 1.950 12.165 6.920 12.365 ;
-      RECT 3.120 12.575 32.910 12.775 ;
-      RECT 1.950 12.985 6.920 13.185 ;
-      RECT 4.680 13.395 15.070 13.595 ;
-      RECT 1.950 13.805 6.920 14.005 ;
-      RECT 4.680 14.215 15.070 14.415 ;
-      RECT 1.950 14.625 31.550 14.825 ;
-      RECT 1.950 16.665 34.025 16.865 ;
-      RECT 3.120 17.075 32.570 17.275 ;
-      RECT 1.950 17.485 6.920 17.685 ;
-      RECT 3.120 17.895 32.570 18.095 ;
-      RECT 1.950 18.305 6.920 18.505 ;
-      RECT 0.000 18.715 31.890 18.915 ;
-      RECT 0.000 21.135 33.290 21.335 ;
-      RECT 0.390 21.545 31.210 21.745 ;
-      RECT 1.950 21.955 6.920 22.155 ;
-      RECT 1.560 22.365 34.025 22.565 ;
-      RECT 1.950 22.775 6.920 22.975 ;
-      RECT 1.560 23.185 34.025 23.385 ;
-      RECT 1.950 23.595 6.920 23.795 ;
-      RECT 4.680 24.005 19.910 24.205 ;
-      RECT 1.950 24.415 6.920 24.615 ;
-      RECT 4.680 24.825 19.910 25.025 ;
-      RECT 1.950 25.235 33.970 25.435 ;
-      RECT 1.950 27.275 6.920 27.475 ;
-      RECT 4.680 27.685 19.655 27.885 ;
-      RECT 1.950 28.095 6.920 28.295 ;
-      RECT 4.680 28.505 19.655 28.705 ;
-      RECT 1.950 28.915 6.920 29.115 ;
-      RECT 3.120 29.325 21.395 29.525 ;
-      RECT 1.950 29.735 6.920 29.935 ;
-      RECT 3.120 30.145 21.395 30.345 ;
-      RECT 1.950 30.555 6.920 30.755 ;
-      RECT 8.025 30.965 34.025 31.165 ;
-      RECT 1.950 31.375 6.920 31.575 ;
-      RECT 8.025 31.785 34.025 31.985 ;
-      RECT 1.950 32.195 6.920 32.395 ;
-      RECT 0.390 32.605 14.135 32.805 ;
-      RECT 0.000 33.015 33.630 33.215 ;
-      RECT 1.170 35.195 6.920 35.395 ;
-      RECT 4.680 35.605 21.140 35.805 ;
-      RECT 1.170 36.015 6.920 36.215 ;
-      RECT 4.680 36.425 21.140 36.625 ;
-      RECT 1.170 36.835 18.890 37.035 ;
-      RECT 1.170 38.875 14.135 39.075 ;
-      RECT 4.680 39.285 19.655 39.485 ;
-      RECT 1.170 39.695 6.920 39.895 ;
-      RECT 4.680 40.105 19.655 40.305 ;
-      RECT 1.170 40.515 6.920 40.715 ;
-      RECT 0.780 40.925 34.025 41.125 ;
-      RECT 22.800 42.865 28.100 43.065 ;
-      RECT 1.170 43.275 6.920 43.475 ;
-      RECT 1.560 43.685 29.840 43.885 ;
-      RECT 1.170 44.095 6.920 44.295 ;
-      RECT 1.560 44.505 29.840 44.705 ;
-      RECT 1.170 44.915 6.920 45.115 ;
-      RECT 3.120 45.325 26.870 45.525 ;
-      RECT 1.170 45.735 6.920 45.935 ;
-      RECT 3.120 46.145 26.870 46.345 ;
-      RECT 1.170 46.555 29.330 46.755 ;
-      RECT 1.170 48.595 6.920 48.795 ;
-      RECT 4.680 49.005 20.585 49.205 ;
-      RECT 1.170 49.415 6.920 49.615 ;
-      RECT 4.680 49.825 20.585 50.025 ;
-      RECT 1.170 50.235 6.920 50.435 ;
-      RECT 3.120 50.645 29.585 50.845 ;
-      RECT 1.170 51.055 6.920 51.255 ;
-      RECT 3.120 51.465 29.585 51.665 ;
-      RECT 1.170 51.875 6.920 52.075 ;
-      RECT 0.780 52.285 27.845 52.485 ;
+      RECT 0.820 9.395 9.605 9.595 ;
+      RECT 0.530 9.805 24.060 10.005 ;
+      RECT 14.985 10.215 23.770 10.415 ;
+      RECT 0.140 10.625 24.450 10.825 ;
+      RECT 11.115 11.035 22.110 11.235 ;
+      RECT 10.605 11.445 14.495 11.645 ;
+      RECT 2.480 11.855 13.475 12.055 ;
+      RECT 0.820 13.935 17.470 14.135 ;
+      RECT 2.480 14.755 16.430 14.955 ;
+      RECT 8.160 15.575 22.110 15.775 ;
+      RECT 0.140 16.395 24.450 16.595 ;
+      RECT 7.020 18.435 19.220 18.635 ;
+      RECT 5.370 19.255 17.570 19.455 ;
+      RECT 10.350 20.075 17.470 20.275 ;
+      RECT 0.140 22.115 24.450 22.315 ;
+      RECT 4.420 22.935 20.170 23.135 ;
+      RECT 4.420 23.755 20.170 23.955 ;
+      RECT 0.920 24.575 23.670 24.775 ;
+      RECT 0.140 24.985 24.450 25.185 ;
+      RECT 0.820 27.025 15.905 27.225 ;
+      RECT 8.685 27.435 23.770 27.635 ;
+      RECT 0.530 28.255 24.060 28.455 ;
+      RECT 19.795 29.075 22.110 29.275 ;
+      RECT 2.480 29.895 4.795 30.095 ;
+      RECT 5.540 31.935 22.110 32.135 ;
+      RECT 2.480 32.755 19.050 32.955 ;
+      RECT 0.140 33.575 24.450 33.775 ;
+      RECT 0.530 33.985 24.060 34.185 ;
+      RECT 1.700 34.395 5.050 34.595 ;
+      RECT 0.920 34.805 23.670 35.005 ;
+      RECT 19.540 35.215 22.890 35.415 ;
+      RECT 0.530 37.255 24.060 37.455 ;
   END
 END dr_csl_saff
 

@@ -1,0 +1,19 @@
+# ============================================================================
+# column_unknown.toml   group in a column that does not exist
+# ============================================================================
+cell    = "column_unknown"
+ports   = ["A", "Y", "VDD", "VSS"]
+outputs = ["Y"]
+
+device = [
+  { name = "MN", model = "sg13_lv_nmos", w = 1.0, l = 0.13, fingers = 2, d = "Y", g = "A", s = "VSS", b = "VSS" },
+  { name = "MP", model = "sg13_lv_pmos", w = 2.0, l = 0.13, fingers = 2, d = "Y", g = "A", s = "VDD", b = "VDD" },
+]
+
+[[row]]
+kind   = "nmos"
+groups = [{ devices = ["MN"], column = "middle" }]
+
+[[row]]
+kind   = "pmos"
+groups = [{ devices = ["MP"] }]

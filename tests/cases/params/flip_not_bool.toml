@@ -1,0 +1,20 @@
+# ============================================================================
+# flip_not_bool.toml   row flipped by a string
+# ============================================================================
+cell    = "flip_not_bool"
+ports   = ["A", "Y", "VDD", "VSS"]
+outputs = ["Y"]
+
+device = [
+  { name = "MN", model = "sg13_lv_nmos", w = 1.0, l = 0.13, fingers = 2, d = "Y", g = "A", s = "VSS", b = "VSS" },
+  { name = "MP", model = "sg13_lv_pmos", w = 2.0, l = 0.13, fingers = 2, d = "Y", g = "A", s = "VDD", b = "VDD" },
+]
+
+[[row]]
+kind   = "nmos"
+flip   = "yes"
+groups = [{ devices = ["MN"] }]
+
+[[row]]
+kind   = "pmos"
+groups = [{ devices = ["MP"] }]

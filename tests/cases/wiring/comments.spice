@@ -1,0 +1,4 @@
+* ============================================================================
+* comments.spice   comments and no circuit
+* ============================================================================
+* dr_csl_saff, extracted by Magic

@@ -1,0 +1,169 @@
+# ============================================================================
+# test_routing.py   channel slots, shared stubs and straps
+# ============================================================================
+import pytest
+
+from deskew_ring import rules as rule_table
+from deskew_ring.canvas import LayoutError, Rect
+from deskew_ring.routing import (Channel, Pitches, Strap, candidates, equal_spans, extent, free, jumpers,
+                                 order_slots, pin_spans, pick)
+from deskew_ring.rows import Pin
+
+PITCHES = Pitches.from_rules(rule_table.load())
+PAIRS = [("OUT", "OUTB")]
+SWAP = {"OUT": "OUTB", "OUTB": "OUT"}
+
+
+def channel(lower, upper, rail=None):
+    """A channel from (net, x) pins below and above."""
+    found = Channel(1, [Pin(net, x, 0, "above") for net, x in lower],
+                    [Pin(net, x, 5000, "below") for net, x in upper], rail=rail, pitch=PITCHES.pitch)
+    found.swap = dict(SWAP)
+    return found
+
+
+def plain(found):
+    return equal_spans(pin_spans(found), PAIRS, 10 ** 6)
+
+
+def slots_of(found, quiet=frozenset()):
+    found.slots = order_slots(found, PAIRS, PITCHES, quiet, plain)
+    return found.slots
+
+
+# ---------------------------------------------------------------- order -----
+def test_facing_stubs_two_slots_apart():
+    found = channel([("A", 0)], [("B", 100)])
+    slots = slots_of(found)
+    assert slots[("B", None)] - slots[("A", None)] >= 2
+
+
+def test_facing_stubs_either_way_up():
+    found = channel([("B", 0)], [("A", 100)])
+    slots = slots_of(found)
+    assert slots[("A", None)] - slots[("B", None)] >= 2
+
+
+def test_stubs_just_past_metal1_spacing_need_no_order():
+    reach = PITCHES.stub + PITCHES.space1
+    found = channel([("A", 0)], [("B", reach)])
+    slots = slots_of(found)
+    assert slots[("A", None)] == slots[("B", None)] or abs(slots[("A", None)] - slots[("B", None)]) == 1
+
+
+def test_stubs_facing_in_both_orders_split_a_net():
+    found = channel([("A", 0), ("B", 5000)], [("B", 100), ("A", 5100)])
+    slots_of(found)
+    assert found.split, "neither net got a track for each side"
+    for low in found.lower:
+        for high in found.upper:
+            if low.net != high.net and abs(low.x - high.x) < PITCHES.stub + PITCHES.space1:
+                assert found.reach(high) - found.reach(low) >= 2
+
+
+def test_rail_meeting_a_pin_fails():
+    found = channel([("VSS", 0)], [("B", 100)], rail="VSS")
+    with pytest.raises(LayoutError, match="pins meet"):
+        slots_of(found)
+
+
+def test_pair_stubs_run_to_the_outer_track():
+    found = channel([("OUT", 0), ("OUTB", 2000)], [])
+    slots_of(found)
+    outer = max(found.slots[("OUT", None)], found.slots[("OUTB", None)])
+    assert [found.reach(pin) for pin in found.lower] == [outer, outer]
+
+
+def test_apart_tracks_share_a_slot():
+    found = channel([("A", 0), ("B", 20000)], [])
+    slots = slots_of(found)
+    assert slots[("A", None)] == slots[("B", None)]
+
+
+def test_overlapping_tracks_take_two_slots():
+    found = channel([("A", 0), ("B", 1000), ("A", 2000)], [])
+    slots = slots_of(found)
+    assert slots[("A", None)] != slots[("B", None)]
+
+
+def test_quiet_nets_keep_an_empty_slot():
+    found = channel([("A", 0), ("B", 1000), ("A", 2000)], [])
+    slots = slots_of(found, frozenset({"A", "B"}))
+    assert abs(slots[("A", None)] - slots[("B", None)]) >= 2
+
+
+def test_quiet_beside_other_net_is_adjacent():
+    found = channel([("A", 0), ("B", 1000), ("A", 2000)], [])
+    slots = slots_of(found, frozenset({"A"}))
+    assert abs(slots[("A", None)] - slots[("B", None)]) == 1
+
+
+# ---------------------------------------------------------------- spans -----
+def test_pair_spans_mirrored_in_core():
+    spans = equal_spans({("OUT", None): (-3000, 1000), ("OUTB", None): (-500, 2000)}, PAIRS, 5000)
+    low, high = spans[("OUT", None)]
+    assert spans[("OUTB", None)] == (-high, -low)
+    assert low <= -3000 and high >= 1000
+
+
+def test_pair_spans_joined_beyond_core():
+    spans = equal_spans({("OUT", None): (1000, 9000), ("OUTB", None): (2000, 7000)}, PAIRS, 5000)
+    assert spans[("OUT", None)] == spans[("OUTB", None)] == (1000, 9000)
+
+
+def test_short_track_grows_to_area_rule():
+    low, high = extent((0, 0), PITCHES)
+    assert high - low >= PITCHES.min_track
+
+
+# ---------------------------------------------------------------- straps ----
+def test_free_excludes_interval_interior_only():
+    intervals = [(100, 300)]
+    assert free(100, intervals) and free(300, intervals) and not free(200, intervals)
+
+
+def test_pick_nearest_free():
+    intervals = [(-500, 500)]
+    assert pick(intervals, 0, (-10000, 10000), PITCHES.grid) in (-500, 500)
+
+
+def test_pick_mirrored_needs_both_sides():
+    intervals = [(-500, 500)]
+    mirror = [(400, 700)]
+    x = pick(intervals, 0, (-10000, 10000), PITCHES.grid, mirror)
+    assert free(x, intervals) and free(-x, mirror)
+
+
+def test_pick_none_when_blocked():
+    assert pick([(-10 ** 9, 10 ** 9)], 0, (-10000, 10000), PITCHES.grid) is None
+
+
+def test_candidates_stay_in_limits():
+    assert all(-1000 <= x <= 1000 for x in candidates([(-5000, 5000)], 0, (-1000, 1000), PITCHES.grid))
+
+
+def two_channels(net):
+    first = channel([(net, 0)], [])
+    second = channel([(net, 0)], [])
+    second.index = 2
+    for found in (first, second):
+        found.slots = {(net, None): 0}
+        found.spans = {(net, None): (0, 0)}
+    second.base = 4000
+    return [first, second]
+
+
+def test_jumper_joins_two_tracks():
+    straps, failed = jumpers(two_channels("A"), [], [], PITCHES, (-5000, 5000), ["VSS", "VDD"])
+    assert not failed and len(straps) == 1 and straps[0].net == "A"
+    assert straps[0].low < 0 + PITCHES.landing and straps[0].high > 4000 - PITCHES.landing
+
+
+def test_jumper_without_room_fails():
+    wall = [Rect("Metal1", -6000, -1000, 6000, 6000, "B")]
+    straps, failed = jumpers(two_channels("A"), [], wall, PITCHES, (-5000, 5000), ["VSS", "VDD"])
+    assert failed == ["A"] and not straps
+
+
+def test_strap_dataclass_ends_default():
+    assert Strap("A", 0, 0, 1).ends is None

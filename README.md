@@ -1,6 +1,6 @@
 # deskew-ring
 
-deskew-ring draws the differential receive path of an IHP SG13G2 pad ring in Python. A current-steering sense-amplifier flip-flop (CSL-SAFF) is generated as a LEF block from a table of the kit's rule values, with its matched pairs placed common-centroid between dummies and inside closed guard rings. The conventional voltage sense-amplifier flip-flop follows as a baseline, then pad-pitch slices and a short ring segment.
+deskew-ring draws the differential receive path of an IHP SG13G2 pad ring in Python. A current-steering sense-amplifier flip-flop (CSL-SAFF) is generated as a LEF block from a table of the kit's rule values, with its matched pairs placed common-centroid and its rows between a substrate tap at the bottom and a well tap at the top. The conventional voltage sense-amplifier flip-flop follows as a baseline, then pad-pitch slices and a short ring segment.
 
 ## 1 Cells
 
@@ -8,17 +8,17 @@ The cells built today are listed in the following table. Sizes are those of the 
 
 | Cell | Function | Ports | Size |
 |---|---|---|---|
-| dr_csl_saff | CSL-SAFF, captures on the falling edge of CLK | CLK, D, DB, Q, QB, VDD, VSS | 34.845 um x 53.040 um |
+| dr_csl_saff | CSL-SAFF, captures on the falling edge of CLK | CLK, D, DB, Q, QB, VDD, VSS | 24.590 um x 38.370 um |
 
-Every port lies on Metal2 at the right edge of the block, and nothing is drawn above Metal2, so a pad slice keeps Metal3 and up for its rails. Cells that are planned but not built yet are listed in signoff/pending.
+Every port lies on Metal2 at an edge of the block: VSS along the bottom, VDD along the top, CLK, D and Q at the left and DB and QB at the right. Nothing is drawn above Metal2, so a pad slice keeps Metal3 and up for its rails. Cells that are planned but not built yet are listed in signoff/pending. The floorplan and its wiring are described in the layout datasheet of dr_csl_saff (doc/layout.rst).
 
 ## 2 Layout synthesis
 
 rules/sg13g2_rules.toml holds every rule value that the generators draw, each with the name of the rule in the SG13G2 layout rules and the key under which the kit's KLayout DRC deck reads its value. A test requires each value to equal the deck's. cells/CELL/params.toml gives the devices (model, width, length, fingers and nets) and the floorplan as rows of groups. A group is either a matched pair or a sequence of devices.
 
-The generator draws each transistor as fingers of one width. A matched pair is split into units of two fingers that share a drain, and is drawn as two strips side by side, the second the first with the two devices swapped (AABB beside BBAA for four fingers each, AB beside BA for two). The centroids coincide, and each device has one strip end beside a dummy. A strip of two-finger units ends on the common source, and a strip of single fingers on the two drains. Unequal pairs (N + 1 fingers against N) are interleaved in one strip as evenly as their counts allow. Every strip of a pair has a dummy finger at each end, tied to the diffusion it sits beside, so that LVS drops it as shorted.
+The generator draws each transistor as fingers of one width. A matched pair is split into units of two fingers that share a drain and is drawn as strips in which the two devices share a centroid (AABB and BBAA for four fingers each, AB and BA for two). A split group sends half of its strips to each end of its row, mirrored, so that a pair of the core is symmetric about the axis of the cell. Unequal pairs (N + 1 fingers against N) are interleaved in one strip as evenly as their counts allow. A dummy finger stands only beside rail diffusion and is gated and tied to that rail, so no dummy loads a signal net. Neighbouring gates of one net share a Metal1 bar.
 
-Each row sits in a closed, fully contacted tap ring. Terminals reach Metal2 tracks in a channel below each row (diffusions) and above it (gates), and a spine of Metal1 trunks at the left edge joins the channels. The nets of a matched pair (OUT and OUTB, QN and QBN, Q and QB, D and DB) each lie between two rail tracks and two rail trunks, their order alternates from channel to channel, and their stubs, tracks and trunks are drawn to equal lengths with equal via counts. The LEF is written from the same geometry.
+The rows are stacked about the axis from the params file, nMOS and rppd rows below and pMOS rows above in one well, and a row may be flipped so that its gates face down. Each pair of neighbouring rows shares one channel of Metal2 tracks, which a Metal1 stub joins to every diffusion or gate that faces it. Tracks share a slot where they do not overlap, the order of the tracks keeps the facing stubs of different nets apart with the least stub length, and a quiet net (params key quiet) keeps an empty slot from another quiet net. A net with tracks in more than one channel is joined by a Metal1 strap placed beside its pins where the rows leave room, a matched pair at mirrored positions. Rails, and nets that find no such room, use straps in a street at each side of the cell, and substrate taps under the VSS straps tie the rows far from the bottom rail. A track runs only between its outermost terminals and straps, and only the rails and ports reach the cell edge. The LEF is written from the same geometry.
 
 ## 3 Setting up and running
 
@@ -31,7 +31,7 @@ make        # build every cell into build/gds and build/lef
 make test   # pytest, then signoff run signoff/saff.toml
 ```
 
-`make benchmark` prints the time of one build of dr_csl_saff. `make study` runs the sizing study of dr_csl_saff on its schematic at tt, ss and ss_cold: the thresholds of its devices, the sizing conditions and the offset budget with a 50-sample Monte Carlo run. It takes about 12 minutes on 8 cores, and its results are written up in doc/sizing.rst.
+`make picture` draws a PNG of each built cell into build/doc. `make benchmark` prints the time of one build of dr_csl_saff. `make study` runs the sizing study of dr_csl_saff on its schematic at tt, ss and ss_cold: the thresholds of its devices, the sizing conditions and the offset budget with a 50-sample Monte Carlo run. It takes about 12 minutes on 8 cores, and its results are written up in doc/sizing.rst.
 
 ## 4 Sign-off
 
