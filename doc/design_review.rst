@@ -194,6 +194,66 @@ The findings, their fixes and their coverage are given in the following table.
      - In place (sizing study, section 3.5): with a pre-discharge level of
        0.16 V, MC3 is 1.21 kohm at ss_cold (0.78 kohm at tt, 1.73 kohm at
        ss). The cell is not rated at ss_cold, and study:ss_cold stays open.
+   * - DR-12
+     - high
+     - The run budget priced a decision at three different periods, charged
+       characterisation less than one decision costs and undercounted the
+       faults. Recomputed, it came to about 320 core-minutes, 40 minutes on
+       8 cores and 160 on 2.
+     - Each line of the budget is runs times 2.5 s of loading plus the
+       decisions at the rated period plus 0.5 ns of start-up at 1.1 s per
+       ns, and characterisation is priced at 3.6 s a run (274 core-minutes).
+       The first Monte Carlo work measures the real costs on the compact
+       netlist and lists any locked sample count that does not fit 60 minutes
+       on 2 cores.
+     - Measured seconds per run of every bench in the budget, and the CI wall
+       time in every closing note.
+     - CI wall time is stated in each closing note. The benches of the budget
+       are not written yet, and saff:spec stays open.
+   * - DR-13
+     - high
+     - The plan referred a node error to the input with two gains that differ
+       by a factor of about ten, so the CLK coupling limit was worth either
+       0.2 mV or 2 to 4 mV.
+     - No hand referral stands alone. The offset bench measures on the
+       schematic, at tt and ss, what a known capacitance on OUT, a known
+       charge step on OUT at the falling edge and a delvto on MN1 are worth.
+       The budget and the wiring limits use those figures, and a limit worth
+       more than 0.5 mV is tightened.
+     - The referral runs of the sizing study (section 5.1), with the hand
+       formula beside each.
+     - The capacitance on OUT (6.73 mV/fF at tt, 5.13 mV/fF at ss) and the
+       delvto on MN1 are measured. The limit on OUT against OUTB is
+       tightened from 0.2 fF to 0.07 fF by that figure. The charge step at
+       the falling edge is not measured yet, so the CLK coupling limit keeps
+       the plan's 0.05 fF, and saff:spec stays open.
+   * - DR-14
+     - medium
+     - The mirror swaps D and DB, QN and QBN, Q and QB, so it makes
+       C(D,OUTB) equal to C(DB,OUT) but never C(D,OUT) equal to C(D,OUTB).
+       A per-net limit of 0.05 fF on such a net fails a correct layout.
+     - Per-net limits only for nets that map to themselves (CLK, TAIL, X,
+       VB), and paired sums for the swapped pairs. QN and QBN also keep a
+       per-net limit on their coupling to OUT against OUTB (RV-3).
+     - The wiring command bench and its rows in signoff/saff.toml, with the
+       test test_paired_sum_equal_while_nets_differ (a netlist whose D
+       couples 1.8 fF more to one output while the paired sum is equal) and
+       test_latch_paired_sum_equal_while_nodes_differ.
+     - In place. Eleven of the eighteen wiring rows fail on the drawn cell
+       and stay open in signoff/pending under saff:spec (layout datasheet,
+       section 2).
+   * - DR-15
+     - medium
+     - With hysteresis h, a fine ramp centred on the coarse crossing misses
+       the down crossing in a fraction h / 2 mV of samples, so a 10-sample
+       agreement row fails most of the time at h = 0.5 mV, and a broken bench
+       would make mc3_deleted look caught.
+     - The coarse ramp runs up and down at 4 mV a decision, one decision at
+       the far end of the span sets the latch before each fine ramp, and each
+       fine ramp runs around the middle of its own coarse step.
+     - The agreement bench run on a deck with a known hysteresis (a
+       behavioural stand-in) that must return both crossings.
+     - Not built yet. saff:spec and fault:mc3_deleted stay open.
 
 
 2 Cases from a second review of the plan
@@ -282,8 +342,11 @@ following table, with the figures of the review's own runs.
      - None in the sizing study. The floorplan of the plan's section 5.6 is
        not drawn yet, and the sizes are judged again on its extracted
        netlist.
-     - The specification rows on the extracted netlist. Open:
-       saff:spec:csl_clock_load lists the clock load, and saff:spec stays
+     - The specification rows on the extracted netlist. The net-driven
+       floorplan (layout datasheet) cuts the wiring to 133 fF (OUT 12.4 fF,
+       QN 14.7 fF, CLK 5.0 fF) and the area to 943.5 um², still above the
+       wiring limits, and saff:spec:csl_wiring_* lists each. The clock load is
+       not measured on it yet: saff:spec:csl_clock_load, and saff:spec stays
        open until the benches exist.
    * - RV-2
      - high
@@ -309,7 +372,9 @@ following table, with the figures of the review's own runs.
        about 0.1 fF, or a hysteresis row on the extracted netlist, must come
        with the wiring limits of the plan's section 5.6, whose table is not
        changed here.
-     - Not covered yet. The agreement bench of the plan's section 6.3 prints
+     - The wiring rows csl_wiring_qn_out and csl_wiring_qbn_out (0.1 fF),
+       which the drawn cell meets (0.047 fF and 0.061 fF, layout datasheet,
+       section 2). The agreement bench of the plan's section 6.3 prints
        hysteresis_mv on the extracted netlist once it exists.
    * - RV-4
      - medium

@@ -12,8 +12,8 @@ SG13G2 models for sg13_lv devices at 1.2 V, adds a fourth for the tail
 source, and gives the sizes that the generator now draws. Every figure below
 is from ngspice on the schematic, cells/dr_csl_saff/dr_csl_saff.spice, with
 the kit's models. The netlist that ``signoff extract`` writes is not studied
-here, because its wiring is still that of the first floorplan, which the
-floorplan of the deskew-ring architecture (section 5.6) replaces.
+here. The study's runs were made on the first floorplan, which the
+net-driven floorplan of the layout datasheet has since replaced.
 
 
 1 Design
