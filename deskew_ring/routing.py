@@ -9,7 +9,7 @@ from .devices import stub_width
 
 RAILS = ("VSS", "VDD")
 
-SEARCH_LIMIT = 6     # nets in a channel ordered by full search
+SEARCH_LIMIT = 6     # keys or pairs of keys in a channel ordered by full search
 WIDE = 10 ** 9       # span of a track that reaches a street or an edge
 RETRIES = 200        # orders tried in a larger channel before it is given up
 

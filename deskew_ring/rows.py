@@ -138,8 +138,27 @@ def place_mos_row(kind, groups, devices, rules):
 
 # ---------------------------------------------------------------- rppd ------
 def place_res_row(groups, devices, rules):
-    """rppd bodies standing in y, in series through Metal1 jumpers at alternate ends."""
+    """rppd bodies lying along the row, stacked in y, in series through
+    Metal1 jumpers at alternate ends; the first segment's end faces down
+    and the last one's faces up.
+
+    The bodies are drawn standing and then transposed."""
+    standing, ends = stand_res(groups, devices, rules)
     row = Row("res")
+    row.canvas.rects = [Rect(r.layer, r.y0, r.x0, r.y1, r.x1, r.net) for r in standing.canvas.rects]
+    row.actives = [(y0, x0, y1, x1) for x0, y0, x1, y1 in standing.actives]
+    for index, (net, (x0, y0, x1, y1)) in enumerate(ends):
+        first = index % 2 == 0
+        row.pins.append(Pin(net, (y0 + y1) // 2, x0 if first else x1, "below" if first else "above"))
+    box = row.canvas.bbox()
+    row.bottom, row.top, row.width = box[1], box[3], box[2] - box[0]
+    return row
+
+
+def stand_res(groups, devices, rules):
+    """rppd bodies standing in y, in series, with the pads of each chain's two ends."""
+    row = Row("res")
+    ends = []
     grid = rules.nm("grid")
     cnt, enclosure = rules.nm("Cnt.a"), rules.nm("Cnt.d")
     salblock_space = rules.nm("Rppd.c")
@@ -193,15 +212,11 @@ def place_res_row(groups, devices, rules):
                 left = pads[index][1 if at_top else 0]
                 right = pads[index + 1][1 if at_top else 0]
                 row.canvas.add("Metal1", left[0], left[1], right[2], left[3], nets[index + 1])
-            for index, net in ((0, nets[0]), (count - 1, nets[-1])):
-                bottom_pad = pads[index][0]
-                xc = (bottom_pad[0] + bottom_pad[2]) // 2
-                row.pins.append(Pin(net, xc, bottom_pad[1], "below"))
+            ends += [(nets[0], pads[0][0]), (nets[-1], pads[-1][0])]
             row.actives.append((x_first - margin, -head - outer, x_last + margin, length + head + outer))
             row.width = x_last + margin
             x = row.width + rules.nm("EXTB.c") + margin
-    row.bottom, row.top = row.canvas.bbox()[1], row.canvas.bbox()[3]
-    return row
+    return row, ends
 
 
 def merged(parts, kind):
