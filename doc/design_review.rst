@@ -343,8 +343,8 @@ following table, with the figures of the review's own runs.
        not drawn yet, and the sizes are judged again on its extracted
        netlist.
      - The specification rows on the extracted netlist. The net-driven
-       floorplan (layout datasheet) cuts the wiring to 133 fF (OUT 12.4 fF,
-       QN 14.7 fF, CLK 5.0 fF) and the area to 943.5 um², still above the
+       floorplan (layout datasheet) cuts the wiring to 132 fF (OUT 12.4 fF,
+       QN 14.7 fF, CLK 5.0 fF) and the area to 843.2 um², still above the
        wiring limits, and saff:spec:csl_wiring_* lists each. The clock load is
        not measured on it yet: saff:spec:csl_clock_load, and saff:spec stays
        open until the benches exist.

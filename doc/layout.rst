@@ -9,7 +9,7 @@ dr_csl_saff layout
 dr_csl_saff is drawn by the generator from cells/dr_csl_saff/params.toml as a
 stack of device rows about one vertical axis, between a substrate tap and VSS
 rail along the bottom edge and a well tap and VDD rail along the top edge. The
-cell is 24.590 um by 38.370 um (943.5 um2). Every figure below comes from the
+cell is 24.590 um by 34.290 um (843.2 um2). Every figure below comes from the
 netlist that ``signoff extract`` writes with Magic, read by the wiring command
 bench (``python3 -m deskew_ring.wiring``), for the layout built at the commit
 named with it. ``make picture`` draws the cell from its GDS into
@@ -29,7 +29,7 @@ channel of tracks with the nets that they share.
 ======  ======  =============================================  ============  ============
 Row     Kind    Devices                                        Below         Above
 ======  ======  =============================================  ============  ============
-0       rppd    RB, eight segments of 7 um                     none          ends
+0       rppd    RB, four segments of 14 um along the row       VSS end       VB end
 1       nMOS    MQN and MQBN at the ends, MN3/MN4, MNC         diffusions    gates
 2       nMOS    MS/MR, MK1/MK2                                 diffusions    gates
 3       nMOS    MN1/MN2 and MC1/MC2 at the ends, MC3           gates         diffusions
@@ -80,7 +80,7 @@ top, CLK, D and Q at the left, DB and QB at the right.
 The wiring of the first floorplan and of this one is given in the following
 table, net by net. The first floorplan is the layout built at commit f64124a
 (rows by device kind, each in its own tap ring, joined by a Metal1 spine at
-the left edge), this floorplan the layout built at commit f75cd60. A
+the left edge), this floorplan the layout built at commit f075750. A
 difference is the absolute difference of the two couplings. A paired
 coupling compares C(N, OUT) + C(NB, OUT) with C(N, OUTB) + C(NB, OUTB).
 
@@ -101,10 +101,10 @@ QN to OUT against OUTB, fF            0.838         0.047         0.1
 QBN to OUT against OUTB, fF           3.097         0.061         0.1
 wiring on QN, fF                      67.38         14.71         10
 wiring on QBN, fF                     58.91         15.56         10
-QN against QBN, fF                    8.467         0.852         0.3
+QN against QBN, fF                    8.467         0.850         0.3
 wiring on CLK, fF                     15.30         5.04          3
-all wiring, fF                        327.6         132.9         80
-cell area, um2                        1848.2        943.5         500
+all wiring, fF                        327.6         131.9         80
+cell area, um2                        1848.2        843.2         500
 ====================================  ============  ============  ========
 
 The limit on OUT against OUTB is 0.07 fF rather than the plan's 0.2 fF,
@@ -126,8 +126,9 @@ so QN and QBN cross both core rows in the streets. The core's mirror maps
 each device onto itself, not OUT onto OUTB, so their stubs and their
 neighbouring tracks differ. TAIL's track lies two slots from OUT's and four
 from OUTB's in the channel under the input pair, where facing stubs fix the
-order, and CLK's port track leaves through the left edge only. The rppd bias
-resistor takes a row of its own, 8.2 um high across the cell.
+order, and CLK's port track leaves through the left edge only. The streets
+at the sides take about 2.7 um of the cell's width on each side, because
+QN, QBN, Q, QB, TAIL and VB find no room for a strap between the rows.
 
 2.2 Check of the extraction
 ---------------------------

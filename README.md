@@ -8,7 +8,7 @@ The cells built today are listed in the following table. Sizes are those of the 
 
 | Cell | Function | Ports | Size |
 |---|---|---|---|
-| dr_csl_saff | CSL-SAFF, captures on the falling edge of CLK | CLK, D, DB, Q, QB, VDD, VSS | 24.590 um x 38.370 um |
+| dr_csl_saff | CSL-SAFF, captures on the falling edge of CLK | CLK, D, DB, Q, QB, VDD, VSS | 24.590 um x 34.290 um |
 
 Every port lies on Metal2 at an edge of the block: VSS along the bottom, VDD along the top, CLK, D and Q at the left and DB and QB at the right. Nothing is drawn above Metal2, so a pad slice keeps Metal3 and up for its rails. Cells that are planned but not built yet are listed in signoff/pending. The floorplan and its wiring are described in the layout datasheet of dr_csl_saff (doc/layout.rst).
 
