@@ -12,6 +12,11 @@ class LayoutError(ValueError):
     pass
 
 
+def snap(value, grid):
+    """value rounded up to the grid."""
+    return -(-value // grid) * grid
+
+
 def around(centre, size, grid):
     """Edges of a span of exactly size, on the grid, about centre."""
     low = (centre - size // 2) // grid * grid

@@ -3,10 +3,10 @@
 # ============================================================================
 from dataclasses import dataclass
 
-from .canvas import Canvas, LayoutError, around
+from .canvas import Canvas, LayoutError, around, snap
 from .devices import contact_column
 from .routing import (Pitches, Plan, Unrouted, add_via, order_slots, plan_channels, planner, port_channels,
-                      port_sides, route, snap)
+                      port_sides, route)
 from .rows import merged, place_row
 
 EDGES = ("left", "right", "bottom", "top")
@@ -64,7 +64,8 @@ def body_gap(lower, upper, rules):
 
 # ---------------------------------------------------------------- stack -----
 def stack(rows, channels, plan, rules, pitches, planned):
-    """Rows and channels bottom to top; returns the rows in place and the bands' y."""
+    """Rows and channels bottom to top; returns the rows in place and the y
+    of the top tap."""
     placed = []
     band = rim(rules) + band_height(rules)
     for channel in channels:
@@ -77,13 +78,9 @@ def stack(rows, channels, plan, rules, pitches, planned):
         channel.base = floor + pitches.landing
         top = channel.base + (channel.size - 1) * pitches.pitch + pitches.landing if channel.size else floor
         lower = placed[-1] if placed else None
-        bottom = max(top, (lower.top if lower else band) + body_gap(lower, row, rules))
-        if lower is not None:
-            need = body_gap(lower, row, rules)
-            low_top = active_span(lower)[1]
-            bottom = max(bottom, low_top + need - (active_span(row)[0] - row.bottom))
-        else:
-            bottom = max(bottom, band + body_gap(None, row, rules) - (active_span(row)[0] - row.bottom))
+        gap = body_gap(lower, row, rules)
+        below = (lower.top, active_span(lower)[1]) if lower else (band, band)
+        bottom = max(top, below[0] + gap, below[1] + gap - (active_span(row)[0] - row.bottom))
         if index and (row.kind == "res" or placed[-1].kind == "res"):
             bottom += pitches.space1
         dy = snap(bottom - row.bottom, pitches.grid)
@@ -112,7 +109,6 @@ def rebuild_pins(rows, channels):
     channels[-1].lower = [p for p in rows[-1].pins if p.facing == "above"]
 
 
-# ---------------------------------------------------------------- block -----
 # ---------------------------------------------------------------- rails -----
 def band_height(rules):
     return rules.nm("Cnt.a") + 2 * rules.nm("Cnt.c")

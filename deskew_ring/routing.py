@@ -4,7 +4,7 @@
 import itertools
 from dataclasses import dataclass, field
 
-from .canvas import LayoutError, Rect, around
+from .canvas import LayoutError, Rect, around, snap
 from .devices import stub_width
 
 RAILS = ("VSS", "VDD")
@@ -12,10 +12,6 @@ RAILS = ("VSS", "VDD")
 SEARCH_LIMIT = 6     # keys or pairs of keys in a channel ordered by full search
 WIDE = 10 ** 9       # span of a track that reaches a street or an edge
 RETRIES = 200        # orders tried in a larger channel before it is given up
-
-
-def snap(value, grid):
-    return -(-value // grid) * grid
 
 
 @dataclass(frozen=True)

@@ -3,17 +3,13 @@
 # ============================================================================
 from dataclasses import dataclass, field
 
-from .canvas import Canvas, LayoutError, Rect, around
+from .canvas import Canvas, LayoutError, Rect, around, snap
 from .devices import draw_strip, gate_centres, strip_end, stub_width
 from .placement import diffusions, pair_order, with_dummies
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RESISTORS = {"rppd"}
 RAILS = {"nmos": "VSS", "pmos": "VDD", "res": "VSS"}
-
-
-def snap(value, grid):
-    return -(-value // grid) * grid
 
 
 @dataclass(frozen=True)
