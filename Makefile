@@ -8,7 +8,7 @@ CELLS  := dr_csl_saff
 # Sizing conditions that signoff/pending keeps open
 STUDY_OPEN := latch_paper,tail
 
-.PHONY: all deps cells picture study test pytest signoff benchmark clean
+.PHONY: all deps cells picture study test pytest signoff mended benchmark clean
 
 all: cells
 
@@ -25,20 +25,29 @@ picture: cells
 	$(PYTHON) -m deskew_ring.picture $(CELLS) --gds $(BUILD)/gds --out $(BUILD)/doc
 
 # ---------------------------------------------------------------- study -----
-# Sizing study of dr_csl_saff on the schematic at tt, ss and ss_cold
+# Sizing study of dr_csl_saff on the schematic at tt, ss and ss_cold, the
+# offset referrals and the kit flip-flop beside it
 study: deps
 	$(PYTHON) -m deskew_ring.threshold --out $(BUILD)/study/vth
 	$(PYTHON) -m deskew_ring.sizing --open $(STUDY_OPEN) --out $(BUILD)/study/sizing
 	$(PYTHON) -m deskew_ring.budget --out $(BUILD)/study/offset
+	$(PYTHON) -m deskew_ring.referral --out $(BUILD)/study/referral
+	$(PYTHON) -m deskew_ring.kitref --out $(BUILD)/study/kitref
 
 # ---------------------------------------------------------------- check -----
-test: pytest signoff
+test: pytest signoff mended
 
 pytest: cells
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells
 	signoff run signoff/saff.toml
+
+# Specification benches on Magic's netlist with the junctions of MK1 and MK2
+# at their drawn size (signoff/pending, tool rows)
+mended: cells
+	signoff extract signoff/saff.toml $(CELLS)
+	$(PYTHON) -m deskew_ring.mended
 
 benchmark: deps
 	$(PYTHON) tests/bench_build.py

@@ -1,6 +1,7 @@
 # ============================================================================
 # spice.py   ngspice runs of the study benches at SG13G2 corners
 # ============================================================================
+import math
 import os
 import re
 import shutil
@@ -13,6 +14,7 @@ KIT = "ihp-sg13g2"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+at\s*=.*)?\s*$")
 ERROR = re.compile(r"error|failed|could not|singular|timestep too small", re.I)
+MEASURE_FAILED = re.compile(r"\s*(?:error: measure\s+(\w+)\s|\.?meas(?:ure)?\s+\w+\s+(\w+)\s.*failed!)", re.I)
 
 
 class SpiceError(RuntimeError):
@@ -105,17 +107,27 @@ def figures(output, expected=()):
             continue
         name, value = match.groups()
         try:
-            found[name.lower()] = float(value)
+            number = float(value)
         except ValueError:
             raise SpiceError(f"figure {name} is not a number: {value}") from None
+        if not math.isfinite(number):
+            raise SpiceError(f"figure {name} is not finite: {value}")
+        found[name.lower()] = number
     missing = [name for name in expected if name.lower() not in found]
     if missing:
         raise SpiceError(f"figures missing: {', '.join(missing)}")
     return found
 
 
-def run(bench, where, folder, cells=(), seed=None, params=None, expected=()):
-    """One ngspice run in its own folder, one thread; returns its figures."""
+def allowed_failure(line, allowed):
+    """A failed measure that the bench expects, or the error line ngspice adds to it."""
+    match = MEASURE_FAILED.match(line)
+    return bool(match) and (match.group(1) or match.group(2)).lower() in allowed
+
+
+def run(bench, where, folder, cells=(), seed=None, params=None, expected=(), allowed=()):
+    """One ngspice run in its own folder, one thread; returns its figures.
+    A failed measure named in allowed is left out of the figures, not raised."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
@@ -130,8 +142,10 @@ def run(bench, where, folder, cells=(), seed=None, params=None, expected=()):
     if result.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited {result.returncode}")
     # ngspice echoes the title as 'Circuit: * title', which may hold any word
+    allowed = {name.lower() for name in allowed}
     bad = [line for line in output.splitlines()
-           if ERROR.search(line) and "warning" not in line.lower() and not line.startswith("Circuit:")]
+           if ERROR.search(line) and "warning" not in line.lower() and not line.startswith("Circuit:")
+           and not allowed_failure(line, allowed)]
     if bad:
         raise SpiceError(f"{folder}: {bad[0].strip()}")
     return figures(output, expected)

@@ -97,14 +97,17 @@ def test_good_output_passes():
     assert check_search(figures("good"))["search_mv"] == 0.0
 
 
-def test_garbled_output_raises():
-    with pytest.raises(spice.SpiceError, match="not a number"):
-        figures("garbled")
+@pytest.mark.parametrize("case, message", [
+    ("garbled", "not a number"),
+    ("not_finite", "not finite"),
+])
+def test_garbled_output_raises(case, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        figures(case)
 
 
 @pytest.mark.parametrize("case, message", [
     ("missing", "search_mv is missing"),
-    ("not_finite", "not finite"),
     ("coarse", "search step"),
     ("not_mean", "not the mean"),
     ("rise_at_span", "outside the span"),

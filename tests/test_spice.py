@@ -82,3 +82,30 @@ def test_run_missing_measure_fails(tmp_path):
                      ".control\ntran 0.1n 2n\nmeas tran cross when v(a)=2 rise=1\n.endc\n.end\n")
     with pytest.raises(spice.SpiceError):
         spice.run(bench, spice.corner("tt"), tmp_path / "run", expected=["cross"])
+
+
+UNMET = ("* unmet measures\nV1 a 0 pulse(0 1 1n 1n 1n 5n 20n)\nR1 a 0 1k\n"
+         ".control\ntran 0.1n 4n\nmeas tran cross when v(a)=2 rise=1\n"
+         "meas tran top max v(a)\nprint top\n.endc\n.end\n")
+
+
+def test_run_allowed_failure_left_out(tmp_path):
+    bench = tmp_path / "unmet.sp"
+    bench.write_text(UNMET)
+    found = spice.run(bench, spice.corner("tt"), tmp_path / "run", expected=["top"], allowed=["cross"])
+
+    assert found["top"] == pytest.approx(1.0, rel=1e-3)
+    assert "cross" not in found
+
+
+def test_run_other_failure_still_fails(tmp_path):
+    bench = tmp_path / "unmet.sp"
+    bench.write_text(UNMET)
+    with pytest.raises(spice.SpiceError):
+        spice.run(bench, spice.corner("tt"), tmp_path / "run", expected=["top"], allowed=["crossing"])
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_figure_not_finite_fails(value):
+    with pytest.raises(spice.SpiceError, match="not finite"):
+        spice.figures(f"search_mv = {value}\n")

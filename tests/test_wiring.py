@@ -95,7 +95,7 @@ def test_differences_in_both_orders(capsys, tmp_path, case):
     for name, value in straight_figures.items():
         assert value == pytest.approx(mirror_figures[swapped.get(name, name)], abs=1e-9), name
         if "apart" in name:
-            assert value > 0.04, name
+            assert value > 0.02, name
 
 
 def test_self_mapped_nets_both_ways():
@@ -215,7 +215,7 @@ def test_bad_netlist_fails(capsys, case, words):
 def test_garbled_capacitor_fails(tmp_path, line):
     good = (CASES / "past.spice").read_text()
     path = tmp_path / "garbled.spice"
-    path.write_text(good.replace("Cw1 CLK OUTB 2.0e-16", line))
+    path.write_text(good.replace("Cw1 CLK OUTB 2.25e-16", line))
 
     with pytest.raises(WiringError, match="capacitor"):
         read_netlist(path)

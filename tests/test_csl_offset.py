@@ -1,0 +1,232 @@
+# ============================================================================
+# test_csl_offset.py   csl_offset search on a latch and the schematic
+# ============================================================================
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from deskew_ring import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "csl_offset.sp"
+RATINGS = ROOT / "benches" / "ratings.sp"
+SCHEMATIC = ROOT / "cells" / "dr_csl_saff" / "dr_csl_saff.spice"
+LATCH = ROOT / "tests" / "cases" / "csl_offset" / "latch.spice"
+VDD = 1.2
+
+AGREE = 0.1             # mV
+INJECTED = 60.0         # mV, in series with the cell's D
+SPAN = 100.0            # mV, at the rated 50 mVpp sensitivity
+STEPS = 14
+
+FIGURES = ("span_mv", "step_mv", "margin_v", "rise_mv", "fall_mv", "search_mv", "hysteresis_mv")
+NO_SWITCH = "Error: csl_offset found no switching point"
+MISSED = "Error: csl_offset setting decision missed"
+ERROR = re.compile(r"^\s*error\b", re.I | re.M)
+INSTANCE = "Xdut  CLK D DB Q QB VDD VSS  dr_csl_saff\n"
+
+# Faults patched into a copy of the latch, as (original, replacement)
+FAULTS = {
+    "q_short":         [("Bq    Q   VSS  v = v(P)", "Bq    Q   VSS  v = 0.9 * v(P)")],
+    "qb_short":        [("Bqb   QB  VSS  v = v(VDD) - v(P)", "Bqb   QB  VSS  v = 0.9 * (v(VDD) - v(P))")],
+    "swapped":         [("Bq    Q   VSS  v = v(P)", "Bq    Q   VSS  v = v(VDD) - v(P)"),
+                        ("Bqb   QB  VSS  v = v(VDD) - v(P)", "Bqb   QB  VSS  v = v(P)")],
+    "q_high":          [("Bq    Q   VSS  v = v(P)", "Bq    Q   VSS  v = v(VDD)")],
+    "q_high_qb_low":   [("Bq    Q   VSS  v = v(P)", "Bq    Q   VSS  v = v(VDD)"),
+                        ("Bqb   QB  VSS  v = v(VDD) - v(P)", "Bqb   QB  VSS  v = 0")],
+    "q_missing":       [("Bq    Q   VSS  v = v(P)\n", "")],
+    "q_word":          [("Bq    Q   VSS  v = v(P)", "Bq    Q   VSS  v = high")],
+    "q_garbled":       [("Bq    Q   VSS  v = v(P)", "Bq    Q   VSS  v = 1.2.0")],
+}
+
+
+# ---------------------------------------------------------------- stand-in --
+def patched(text, changes):
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    return text
+
+
+def latch(offset_mv, hysteresis_mv, fault=None):
+    text = patched(LATCH.read_text(), FAULTS[fault]) if fault else LATCH.read_text()
+    return (f".param latch_offset = {offset_mv:g}m\n"
+            f".param latch_hysteresis = {hysteresis_mv:g}m\n" + text)
+
+
+def simulate(folder, cell, ratings=None):
+    """ngspice output of the deck with the stand-in spliced in after its title."""
+    title, rest = DECK.read_text().split("\n", 1)
+    (folder / "csl_offset.sp").write_text(f"{title}\n.param vdd = {VDD}\n{cell}{rest}")
+    (folder / "ratings.sp").write_text(ratings if ratings is not None else RATINGS.read_text())
+    result = subprocess.run(["ngspice", "-b", "csl_offset.sp"], cwd=folder, capture_output=True, text=True)
+    return result.stdout + result.stderr
+
+
+def searched(folder, cell, ratings=None):
+    output = simulate(folder, cell, ratings)
+    assert not ERROR.search(output)
+    return spice.figures(output, FIGURES)
+
+
+def rejected(folder, cell, ratings=None):
+    output = simulate(folder, cell, ratings)
+    assert "search_mv" not in spice.figures(output)
+    assert ERROR.search(output)
+    return output
+
+
+def rated(sensitivity):
+    return RATINGS.read_text().replace(".param sens_mvpp = 50\n", f".param sens_mvpp = {sensitivity}\n")
+
+
+# ---------------------------------------------------------------- search ----
+# A negative hysteresis puts rise_mv below fall_mv, which the deck must report
+# as it is rather than in order. An offset of exactly 0 is avoided, because the
+# first step would then leave the latch at mid-supply.
+@pytest.mark.parametrize("offset, hysteresis", [
+    (7.3, 1.2),
+    (-7.3, 1.2),
+    (-41.6, 3.5),
+    (12.9, -2.4),
+    (0.37, 0.0),
+])
+def test_known_offset_found(tmp_path, offset, hysteresis):
+    found = searched(tmp_path, latch(offset, hysteresis))
+
+    assert found["span_mv"] == pytest.approx(SPAN)
+    assert found["step_mv"] == pytest.approx(2 * SPAN / 2 ** STEPS)
+    assert found["margin_v"] == pytest.approx(VDD)
+    assert found["rise_mv"] == pytest.approx(offset + hysteresis / 2, abs=AGREE)
+    assert found["fall_mv"] == pytest.approx(offset - hysteresis / 2, abs=AGREE)
+    assert found["search_mv"] == pytest.approx(offset, abs=AGREE)
+    assert found["hysteresis_mv"] == pytest.approx(hysteresis, abs=AGREE)
+
+
+# Q short of the rail weakens the decisions for Q = 1, and QB short of it those
+# for Q = 0, which include the first step.
+@pytest.mark.parametrize("fault", ["q_short", "qb_short"])
+def test_weakest_margin_kept(tmp_path, fault):
+    found = searched(tmp_path, latch(7.3, 1.2, fault))
+
+    assert found["margin_v"] == pytest.approx(0.9 * VDD)
+    assert found["search_mv"] == pytest.approx(7.3, abs=AGREE)
+
+
+# ---------------------------------------------------------------- span ------
+@pytest.mark.parametrize("offset", [99.0, -99.0])
+def test_offset_inside_span_found(tmp_path, offset):
+    found = searched(tmp_path, latch(offset, 1.2))
+
+    assert found["search_mv"] == pytest.approx(offset, abs=AGREE)
+
+
+# 99.5 mV with 1.2 mV of hysteresis puts only rise_mv (or fall_mv) outside
+@pytest.mark.parametrize("offset, hysteresis", [
+    (101.0, 1.2),
+    (-101.0, 1.2),
+    (99.5, 1.2),
+    (-99.5, 1.2),
+    (150.0, 0.0),
+])
+def test_offset_outside_span_fails(tmp_path, offset, hysteresis):
+    assert NO_SWITCH in rejected(tmp_path, latch(offset, hysteresis))
+
+
+@pytest.mark.parametrize("sensitivity, offset, span, inside", [
+    (49, 101.0, 100.0, False),
+    (51, 101.0, 102.0, True),
+    (60, -115.0, 120.0, True),
+    (60, -121.0, 120.0, False),
+])
+def test_span_follows_rated_sensitivity(tmp_path, sensitivity, offset, span, inside):
+    cell, ratings = latch(offset, 0.0), rated(sensitivity)
+    if inside:
+        found = searched(tmp_path, cell, ratings)
+        assert found["span_mv"] == pytest.approx(span)
+        assert found["search_mv"] == pytest.approx(offset, abs=AGREE)
+    else:
+        output = rejected(tmp_path, cell, ratings)
+        assert f"within {span / 1e3:g} V" in output
+
+
+def test_swapped_sense_fails(tmp_path):
+    output = rejected(tmp_path, latch(7.3, 1.2, "swapped"))
+
+    assert output.count(NO_SWITCH) == 2
+
+
+# ---------------------------------------------------------------- faults ----
+# With QB still following the latch, Q > QB ties at every low decision and
+# the searches find the offset, so only the read of the setting decision
+# fails the run.
+def test_q_stuck_high_fails(tmp_path):
+    output = rejected(tmp_path, latch(7.3, 1.2, "q_high"))
+
+    assert MISSED in output
+    assert NO_SWITCH not in output
+
+
+@pytest.mark.parametrize("fault", ["q_high_qb_low", "q_missing", "q_word", "q_garbled"])
+def test_bad_output_fails(tmp_path, fault):
+    rejected(tmp_path, latch(7.3, 1.2, fault))
+
+
+@pytest.mark.parametrize("ratings", [
+    rated("fifty"),
+    RATINGS.read_text().replace(".param sens_mvpp = 50\n", ""),
+    "",
+])
+def test_bad_ratings_fail(tmp_path, ratings):
+    rejected(tmp_path, latch(7.3, 1.2), ratings)
+
+
+# ---------------------------------------------------------------- schematic -
+def schematic_run(folder, text):
+    """search figures of one deck on the schematic at tt, and its seconds."""
+    folder.mkdir(parents=True)
+    shutil.copy(RATINGS, folder / "ratings.sp")
+    bench = folder / "csl_offset.sp"
+    bench.write_text(text)
+    start = time.monotonic()
+    found = spice.run(bench, spice.corner("tt"), folder, cells=[SCHEMATIC], expected=FIGURES)
+    return found, time.monotonic() - start
+
+
+def injected_deck():
+    """The deck with the injected offset lowering the cell's D."""
+    text = DECK.read_text()
+    assert text.count(INSTANCE) == 1
+    return text.replace(INSTANCE, f"Xdut  CLK DC DB Q QB VDD VSS  dr_csl_saff\n"
+                                  f"Vvos  D    DC  dc {INJECTED:g}m\n")
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    root = tmp_path_factory.mktemp("csl_offset")
+    decks = {"nominal": DECK.read_text(), "injected": injected_deck()}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(schematic_run, root / name, text) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def test_injected_offset_adds_to_nominal(schematic):
+    nominal, _ = schematic["nominal"]
+    injected, _ = schematic["injected"]
+
+    assert injected["search_mv"] - nominal["search_mv"] == pytest.approx(INJECTED, abs=AGREE)
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SpiceError):
+        schematic_run(tmp_path / "run", DECK.read_text())
+
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(spice.SpiceError):
+        schematic_run(tmp_path / "unset", DECK.read_text())
