@@ -349,6 +349,32 @@ def test_equal_pair_centroid_in_gds(saff_fingers, pair):
         assert abs(first[axis] - second[axis]) <= TOLERANCE, f"{pair}: {first} against {second}"
 
 
+def saff_mirrored():
+    params = tomllib.loads(SAFF.read_text())
+    return [tuple(group["devices"]) for row in params["row"] for group in row["groups"]
+            if group.get("split") and len(group.get("devices", [])) == 2]
+
+
+def saff_axis(centres):
+    """x of the cell's axis, where every split pair has its centroid."""
+    params = tomllib.loads(SAFF.read_text())
+    names = [name for row in params["row"] for group in row["groups"]
+             if group.get("split") and "pair" in group for name in group["pair"]]
+    assert names, "no split pair marks the axis"
+    return sum(centres[name][0] for name in names) / len(names)
+
+
+# The latch pairs are drawn as mirror images about the axis, not common-centroid
+@pytest.mark.parametrize("pair", saff_mirrored(), ids="/".join)
+def test_split_devices_mirrored_in_gds(saff_fingers, pair):
+    centres = {name: centre(fingers) for name, fingers in saff_fingers.items() if fingers}
+    axis = saff_axis(centres)
+    first, second = (centres[name] for name in pair)
+    assert len(saff_fingers[pair[0]]) == len(saff_fingers[pair[1]]), pair
+    assert abs(first[0] + second[0] - 2 * axis) <= TOLERANCE, f"{pair}: {first} against {second}, axis {axis}"
+    assert abs(first[1] - second[1]) <= TOLERANCE, f"{pair}: {first} against {second}"
+
+
 def test_reported_centroid_x_matches_gds(saff_fingers, saff_block):
     _, _, block = saff_block
     for name, fingers in saff_fingers.items():
