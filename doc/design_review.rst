@@ -78,8 +78,12 @@ The findings, their fixes and their coverage are given in the following table.
        measured times.
      - One timed sample of each bench on the extracted netlist, entered in the
        budget table, and the CI wall time of each landing.
-     - Not built yet, because the benches are not written. saff:spec stays
-       open.
+     - Resolve, offset and dynamic benches in place and timed on Magic's
+       netlist (performance datasheet, section 6): 7.8 s for an
+       eight-decision resolve run and 42.5 s for an offset search at tt.
+       The sign-off run's specification rows, with 400 resolve and 50
+       offset samples, cost 88 core-minutes. The agreement bench is not
+       written yet, and saff:spec:csl_offset_agree stays open.
    * - DR-4
      - high
      - The first cut cannot meet an 8 mV offset bar. MN1/MN2 at 1.0/0.13 um
@@ -96,8 +100,10 @@ The findings, their fixes and their coverage are given in the following table.
        sizing study, section 5) gives 6.24 mV at tt and 6.36 mV at ss, and
        50 samples of the search bench give 6.91 mV and 6.95 mV. MN1/MN2 are
        3.2/0.13 um (0.42 um²) with an integration gain of 1.76 at tt and
-       1.26 at ss, so MN1/MN2 give 3.9 mV and 4.4 mV. The extracted layout
-       is not sampled yet, and saff:spec stays open.
+       1.26 at ss, so MN1/MN2 give 3.9 mV and 4.4 mV. On Magic's netlist
+       the 50 samples of csl_offset_mean give a sigma of 5.40 mV and a mean
+       of 0.42 mV at tt (performance datasheet, section 3.1). They are not
+       compared with the budget yet.
    * - DR-5
      - high
      - The CSL latch sees set and reset together. Both SA outputs rise to 0.65
@@ -117,8 +123,10 @@ The findings, their fixes and their coverage are given in the following table.
        above the common-mode peak, the glitch on a repeat is 41 mV and
        39 mV, and clock-to-Q is 185 ps and 233 ps with 9 ps of skew. The
        seed paper's 2 Vthn condition is not met and study:sizing_latch_off
-       stays open. The csl_dynamic rows are not built yet, and saff:spec
-       stays open.
+       stays open. The csl_dynamic rows run on Magic's netlist
+       (performance datasheet, section 3.1). At tt clock-to-Q is 290 ps,
+       skew 62 ps and glitch 697 mV, and at ss Q misses flips, so
+       saff:spec:csl_clk_q, csl_skew and csl_glitch stay open.
    * - DR-6
      - medium
      - MP1/MP2 cannot stay saturated over the whole evaluation. The winner
@@ -146,8 +154,9 @@ The findings, their fixes and their coverage are given in the following table.
        0.22 V at tt and ss, VB 0.58 V (tt) and 0.48 V (ss). MT stays
        saturated up to 0.30 V at tt but only up to 0.20 V at ss and ss_cold,
        so study:sizing_tail stays open. Every decision is still right at
-       0.30 V on the schematic. The rows csl_cm_range and cv_cm_range are
-       not run yet, and saff:spec stays open.
+       0.30 V on the schematic. csl_cm_range runs on Magic's netlist, where
+       every decision is right only at tt and 0.30 V, and
+       saff:spec:csl_cm_range stays open. cv_cm_range waits for the baseline.
    * - DR-8
      - medium
      - A fixed span of ±4 sigma (32 mV) leaves a healthy baseline sample at a
@@ -158,7 +167,13 @@ The findings, their fixes and their coverage are given in the following table.
        finds no switching point fails its run.
      - The offset bench on a deck with an injected 60 mV offset source must
        return 60 mV within the agreement bar.
-     - Not built yet. saff:spec stays open.
+     - In place for the search. csl_offset searches plus and minus
+       max(100 mV, twice the stated sensitivity) and fails its run when a
+       bracket ends at either end of the span. With 60 mV in series with D
+       on the schematic at tt it returns 60.010 mV against 0.000 mV without
+       (tests/test_csl_offset.py), and latch stand-ins with a known offset
+       and hysteresis are returned within 0.1 mV. The ramp of the agreement
+       bench is not built yet, and saff:spec:csl_offset_agree stays open.
    * - DR-9
      - high
      - In the kit's sg13g2_io cells Metal3 is covered by rail bands except
@@ -208,8 +223,10 @@ The findings, their fixes and their coverage are given in the following table.
        on 2 cores.
      - Measured seconds per run of every bench in the budget, and the CI wall
        time in every closing note.
-     - CI wall time is stated in each closing note. The benches of the budget
-       are not written yet, and saff:spec stays open.
+     - CI wall time is stated in each closing note. The seconds per run of
+       the resolve, offset, dynamic and hold benches on Magic's netlist are
+       in the budget of the performance datasheet, section 6. The Monte
+       Carlo benches of the agreement row are not written yet.
    * - DR-13
      - high
      - The plan referred a node error to the input with two gains that differ
@@ -222,11 +239,18 @@ The findings, their fixes and their coverage are given in the following table.
        more than 0.5 mV is tightened.
      - The referral runs of the sizing study (section 5.1), with the hand
        formula beside each.
-     - The capacitance on OUT (6.73 mV/fF at tt, 5.13 mV/fF at ss) and the
-       delvto on MN1 are measured. The limit on OUT against OUTB is
-       tightened from 0.2 fF to 0.07 fF by that figure. The charge step at
-       the falling edge is not measured yet, so the CLK coupling limit keeps
-       the plan's 0.05 fF, and saff:spec stays open.
+     - In place (performance datasheet, section 4, by
+       ``python3 -m deskew_ring.referral`` with csl_offset). Per unit at tt
+       and ss: 6.73 and 5.13 mV per fF on OUT, 13.7 and 17.0 mV per fC drawn
+       out of OUT at the falling edge, and -0.43 and -0.49 mV per mV of
+       delvto on MN1. The hand formula gives 35.5 and 47.6 mV per fC,
+       because OUT stays sensitive for about 120 ps after the edge where
+       the formula integrates only to Vthn (44 ps). The charge figure is
+       checked instead by a second simulation: 0.3 fF from CLK to OUT moves
+       the threshold by 23.0 mV per fF at tt, against 23.5 mV predicted from
+       the load and charge referrals. The limit on OUT against OUTB stays 0.07 fF (0.47 mV),
+       and the CLK coupling limit is tightened from 0.05 fF (0.93 mV at ss)
+       to 0.025 fF. Every other wiring limit is worth less than 0.5 mV.
    * - DR-14
      - medium
      - The mirror swaps D and DB, QN and QBN, Q and QB, so it makes
@@ -344,10 +368,12 @@ following table, with the figures of the review's own runs.
        netlist.
      - The specification rows on the extracted netlist. The net-driven
        floorplan (layout datasheet) cuts the wiring to 132 fF (OUT 12.4 fF,
-       QN 14.7 fF, CLK 5.0 fF) and the area to 843.2 um², still above the
-       wiring limits, and saff:spec:csl_wiring_* lists each. The clock load is
-       not measured on it yet: saff:spec:csl_clock_load, and saff:spec stays
-       open until the benches exist.
+       QN 14.7 fF, CLK 5.0 fF) and the area to 843.2 um². The floorplan
+       with the latch across the well boundary (layout datasheet, section
+       1.1) cuts them to 101 fF (OUT 15.0 fF, QN 6.7 fF, CLK 6.2 fF) and
+       759.7 um², still above the wiring limits, and saff:spec:csl_wiring_*
+       lists each. The clock load is 10.75 fF at tt and 10.04 fF at ss on
+       Magic's netlist: saff:spec:csl_clock_load.
    * - RV-2
      - high
      - Clock-to-Q misses the specification's 200 ps at ss already on the
@@ -359,7 +385,11 @@ following table, with the figures of the review's own runs.
        inverters gave 241 ps at ss and MS and MR of 3.2 um gave 247 ps.
        About 10 % more bias current with MC1 and MC2 at 0.8 um gave 214 ps
        but 64 ps of skew, against the specification's 30 ps.
-     - csl_dynamic on the extracted netlist. Open: saff:spec:csl_clk_q.
+     - csl_dynamic on the extracted netlist: 290 ps at tt on Magic's
+       netlist (261 ps with the junctions of MK1 and MK2 mended), and missed
+       flips at ss, with 185 ps and 232 ps on the schematic. Open:
+       saff:spec:csl_clk_q. The sizing must be redone for the extracted
+       wiring.
    * - RV-3
      - medium
      - MK1 and MK2 cancel the kickback only while QN couples equally to OUT
@@ -374,8 +404,11 @@ following table, with the figures of the review's own runs.
        changed here.
      - The wiring rows csl_wiring_qn_out and csl_wiring_qbn_out (0.1 fF),
        which the drawn cell meets (0.047 fF and 0.061 fF, layout datasheet,
-       section 2). The agreement bench of the plan's section 6.3 prints
-       hysteresis_mv on the extracted netlist once it exists.
+       section 2) on the second floorplan, but not on the floorplan that
+       replaced it (0.240 fF and 0.212 fF), and their rows are open.
+       csl_offset prints the hysteresis on the extracted netlist: 22.1 mV
+       at tt and 93.9 mV at ss on Magic's netlist, mostly because the cell
+       is still settling from the setting decision at 2 GHz.
    * - RV-4
      - medium
      - A hysteresis row for the fault mc3_deleted, with its bar set at tt
@@ -389,4 +422,7 @@ following table, with the figures of the review's own runs.
 The review found no fault in MK1 and MK2 themselves. Their threshold mismatch
 moves the offset by less than 0.01 mV per mV, they survive LVS and
 extraction, and every decision at 100 MHz and every hold of 20 ns is right at
-tt, ss and ss_cold.
+tt, ss and ss_cold. Later runs on the compact floorplan found that Magic's
+netlist gives each of them a source junction of the whole latch node, about
+12 um² where 0.4 um² is drawn (performance datasheet, section 3.3). That
+fault of the extraction is open in signoff/pending as a tool row.

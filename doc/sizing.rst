@@ -331,6 +331,10 @@ MC1 length            nm        -0.159       0.034        -0.367       0.009
 1 fF on OUT           fF        10.25        6.73         9.96         5.13
 ====================  ========  ===========  ===========  ===========  ===========
 
+The same referrals taken with the specification bench csl_offset, and the
+referral of a charge step on OUT at the falling edge, are given in the
+performance datasheet, section 4.
+
 The threshold referrals agree within a factor of 1.7. The hand formula takes
 a length error as a pure current factor, which gives the wrong sign for MN1
 and MC1, and it puts a capacitance on OUT at 1.5 to 1.9 times the simulated
