@@ -1,10 +1,8 @@
 # ============================================================================
 # test_csl_dynamic.py   csl_dynamic figures from stand-ins and the schematic
 # ============================================================================
-import math
 import re
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -12,6 +10,8 @@ import numpy as np
 import pytest
 
 from deskew_ring import spice
+
+import standin
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "csl_dynamic.sp"
@@ -76,25 +76,11 @@ def load(case):
 
 # ---------------------------------------------------------------- run -------
 def simulate(folder, subckt):
-    """ngspice output of the deck with the stand-in spliced in after its title."""
-    title, rest = DECK.read_text().split("\n", 1)
-    (folder / "csl_dynamic.sp").write_text(f"{title}\n.param vdd = {VDD}\n{subckt}{rest}")
-    shutil.copy(RATINGS, folder / "ratings.sp")
-    result = subprocess.run(["ngspice", "-b", "csl_dynamic.sp"], cwd=folder, capture_output=True, text=True)
-    return result.stdout + result.stderr
+    return standin.simulate(DECK, folder, subckt)
 
 
 def judged(output):
-    """Figures of a clean run; an error line, a missing or garbled figure fails."""
-    bad = [line for line in output.splitlines()
-           if spice.ERROR.search(line) and "warning" not in line.lower() and not line.startswith("Circuit:")]
-    if bad:
-        raise spice.SpiceError(bad[0].strip())
-    found = spice.figures(output, FIGURES)
-    odd = [name for name, value in found.items() if not math.isfinite(value)]
-    if odd:
-        raise spice.SpiceError(f"figures not finite: {', '.join(odd)}")
-    return found
+    return standin.judged(output, FIGURES)
 
 
 def measured(folder, case, glitches=()):

@@ -3,7 +3,6 @@
 # ============================================================================
 import re
 import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,6 +10,8 @@ from pathlib import Path
 import pytest
 
 from deskew_ring import spice
+
+import standin
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "csl_offset.sp"
@@ -60,12 +61,7 @@ def latch(offset_mv, hysteresis_mv, fault=None):
 
 
 def simulate(folder, cell, ratings=None):
-    """ngspice output of the deck with the stand-in spliced in after its title."""
-    title, rest = DECK.read_text().split("\n", 1)
-    (folder / "csl_offset.sp").write_text(f"{title}\n.param vdd = {VDD}\n{cell}{rest}")
-    (folder / "ratings.sp").write_text(ratings if ratings is not None else RATINGS.read_text())
-    result = subprocess.run(["ngspice", "-b", "csl_offset.sp"], cwd=folder, capture_output=True, text=True)
-    return result.stdout + result.stderr
+    return standin.simulate(DECK, folder, cell, ratings)
 
 
 def searched(folder, cell, ratings=None):

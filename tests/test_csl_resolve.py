@@ -1,10 +1,7 @@
 # ============================================================================
 # test_csl_resolve.py   csl_resolve decisions from a behavioural flip-flop
 # ============================================================================
-import math
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -12,9 +9,10 @@ import pytest
 
 from deskew_ring import spice
 
+import standin
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "csl_resolve.sp"
-RATINGS = ROOT / "benches" / "ratings.sp"
 CASES = ROOT / "tests" / "cases" / "resolve"
 COMPARATOR = CASES / "comparator.spice"
 VDD = 1.2
@@ -60,25 +58,11 @@ def load(case):
 
 # ---------------------------------------------------------------- run -------
 def simulate(folder, subckt):
-    """ngspice output of the deck with the stand-in spliced in after its title."""
-    title, rest = DECK.read_text().split("\n", 1)
-    (folder / "csl_resolve.sp").write_text(f"{title}\n.param vdd = {VDD}\n{subckt}{rest}")
-    shutil.copy(RATINGS, folder / "ratings.sp")
-    result = subprocess.run(["ngspice", "-b", "csl_resolve.sp"], cwd=folder, capture_output=True, text=True)
-    return result.stdout + result.stderr
+    return standin.simulate(DECK, folder, subckt)
 
 
 def judged(output, expected=FIGURES):
-    """Figures of a clean run; an error line, a missing or garbled figure fails."""
-    bad = [line for line in output.splitlines()
-           if spice.ERROR.search(line) and "warning" not in line.lower() and not line.startswith("Circuit:")]
-    if bad:
-        raise spice.SpiceError(bad[0].strip())
-    found = spice.figures(output, expected)
-    odd = [name for name, value in found.items() if not math.isfinite(value)]
-    if odd:
-        raise spice.SpiceError(f"figures not finite: {', '.join(odd)}")
-    return found
+    return standin.judged(output, expected)
 
 
 def decided(folder, case, settle=None, expected=FIGURES):

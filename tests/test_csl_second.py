@@ -3,6 +3,7 @@
 # ============================================================================
 import functools
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -464,15 +465,21 @@ def test_clock_charge_balance(clock):
 
 
 # ---------------------------------------------------------------- power -----
-def test_power_integrated(schematic_bench):
+def test_power_integrated(schematic_bench, tmp_path):
+    # The bench itself runs once more, unchanged, so that the integrated
+    # current of the written waves is set against a separate run.
+    folder = tmp_path / "plain"
+    folder.mkdir()
+    shutil.copy(RATINGS, folder / RATINGS.name)
+    plain = spice.run(BENCH, CORNER, folder, cells=[SCHEMATIC], expected=["power_uw"])
     found, times, waves = schematic_bench.result()
     period = found["period_s"]
     current = window_mean(times, waves["i(vdd)"], FIRST * period, LAST * period)
     integrated = -current * found["supply"] * 1e6
-    print(f"\npower_uw, bench {found['power_uw']:.3f} uW, integrated {integrated:.3f} uW")
+    print(f"\npower_uw, bench {plain['power_uw']:.3f} uW, integrated {integrated:.3f} uW")
 
     assert integrated > 0
-    assert agrees(integrated, found["power_uw"], POWER)
+    assert agrees(integrated, plain["power_uw"], POWER)
 
 
 # ---------------------------------------------------------------- limits ----
