@@ -2,7 +2,6 @@
 # referral.py   OUT node errors referred to the CSL-SAFF input
 # ============================================================================
 import argparse
-import csv
 import math
 import re
 import sys
@@ -720,37 +719,29 @@ def worth_table(worths, corners):
     return "\n".join(lines)
 
 
-def write_csv(path, header, rows):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(header)
-        writer.writerows(rows)
-
-
 def write_tables(out, rows, points, found, checks, worths, results):
-    write_csv(out / "referral.csv", ["corner", "change", "step", "unit", "hand_mv_per_unit", "sim_mv_per_unit"],
+    budget.write_csv(out / "referral.csv", ["corner", "change", "step", "unit", "hand_mv_per_unit", "sim_mv_per_unit"],
               [[row.corner, row.change, f"{row.step:g}", row.unit,
                 "" if not math.isfinite(row.hand) else f"{row.hand:.5f}", f"{row.simulated:.5f}"] for row in rows])
-    write_csv(out / "weights.csv", ["corner", "held_q", "delay_ps", "mv_per_fc"],
+    budget.write_csv(out / "weights.csv", ["corner", "held_q", "delay_ps", "mv_per_fc"],
               [[corner, held, f"{moment * 1e12:g}", f"{value:.5f}"]
                for corner, states in points.items() for held, table in states.items() for moment, value in table])
-    write_csv(out / "swing.csv", ["corner", "held_q", "net", "to_vthn_mv", "to_rise_mv", "coupling_mv_per_ff"],
+    budget.write_csv(out / "swing.csv", ["corner", "held_q", "net", "to_vthn_mv", "to_rise_mv", "coupling_mv_per_ff"],
               [[corner, swing.held, net, f"{swing.step(net, swing.decision) * 1e3:.3f}",
                 f"{swing.step(net) * 1e3:.3f}", f"{coupling_shift(swing, net, points[corner][swing.held]):.4f}"]
                for corner, items in found.items() for swing in items for net in SWING_NETS
                if net not in wiring.OUTPUTS])
-    write_csv(out / "coupling.csv", ["corner", "net", "femtofarads", "held_q", "load_mv_per_ff", "charge_mv_per_ff",
+    budget.write_csv(out / "coupling.csv", ["corner", "net", "femtofarads", "held_q", "load_mv_per_ff", "charge_mv_per_ff",
                                      "predicted_mv_per_ff", "simulated_mv_per_ff", "agrees"],
               [[check.corner, check.net, f"{check.femtofarads:g}", check.held, f"{check.load:.4f}",
                 f"{check.charge:.4f}", f"{check.predicted:.4f}", f"{check.simulated:.4f}", int(check.agrees)]
                for check in checks])
-    write_csv(out / "wiring.csv", ["row", "figure", "limit_ff", "corner", "net", "held_q", "mv_per_ff", "worth_mv",
+    budget.write_csv(out / "wiring.csv", ["row", "figure", "limit_ff", "corner", "net", "held_q", "mv_per_ff", "worth_mv",
                                    "limit_for_half_mv_ff"],
               [[item.limit.name, item.limit.figure, f"{item.limit.limit:g}", item.corner, item.net,
                 "" if item.held is None else item.held, f"{item.per_ff:.4f}", f"{item.worth:.4f}",
                 "" if math.isinf(item.half_limit) else f"{item.half_limit:.5f}"] for item in worths])
-    write_csv(out / "searches.csv", ["name", "corner", "search_mv", "rise_mv", "fall_mv", "hysteresis_mv", "seconds"],
+    budget.write_csv(out / "searches.csv", ["name", "corner", "search_mv", "rise_mv", "fall_mv", "hysteresis_mv", "seconds"],
               [[result.name, result.corner, f"{result.offset:.5f}", f"{result.figures['rise_mv']:.5f}",
                 f"{result.figures['fall_mv']:.5f}", f"{result.figures['hysteresis_mv']:.5f}",
                 f"{result.seconds:.2f}"] for result in results])
