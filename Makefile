@@ -8,7 +8,7 @@ CELLS  := dr_csl_saff
 # Sizing conditions that signoff/pending keeps open
 STUDY_OPEN := latch_paper,tail
 
-.PHONY: all deps cells picture study test pytest signoff mended benchmark clean
+.PHONY: all deps cells picture study wired test pytest signoff mended benchmark clean
 
 all: cells
 
@@ -33,6 +33,12 @@ study: deps
 	$(PYTHON) -m deskew_ring.budget --out $(BUILD)/study/offset
 	$(PYTHON) -m deskew_ring.referral --out $(BUILD)/study/referral
 	$(PYTHON) -m deskew_ring.kitref --out $(BUILD)/study/kitref
+
+# Schematic of dr_csl_saff with the scaled wiring of the committed table. The
+# table is regenerated only by hand (python3 -m deskew_ring.parasitics table),
+# so that it stays from the layout that the sizing started from.
+wired: deps
+	$(PYTHON) -m deskew_ring.parasitics schematic --out $(BUILD)/wired/dr_csl_saff.spice
 
 # ---------------------------------------------------------------- check -----
 test: pytest signoff mended

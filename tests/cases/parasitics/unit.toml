@@ -1,0 +1,1 @@
+default = 1.0
