@@ -30,6 +30,16 @@ SHIFT = 0.010           # V, delvto of one device in a referral run
 EXTRA = 1.0             # fF, added from OUT to VSS in a referral run
 RESOLUTION = 0.1        # mV, largest search step accepted
 Z99 = 2.5758293035489   # normal quantile that leaves 0.5 % in each tail
+Z95 = 1.9599639845401   # normal quantile that leaves 2.5 % in each tail
+
+# ---------------------------------------------------------------- targets ---
+SENSITIVITY = 50.0      # mVpp, stated input sensitivity of csl_yield
+MEAN_LIMIT = 2.0        # mV, csl_offset_mean on the mean of its samples
+MEAN_SAMPLES = 50       # samples of csl_offset_mean
+NOMINAL_LIMIT = 2.0     # mV, csl_offset_nominal with mismatch off
+SYSTEMATIC = 0.5        # mV, sizing target of the offset with mismatch off
+HYSTERESIS = 2.0        # mV, sizing target of the hysteresis at tt and ss
+ROWS = ("csl_yield", "csl_offset_mean", "csl_offset_nominal")
 
 PAIRS = (("MI1", "MI2"), ("MP1", "MP2"), ("MN1", "MN2"), ("MC1", "MC2"))
 PREFIX = {"sg13_lv_nmos": "sg13g2_lv_nmos", "sg13_lv_pmos": "sg13g2_lv_pmos"}
@@ -327,6 +337,147 @@ def build(corner, mismatch, sizes, figures, vthn):
                           scale * sigma_vth, scale * sigma_beta * id_over_gm * 1e3,
                           scale * sigma_length * id_over_gm * 1e3))
     return Budget(corner, vthn, vpre, gm_in, current, rise, integration, terms)
+
+
+# ---------------------------------------------------------------- rows ------
+def finite(name, value, least=-math.inf):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= least):
+        floor = "" if math.isinf(least) else f" of at least {least:g} mV"
+        raise BudgetError(f"{name} {value!r} is not a finite figure{floor}")
+    return value
+
+
+def yield_sigma(systematic, hysteresis):
+    """Largest sigma with which 99 % of samples resolve the stated sensitivity.
+
+    A held state moves the threshold by half the hysteresis either way, so a
+    sample resolves half the sensitivity only when its offset leaves that room.
+    """
+    room = SENSITIVITY / 2 - abs(finite("systematic offset", systematic)) - abs(finite("hysteresis", hysteresis)) / 2
+    return max(room, 0.0) / Z99
+
+
+def mean_sigma(systematic):
+    """Largest sigma with which the mean of a fresh draw stays within the mean row's limit."""
+    room = MEAN_LIMIT - abs(finite("systematic offset", systematic))
+    return max(room, 0.0) * math.sqrt(MEAN_SAMPLES) / Z95
+
+
+def nominal_sigma(systematic):
+    """The nominal row allows any sigma while the offset with mismatch off is within its limit."""
+    return math.inf if abs(finite("systematic offset", systematic)) <= NOMINAL_LIMIT else 0.0
+
+
+def binding(allowed):
+    """The row that allows the least sigma."""
+    if not allowed:
+        raise BudgetError("no rows to bind")
+    return min(allowed, key=lambda name: allowed[name])
+
+
+def mean_pass(sigma, systematic, samples=MEAN_SAMPLES):
+    """Chance that the mean of a fresh draw of samples lies within the mean row's limit."""
+    finite("sigma", sigma, 0.0)
+    finite("systematic offset", systematic)
+    error = sigma / math.sqrt(samples)
+    if error == 0:
+        return 1.0 if abs(systematic) <= MEAN_LIMIT else 0.0
+    spread = statistics.NormalDist(systematic, error)
+    return spread.cdf(MEAN_LIMIT) - spread.cdf(-MEAN_LIMIT)
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    allowed: float      # mV, largest sigma the row allows
+    sigma: float        # mV
+    binds: bool
+
+    @property
+    def margin(self):
+        return self.allowed - self.sigma
+
+    @property
+    def percent(self):
+        return self.margin / self.allowed * 100 if 0 < self.allowed < math.inf else math.nan
+
+    @property
+    def passes(self):
+        # A row that allows no sigma fails even a sigma of zero.
+        return self.allowed > 0 and self.sigma <= self.allowed
+
+
+def offset_rows(sigma, systematic, hysteresis):
+    """The three rows at one sigma, systematic offset and hysteresis, all in mV."""
+    finite("sigma", sigma, 0.0)
+    allowed = {"csl_yield": yield_sigma(systematic, hysteresis),
+               "csl_offset_mean": mean_sigma(systematic),
+               "csl_offset_nominal": nominal_sigma(systematic)}
+    least = binding(allowed)
+    return tuple(Row(name, allowed[name], sigma, name == least) for name in ROWS)
+
+
+@dataclass(frozen=True)
+class Judged:
+    corner: str
+    basis: str          # budget or samples
+    count: int          # samples behind the sigma, 0 for the budget
+    sigma: float        # mV
+    systematic: float   # mV, as the rows assume it
+    hysteresis: float   # mV, as the rows assume it
+    nominal: float      # mV, offset measured with mismatch off
+    nominal_hysteresis: float
+    rows: tuple
+    probability: float  # a fresh draw passes the mean row, at sigma and the measured offset
+
+    @property
+    def bound(self):
+        return next(row for row in self.rows if row.binds)
+
+
+def judge(corner, basis, count, sigma, systematic, hysteresis, nominal):
+    """The rows at one corner; nominal is the mismatch-off search."""
+    offset = finite("nominal offset", nominal.offset)
+    held = finite("nominal hysteresis", nominal.figures["hysteresis_mv"])
+    return Judged(corner, basis, count, sigma, systematic, hysteresis, offset, held,
+                  offset_rows(sigma, systematic, hysteresis), mean_pass(sigma, offset))
+
+
+def judge_budget(budget, nominal):
+    """The budget's sigma against the rows at the targets."""
+    return judge(budget.corner, "budget", 0, budget.total, SYSTEMATIC, HYSTERESIS, nominal)
+
+
+def judge_samples(results, corner, count=None):
+    """The sample sigma against the rows at the mismatch-off run's offset and hysteresis."""
+    nominals = [result for result in results if result.name == "nominal" and result.corner == corner]
+    samples = [result for result in results if result.name == "sample" and result.corner == corner]
+    if len(nominals) != 1:
+        raise BudgetError(f"{corner}: {len(nominals)} runs with mismatch off, not one")
+    if count is not None and len(samples) != count:
+        raise BudgetError(f"{corner}: {len(samples)} of {count} samples ran")
+    if len(samples) < 2:
+        raise BudgetError(f"{corner}: {len(samples)} samples give no sigma")
+    seeds = [sample.seed for sample in samples]
+    if len(set(seeds)) != len(seeds):
+        raise BudgetError(f"{corner}: a seed appears twice among the samples")
+    sigma = statistics.stdev(finite("sample offset", sample.offset) for sample in samples)
+    nominal = nominals[0]
+    return judge(corner, "samples", len(samples), sigma, nominal.offset, nominal.figures["hysteresis_mv"], nominal)
+
+
+def misses(judged):
+    """Failing rows, and targets that the measured mismatch-off run misses."""
+    found = [f"{judged.corner}: {row.name} fails at the {judged.basis} sigma {row.sigma:.3f} mV "
+             f"(allowed {row.allowed:.3f} mV)" for row in judged.rows if not row.passes]
+    if judged.basis == "budget":
+        if abs(judged.nominal) > SYSTEMATIC:
+            found.append(f"{judged.corner}: offset with mismatch off {judged.nominal:.3f} mV misses "
+                         f"the target of {SYSTEMATIC:g} mV that the rows assume")
+        if abs(judged.nominal_hysteresis) > HYSTERESIS:
+            found.append(f"{judged.corner}: hysteresis with mismatch off {judged.nominal_hysteresis:.3f} mV "
+                         f"misses the target of {HYSTERESIS:g} mV that the rows assume")
+    return found
 
 
 # ---------------------------------------------------------------- runs ------
@@ -643,6 +794,68 @@ def sample_summary(samples):
     }
 
 
+def rows_table(judged):
+    if judged.basis == "budget":
+        title = (f"offset rows at {judged.corner}: budget sigma {judged.sigma:.3f} mV (measured referrals, every term) "
+                 f"at the targets, systematic offset {judged.systematic:g} mV and hysteresis {judged.hysteresis:g} mV")
+    else:
+        title = (f"offset rows at {judged.corner}: sample sigma {judged.sigma:.3f} mV of {judged.count} samples "
+                 f"at the mismatch-off run's offset {judged.systematic:.3f} mV and hysteresis {judged.hysteresis:.3f} mV")
+    lines = [title,
+             f"{'row':<20}{'allowed sigma':>14}{'sigma':>8}{'margin':>9}{'margin':>9}",
+             f"{'':<20}{'(mV)':>14}{'(mV)':>8}{'(mV)':>9}{'(%)':>9}"]
+    for row in judged.rows:
+        allowed = "any" if math.isinf(row.allowed) else f"{row.allowed:.3f}"
+        margin = "-" if math.isinf(row.margin) else f"{row.margin:+.3f}"
+        percent = "-" if math.isnan(row.percent) else f"{row.percent:+.1f}"
+        marks = ", ".join(mark for mark, shown in (("binds", row.binds), ("fails", not row.passes)) if shown)
+        lines.append(f"{row.name:<20}{allowed:>14}{row.sigma:>8.3f}{margin:>9}{percent:>9}  {marks}".rstrip())
+    lines.append(f"a fresh draw of {MEAN_SAMPLES} passes csl_offset_mean with probability {judged.probability:.4f} "
+                 f"at sigma {judged.sigma:.3f} mV and the mismatch-off offset {judged.nominal:.3f} mV")
+    if judged.basis == "budget":
+        lines.append(f"mismatch-off run: offset {judged.nominal:.3f} mV against the target {SYSTEMATIC:g} mV, "
+                     f"hysteresis {judged.nominal_hysteresis:.3f} mV against the target {HYSTERESIS:g} mV")
+    return "\n".join(lines)
+
+
+SEARCH_COLUMNS = ("name", "corner", "seed", "search_mv", "rise_mv", "fall_mv", "hysteresis_mv", "seconds")
+
+
+def read_searches(path):
+    """The search runs of a searches.csv that this module wrote."""
+    path = Path(path)
+    try:
+        with path.open(newline="") as stream:
+            lines = list(csv.reader(stream))
+    except FileNotFoundError:
+        raise BudgetError(f"{path}: not found") from None
+    if not lines or tuple(lines[0]) != SEARCH_COLUMNS:
+        raise BudgetError(f"{path}: the header is not {','.join(SEARCH_COLUMNS)}")
+    results = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(SEARCH_COLUMNS):
+            raise BudgetError(f"{path}: line {number} has {len(fields)} fields, not {len(SEARCH_COLUMNS)}")
+        entry = dict(zip(SEARCH_COLUMNS, fields))
+        try:
+            values = {name: float(entry[name]) for name in SEARCH_COLUMNS[3:]}
+            seed = int(entry["seed"]) if entry["seed"] else None
+        except ValueError:
+            raise BudgetError(f"{path}: line {number} is garbled") from None
+        if not all(math.isfinite(value) for value in values.values()):
+            raise BudgetError(f"{path}: line {number} holds a value that is not finite")
+        if not entry["name"] or not entry["corner"]:
+            raise BudgetError(f"{path}: line {number} has no name or corner")
+        if (entry["name"] == "sample") != (seed is not None):
+            raise BudgetError(f"{path}: line {number} is a {entry['name']} run with seed {entry['seed']!r}")
+        # The file holds five decimals, so the sums agree to rounding only.
+        if not (math.isclose((values["rise_mv"] + values["fall_mv"]) / 2, values["search_mv"], abs_tol=1e-4)
+                and math.isclose(values["rise_mv"] - values["fall_mv"], values["hysteresis_mv"], abs_tol=1e-4)):
+            raise BudgetError(f"{path}: line {number} has search_mv or hysteresis_mv that rise_mv and fall_mv do not give")
+        seconds = values.pop("seconds")
+        results.append(Search(entry["name"], entry["corner"], seed, values, seconds))
+    return results
+
+
 def write_csv(path, header, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as stream:
@@ -651,8 +864,8 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
-def report(mismatch, budgets, measured, rows, wider, results, digest, sample_corner):
-    lines = [f"schematic and params.toml {digest}"]
+def report(mismatch, budgets, measured, rows, wider, results, digest, sample_corner, judged, schematic):
+    lines = [f"schematic {schematic}, with params.toml {digest}"]
     for model, coefficient in mismatch.items():
         lines.append(f"{model}: delvto {coefficient.delvto * 1e3:.2f} mV um, factuo {coefficient.factuo * 100:.2f} % um, "
                      f"dW {coefficient.dw * 1e9:g} nm, dL {coefficient.dl * 1e9:g} nm ({coefficient.source})")
@@ -687,6 +900,11 @@ def report(mismatch, budgets, measured, rows, wider, results, digest, sample_cor
         half = Z99 * summary["sigma"] + summary["hysteresis_mean"] / 2
         lines.append(f"99 % sensitivity from the samples: {sensitivity(summary['sigma']):.2f} mVpp from the offset, "
                      f"{2 * half:.2f} mVpp with half the mean hysteresis added either way")
+    else:
+        lines.append("no Monte Carlo samples ran, so the rows are judged on the budget's sigma alone")
+    lines.append("")
+    for entry in judged:
+        lines += [rows_table(entry), ""]
     seconds = [result.seconds for result in results]
     if seconds:
         lines.append(f"{len(results)} search runs, {statistics.fmean(seconds):.1f} s a run on average "
@@ -694,7 +912,17 @@ def report(mismatch, budgets, measured, rows, wider, results, digest, sample_cor
     return "\n".join(lines)
 
 
-def write_tables(out, budgets, measured, rows, wider, results):
+def write_rows(path, judged):
+    write_csv(path, ["corner", "basis", "samples", "row", "systematic_mv", "hysteresis_mv", "allowed_sigma_mv",
+                     "sigma_mv", "margin_mv", "margin_percent", "binds", "passes", "mean_pass_probability"],
+              [[entry.corner, entry.basis, entry.count, row.name, f"{entry.systematic:.4f}", f"{entry.hysteresis:.4f}",
+                f"{row.allowed:.4f}", f"{row.sigma:.4f}", f"{row.margin:.4f}",
+                "" if math.isnan(row.percent) else f"{row.percent:.2f}", "yes" if row.binds else "no",
+                "yes" if row.passes else "no", f"{entry.probability:.5f}"]
+               for entry in judged for row in entry.rows])
+
+
+def write_tables(out, budgets, measured, rows, wider, results, judged):
     tables = list(budgets.values()) + list(measured.values())
     kinds = ["hand"] * len(budgets) + ["measured"] * len(measured)
     write_csv(out / "budget.csv",
@@ -717,6 +945,16 @@ def write_tables(out, budgets, measured, rows, wider, results):
               [[result.name, result.corner, "" if result.seed is None else result.seed,
                 f"{result.offset:.5f}", f"{result.figures['rise_mv']:.5f}", f"{result.figures['fall_mv']:.5f}",
                 f"{result.figures['hysteresis_mv']:.5f}", f"{result.seconds:.2f}"] for result in results])
+    write_rows(out / "rows.csv", judged)
+
+
+def rows_from_file(path):
+    """Sample rows of every corner that a written searches.csv holds samples of."""
+    results = read_searches(path)
+    corners = sorted({result.corner for result in results if result.name == "sample"})
+    if not corners:
+        raise BudgetError(f"{path}: no samples")
+    return [judge_samples(results, corner) for corner in corners]
 
 
 def main(argv=None):
@@ -724,10 +962,27 @@ def main(argv=None):
     parser.add_argument("--corners", default="tt,ss")
     parser.add_argument("--samples", type=int, default=50)
     parser.add_argument("--sample-corner", default="tt")
+    parser.add_argument("--schematic", default=str(SCHEMATIC))
+    parser.add_argument("--params", default=str(PARAMS))
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--searches", metavar="CSV",
+                        help="judge the sample rows of a searches.csv written earlier, and run nothing")
     args = parser.parse_args(argv)
     corners = [name.strip() for name in args.corners.split(",") if name.strip()]
     out = Path(args.out).resolve()
+
+    if args.searches:
+        try:
+            judged = rows_from_file(args.searches)
+        except BudgetError as error:
+            print(f"budget: {error}", file=sys.stderr)
+            return 1
+        print(f"search runs of {Path(args.searches).resolve()}\n")
+        print("\n\n".join(rows_table(entry) for entry in judged))
+        failures = [miss for entry in judged for miss in misses(entry)]
+        for failure in failures:
+            print(f"budget: {failure}", file=sys.stderr)
+        return 1 if failures else 0
 
     try:
         if not corners:
@@ -736,7 +991,7 @@ def main(argv=None):
             spice.corner(name)
         if args.samples == 1 or args.samples < 0:
             raise BudgetError(f"{args.samples} samples give no sigma; use 0 or at least 2")
-        schematic, params, digest = snapshot(out)
+        schematic, params, digest = snapshot(out, args.schematic, args.params)
         mismatch = coefficients()
         sizes = devices(params, schematic)
         vthn = core_threshold(sizes, corners, out / "vth", params)
@@ -750,6 +1005,9 @@ def main(argv=None):
         return 1
 
     jobs = referral_jobs(corners, mismatch, sizes, out, schematic)
+    if args.samples and args.sample_corner not in corners:
+        base = out / args.sample_corner
+        jobs.append(Job("nominal", args.sample_corner, base / "nominal", (schematic,)))
     jobs += [Job("sample", args.sample_corner, out / args.sample_corner / "samples" / f"seed{seed}",
                  (schematic,), seed) for seed in range(1, args.samples + 1)]
     results, failures = run_all(jobs, JOBS)
@@ -762,8 +1020,24 @@ def main(argv=None):
         except BudgetError as error:
             failures.append(str(error))
     wider = wider_rows(budgets, figures, sizes, results, rows)
-    print(report(mismatch, budgets, measured, rows, wider, results, digest, args.sample_corner))
-    write_tables(out, budgets, measured, rows, wider, results)
+
+    nominals = {result.corner: result for result in results if result.name == "nominal"}
+    judged = []
+    for corner, budget in measured.items():
+        if corner in nominals:
+            judged.append(judge_budget(budget, nominals[corner]))
+        else:
+            failures.append(f"{corner}: no run with mismatch off, so the rows are not judged")
+    if args.samples:
+        try:
+            judged.append(judge_samples(results, args.sample_corner, args.samples))
+        except BudgetError as error:
+            failures.append(f"sample rows not judged: {error}")
+    failures += [miss for entry in judged for miss in misses(entry)]
+
+    print(report(mismatch, budgets, measured, rows, wider, results, digest, args.sample_corner, judged,
+                 Path(args.schematic).resolve()))
+    write_tables(out, budgets, measured, rows, wider, results, judged)
 
     for failure in failures:
         print(f"budget: {failure}", file=sys.stderr)

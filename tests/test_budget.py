@@ -1,7 +1,9 @@
 # ============================================================================
 # test_budget.py   offset budget arithmetic and the kit's coefficients
 # ============================================================================
+import csv
 import math
+import random
 import shutil
 import statistics
 
@@ -285,3 +287,273 @@ def test_capacitor_copy(tmp_path):
 def test_garbled_schematic_raises(case):
     with pytest.raises(BudgetError):
         budget.devices(schematic=budget.ROOT / "tests" / "cases" / "sizing" / f"{case}.spice")
+
+
+# ---------------------------------------------------------------- rows ------
+ROWS_CASES = budget.ROOT / "tests" / "cases" / "budget"
+
+
+def test_quantiles():
+    assert budget.Z95 == pytest.approx(statistics.NormalDist().inv_cdf(0.975), abs=1e-9)
+
+
+def test_yield_sigma_by_hand():
+    # 25 mV less 0.5 mV and half of 2 mV, over 2.576
+    assert budget.yield_sigma(0.5, 2.0) == pytest.approx(23.5 / 2.5758293, abs=1e-5)
+    assert budget.yield_sigma(0.5, 2.0) == pytest.approx(9.12327, abs=1e-4)
+    assert budget.yield_sigma(-0.5, -2.0) == budget.yield_sigma(0.5, 2.0)
+
+
+def test_mean_sigma_by_hand():
+    # 1.5 mV times sqrt(50) over 1.96
+    assert budget.mean_sigma(0.5) == pytest.approx(1.5 * 7.0710678 / 1.9599640, abs=1e-5)
+    assert budget.mean_sigma(0.5) == pytest.approx(5.4116, abs=1e-4)
+    assert budget.mean_sigma(-0.5) == budget.mean_sigma(0.5)
+
+
+@pytest.mark.parametrize("systematic, allowed", [(0.0, math.inf), (-1.999, math.inf), (2.0, math.inf),
+                                                 (2.001, 0.0), (-2.001, 0.0)])
+def test_nominal_sigma(systematic, allowed):
+    assert budget.nominal_sigma(systematic) == allowed
+
+
+def rows(sigma, systematic=budget.SYSTEMATIC, hysteresis=budget.HYSTERESIS):
+    return {row.name: row for row in budget.offset_rows(sigma, systematic, hysteresis)}
+
+
+def bound(found):
+    return [name for name, row in found.items() if row.binds]
+
+
+def test_mean_row_binds_at_the_targets():
+    found = rows(5.0)
+
+    assert bound(found) == ["csl_offset_mean"]
+    assert found["csl_yield"].allowed == pytest.approx(9.12327, abs=1e-4)
+    assert found["csl_offset_mean"].margin == pytest.approx(0.4116, abs=1e-4)
+    assert found["csl_offset_mean"].percent == pytest.approx(0.4116 / 5.4116 * 100, abs=1e-2)
+    assert math.isinf(found["csl_offset_nominal"].allowed) and math.isnan(found["csl_offset_nominal"].percent)
+    assert all(row.passes for row in found.values())
+
+
+def test_yield_row_binds_with_large_hysteresis():
+    # (25 - 0.5 - 15) / 2.576 = 3.69 mV, below the mean row's 5.41 mV
+    found = rows(3.0, hysteresis=30.0)
+
+    assert bound(found) == ["csl_yield"]
+    assert found["csl_yield"].allowed == pytest.approx(9.5 / 2.5758293, abs=1e-5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("allowed, least", [
+    ({"csl_yield": 9.12, "csl_offset_mean": 5.41, "csl_offset_nominal": math.inf}, "csl_offset_mean"),
+    ({"csl_yield": 3.69, "csl_offset_mean": 5.41, "csl_offset_nominal": math.inf}, "csl_yield"),
+    ({"csl_yield": 8.94, "csl_offset_mean": 0.0, "csl_offset_nominal": 0.0001}, "csl_offset_mean"),
+])
+def test_binding_row_in_both_orders(allowed, least, order):
+    assert budget.binding(dict(list(allowed.items())[::order])) == least
+
+
+def test_binding_of_no_rows_raises():
+    with pytest.raises(BudgetError):
+        budget.binding({})
+
+
+@pytest.mark.parametrize("name, limit, systematic, hysteresis", [
+    ("csl_yield", 23.5 / budget.Z99, 0.5, 2.0),
+    ("csl_yield", 3.0 / budget.Z99, 0.0, 44.0),
+    ("csl_offset_mean", 1.5 * math.sqrt(50) / budget.Z95, 0.5, 2.0),
+    ("csl_offset_mean", 0.1 * math.sqrt(50) / budget.Z95, -1.9, 0.0),
+])
+@pytest.mark.parametrize("scale, passes", [(0.999, True), (1.001, False)])
+def test_row_just_inside_and_past(name, limit, systematic, hysteresis, scale, passes):
+    assert rows(limit * scale, systematic, hysteresis)[name].passes is passes
+
+
+@pytest.mark.parametrize("systematic, passes", [(1.999, True), (2.001, False), (-2.001, False)])
+def test_nominal_row_just_inside_and_past(systematic, passes):
+    found = rows(0.0, systematic, 0.0)
+
+    assert found["csl_offset_nominal"].passes is passes
+    if not passes:
+        # past 2 mV the mean row allows no sigma either, and the first of the tied rows binds
+        assert found["csl_offset_nominal"].allowed == found["csl_offset_mean"].allowed == 0.0
+        assert bound(found) == ["csl_offset_mean"]
+
+
+@pytest.mark.parametrize("hysteresis", [49.0, 50.0, -60.0])
+def test_hysteresis_beyond_the_yield_allowance_fails(hysteresis):
+    # 25 mV less 0.5 mV leaves room for 49 mV of hysteresis and no offset
+    found = rows(0.0, 0.5, hysteresis)
+
+    assert found["csl_yield"].allowed == 0.0
+    assert not found["csl_yield"].passes
+    assert found["csl_yield"].binds
+    assert budget.misses(budget.Judged("tt", "samples", 50, 0.0, 0.5, hysteresis, 0.5, hysteresis,
+                                       tuple(found.values()), 1.0))
+
+
+def test_hysteresis_just_inside_the_yield_allowance_passes():
+    found = rows(0.0, 0.5, 48.9)
+
+    assert found["csl_yield"].allowed == pytest.approx(0.05 / budget.Z99)
+    assert found["csl_yield"].passes
+
+
+@pytest.mark.parametrize("sigma", [-0.001, math.nan, math.inf, None])
+def test_bad_sigma_raises(sigma):
+    with pytest.raises(BudgetError, match="sigma"):
+        budget.offset_rows(sigma, 0.5, 2.0)
+    with pytest.raises(BudgetError, match="sigma"):
+        budget.mean_pass(sigma, 0.5)
+
+
+@pytest.mark.parametrize("systematic, hysteresis", [(math.nan, 2.0), (0.5, math.inf), (None, 2.0)])
+def test_bad_offset_or_hysteresis_raises(systematic, hysteresis):
+    with pytest.raises(BudgetError):
+        budget.offset_rows(5.0, systematic, hysteresis)
+
+
+# ---------------------------------------------------------------- mean row --
+@pytest.mark.parametrize("sigma, systematic", [(5.4116, 0.5), (8.0, 1.0), (8.0, -1.0), (12.0, 0.0)])
+def test_mean_pass_against_drawn_samples(sigma, systematic):
+    draw = random.Random(1)
+    draws = 20000
+    passed = 0
+    for _ in range(draws):
+        mean = statistics.fmean(draw.gauss(systematic, sigma) for _ in range(budget.MEAN_SAMPLES))
+        passed += abs(mean) <= budget.MEAN_LIMIT
+
+    assert budget.mean_pass(sigma, systematic) == pytest.approx(passed / draws, abs=0.01)
+
+
+def test_mean_pass_by_hand():
+    # at the mean row's sigma only the far tail adds to the 2.5 % above 2 mV
+    assert budget.mean_pass(budget.mean_sigma(0.5), 0.5) == pytest.approx(0.975 - 0.00054, abs=1e-4)
+    assert budget.mean_pass(0.0, 1.9) == 1.0
+    assert budget.mean_pass(0.0, 2.1) == 0.0
+
+
+# ---------------------------------------------------------------- judged ----
+def search(name, offset, hysteresis, seed=None, corner="tt"):
+    figures = {"search_mv": offset, "rise_mv": offset + hysteresis / 2, "fall_mv": offset - hysteresis / 2,
+               "hysteresis_mv": hysteresis}
+    return budget.Search(name, corner, seed, figures, 1.0)
+
+
+SAMPLES = [search("sample", offset, 1.0, seed) for seed, offset in enumerate([-2.0, 0.0, 2.0, 4.0], start=1)]
+
+
+def test_sample_rows_by_hand():
+    judged = budget.judge_samples([search("nominal", 0.1, 1.0)] + SAMPLES, "tt", 4)
+
+    # deviations -3, -1, 1 and 3 over three degrees of freedom
+    assert judged.sigma == pytest.approx(math.sqrt(20 / 3))
+    assert (judged.systematic, judged.hysteresis) == (0.1, 1.0)
+    found = {row.name: row for row in judged.rows}
+    assert found["csl_yield"].allowed == pytest.approx(24.4 / budget.Z99)
+    assert found["csl_offset_mean"].allowed == pytest.approx(1.9 * math.sqrt(50) / budget.Z95)
+    assert judged.bound.name == "csl_offset_mean"
+    assert not budget.misses(judged)
+
+
+@pytest.mark.parametrize("results, count, message", [
+    ([search("nominal", 0.1, 1.0)] + SAMPLES[:3], 4, "3 of 4 samples"),
+    (SAMPLES, 4, "0 runs with mismatch off"),
+    ([search("nominal", 0.1, 1.0)] * 2 + SAMPLES, 4, "2 runs with mismatch off"),
+    ([search("nominal", 0.1, 1.0)] + SAMPLES[:1], None, "1 samples give no sigma"),
+    ([search("nominal", 0.1, 1.0)] + SAMPLES + [SAMPLES[0]], None, "seed appears twice"),
+    ([search("nominal", 0.1, 1.0, corner="ss")] + SAMPLES, 4, "0 runs with mismatch off"),
+])
+def test_sample_rows_need_every_run(results, count, message):
+    with pytest.raises(BudgetError, match=message):
+        budget.judge_samples(results, "tt", count)
+
+
+def test_budget_rows_at_the_targets():
+    found = budget.build("tt", KIT, SIZES, operating_point(), vthn=0.45)
+
+    judged = budget.judge_budget(found, search("nominal", 0.3, 1.5))
+
+    assert judged.sigma == found.total
+    assert (judged.systematic, judged.hysteresis) == (budget.SYSTEMATIC, budget.HYSTERESIS)
+    assert judged.probability == pytest.approx(budget.mean_pass(found.total, 0.3))
+
+
+@pytest.mark.parametrize("offset, hysteresis, missed", [
+    (0.499, 1.999, []), (-0.499, -1.999, []),
+    (0.501, 1.999, ["offset"]), (-0.501, 1.999, ["offset"]), (0.499, 2.001, ["hysteresis"]),
+])
+def test_budget_rows_hold_the_mismatch_off_run_to_the_targets(offset, hysteresis, missed):
+    # a sigma of 1 mV passes every row, so only a target can miss
+    judged = budget.judge("tt", "budget", 0, 1.0, budget.SYSTEMATIC, budget.HYSTERESIS,
+                          search("nominal", offset, hysteresis))
+
+    assert [miss.split(" with mismatch off")[0].split()[-1] for miss in budget.misses(judged)] == missed
+
+
+def test_rows_table_and_file(tmp_path):
+    judged = [budget.judge("tt", "budget", 0, 6.0, 0.5, 2.0, search("nominal", 0.0, 0.1)),
+              budget.judge_samples([search("nominal", 0.1, 1.0)] + SAMPLES, "tt", 4)]
+
+    text = budget.rows_table(judged[0])
+    assert "csl_offset_mean" in text and "binds, fails" in text
+    assert "any" in text
+
+    budget.write_rows(tmp_path / "rows.csv", judged)
+    with (tmp_path / "rows.csv").open() as stream:
+        lines = list(csv.DictReader(stream))
+    assert [(line["basis"], line["row"], line["binds"], line["passes"]) for line in lines] == [
+        ("budget", "csl_yield", "no", "yes"), ("budget", "csl_offset_mean", "yes", "no"),
+        ("budget", "csl_offset_nominal", "no", "yes"),
+        ("samples", "csl_yield", "no", "yes"), ("samples", "csl_offset_mean", "yes", "yes"),
+        ("samples", "csl_offset_nominal", "no", "yes")]
+    assert float(lines[1]["allowed_sigma_mv"]) == pytest.approx(5.4116, abs=1e-4)
+
+
+# ---------------------------------------------------------------- file ------
+def test_sample_file_read():
+    results = budget.read_searches(ROWS_CASES / "good.csv")
+
+    assert [result.name for result in results] == ["nominal", "MI1 delvto"] + ["sample"] * 4
+    assert [result.seed for result in results][2:] == [1, 2, 3, 4]
+    judged = budget.rows_from_file(ROWS_CASES / "good.csv")
+    assert len(judged) == 1 and judged[0].sigma == pytest.approx(math.sqrt(20 / 3))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("absent", "not found"),
+    ("empty", "header"),
+    ("columns_swapped", "header"),
+    ("garbled", "line 6 is garbled"),
+    ("not_finite", "not finite"),
+    ("short_row", "7 fields"),
+    ("hysteresis_wrong", "do not give"),
+    ("sample_without_seed", "seed ''"),
+    ("header_only", "no samples"),
+    ("no_samples", "no samples"),
+    ("no_nominal", "0 runs with mismatch off"),
+    ("nominal_twice", "2 runs with mismatch off"),
+    ("seed_twice", "seed appears twice"),
+])
+def test_bad_sample_file_raises(case, message):
+    with pytest.raises(BudgetError, match=message):
+        budget.rows_from_file(ROWS_CASES / f"{case}.csv")
+
+
+@pytest.mark.parametrize("case, code", [("good", 0), ("wide", 1), ("garbled", 1), ("absent", 1)])
+def test_sample_file_from_the_command_line(case, code, capsys):
+    assert budget.main(["--searches", str(ROWS_CASES / f"{case}.csv")]) == code
+
+    output = capsys.readouterr()
+    if case == "good":
+        assert "binds" in output.out and "fails" not in output.out
+    if case == "wide":
+        assert "csl_yield fails" in output.err and "csl_offset_mean fails" in output.err
+
+
+def test_missing_schematic_fails_before_any_run(tmp_path, capsys):
+    absent = tmp_path / "wired" / "dr_csl_saff.spice"
+
+    assert budget.main(["--schematic", str(absent), "--samples", "0", "--out", str(tmp_path / "out")]) == 1
+    assert f"{absent}: not found" in capsys.readouterr().err
