@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from deskew_ring import spice, wiring
+from deskew_ring import clock as clocking, spice, wiring
+from deskew_ring.clock import (CLOCKED, CONSTANTS, EDGES, FIGURES, PHASES, STIMULUS, WAVE, edge_levels,
+                                gate_charges, instrumented, level, read_wave, vector)
 
 ROOT = spice.ROOT
 CELL = "dr_csl_saff"
@@ -21,16 +23,10 @@ SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.spice"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 CONFIG = ROOT / "signoff" / "saff.toml"
 CORNER = spice.corner("tt")
-PORTS = ("clk", "d", "db", "q", "qb", "vdd", "vss")
 
-EDGES = (2, 3, 4, 5)          # rising edges of clock_ff, in periods
 FIRST = 1.5                   # power window, in periods
 LAST = 5.5
-WAVE = "wave.txt"
 TIMEOUT = 300                 # s for one ngspice run
-CONSTANTS = ("period_s", "edge_s")
-FIGURES = ("supply", "charge2", "charge3", "charge4", "charge5", "current", "clock_ff", "power_uw")
-STIMULUS = ("v(clk)", "i(vclk)", "i(vdd)")
 
 # Agreement with the bench figure, as a fraction of it. The first-order sum
 # holds drains and sources at their levels at the edge, so it leaves out the
@@ -41,70 +37,20 @@ BALANCE     = 0.01            # full charge balance of CLK over each window
 FIRST_ORDER = 0.20            # wiring plus gate swing, drains held
 POWER       = 0.01
 
-# Devices on CLK by the nets of their drain and source: fingers and finger width (um)
-CLOCKED = {
-    "MC1": (frozenset({"out", "vss"}), 2, 0.3),
-    "MC2": (frozenset({"outb", "vss"}), 2, 0.3),
-    "MC3": (frozenset({"out", "outb"}), 1, 1.2),
-    "MNC": (frozenset({"x", "vss"}), 1, 0.4),
+# Devices on CLK in the drawn cell: fingers and finger width (um)
+DRAWN = {
+    "MC1": (2, 0.3),
+    "MC2": (2, 0.3),
+    "MC3": (1, 1.2),
+    "MNC": (1, 0.4),
 }
 
-# Gate charge runs: drain and source move from the window start to the edge,
-# the gate swings, then drain and source move to the window end. The kit's
-# sg13_lv devices use the quasi-static PSP model outside rfmode, so 50 ps
-# ramps give the charge of a slow sweep.
-RAMPS = (0.0, 10e-12, 60e-12, 210e-12, 260e-12)
-GATE_RAMP = (110e-12, 160e-12)
-PHASES = (("before", 0.0, 100e-12), ("swing", 100e-12, 200e-12), ("after", 200e-12, 300e-12))
-STOP = 300e-12
-
-
-class CheckError(RuntimeError):
-    pass
+CheckError = clocking.ClockError
 
 
 # ---------------------------------------------------------------- numbers ---
 def agrees(measured, reference, tolerance):
     return abs(measured - reference) <= tolerance * abs(reference)
-
-
-def read_wave(path, columns):
-    """Time and one row per vector of a wrdata file."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise CheckError(f"{path}: not written") from None
-
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * columns:
-            raise CheckError(f"{path}: line {number} has {len(fields)} fields, not {2 * columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise CheckError(f"{path}: line {number} is not numbers: {line.strip()}") from None
-        if not all(np.isfinite(values)):
-            raise CheckError(f"{path}: line {number} is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise CheckError(f"{path}: fewer than two points")
-
-    data = np.array(rows)
-    times = data[:, 0]
-    if np.any(data[:, 0::2] != times[:, None]):
-        raise CheckError(f"{path}: the vectors are on different time points")
-    if np.any(np.diff(times) <= 0):
-        raise CheckError(f"{path}: time does not increase")
-    return times, data[:, 1::2].T
-
-
-def level(times, values, at):
-    if not times[0] <= at <= times[-1]:
-        raise CheckError(f"{at:.4g} s lies outside the wave ({times[0]:.4g} to {times[-1]:.4g} s)")
-    return float(np.interp(at, times, values))
 
 
 def window_mean(times, values, start, stop):
@@ -122,35 +68,7 @@ def window_mean(times, values, start, stop):
 
 # ---------------------------------------------------------------- netlist ---
 def clocked_devices(path):
-    """CLK fingers of an extracted netlist, as element fields, by schematic device."""
-    found = {name: [] for name in CLOCKED}
-    for number, fields in wiring.logical_lines(Path(path).read_text()):
-        kind = fields[0][0].lower()
-        if kind in ".c":
-            continue
-        terminals = [net.lower() for net in wiring.nodes(fields)]
-        if "clk" not in terminals:
-            continue
-        if kind != "x" or len(terminals) != 4 or terminals[1] != "clk" or terminals.count("clk") != 1:
-            raise CheckError(f"{path}: line {number}: CLK on other than a gate: {' '.join(fields)}")
-        pair = frozenset((terminals[0], terminals[2]))
-        name = next((name for name, (nets, _, _) in CLOCKED.items() if nets == pair), None)
-        if name is None:
-            raise CheckError(f"{path}: line {number}: CLK gate between {' and '.join(sorted(pair))}")
-        found[name].append(fields)
-
-    for name, (_, fingers, width) in CLOCKED.items():
-        widths = [wiring.value(field[2:]) for fields in found[name] for field in fields
-                  if field.lower().startswith("w=")]
-        if len(found[name]) != fingers or len(widths) != fingers:
-            raise CheckError(f"{path}: {name} has {len(found[name])} fingers, not {fingers}")
-        if any(abs(each - width * 1e-6) > 1e-12 for each in widths):
-            raise CheckError(f"{path}: {name} fingers are {widths}, not {width} um")
-    return found
-
-
-def vector(net):
-    return f"v({net})" if net in PORTS else f"v(xdut.{net})"
+    return clocking.clocked_devices(path, DRAWN)
 
 
 # ---------------------------------------------------------------- extract ---
@@ -170,24 +88,6 @@ def extract(config=CONFIG):
 
 
 # ---------------------------------------------------------------- bench -----
-def once(pattern, replacement, text, name):
-    changed, count = re.subn(pattern, replacement, text, flags=re.M)
-    if count != 1:
-        raise CheckError(f"{name}: {pattern!r} found {count} times, not once")
-    return changed
-
-
-def instrumented(vectors, bench=BENCH):
-    """The bench with ratings.sp by its path, more nets saved, its figures printed and waves written."""
-    title, _, body = bench.read_text().partition("\n")
-    body = once(r"^\.include\s+ratings\.sp\s*$", f".include {RATINGS}", body, bench.name)
-    body = once(r"^(tran\s.*)$", rf"save {' '.join(vectors)}\n\1", body, bench.name)
-    # a print that mixes the const and tran plots prefixes every name with its plot
-    printed = f"print {' '.join(FIGURES)}\nprint {' '.join(CONSTANTS)}"
-    body = once(r"^\.endc\s*$", f"{printed}\nwrdata {WAVE} {' '.join(vectors)}\n.endc", body, bench.name)
-    return f"{title}\n{body}"
-
-
 # On the extracted cell at tt, Q misses decisions 2, 4, 6 and 9 (fall2 and
 # others find nothing), so the bench's own print fails there. Only failed measures and expressions
 # that none of FIGURES rests on are let through.
@@ -259,59 +159,6 @@ def stand_in(folder, body):
     return path
 
 
-# ---------------------------------------------------------------- gates -----
-def pwl(points):
-    return "pwl(" + "  ".join(f"{moment:.4g} {volts:.6g}" for moment, volts in points) + ")"
-
-
-def gate_deck(name, fingers, levels, vdd):
-    """One device's fingers alone, a copy for each edge, and the gate charge of each phase."""
-    lines = [f"* csl_second: {name} gate charge at rising edges {EDGES[0]} to {EDGES[-1]}"]
-    names = []
-    for edge in EDGES:
-        states = levels[edge]
-        for fields in fingers:
-            copy = f"{fields[0]}_{edge}".lower()
-            gate = f"g_{copy}"
-            terminals = []
-            for position, net in enumerate(fields[1:5]):
-                net = net.lower()
-                if position == 1:
-                    terminals.append(gate)
-                    continue
-                node = f"{net}_{copy}"
-                if node not in terminals:
-                    volts = (states["start"][net], states["start"][net], states["edge"][net],
-                             states["edge"][net], states["end"][net])
-                    lines.append(f"V{node}  {node}  0  {pwl(zip(RAMPS, volts))}")
-                terminals.append(node)
-            lines.append(f"V{gate}  {gate}  0  {pwl([(0, 0), (GATE_RAMP[0], 0), (GATE_RAMP[1], vdd)])}")
-            lines.append(f"X{copy}  {'  '.join(terminals)}  {'  '.join(fields[5:])}")
-            for phase, start, stop in PHASES:
-                names.append((f"{phase}_{copy}", f"meas tran {phase}_{copy} integ i(v{gate}) "
-                                                 f"from={start:.4g} to={stop:.4g}"))
-    lines += [".control", f"tran 0.2p {STOP:.4g}"] + [line for _, line in names]
-    lines += ["print " + " ".join(name for name, _ in names), ".endc", ".end"]
-    return "\n".join(lines) + "\n", [name for name, _ in names]
-
-
-def gate_charges(folder, devices, levels, vdd):
-    """Gate charge in C by device, edge and phase, one ngspice run per device."""
-    charges = {}
-    for name, fingers in devices.items():
-        run = Path(folder) / name.lower()
-        run.mkdir(parents=True, exist_ok=True)
-        text, names = gate_deck(name, fingers, levels, vdd)
-        (run / "gate.sp").write_text(text)
-        found = spice.run(run / "gate.sp", CORNER, run / "run", expected=names)
-        for edge in EDGES:
-            for phase, _, _ in PHASES:
-                # ngspice counts current into the source's positive node
-                charges[name, edge, phase] = -sum(found[f"{phase}_{fields[0]}_{edge}".lower()]
-                                                  for fields in fingers)
-    return charges
-
-
 # ---------------------------------------------------------------- fixtures --
 @pytest.fixture(scope="module")
 def schematic_bench(tmp_path_factory):
@@ -362,19 +209,12 @@ def extracted(tmp_path_factory, schematic_bench):
 def clock_charges(extracted):
     """Bench charge, wiring and gate charges of every edge of clock_ff, in C."""
     found, times, waves = extracted.result()
-    period, edge_time, supply = found["period_s"], found["edge_s"], found["supply"]
-
-    levels = {}
-    for edge in EDGES:
-        moments = {"start": (edge - 0.25) * period, "edge": edge * period - edge_time / 2,
-                   "end": (edge + 0.25) * period}
-        levels[edge] = {state: {"clk": level(times, waves["v(clk)"], at)} |
-                        {net: level(times, waves[vector(net)], at) for net in extracted.nets}
-                        for state, at in moments.items()}
+    supply = found["supply"]
+    levels = edge_levels(found, times, waves, extracted.nets)
 
     # one ngspice at a time from here, beside none of the benches
     extracted.beside.wait()
-    charges = gate_charges(extracted.folder / "gates", extracted.devices, levels, supply)
+    charges = gate_charges(extracted.folder / "gates", extracted.devices, levels, supply, CORNER)
 
     # wiring charge seen from CLK as every other net moves
     moved = {}
