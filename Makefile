@@ -8,7 +8,7 @@ CELLS  := dr_csl_saff
 # Sizing conditions that signoff/pending keeps open
 STUDY_OPEN := latch_paper,tail
 
-.PHONY: all deps cells picture study wired test pytest signoff mended benchmark clean
+.PHONY: all deps cells picture study wired test pytest signoff benchmark clean
 
 all: cells
 
@@ -41,19 +41,13 @@ wired: deps
 	$(PYTHON) -m deskew_ring.parasitics schematic --out $(BUILD)/wired/dr_csl_saff.spice
 
 # ---------------------------------------------------------------- check -----
-test: pytest signoff mended
+test: pytest signoff
 
 pytest: cells
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells
 	signoff run signoff/saff.toml
-
-# Specification benches on Magic's netlist with the junctions of MK1 and MK2
-# at their drawn size (signoff/pending, tool rows)
-mended: cells
-	signoff extract signoff/saff.toml $(CELLS)
-	$(PYTHON) -m deskew_ring.mended
 
 benchmark: deps
 	$(PYTHON) tests/bench_build.py

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import mended, sizing, spice, wiring
+from . import sizing, spice, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "dr_csl_saff"
@@ -406,7 +406,7 @@ def run_total(runner, where, netlist, out):
     folder.mkdir(parents=True)
     shutil.copy(RATINGS, folder / RATINGS.name)
     found = runner.timed((where.name, "csl_dynamic"), spice.run, BENCH, where, folder, cells=(netlist,),
-                         expected=("clock_ff",), allowed=mended.may_fail("csl_dynamic"))
+                         expected=("clock_ff",), allowed=spice.may_fail("csl_dynamic"))
     return found["clock_ff"]
 
 
@@ -421,7 +421,7 @@ def run_gates(runner, where, netlist, devices, out):
     vectors = STIMULUS + tuple(vector(net) for net in nets)
     (folder / "bench.sp").write_text(instrumented(vectors))
     found = runner.timed((where.name, "levels"), spice.run, folder / "bench.sp", where, folder, cells=(netlist,),
-                         expected=FIGURES + CONSTANTS, allowed=mended.may_fail("csl_dynamic"))
+                         expected=FIGURES + CONSTANTS, allowed=spice.may_fail("csl_dynamic"))
     times, waves = read_wave(folder / WAVE, len(vectors))
     levels = edge_levels(found, times, dict(zip(vectors, waves)), nets)
     charges = runner.timed((where.name, "gates"), gate_charges, Path(out) / where.name / "gates", devices,
@@ -457,7 +457,7 @@ def study(netlist, corners=RATED, out=OUT, target=None, most=MOST, jobs=JOBS):
     def guarded(result, label, action, *args):
         try:
             return action(*args)
-        except (ClockError, spice.SpiceError, sizing.SizingError, mended.MendError) as error:
+        except (ClockError, spice.SpiceError, sizing.SizingError) as error:
             result.errors.append(f"{label}: {error}")
             return None
 
@@ -626,7 +626,7 @@ def main(argv=None):
         wiring_ff = sum(clock_wiring(netlist).values()) / FEMTO
         sizing.needed(sizing.read_schematic(netlist), [SINK])
         results, seconds = study(netlist, corners, out, args.level, args.most)
-    except (ClockError, spice.SpiceError, sizing.SizingError, mended.MendError) as error:
+    except (ClockError, spice.SpiceError, sizing.SizingError) as error:
         print(f"clock: {error}", file=sys.stderr)
         return 1
 

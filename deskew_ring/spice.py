@@ -6,11 +6,13 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
+CONFIG = ROOT / "signoff" / "saff.toml"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+at\s*=.*)?\s*$")
 ERROR = re.compile(r"error|failed|could not|singular|timestep too small", re.I)
@@ -149,3 +151,16 @@ def run(bench, where, folder, cells=(), seed=None, params=None, expected=(), all
     if bad:
         raise SpiceError(f"{folder}: {bad[0].strip()}")
     return figures(output, expected)
+
+
+# ---------------------------------------------------------------- sign-off --
+def may_fail(bench, config=CONFIG):
+    """Measures that the bench's sign-off entry lets fail."""
+    try:
+        entries = tomllib.loads(Path(config).read_text()).get("bench", [])
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{config}: {error}") from None
+    found = [entry for entry in entries if entry.get("name") == bench]
+    if len(found) != 1:
+        raise SpiceError(f"{config}: {len(found)} benches named {bench}")
+    return tuple(found[0].get("may_fail", ()))

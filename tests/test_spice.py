@@ -109,3 +109,26 @@ def test_run_other_failure_still_fails(tmp_path):
 def test_figure_not_finite_fails(value):
     with pytest.raises(spice.SpiceError, match="not finite"):
         spice.figures(f"search_mv = {value}\n")
+
+
+# ---------------------------------------------------------------- sign-off --
+def test_may_fail_read_from_config():
+    assert "rise3" in spice.may_fail("csl_dynamic")
+    assert spice.may_fail("csl_resolve") == ()
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[bench]]\nname = "csl_dynamic"\n[[bench]]\nname = "csl_dynamic"\n', "2 benches"),
+    ('[[bench]]\nname = "csl_resolve"\n', "0 benches"),
+    ('[[bench]\nname = "csl_dynamic"\n', "saff.toml"),
+])
+def test_bad_config_fails(tmp_path, text, message):
+    config = tmp_path / "saff.toml"
+    config.write_text(text)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.may_fail("csl_dynamic", config)
+
+
+def test_missing_config_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="none.toml"):
+        spice.may_fail("csl_dynamic", tmp_path / "none.toml")

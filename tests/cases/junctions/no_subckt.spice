@@ -1,0 +1,2 @@
+* dr_csl_saff, extracted by Magic (cut down for the junction tests, subcircuit lines left out)
+X11 qn outb qn VSS sg13_lv_nmos ad=0.204p pd=1.88u as=12.0519p ps=0.12018m w=0.6u l=0.13u pre_layout=0

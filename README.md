@@ -51,7 +51,7 @@ The specification rows of signoff/saff.limits.toml are measured by ngspice decks
 | csl_hold | held_low, held_high | Q held through 20 ns of low clock while the input reverses |
 | wiring | wiring figures by net | `python3 -m deskew_ring.wiring` on the extracted netlist |
 
-Magic's netlist gives MK1 and MK2, whose drain and source are both on one latch node, a source junction of the whole node's area (about 12 um2 where about 0.4 um2 is drawn). `make mended` extracts the cell, sets those junctions to the drawn drain junction and runs csl_resolve, csl_dynamic and csl_offset on that netlist at tt and ss (`python3 -m deskew_ring.mended`). It prints the figures and judges nothing, and `make test` runs it after signoff. The figures, the referrals of offset and the comparison with the kit's flip-flop sg13g2_dfrbp_1 (`python3 -m deskew_ring.kitref`) are written up in the performance datasheet of dr_csl_saff (doc/performance.rst).
+MK1 and MK2 have their source on a private middle node (K1 and K2), so no MOS off the rails has its drain and source on one net and Magic's junctions come out as drawn. `python3 -m deskew_ring.junctions` lists every MOS of the extracted netlist off the rails whose drain and source are one net, and prints the source junction of each finger of MK1 and MK2 beside its drain junction. The figures of the benches, the referrals of offset and the comparison with the kit's flip-flop sg13g2_dfrbp_1 (`python3 -m deskew_ring.kitref`) are written up in the performance datasheet of dr_csl_saff (doc/performance.rst).
 
 ## 6 Planted faults
 
