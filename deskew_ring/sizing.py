@@ -31,6 +31,8 @@ TOP = 0.30               # V, top of the common-mode range
 LOSER_BELOW = 0.100      # V under Vthn
 MODEL_CORNER = "tt"      # MP and MT margins against the model's Vdsat, where they are large
 MODEL_TOLERANCE = 0.030  # V
+RELEASE_RISE = 0.100     # V, rise of the held-low latch node that counts as its release
+CARRIED = 0.100          # V, OUT - OUTB toward the decision that counts as carried
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Devices behind each threshold. OUT and OUTB drive the gates of MN1, MN2, MS
@@ -43,10 +45,13 @@ TAIL = "XMT"
 SWITCHES = ("XMC1", "XMC2", "XMC3")
 LATCH = ("XMPS1", "XMPS2", "XMS", "XMR", "XMN3", "XMN4", "XMNC", "XMQP", "XMQN", "XMQBP", "XMQBN")
 REPLICA = "dr_csl_latch"
+INVERTERS = ("XMQP", "XMQN", "XMQBP", "XMQBN")
+OUTPUTS = "dr_csl_outputs"
 
 WAVE = ("time", "clk", "d", "db", "out", "outb", "vb", "tail", "qn", "qbn", "q", "qb",
         "supply", "mp1_id", "mp2_id", "mt_id", "mp1_vdss", "mp2_vdss", "mt_vdss")
 SWEEP = ("v-sweep", "qn", "qbn", "x", "mn3_id", "mn4_id", "mnc_id")
+INVERTER_SWEEP = ("v-sweep", "q", "qb")
 
 # Input cases of the predischarge bench: name, vcm, D - DB, CLK high
 CASES = {
@@ -161,6 +166,14 @@ def replica(devices):
     return "\n".join(lines) + "\n"
 
 
+def outputs(devices):
+    """The output inverters' device lines as a subckt with QN, QBN, Q, QB ports."""
+    lines = [f".subckt {OUTPUTS} QN QBN Q QB VDD VSS"]
+    lines += [device.text for device in needed(devices, INVERTERS)]
+    lines.append(f".ends {OUTPUTS}")
+    return "\n".join(lines) + "\n"
+
+
 def geometries(devices):
     names = SENSE + HOLD + tuple(SOURCE.values()) + (TAIL,)
     return sorted({(device.model, device.finger, device.length) for device in needed(devices, names)})
@@ -250,6 +263,17 @@ def highest(time, values, start, stop):
     """Greatest value over a window and its time."""
     value, moment = lowest(time, -np.asarray(values, dtype=float), start, stop)
     return -value, moment
+
+
+def first_reach(time, values, level, start, stop):
+    """First time in [start, stop] at which values reach level from below, or None."""
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    series = span(time, values, start, stop)
+    if series[0] >= level:
+        return start
+    found = crossings(moments, series, level, rising=True)
+    return float(found[0]) if len(found) else None
 
 
 @dataclass
@@ -401,6 +425,37 @@ def glitch(wave, decision, edge):
     return worst
 
 
+# MNC turns off at the falling edge, so the latch node held low starts to rise
+# through its load at once, while OUT and OUTB first rise together. Both are
+# searched until CLK starts to rise, where MNC holds the latch again.
+def release(wave, decision, vdd):
+    """Release of the held-low latch node against the decision carried by OUT and OUTB, times after the edge."""
+    time = wave["time"]
+    levels = {name: at(time, wave[name], decision.fall) for name in ("qn", "qbn")}
+    node = min(levels, key=levels.get)
+    if not min(levels.values()) < vdd / 2 < max(levels.values()):
+        raise SizingError(f"decision {decision.index}: QN {levels['qn']:.3f} V and QBN {levels['qbn']:.3f} V "
+                          "at the falling edge hold no state")
+
+    released = first_reach(time, wave[node], levels[node] + RELEASE_RISE, decision.fall, decision.end)
+    toward = wave["out"] - wave["outb"] if decision.bit else wave["outb"] - wave["out"]
+    carried = first_reach(time, toward, CARRIED, decision.fall, decision.end)
+
+    found = {"release_node": node, "release_held": levels[node], "release_time": None, "carried_time": None,
+             "release_margin": None, "release_top": None}
+    if released is not None:
+        found["release_time"] = released - decision.fall
+    if carried is not None:
+        found["carried_time"] = carried - decision.fall
+        if carried > decision.fall:
+            found["release_top"] = highest(time, wave[node], decision.fall, carried)[0]
+        else:
+            found["release_top"] = levels[node]
+    if released is not None and carried is not None:
+        found["release_margin"] = carried - released
+    return found
+
+
 def judge_wave(wave, vdd, edge, vthp_out, vthp_outb, vthp_tail):
     """Per-decision figures of one run; the first decision only counts as right or wrong."""
     found = decisions(wave, vdd, edge)
@@ -432,6 +487,7 @@ def judge_wave(wave, vdd, edge, vthp_out, vthp_outb, vthp_tail):
                 "loser": loser, "winner": winner, "winner_over_tail_end": winner - tail_level,
                 "glitch": glitch(wave, decision, edge) if decision.kind == "repeat" else None,
             })
+            row.update(release(wave, decision, vdd))
         # A flip whose Q has not crossed by the read raises, so the whole run
         # is left out with its error rather than counted as one wrong decision.
         if decision.kind == "flip":
@@ -479,6 +535,14 @@ def judge_sweeps(high, low, vdd):
         "trip_high_flip": falling_level(high["v-sweep"], high["qn"], half),
         "trip_low": falling_level(low["v-sweep"], low["qn"], half),
     }
+
+
+def switching_level(sweep, output, vdd):
+    """Input level at which an inverter's output first falls through vdd/2."""
+    if not output[0] > vdd / 2 > output[-1]:
+        raise SizingError(f"the inverter output runs from {output[0]:.3f} V to {output[-1]:.3f} V, "
+                          f"not through {vdd / 2:.4g} V downward")
+    return float(crossings(sweep, output, vdd / 2, rising=False)[0])
 
 
 # ---------------------------------------------------------------- runs ------
@@ -584,6 +648,61 @@ def run_latch(runner, corner, replica_path, cell, vb, vpre):
     return found
 
 
+# The study writes this bench beside the outputs subckt, which it cuts from
+# the schematic under study as it cuts the latch replica. One source drives
+# both inverters.
+INVERTER_BENCH = f"""* inverter: dr_csl_saff output inverters swept on their inputs
+* ============================================================================
+* inverter.sp   output inverter switching levels, written by deskew_ring.sizing
+* ============================================================================
+
+Vdd   VDD  0  {{vdd}}
+Vss   VSS  0  0
+Vin   IN   0  0
+Xout  IN IN Q QB VDD VSS  {OUTPUTS}
+
+.csparam rail = {{vdd}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc Vin 0 $&rail 1m
+let half = rail / 2
+let q    = v(q)
+let qb   = v(qb)
+wrdata inverter.dat q qb
+meas dc q_switch  when q=$&half fall=1
+meas dc qb_switch when qb=$&half fall=1
+let points    = length(q)
+let sweep_end = v(in)[points - 1]
+let supply    = v(vdd)[0]
+print points
+print supply
+print sweep_end
+.endc
+
+.end
+"""
+
+
+def run_inverter(runner, corner, bench, cell):
+    path = runner.out / corner / "inverter"
+    (path / "inverter.dat").unlink(missing_ok=True)
+    figures = runner.timed((corner, "inverter", ""), spice.run, bench, spice.corner(corner), path, cells=[cell],
+                           expected=["q_switch", "qb_switch", "points", "supply", "sweep_end"])
+    sweep = read_table(path / "inverter.dat", INVERTER_SWEEP)
+    vdd = spice.corner(corner).vdd
+    if len(sweep["v-sweep"]) != figures["points"]:
+        raise SizingError(f"{path}: {len(sweep['v-sweep'])} rows written, {figures['points']:g} simulated")
+    for name, got in (("supply", figures["supply"]), ("sweep end", figures["sweep_end"]),
+                      ("written sweep end", sweep["v-sweep"][-1])):
+        if not math.isclose(got, vdd, abs_tol=1e-5):
+            raise SizingError(f"{path}: {name} is {got:g}, not {vdd:g}")
+    return {"switch_qn": switching_level(sweep["v-sweep"], sweep["q"], vdd),
+            "switch_qbn": switching_level(sweep["v-sweep"], sweep["qb"], vdd),
+            "switch_qn_meas": figures["q_switch"], "switch_qbn_meas": figures["qb_switch"]}
+
+
 def run_switches(runner, corner, devices, vout, voutb):
     params = switch_params(devices)
     params.update({"vout": f"{vout:.6g}", "voutb": f"{voutb:.6g}", "vpre": f"{(vout + voutb) / 2:.6g}"})
@@ -603,6 +722,7 @@ class Result:
     decisions: dict = field(default_factory=dict)   # vcm: (figures, rows, delay, wave)
     latch: dict | None = None
     switches: dict | None = None
+    inverter: dict | None = None
     errors: list = field(default_factory=list)
 
 
@@ -630,6 +750,10 @@ def study(corners=RATED + ("ss_cold",), out=OUT, fclk=FCLK, jobs=JOBS, schematic
     devices = read_schematic(cell)
     replica_path = out / f"{REPLICA}.spice"
     replica_path.write_text(replica(devices))
+    outputs_path = out / f"{OUTPUTS}.spice"
+    outputs_path.write_text(outputs(devices))
+    inverter_path = out / "inverter.sp"
+    inverter_path.write_text(INVERTER_BENCH)
     needed(devices, SENSE + HOLD + tuple(SOURCE.values()) + (TAIL,) + SWITCHES)
 
     runner = Runner(out, jobs)
@@ -651,15 +775,15 @@ def study(corners=RATED + ("ss_cold",), out=OUT, fclk=FCLK, jobs=JOBS, schematic
                                                       runner, name, devices, given)))
             first.append((result, "predischarge", pool.submit(guarded, result, "predischarge", run_predischarge,
                                                                runner, name, cell)))
+            first.append((result, "inverter", pool.submit(guarded, result, "inverter", run_inverter, runner, name,
+                                                           inverter_path, outputs_path)))
             for level in LEVELS:
                 first.append((result, level, pool.submit(guarded, result, f"decisions at {level:.2f} V",
                                                           run_decisions, runner, name, cell, level, fclk)))
         for result, what, future in first:
             value = future.result()
-            if what == "vth":
-                result.vth = value
-            elif what == "predischarge":
-                result.predischarge = value
+            if what in ("vth", "predischarge", "inverter"):
+                setattr(result, what, value)
             elif value is not None:
                 result.runs[what] = value
 
@@ -783,6 +907,39 @@ def tail_range(runs):
     return margins, held
 
 
+# A released node that rises on a flip moves the right way, and only on a
+# repeat would its crossing of the inverter's level glitch Q or QB, so the
+# repeats are given apart from every window.
+def release_summary(runs, switching):
+    """Greatest release margin over the judged windows, and the least headroom of a released node to its inverter."""
+    windows = [(level, row) for level, (_, rows, _, _) in sorted(runs.items()) for row in judged_rows(rows)]
+    figures = {
+        "release_judged": len(windows),
+        "release_windows": sum(row.get("release_time") is not None for _, row in windows),
+        "release_not_carried": sum(row.get("carried_time") is None for _, row in windows),
+    }
+    found = [(row["release_margin"], level, row) for level, row in windows if row.get("release_margin") is not None]
+    if found:
+        margin, level, row = max(found, key=lambda item: item[0])
+        figures.update({"release_margin": margin, "release_vcm": level, "release_decision": row["decision"],
+                        "release_kind": row["kind"], "release_time": row["release_time"],
+                        "carried_time": row["carried_time"]})
+    if switching is None:
+        return figures
+
+    for suffix, kinds in (("", ("flip", "repeat")), ("_repeat", ("repeat",))):
+        found = [(switching[f"switch_{row['release_node']}"] - row["release_top"], level, row) for level, row in windows
+                 if row["kind"] in kinds and row.get("release_top") is not None]
+        if not found:
+            continue
+        margin, level, row = min(found, key=lambda item: item[0])
+        figures.update({f"release_top{suffix}": row["release_top"],
+                        f"release_switch{suffix}": switching[f"switch_{row['release_node']}"],
+                        f"release_top{suffix}_margin": margin, f"release_top{suffix}_vcm": level,
+                        f"release_top{suffix}_decision": row["decision"], f"release_top{suffix}_kind": row["kind"]})
+    return figures
+
+
 def corner_figures(result, devices):
     """Every judged and printed figure of one corner; None where a run failed."""
     figures = {}
@@ -865,6 +1022,10 @@ def corner_figures(result, devices):
                 figures["tail_range_top"] = LEVELS[held - 1]
     if runs:
         figures.update(clock_to_q(runs))
+    if result.inverter is not None:
+        figures.update({key: result.inverter[key] for key in ("switch_qn", "switch_qbn")})
+    if runs:
+        figures.update(release_summary(runs, result.inverter))
     if result.latch is not None:
         figures.update(result.latch)
         if "peak" in figures:
@@ -959,6 +1120,12 @@ def agreement(result, figures):
         cell = (point["out_c20_p25"] - point["outb_c20_p25"]) / point["mc3_c20_p25"]
         checks.append(Agreement(corner, "R(MC3) alone against (OUT - OUTB)/Id in the cell, c20_p25",
                                 switches["r_mc3"], cell, 0.05 * cell, "ohm"))
+
+    if result.inverter is not None:
+        for node, label in (("qn", "Q"), ("qbn", "QB")):
+            checks.append(Agreement(corner, f"{label} inverter switching level, judge against meas",
+                                    result.inverter[f"switch_{node}"], result.inverter[f"switch_{node}_meas"],
+                                    0.001, "V"))
 
     if latch is not None:
         for key, label in (("trip_high", "CLK high"), ("trip_low", "CLK low")):
@@ -1190,7 +1357,39 @@ def tables(every, opened=()):
           [[name, column(f, "clk_q_rise", 1e12, 1), text(f, "clk_q_rise_flips"), column(f, "clk_q_fall", 1e12, 1),
             text(f, "clk_q_fall_flips"), column(f, "clk_q", 1e12, 1), column(f, "clk_q_skew", 1e12, 1)]
            for name, f in every.items()])
+    block(f"Release, not judged: the held-low latch node {RELEASE_RISE * 1e3:.0f} mV above its level at the falling "
+          f"edge, and OUT - OUTB {CARRIED * 1e3:.0f} mV toward the decision, searched until CLK rises (ps after the "
+          "edge); margin = carried - release, greatest over the windows; the released node's highest level before "
+          "the decision is carried against its output inverter's switching level (V), least headroom over every "
+          "window and over the repeats; at = vcm, decision",
+          ["corner", "windows", "released", "not carried", "release", "carried", "margin", "at", "highest",
+           "switching", "headroom", "at", "repeat highest", "headroom", "at"],
+          [[name, text(f, "release_judged"), text(f, "release_windows"), text(f, "release_not_carried")]
+           + release_columns(f)
+           + [column(f, "release_top"), column(f, "release_switch"), column(f, "release_top_margin"),
+              where(f, "release_top"), column(f, "release_top_repeat"), column(f, "release_top_repeat_margin"),
+              where(f, "release_top_repeat")]
+           for name, f in every.items()])
     return "\n\n".join(blocks)
+
+
+def where(figures, key):
+    """Window of a worst figure as vcm, decision and kind."""
+    if figures.get(f"{key}_vcm") is None:
+        return "missing"
+    return f"{figures[f'{key}_vcm']:.2f} {figures[f'{key}_decision']} {figures[f'{key}_kind']}"
+
+
+def release_columns(figures):
+    """Release, carried, margin and window of the greatest margin, or why a corner has none."""
+    if figures.get("release_margin") is not None:
+        return [column(figures, "release_time", 1e12, 1), column(figures, "carried_time", 1e12, 1),
+                column(figures, "release_margin", 1e12, 1), where(figures, "release")]
+    if figures.get("release_windows") == 0:
+        return ["no release", "", "", ""]
+    if figures.get("release_windows") is not None:
+        return ["not carried", "", "", ""]
+    return ["missing", "", "", ""]
 
 
 def agreement_table(checks):
@@ -1254,7 +1453,8 @@ REQUIRED = ("predischarge_margin", "predischarge_settling", "saturation_margin",
             "tail_range_levels",
             "loser_margin", "winner_margin", "winner_over_tail_end", "glitch", "supply_high", "supply_low",
             "vb", "current_mb1", "current_mp1", "current_mp2", "current_mt", "current_mps1", "current_mps2",
-            "r_mc1", "r_mc2", "r_mc3", "clk_q_rise", "clk_q_fall", "clk_q", "clk_q_skew", "decisions")
+            "r_mc1", "r_mc2", "r_mc3", "clk_q_rise", "clk_q_fall", "clk_q", "clk_q_skew", "decisions",
+            "switch_qn", "switch_qbn", "release_judged", "release_top", "release_top_repeat")
 
 
 def assess(results, devices):

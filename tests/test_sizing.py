@@ -1,6 +1,7 @@
 # ============================================================================
-# test_sizing.py   sizing judge on drawn waveforms and one kit run
+# test_sizing.py   sizing judge on drawn waveforms and two kit runs
 # ============================================================================
+import dataclasses
 import math
 import shutil
 
@@ -116,6 +117,15 @@ def test_table_reads_named_columns():
 def test_bad_table_fails(case, message):
     with pytest.raises(SizingError, match=message):
         sizing.read_table(CASES / f"{case}.dat", ("time", "clk", "out"))
+
+
+@pytest.mark.parametrize("case, columns, message", [
+    ("no_qbn", sizing.WAVE, "no column qbn"),
+    ("no_qb", sizing.INVERTER_SWEEP, "no column qb"),
+])
+def test_wave_without_a_release_column_fails(case, columns, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.read_table(CASES / f"{case}.dat", columns)
 
 
 # ---------------------------------------------------------------- schematic -
@@ -465,6 +475,268 @@ def test_window_outside_the_run_fails():
         sizing.common_mode_peak(flat(time, out=0.2, outb=0.2), decision(fall=800e-12))
 
 
+# ---------------------------------------------------------------- release ---
+# The held-low latch node rises from 0.20 V at the falling edge (250 ps) by
+# rise over the next 60 ps, so it is 100 mV up 20 ps after the edge for a rise
+# of 0.30 V. OUT and OUTB rise together to 0.60 V by 40 ps after the edge,
+# then part by split over 40 ps, so they are 100 mV apart 50 ps after the
+# edge for a split of 0.40 V. CLK starts to rise 240 ps after the edge.
+def opening(rise=0.30, split=0.40, bit=1, low="qn", start=0.0):
+    time = np.arange(0.0, 600e-12 + STEP / 2, STEP)
+    fall = 250e-12
+    released = trace([(0.0, 0.20), (fall + start, 0.20), (fall + start + 60e-12, 0.20 + rise),
+                      (600e-12, 0.20 + rise)], time)
+    common = trace([(0.0, 0.20), (fall, 0.20), (fall + 40e-12, 0.60), (600e-12, 0.60)], time)
+    apart = trace([(0.0, 0.0), (fall + 40e-12, 0.0), (fall + 80e-12, split), (600e-12, split)], time)
+    sign = 1 if bit else -1
+    wave = {"time": time, "out": common + sign * apart / 2, "outb": common - sign * apart / 2}
+    held = np.full_like(time, VDD)
+    wave["qn"], wave["qbn"] = (released, held) if low == "qn" else (held, released)
+    return wave
+
+
+def decided(bit):
+    return dataclasses.replace(decision(), bit=bit)
+
+
+@pytest.mark.parametrize("low", ["qn", "qbn"])
+@pytest.mark.parametrize("bit", [1, 0])
+def test_release_before_the_decision_is_carried(bit, low):
+    found = sizing.release(opening(bit=bit, low=low), decided(bit), VDD)
+
+    assert found["release_node"] == low
+    assert found["release_held"] == pytest.approx(0.20)
+    assert found["release_time"] == pytest.approx(20e-12, abs=1e-15)
+    assert found["carried_time"] == pytest.approx(50e-12, abs=1e-15)
+    assert found["release_margin"] == pytest.approx(30e-12, abs=1e-15)
+    assert found["release_top"] == pytest.approx(0.20 + 0.30 * 50 / 60, abs=1e-9)
+
+
+def test_held_node_that_never_rises_is_no_release():
+    found = sizing.release(opening(rise=0.0), decided(1), VDD)
+
+    assert found["release_time"] is None
+    assert found["release_margin"] is None
+    assert found["carried_time"] == pytest.approx(50e-12, abs=1e-15)
+    assert found["release_top"] == pytest.approx(0.20)
+
+
+def test_release_after_the_decision_is_carried_is_negative():
+    found = sizing.release(opening(start=60e-12), decided(1), VDD)
+
+    assert found["release_time"] == pytest.approx(80e-12, abs=1e-15)
+    assert found["release_margin"] == pytest.approx(-30e-12, abs=1e-15)
+    assert found["release_top"] == pytest.approx(0.20)
+
+
+@pytest.mark.parametrize("rise, start, moment", [
+    (0.099, 0.0, None),
+    (0.101, 0.0, 60e-12 * 0.100 / 0.101),
+    (0.30, 221e-12, None),
+    (0.30, 219e-12, 239e-12),
+])
+def test_release_limits(rise, start, moment):
+    found = sizing.release(opening(rise=rise, start=start), decided(1), VDD)
+
+    if moment is None:
+        assert found["release_time"] is None
+    else:
+        assert found["release_time"] == pytest.approx(moment, abs=1e-15)
+
+
+@pytest.mark.parametrize("split, carried", [(0.099, False), (0.101, True)])
+def test_carried_limit(split, carried):
+    found = sizing.release(opening(split=split), decided(1), VDD)
+
+    assert found["release_time"] == pytest.approx(20e-12, abs=1e-15)
+    if carried:
+        assert found["carried_time"] == pytest.approx(40e-12 + 40e-12 * 0.100 / 0.101, abs=1e-15)
+    else:
+        assert found["carried_time"] is None
+        assert found["release_margin"] is None and found["release_top"] is None
+
+
+@pytest.mark.parametrize("bit", [1, 0])
+def test_outputs_apart_against_the_decision_are_not_carried(bit):
+    found = sizing.release(opening(bit=1 - bit), decided(bit), VDD)
+
+    assert found["carried_time"] is None
+    assert found["release_margin"] is None
+
+
+def test_latch_without_a_state_fails():
+    wave = opening()
+    wave["qbn"] = wave["qn"].copy()
+
+    with pytest.raises(SizingError, match="decision 1: QN 0.200 V and QBN 0.200 V at the falling edge hold no state"):
+        sizing.release(wave, decided(1), VDD)
+
+
+# The drawn cell parts OUT and OUTB by 0.8 V over 110 ps from 40 ps after the
+# edge, so they carry the decision after 53.75 ps. A flip's held-low node
+# jumps to VDD over 20 ps from 110 ps, 100 mV up at 111.67 ps. A repeat's
+# held-low node never rises.
+def test_judged_rows_carry_the_release():
+    rows, _ = sizing.judge_wave(drawn(), VDD, EDGE, 0.4, 0.4, 0.4)
+
+    assert "release_time" not in rows[0]
+    for item in rows[1:]:
+        assert item["carried_time"] == pytest.approx(53.75e-12, abs=1e-15)
+        assert item["release_top"] == pytest.approx(0.0, abs=1e-9)
+        if item["kind"] == "flip":
+            assert item["release_node"] == ("qbn" if item["bit"] else "qn")
+            assert item["release_time"] == pytest.approx(110e-12 + EDGE / 12, abs=1e-15)
+            assert item["release_margin"] == pytest.approx(53.75e-12 - 110e-12 - EDGE / 12, abs=1e-15)
+        else:
+            assert item["release_node"] == ("qn" if item["bit"] else "qbn")
+            assert item["release_time"] is None and item["release_margin"] is None
+
+
+def released(index, kind="repeat", margin=None, top=0.50, node="qn", carried=80e-12):
+    """A judged window with its release margin, highest level and released node."""
+    found = row(index, kind, release_node=node, release_top=top, carried_time=carried, release_margin=margin,
+                release_time=None if margin is None else carried - margin)
+    if carried is None:
+        found.update(release_top=None, release_margin=None)
+    return found
+
+
+SWITCHING = {"switch_qn": 0.59, "switch_qbn": 0.54}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_release_margin_worst_in_both_orders(order):
+    windows = [released(3, margin=30e-12), released(5, margin=50e-12)]
+    if order:
+        windows.reverse()
+    runs = {0.20: ({}, [row(0, "first", release_margin=90e-12)] + windows, 1e-10, None)}
+
+    found = sizing.release_summary(runs, SWITCHING)
+
+    assert found["release_margin"] == pytest.approx(50e-12)
+    assert (found["release_vcm"], found["release_decision"], found["release_kind"]) == (0.20, 5, "repeat")
+    assert found["release_time"] == pytest.approx(30e-12) and found["carried_time"] == pytest.approx(80e-12)
+    assert (found["release_judged"], found["release_windows"], found["release_not_carried"]) == (2, 2, 0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_release_margin_worst_over_runs_in_both_orders(order):
+    levels = (0.10, 0.30) if order else (0.30, 0.10)
+    runs = {levels[0]: ({}, [released(3, margin=-10e-12)], 1e-10, None),
+            levels[1]: ({}, [released(3, margin=-20e-12)], 1e-10, None)}
+
+    found = sizing.release_summary(runs, SWITCHING)
+
+    assert found["release_margin"] == pytest.approx(-10e-12)
+    assert found["release_vcm"] == levels[0]
+
+
+# QBN's inverter switches at 0.54 V, so QBN at 0.52 V has less headroom than
+# QN at 0.55 V; the flip's headroom is the least but counts only in the first
+# column.
+@pytest.mark.parametrize("order", [0, 1])
+def test_headroom_against_the_node_own_inverter_in_both_orders(order):
+    windows = [released(3, top=0.55, node="qn"), released(5, top=0.52, node="qbn"),
+               released(6, "flip", top=0.58, node="qn")]
+    if order:
+        windows.reverse()
+    runs = {0.20: ({}, windows, 1e-10, None)}
+
+    found = sizing.release_summary(runs, SWITCHING)
+
+    assert found["release_top"] == pytest.approx(0.58)
+    assert found["release_top_margin"] == pytest.approx(0.01)
+    assert (found["release_top_decision"], found["release_top_kind"]) == (6, "flip")
+    assert found["release_top_repeat"] == pytest.approx(0.52)
+    assert found["release_switch_repeat"] == pytest.approx(0.54)
+    assert found["release_top_repeat_margin"] == pytest.approx(0.02)
+    assert found["release_top_repeat_decision"] == 5
+
+
+def test_no_release_in_any_window_is_not_a_zero_margin():
+    runs = {0.20: ({}, [released(3), released(5)], 1e-10, None)}
+
+    found = sizing.release_summary(runs, SWITCHING)
+
+    assert found["release_windows"] == 0 and found["release_judged"] == 2
+    assert "release_margin" not in found
+    assert sizing.release_columns(found) == ["no release", "", "", ""]
+
+
+def test_windows_not_carried_are_counted():
+    runs = {0.20: ({}, [released(3, margin=20e-12), released(5, margin=None, carried=None)], 1e-10, None)}
+
+    found = sizing.release_summary(runs, SWITCHING)
+
+    assert found["release_not_carried"] == 1
+    assert found["release_margin"] == pytest.approx(20e-12) and found["release_decision"] == 3
+    assert found["release_top_repeat_decision"] == 3
+
+
+def test_no_window_carried_is_shown():
+    runs = {0.20: ({}, [released(3, carried=None, margin=None)], 1e-10, None)}
+    runs[0.20][1][0]["release_time"] = 20e-12
+
+    found = sizing.release_summary(runs, SWITCHING)
+
+    assert (found["release_windows"], found["release_not_carried"]) == (1, 1)
+    assert sizing.release_columns(found) == ["not carried", "", "", ""]
+    assert "release_top" not in found
+
+
+def test_release_without_the_inverter_leaves_the_headroom_out():
+    runs = {0.20: ({}, [released(3, margin=20e-12)], 1e-10, None)}
+
+    found = sizing.release_summary(runs, None)
+
+    assert found["release_margin"] == pytest.approx(20e-12)
+    assert "release_top" not in found and "release_top_repeat" not in found
+
+
+# ---------------------------------------------------------------- inverter --
+def test_outputs_keep_the_inverter_lines():
+    text = sizing.outputs(sizing.read_schematic(CELL))
+    source = CELL.read_text()
+
+    assert text.startswith(".subckt dr_csl_outputs QN QBN Q QB VDD VSS\n")
+    body = text.splitlines()[1:-1]
+    assert [line.split()[0] for line in body] == list(sizing.INVERTERS)
+    assert all(line in source.splitlines() for line in body)
+
+
+def test_outputs_need_every_inverter():
+    devices = sizing.read_schematic(CELL)
+    del devices["XMQBN"]
+
+    with pytest.raises(SizingError, match="lacks XMQBN"):
+        sizing.outputs(devices)
+
+
+def test_switching_level_interpolates():
+    sweep = np.linspace(0, 1.2, 1201)
+    output = np.clip(1.2 - (sweep - 0.45) * 4, 0.0, 1.2)
+
+    assert sizing.switching_level(sweep, output, VDD) == pytest.approx(0.60, abs=1e-9)
+
+
+@pytest.mark.parametrize("output", [np.full(11, 1.2), np.linspace(0, 1.2, 11), np.full(11, 0.0)])
+def test_inverter_that_does_not_switch_fails(output):
+    with pytest.raises(SizingError, match="not through 0.6 V downward"):
+        sizing.switching_level(np.linspace(0, 1.2, 11), output, VDD)
+
+
+@pytest.mark.parametrize("second, passed", [(0.59 + 0.0009, True), (0.59 + 0.0011, False), (0.59 - 0.0009, True),
+                                            (0.59 - 0.0011, False)])
+def test_switching_level_against_meas(second, passed):
+    found = Result("ss", inverter={"switch_qn": 0.59, "switch_qbn": 0.59, "switch_qn_meas": 0.59,
+                                   "switch_qbn_meas": second})
+    checks = sizing.agreement(found, {})
+
+    assert [check.name for check in checks] == ["Q inverter switching level, judge against meas",
+                                                "QB inverter switching level, judge against meas"]
+    assert checks[0].passed and checks[1].passed is passed
+
+
 # ---------------------------------------------------------------- sweeps ----
 def test_half_current_level_interpolates():
     sweep = np.linspace(0, 1.2, 1201)
@@ -539,7 +811,8 @@ def row(index, kind="flip", **values):
             "saturation_model": 0.04, "tail_margin": 0.05, "tail_time": fall + 50e-12, "tail_model": 0.04,
             "tail_rise": 0.04, "tail_rise_time": fall - 200e-12, "tail_cycle": -0.02, "winner_over_tail": -0.05,
             "winner_over_tail_end": 0.02, "peak": 0.55, "loser": 0.10, "glitch": 0.02 if kind == "repeat" else None,
-            "clk_q": 150e-12 if kind == "flip" else None}
+            "clk_q": 150e-12 if kind == "flip" else None, "release_node": "qn", "release_held": 0.23,
+            "release_time": 20e-12, "carried_time": 80e-12, "release_margin": 60e-12, "release_top": 0.50}
     base.update(values)
     if base["clk_q"] is not None:
         base.setdefault("q_cross", fall + base["clk_q"])
@@ -554,7 +827,8 @@ def rows():
 def result(devices, top=None, **values):
     found = Result("tt", vth=thresholds(devices), predischarge=point(),
                    latch={"trip_high": 0.95, "trip_high_flip": 0.95, "trip_low": 0.68},
-                   switches={"r_mc1": 1500.0, "r_mc2": 1500.0, "r_mc3": 1200.0})
+                   switches={"r_mc1": 1500.0, "r_mc2": 1500.0, "r_mc3": 1200.0},
+                   inverter={"switch_qn": 0.59, "switch_qbn": 0.59, "switch_qn_meas": 0.59, "switch_qbn_meas": 0.59})
     found.decisions = {level: ({}, rows(), 100e-12, None) for level in sizing.LEVELS}
     if top is not None:
         found.decisions[sizing.TOP] = ({}, top, 100e-12, None)
@@ -1090,6 +1364,59 @@ def test_clock_to_q_of_one_direction_leaves_the_study_incomplete(monkeypatch, tm
     assert "ss: figures missing: clk_q_rise, clk_q, clk_q_skew" in capsys.readouterr().err
 
 
+# ---------------------------------------------------------------- release ---
+def release_table(printed):
+    block = printed[printed.index("Release, not judged"):].split("\n\n")[0]
+    return {line.split()[0]: line.split()[1:] for line in block.splitlines()[2:]}
+
+
+# tt: decision 2 of vcm 0.25 releases 70 ps before its outputs carry it, and
+# decision 6 of vcm 0.30 (a flip) rises to 0.57 V. Neither is judged.
+def test_release_is_printed_and_written(monkeypatch, tmp_path, capsys):
+    devices = sizing.read_schematic(CELL)
+    results = corners(devices)
+    results["tt"].decisions[0.25][1][2].update(release_time=10e-12, release_margin=70e-12)
+    results["tt"].decisions[0.30][1][3].update(release_top=0.57)
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (results, devices, {}))
+    monkeypatch.setattr(sizing, "agreement", compared)
+
+    assert sizing.main(["--out", str(tmp_path)]) == 0
+    shown = release_table(capsys.readouterr().out)
+    assert shown["tt"] == ["15", "15", "0", "10.0", "80.0", "70.0", "0.25", "2", "repeat", "0.5700", "0.5900",
+                           "0.0200", "0.30", "6", "flip", "0.5000", "0.0900", "0.10", "2", "repeat"]
+    assert shown["ss"][3:9] == ["20.0", "80.0", "60.0", "0.10", "1", "flip"]
+    written = (tmp_path / "sizing.csv").read_text().splitlines()
+    assert "tt,summary,,release_margin,7e-11" in written
+    assert "tt,summary,,release_top_margin,0.02" in written
+    assert "tt,decisions,vcm 0.25 decision 2,release_time,1e-11" in written
+    assert "ss,summary,,switch_qbn,0.59" in written
+
+
+def test_corner_without_a_release_says_so(monkeypatch, tmp_path, capsys):
+    devices = sizing.read_schematic(CELL)
+    results = corners(devices)
+    for _, rows_, _, _ in results["ss"].decisions.values():
+        for item in rows_:
+            item.update(release_time=None, release_margin=None)
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (results, devices, {}))
+    monkeypatch.setattr(sizing, "agreement", compared)
+
+    assert sizing.main(["--out", str(tmp_path)]) == 0
+    shown = release_table(capsys.readouterr().out)
+    assert shown["ss"][:6] == ["15", "0", "0", "no", "release", "0.5000"]
+
+
+def test_corner_without_the_inverter_is_incomplete(monkeypatch, tmp_path, capsys):
+    devices = sizing.read_schematic(CELL)
+    results = corners(devices)
+    results["ss"].inverter = None
+    monkeypatch.setattr(sizing, "study", lambda *args, **kwargs: (results, devices, {}))
+    monkeypatch.setattr(sizing, "agreement", compared)
+
+    assert sizing.main(["--out", str(tmp_path)]) == 1
+    assert "ss: figures missing: switch_qn, switch_qbn, release_top, release_top_repeat" in capsys.readouterr().err
+
+
 # ---------------------------------------------------------------- bias ------
 def bias_table(printed):
     block = printed[printed.index("Bias point with CLK high, case c20_0"):].split("\n\n")[0]
@@ -1321,3 +1648,26 @@ def test_predischarge_bench_at_tt(tmp_path):
         else:
             assert out > outb + 0.3
     assert ("tt", "predischarge", "") in runner.seconds
+
+
+# The release bench reads decision 1 (a flip to 0, QN held low) and decision 2
+# (a repeat of 0, QBN held low) with meas on the run whose wave the judge reads.
+def test_release_read_against_ngspice_meas(tmp_path):
+    names = [f"{name}{index}" for index in (1, 2) for name in ("fall", "held", "release", "carried", "top", "top_end")]
+    figures = spice.run(CASES / "release.sp", spice.corner("tt"), tmp_path, cells=[CELL], expected=names)
+    wave = sizing.read_table(tmp_path / "release.dat", ("time", "clk", "d", "db", "out", "outb", "qn", "qbn", "q",
+                                                        "qb"))
+    found = sizing.decisions(wave, VDD, EDGE)
+
+    assert [(item.kind, item.bit) for item in found] == [("first", 1), ("flip", 0), ("repeat", 0)]
+    for index, node in ((1, "qn"), (2, "qbn")):
+        item = found[index]
+        read = sizing.release(wave, item, VDD)
+        assert read["release_node"] == node
+        assert item.fall == pytest.approx(figures[f"fall{index}"], abs=1e-12)
+        assert read["release_held"] == pytest.approx(figures[f"held{index}"], abs=1e-4)
+        assert item.fall + read["release_time"] == pytest.approx(figures[f"release{index}"], abs=1e-12)
+        assert item.fall + read["carried_time"] == pytest.approx(figures[f"carried{index}"], abs=1e-12)
+        assert read["release_top"] == pytest.approx(max(figures[f"top{index}"], figures[f"top_end{index}"]),
+                                                    abs=1e-4)
+        assert read["release_margin"] > 0
