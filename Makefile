@@ -8,7 +8,7 @@ CELLS  := dr_csl_saff
 # Sizing conditions that signoff/pending keeps open
 STUDY_OPEN := latch_paper,tail
 
-.PHONY: all deps cells picture study wired test pytest signoff benchmark clean
+.PHONY: all deps cells picture study wired margins test pytest signoff benchmark clean
 
 all: cells
 
@@ -39,6 +39,16 @@ study: deps
 # so that it stays from the layout that the sizing started from.
 wired: deps
 	$(PYTHON) -m deskew_ring.parasitics schematic --out $(BUILD)/wired/dr_csl_saff.spice
+
+# Sizing targets of dr_csl_saff on the wiring schematic, and on Magic's netlist
+# where signoff extract has written one. This target does not extract.
+margins: wired
+	$(PYTHON) -m deskew_ring.margins --netlist $(BUILD)/wired/dr_csl_saff.spice --out $(BUILD)/margins/wired
+	if [ -f $(BUILD)/extracted/dr_csl_saff.spice ]; then \
+		$(PYTHON) -m deskew_ring.margins --netlist $(BUILD)/extracted/dr_csl_saff.spice --out $(BUILD)/margins/extracted; \
+	else \
+		echo "margins: no $(BUILD)/extracted/dr_csl_saff.spice, Magic's netlist not judged"; \
+	fi
 
 # ---------------------------------------------------------------- check -----
 test: pytest signoff

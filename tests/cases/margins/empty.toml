@@ -1,0 +1,3 @@
+# ============================================================================
+# empty.toml   no target at all
+# ============================================================================
