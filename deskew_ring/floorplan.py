@@ -5,8 +5,8 @@ from dataclasses import dataclass
 
 from .canvas import Canvas, LayoutError, around, snap
 from .devices import contact_column
-from .routing import (Pitches, Plan, Unrouted, add_via, order_slots, plan_channels, planner, port_channels,
-                      port_sides, route)
+from .routing import (Pitches, Plan, Unrouted, add_via, order_slots, outer_room, plan_channels, planner,
+                      port_channels, port_sides, route)
 from .rows import merged, place_row
 
 EDGES = ("left", "right", "bottom", "top")
@@ -73,15 +73,18 @@ def stack(rows, channels, plan, rules, pitches, planned):
     floor = band + pitches.space1
     for index, row in enumerate(rows):
         channel = channels[index]
-        if index and (row.kind == "res" or placed[-1].kind == "res"):
+        beside_res = index and (row.kind == "res" or placed[-1].kind == "res")
+        if beside_res:
             floor += pitches.space1
-        channel.base = floor + pitches.landing
-        top = channel.base + (channel.size - 1) * pitches.pitch + pitches.landing if channel.size else floor
+        clear = (0, 0) if beside_res else outer_room(channel, pitches)
+        channel.base = floor + clear[0] + pitches.landing
+        top = channel.base + (channel.size - 1) * pitches.pitch + pitches.landing + clear[1] if channel.size \
+            else floor
         lower = placed[-1] if placed else None
         gap = body_gap(lower, row, rules)
         below = (lower.top, active_span(lower)[1]) if lower else (band, band)
         bottom = max(top, below[0] + gap, below[1] + gap - (active_span(row)[0] - row.bottom))
-        if index and (row.kind == "res" or placed[-1].kind == "res"):
+        if beside_res:
             bottom += pitches.space1
         dy = snap(bottom - row.bottom, pitches.grid)
         placed.append(row.moved(0, dy))

@@ -71,6 +71,8 @@ class Channel:
     paired: bool = True      # a matched pair's stubs run to the outer of its tracks
     base: int = 0            # y of slot 0
     pitch: int = 0
+    lower_faces: list = field(default_factory=list)   # Metal1 (net, x0, x1, depth) along the row below
+    upper_faces: list = field(default_factory=list)   # and along the row above
 
     @property
     def nets(self):
@@ -203,6 +205,31 @@ def stubs_apart(channel, slots, pitches):
                     and channel.reach(high, slots) < channel.reach(low, slots) + 2:
                 return False
     return True
+
+
+def outer_room(channel, pitches):
+    """Room to leave below slot 0 and above the last slot, where a stub that
+    ends there stands beside the Metal1 of another net in the row it faces.
+
+    The outer slots meet a row's poly and diffusion, which reach Cnt.d - M1.c1
+    or Cnt.c - M1.c1 past its Metal1. A row's pins stand only for their own
+    stubs, but its gate bars and dummy ties reach wider, so the facing order
+    of the slots does not keep them apart.
+    """
+    if not channel.slots:
+        return 0, 0
+    top = max(channel.slots.values())
+    room = [0, 0]
+    for side, pins, faces, slot in ((0, channel.upper, channel.lower_faces, 0),
+                                    (1, channel.lower, channel.upper_faces, top)):
+        for pin in pins:
+            if pin.net == channel.rail or channel.reach(pin) != slot:
+                continue
+            left, right = around(pin.x, pitches.stub, pitches.grid)
+            for net, x0, x1, depth in faces:
+                if net != pin.net and left - pitches.space1 < x1 and x0 < right + pitches.space1:
+                    room[side] = max(room[side], snap(pitches.space1 - depth, pitches.grid))
+    return tuple(room)
 
 
 def slot_cost(slots, channel, quiet):
@@ -377,9 +404,12 @@ def equal_spans(spans, pairs, half):
     return spans
 
 
-def draw_stubs(canvas, channel, pitches):
+def draw_stubs(canvas, channel, pitches, facing=None):
+    """Stubs, vias and bridges of one channel, joined to the rows' Metal1 of
+    their nets in facing."""
     grid = pitches.grid
     vias = {}
+    drawn = []
     for pin in channel.lower + channel.upper:
         left, right = around(pin.x, pitches.stub, grid)
         if pin.net == channel.rail:
@@ -389,9 +419,9 @@ def draw_stubs(canvas, channel, pitches):
         y = channel.y(channel.key(pin))
         end = channel.base + channel.reach(pin) * channel.pitch
         if pin.facing == "above":
-            canvas.add("Metal1", left, pin.y, right, end + pitches.landing, pin.net)
+            drawn.append(canvas.add("Metal1", left, pin.y, right, end + pitches.landing, pin.net))
         else:
-            canvas.add("Metal1", left, end - pitches.landing, right, pin.y, pin.net)
+            drawn.append(canvas.add("Metal1", left, end - pitches.landing, right, pin.y, pin.net))
         vias.setdefault(y, []).append(pin.x)
 
     # one via where bridged pins stand closer than via spacing
@@ -408,9 +438,51 @@ def draw_stubs(canvas, channel, pitches):
             if low.net == high.net != channel.rail and channel.key(low) == channel.key(high) \
                     and 0 < abs(low.x - high.x) < pitches.near:
                 y = channel.y(channel.key(low))
+                bottom, top = y - pitches.landing, y + pitches.landing
+                if abs(low.x - high.x) < pitches.stub + pitches.space1:
+                    # A matched pair's stubs run on past their own track, side
+                    # by side, so the bridge covers all of their overlap.
+                    bottom = channel.base + channel.reach(high) * channel.pitch - pitches.landing
+                    top = channel.base + channel.reach(low) * channel.pitch + pitches.landing
                 x0, x1 = sorted((low.x, high.x))
-                canvas.add("Metal1", around(x0, pitches.stub, grid)[0], y - pitches.landing,
-                           around(x1, pitches.stub, grid)[1], y + pitches.landing, low.net)
+                drawn.append(canvas.add("Metal1", around(x0, pitches.stub, grid)[0], bottom,
+                                        around(x1, pitches.stub, grid)[1], top, low.net))
+
+    # outer stubs meet the rows' Metal1 of their net
+    for rect in drawn:
+        for other in (facing or {}).get(rect.net, []):
+            join(canvas, rect, other, pitches)
+
+
+def join(canvas, stub, shape, pitches):
+    """Metal1 from a stub's end into a row shape of its net that stands
+    nearer than Metal1 spacing, so that the two leave no notch.
+
+    A stub on an outer slot ends at the row's poly or diffusion, short of
+    the row's Metal1, so it meets only its own pin and leaves a notch under
+    a gate bar or beside a neighbouring stub of its net. The joint runs
+    through the whole shape so that a partial overlap leaves no neck.
+    """
+    if stub.y1 <= shape.y0:
+        ys, gap_y = (stub.y1, shape.y1), (stub.y1, shape.y0)
+    elif shape.y1 <= stub.y0:
+        ys, gap_y = (shape.y0, stub.y0), (shape.y1, stub.y0)
+    else:
+        return
+    dx = max(shape.x0 - stub.x1, stub.x0 - shape.x1, 0)
+    dy = gap_y[1] - gap_y[0]
+    if dx == dy == 0 or dx * dx + dy * dy >= pitches.space1 ** 2:
+        return
+    xs = (min(stub.x0, shape.x1), max(stub.x1, shape.x0))
+    gap = (max(stub.x0, shape.x0), gap_y[0], min(stub.x1, shape.x1), gap_y[1]) if dx == 0 else \
+        (xs[0], ys[0], xs[1], ys[1])
+    if not covered(gap, stub.net, canvas.on("Metal1")):
+        canvas.add("Metal1", xs[0], ys[0], xs[1], ys[1], stub.net)
+
+
+def covered(box, net, shapes):
+    return any(shape.net == net and shape.x0 <= box[0] and box[2] <= shape.x1
+               and shape.y0 <= box[1] and box[3] <= shape.y1 for shape in shapes)
 
 
 def add_via(canvas, x, y, pitches):
@@ -667,11 +739,23 @@ def plan_channels(rows, params, pairs, pitches):
                                 [p for p in rows[index].pins if p.facing == "below"], pitch=pitches.pitch))
     channels.append(Channel(len(rows), [p for p in rows[-1].pins if p.facing == "above"], [], rail="VDD",
                             edge="top", drop=(drops["top"] or [None])[0], pitch=pitches.pitch))
-    for channel in channels:
+    for index, channel in enumerate(channels):
         channel.swap = {a: b for pair in pairs for a, b in (pair, pair[::-1])}
+        channel.lower_faces = faces(rows[index - 1], "top", pitches) if index else []
+        channel.upper_faces = faces(rows[index], "bottom", pitches) if index < len(rows) else []
         if channel.drop is not None and channel.drop not in channel.nets:
             raise LayoutError(f"port {channel.drop} has no track beside the {channel.edge} edge")
     return channels
+
+
+def faces(row, side, pitches):
+    """Metal1 of a row closer than Metal1 spacing to its bottom or top edge,
+    with that distance."""
+    if side == "bottom":
+        found = [(r, r.y0 - row.bottom) for r in row.canvas.on("Metal1")]
+    else:
+        found = [(r, row.top - r.y1) for r in row.canvas.on("Metal1")]
+    return [(r.net, r.x0, r.x1, depth) for r, depth in found if depth < pitches.space1]
 
 
 def port_sides(params, pairs):
@@ -808,8 +892,11 @@ def draw_tracks(canvas, channels, spans, extent, pitches):
 def route(canvas, rows, channels, plan, pitches):
     """Stubs, straps, tracks and the side and edge ports of stacked rows."""
     spans = [equal_spans(pin_spans(channel), plan.pairs, plan.half) for channel in channels]
+    facing = {}
+    for rect in canvas.on("Metal1"):
+        facing.setdefault(rect.net, []).append(rect)
     for channel in channels:
-        draw_stubs(canvas, channel, pitches)
+        draw_stubs(canvas, channel, pitches, facing)
     straps, extent = place_straps(canvas, channels, spans, core_extent(rows, spans), plan, pitches)
     ports, gaps = {}, {"bottom": [], "top": []}
     for port, side in plan.sides.items():

@@ -451,6 +451,39 @@ def test_nothing_above_metal2(built):
     assert not upper, f"shapes above Metal2: {upper}"
 
 
+# ---------------------------------------------------------------- Metal1 ----
+# Drain stubs on the top slot of a channel under a gate bar of their own net
+# and beside one of the other net of their pair
+BAR_CASES = ["bar_same_net", "bar_other_net"]
+
+
+def metal1_errors(path):
+    """Metal1 spaces and notches below M1.b and widths below M1.a, as edge pairs."""
+    table = rule_table.load()
+    drawn = metal_region(read_layout(path), "Metal1")
+    return drawn.space_check(table.nm("M1.b")), drawn.width_check(table.nm("M1.a"))
+
+
+def centres(pairs):
+    return [f"({pair.bbox().center().x}, {pair.bbox().center().y})" for pair in pairs.each()][:4]
+
+
+@pytest.mark.parametrize("cell", ["dr_csl_saff", *BAR_CASES, "uneven_pairs", "wide_nmos"])
+def test_metal1_space_and_width(built, cell):
+    space, width = metal1_errors(built(cell) / "gds" / f"{cell}.gds")
+    assert space.is_empty(), f"Metal1 closer than M1.b at {centres(space)} nm"
+    assert width.is_empty(), f"Metal1 narrower than M1.a at {centres(width)} nm"
+
+
+@pytest.mark.parametrize("cell", BAR_CASES)
+def test_bar_cases_keep_their_nets(built, cell):
+    params, devices = read_params(CASES / f"{cell}.toml")
+    rects = build_block(params, devices, rule_table.load()).canvas.on("Metal1")
+    fingers = assign(extract(built(cell) / "gds" / f"{cell}.gds", rects), devices)
+    assert {name: len(found) for name, found in fingers.items()} == \
+        {name: device["fingers"] for name, device in devices.items()}
+
+
 # ---------------------------------------------------------------- abstract --
 PORT_CELLS = [
     "dr_csl_saff",

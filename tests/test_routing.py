@@ -4,9 +4,9 @@
 import pytest
 
 from deskew_ring import rules as rule_table
-from deskew_ring.canvas import LayoutError, Rect
-from deskew_ring.routing import (Channel, Pitches, Strap, candidates, equal_spans, extent, free, jumpers,
-                                 order_slots, pin_spans, pick)
+from deskew_ring.canvas import Canvas, LayoutError, Rect
+from deskew_ring.routing import (Channel, Pitches, Strap, candidates, draw_stubs, equal_spans, extent, free, join,
+                                 jumpers, order_slots, outer_room, pin_spans, pick)
 from deskew_ring.rows import Pin
 
 PITCHES = Pitches.from_rules(rule_table.load())
@@ -96,6 +96,102 @@ def test_quiet_beside_other_net_is_adjacent():
     found = channel([("A", 0), ("B", 1000), ("A", 2000)], [])
     slots = slots_of(found, frozenset({"A"}))
     assert abs(slots[("A", None)] - slots[("B", None)]) == 1
+
+
+# ---------------------------------------------------------------- outer -----
+DEPTH = 20           # nm from a row's poly edge to its Metal1
+
+
+def bar_channel(pins, bar, row="above"):
+    """A channel whose pins all take slot 0 and face one Metal1 bar
+    (net, x0, x1) of the row above them, or rise to one of the row below."""
+    found = channel(pins, [])
+    found.slots = {(net, None): 0 for net, _ in pins}
+    if row == "above":
+        found.upper_faces = [(*bar, DEPTH)]
+    else:
+        found.lower, found.upper = [], [Pin(net, x, 5000, "below") for net, x in pins]
+        found.lower_faces = [(*bar, DEPTH)]
+    return found
+
+
+def test_stub_beside_bar_of_other_net_gets_room():
+    found = bar_channel([("A", 0)], ("B", -2000, 100))
+    assert outer_room(found, PITCHES) == (0, PITCHES.space1 - DEPTH)
+
+
+def test_stub_above_bar_of_other_net_gets_room():
+    found = bar_channel([("A", 0)], ("B", -2000, 100), row="below")
+    assert outer_room(found, PITCHES) == (PITCHES.space1 - DEPTH, 0)
+
+
+def test_stub_under_bar_of_its_net_needs_no_room():
+    found = bar_channel([("A", 0)], ("A", -2000, 100))
+    assert outer_room(found, PITCHES) == (0, 0)
+
+
+def test_bar_just_past_metal1_spacing_needs_no_room():
+    right = PITCHES.stub // 2
+    found = bar_channel([("A", 0)], ("B", right + PITCHES.space1, right + 2000))
+    assert outer_room(found, PITCHES) == (0, 0)
+    found = bar_channel([("A", 0)], ("B", right + PITCHES.space1 - PITCHES.grid, right + 2000))
+    assert outer_room(found, PITCHES) == (0, PITCHES.space1 - DEPTH)
+
+
+def test_stub_on_inner_slot_needs_no_room():
+    found = bar_channel([("A", 0), ("C", 5000)], ("B", -2000, 100))
+    found.slots = {("A", None): 0, ("C", None): 1}
+    assert outer_room(found, PITCHES) == (0, 0)
+
+
+def metal1_cover(canvas, net):
+    return [(r.x0, r.y0, r.x1, r.y1) for r in canvas.on("Metal1") if r.net == net]
+
+
+def test_stub_joins_bar_of_its_net():
+    canvas = Canvas()
+    stub = canvas.add("Metal1", 0, 0, 210, 1000, "A")
+    bar = canvas.add("Metal1", -1000, 1000 + DEPTH, 150, 1260, "A")
+    join(canvas, stub, bar, PITCHES)
+    assert (0, 1000, 210, 1260) in metal1_cover(canvas, "A")
+
+
+def test_stub_joins_bar_end_beside_it():
+    canvas = Canvas()
+    stub = canvas.add("Metal1", 0, 0, 210, 1000, "A")
+    bar = canvas.add("Metal1", -1000, 1000 + DEPTH, -165, 1260, "A")
+    join(canvas, stub, bar, PITCHES)
+    assert (-165, 1000, 210, 1260) in metal1_cover(canvas, "A")
+
+
+def test_stub_at_metal1_spacing_stays_apart():
+    canvas = Canvas()
+    stub = canvas.add("Metal1", 0, 0, 210, 1000, "A")
+    bar = canvas.add("Metal1", -1000, 1000 + PITCHES.space1, 210, 1260, "A")
+    join(canvas, stub, bar, PITCHES)
+    assert len(canvas.rects) == 2
+
+
+def test_stub_already_joined_gets_nothing():
+    canvas = Canvas()
+    stub = canvas.add("Metal1", 0, 0, 210, 1000, "A")
+    bar = canvas.add("Metal1", -1000, 1000 + DEPTH, 210, 1260, "A")
+    canvas.add("Metal1", 0, 900, 210, 1100, "A")
+    join(canvas, stub, bar, PITCHES)
+    assert len(canvas.rects) == 3
+
+
+def test_pair_stubs_past_their_track_bridged_over_overlap():
+    found = channel([("OUTB", 0)], [("OUTB", 300)])
+    found.slots = {("OUT", None): 0, ("OUTB", None): 2}
+    found.base = 1000
+    canvas = Canvas()
+    draw_stubs(canvas, found, PITCHES)
+    bottom = found.base - PITCHES.landing
+    top = found.base + 2 * PITCHES.pitch + PITCHES.landing
+    assert found.reach(found.upper[0]) == 0 and found.reach(found.lower[0]) == 2
+    assert any(r.x0 <= -PITCHES.stub // 2 and r.x1 >= 300 + PITCHES.stub // 2 and r.y0 <= bottom and r.y1 >= top
+               for r in canvas.on("Metal1"))
 
 
 # ---------------------------------------------------------------- spans -----
