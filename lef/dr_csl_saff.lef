@@ -5,7 +5,7 @@ DIVIDERCHAR "/" ;
 MACRO dr_csl_saff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 23.325 BY 36.215 ;
+  SIZE 23.325 BY 36.655 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
@@ -20,7 +20,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 30.735 0.820 30.935 ;
+        RECT 0.000 31.175 0.820 31.375 ;
     END
   END D
   PIN DB
@@ -28,7 +28,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.505 31.555 23.325 31.755 ;
+        RECT 22.505 31.995 23.325 32.195 ;
     END
   END DB
   PIN Q
@@ -36,7 +36,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 18.865 0.820 19.065 ;
+        RECT 0.000 19.305 0.820 19.505 ;
     END
   END Q
   PIN QB
@@ -44,7 +44,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.505 19.275 23.325 19.475 ;
+        RECT 22.505 19.715 23.325 19.915 ;
     END
   END QB
   PIN VSS
@@ -62,151 +62,152 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 35.675 23.325 36.215 ;
+        RECT 0.000 36.115 23.325 36.655 ;
     END
   END VDD
   OBS
     LAYER Metal1 ;
       RECT 11.280 8.220 12.000 8.480 ;
       RECT 11.535 8.670 11.745 10.660 ;
-      RECT 11.550 15.280 11.760 18.130 ;
-      RECT 9.240 17.920 10.470 18.180 ;
-      RECT 12.840 17.920 14.070 18.180 ;
-      RECT 8.205 17.670 8.415 19.520 ;
-      RECT 15.405 17.670 15.615 19.520 ;
-      RECT 7.695 17.670 7.905 20.340 ;
-      RECT 14.895 17.670 15.105 20.340 ;
-      RECT 7.285 16.100 7.495 21.570 ;
-      RECT 15.815 16.100 16.025 21.570 ;
-      RECT 0.180 0.330 0.390 21.720 ;
-      RECT 22.935 0.330 23.145 21.720 ;
+      RECT 11.550 15.280 11.760 18.390 ;
+      RECT 9.750 16.100 9.960 18.360 ;
+      RECT 13.350 16.100 13.560 18.360 ;
+      RECT 8.205 17.690 8.415 19.960 ;
+      RECT 15.405 17.690 15.615 19.960 ;
+      RECT 7.695 17.690 7.905 20.780 ;
+      RECT 14.895 17.690 15.105 20.780 ;
+      RECT 7.285 16.100 7.495 22.010 ;
+      RECT 15.815 16.100 16.025 22.010 ;
+      RECT 0.180 0.330 0.390 22.160 ;
+      RECT 22.935 0.330 23.145 22.160 ;
       RECT 0.000 0.000 23.325 0.330 ;
-      RECT 1.740 6.910 1.950 27.300 ;
-      RECT 21.375 7.730 21.585 28.120 ;
-      RECT 2.660 32.640 18.510 32.900 ;
-      RECT 0.570 5.270 0.780 35.480 ;
-      RECT 22.545 5.270 22.755 35.480 ;
-      RECT 0.000 35.675 23.325 36.215 ;
-      RECT 16.900 30.670 17.110 32.640 ;
-      RECT 11.840 33.120 12.050 35.675 ;
-      RECT 13.200 33.120 13.410 35.675 ;
-      RECT 14.560 33.120 14.770 35.675 ;
-      RECT 15.920 33.120 16.130 35.675 ;
-      RECT 17.280 33.120 17.490 35.675 ;
-      RECT 18.640 33.120 18.850 35.675 ;
-      RECT 19.420 33.120 19.630 35.675 ;
-      RECT 20.780 33.120 20.990 35.675 ;
-      RECT 16.900 30.410 17.790 30.670 ;
-      RECT 22.935 22.100 23.145 35.675 ;
-      RECT 13.300 22.100 13.510 23.590 ;
-      RECT 13.980 20.870 14.325 21.570 ;
-      RECT 13.980 21.570 14.190 23.590 ;
-      RECT 14.115 18.360 14.325 20.870 ;
-      RECT 14.660 22.100 14.870 23.590 ;
-      RECT 15.340 20.870 15.550 23.590 ;
-      RECT 16.020 22.100 16.230 23.590 ;
-      RECT 16.700 20.870 16.910 23.590 ;
-      RECT 17.380 22.100 17.590 23.590 ;
-      RECT 18.160 22.100 18.370 23.640 ;
-      RECT 18.670 18.820 18.880 23.640 ;
-      RECT 18.415 23.860 18.625 24.840 ;
-      RECT 19.080 20.870 19.290 24.840 ;
-      RECT 12.280 23.770 17.250 24.030 ;
-      RECT 14.320 24.030 14.530 25.660 ;
-      RECT 12.585 18.360 12.795 19.110 ;
-      RECT 13.095 18.360 13.305 21.570 ;
-      RECT 11.940 27.010 12.150 30.090 ;
-      RECT 12.450 28.650 12.660 30.090 ;
-      RECT 12.960 27.010 13.170 30.090 ;
-      RECT 13.740 28.650 13.950 30.090 ;
-      RECT 14.250 27.010 14.460 30.090 ;
-      RECT 14.760 28.650 14.970 30.090 ;
-      RECT 15.270 27.010 15.480 30.090 ;
-      RECT 15.780 28.650 15.990 30.090 ;
-      RECT 16.560 27.010 16.770 30.190 ;
-      RECT 17.240 26.190 17.450 30.190 ;
-      RECT 17.920 27.010 18.130 30.190 ;
-      RECT 12.195 30.270 12.405 31.800 ;
-      RECT 12.705 30.270 12.915 31.800 ;
-      RECT 13.995 30.270 14.715 30.530 ;
-      RECT 13.995 30.530 14.205 31.800 ;
-      RECT 15.015 30.270 15.735 30.530 ;
-      RECT 15.015 30.530 15.225 31.800 ;
-      RECT 13.605 18.360 13.815 19.110 ;
-      RECT 19.760 32.330 19.970 32.640 ;
-      RECT 19.760 32.640 20.650 32.900 ;
-      RECT 12.520 33.120 12.730 34.660 ;
-      RECT 13.880 33.120 14.090 34.660 ;
-      RECT 15.240 33.120 15.450 34.660 ;
-      RECT 16.600 33.120 16.810 34.660 ;
-      RECT 17.960 33.120 18.170 34.660 ;
-      RECT 22.155 28.650 22.365 34.660 ;
-      RECT 11.805 18.310 12.015 19.110 ;
-      RECT 20.100 33.120 20.310 35.480 ;
-      RECT 11.940 22.100 12.150 23.590 ;
-      RECT 12.620 20.870 12.830 23.590 ;
-      RECT 5.520 30.670 5.730 32.640 ;
-      RECT 0.180 22.100 0.390 35.675 ;
-      RECT 2.320 33.120 2.530 35.675 ;
-      RECT 3.680 33.120 3.890 35.675 ;
-      RECT 5.040 33.120 5.250 35.675 ;
-      RECT 6.400 33.120 6.610 35.675 ;
-      RECT 7.760 33.120 7.970 35.675 ;
-      RECT 9.120 33.120 9.330 35.675 ;
-      RECT 10.480 33.120 10.690 35.675 ;
-      RECT 10.140 32.330 10.350 32.640 ;
-      RECT 5.520 30.410 6.410 30.670 ;
-      RECT 7.760 20.870 7.970 23.590 ;
-      RECT 8.440 22.100 8.650 23.590 ;
-      RECT 9.120 20.870 9.705 21.570 ;
-      RECT 9.495 18.360 9.705 20.870 ;
-      RECT 9.120 21.570 9.330 23.590 ;
-      RECT 4.430 22.100 4.640 23.640 ;
-      RECT 4.940 18.820 5.150 23.640 ;
-      RECT 9.800 22.100 10.010 23.590 ;
-      RECT 5.180 27.010 5.390 30.190 ;
-      RECT 5.860 26.190 6.070 30.190 ;
-      RECT 6.540 27.010 6.750 30.190 ;
-      RECT 10.480 20.870 10.725 21.570 ;
-      RECT 10.480 21.570 10.690 23.590 ;
-      RECT 10.515 18.360 10.725 20.870 ;
-      RECT 4.020 20.870 4.230 24.840 ;
-      RECT 4.685 23.860 4.895 24.840 ;
-      RECT 7.575 30.270 8.295 30.530 ;
-      RECT 7.575 30.530 7.785 31.800 ;
-      RECT 8.595 30.270 9.315 30.530 ;
-      RECT 8.595 30.530 8.805 31.800 ;
-      RECT 10.395 30.270 10.605 31.800 ;
-      RECT 10.905 30.270 11.115 31.800 ;
-      RECT 11.160 22.100 11.370 23.590 ;
-      RECT 11.295 18.310 11.505 20.340 ;
-      RECT 6.060 23.770 11.030 24.030 ;
-      RECT 8.100 24.030 8.310 25.660 ;
-      RECT 8.985 18.360 9.195 19.110 ;
-      RECT 10.005 18.360 10.215 19.110 ;
-      RECT 5.720 22.100 5.930 23.590 ;
-      RECT 0.960 28.650 1.170 34.660 ;
-      RECT 3.000 33.120 3.210 34.660 ;
-      RECT 4.360 33.120 4.570 34.660 ;
-      RECT 5.720 33.120 5.930 34.660 ;
-      RECT 7.080 33.120 7.290 34.660 ;
-      RECT 8.440 33.120 8.650 34.660 ;
-      RECT 9.800 33.120 10.010 34.660 ;
-      RECT 11.160 33.120 11.370 34.660 ;
-      RECT 7.320 28.650 7.530 30.090 ;
-      RECT 7.830 27.010 8.040 30.090 ;
-      RECT 8.340 28.650 8.550 30.090 ;
-      RECT 8.850 27.010 9.060 30.090 ;
-      RECT 9.360 28.650 9.570 30.090 ;
-      RECT 10.140 27.010 10.350 30.090 ;
-      RECT 10.650 28.650 10.860 30.090 ;
-      RECT 11.160 27.010 11.370 30.090 ;
-      RECT 6.400 20.870 6.610 23.590 ;
-      RECT 7.080 22.100 7.290 23.590 ;
+      RECT 1.740 6.910 1.950 27.740 ;
+      RECT 21.375 7.730 21.585 28.560 ;
+      RECT 2.660 33.080 18.510 33.340 ;
+      RECT 0.570 5.270 0.780 35.920 ;
+      RECT 22.545 5.270 22.755 35.920 ;
+      RECT 0.000 36.115 23.325 36.655 ;
+      RECT 12.840 18.360 14.070 18.620 ;
+      RECT 16.900 30.850 17.790 31.110 ;
+      RECT 11.840 33.560 12.050 36.115 ;
+      RECT 13.200 33.560 13.410 36.115 ;
+      RECT 14.560 33.560 14.770 36.115 ;
+      RECT 15.920 33.560 16.130 36.115 ;
+      RECT 17.280 33.560 17.490 36.115 ;
+      RECT 18.640 33.560 18.850 36.115 ;
+      RECT 19.420 33.560 19.630 36.115 ;
+      RECT 20.780 33.560 20.990 36.115 ;
+      RECT 16.900 31.110 17.110 33.080 ;
+      RECT 22.935 22.540 23.145 36.115 ;
+      RECT 13.300 22.540 13.510 24.030 ;
+      RECT 13.980 21.310 14.325 22.010 ;
+      RECT 13.980 22.010 14.190 24.030 ;
+      RECT 14.115 18.800 14.325 21.310 ;
+      RECT 14.660 22.540 14.870 24.030 ;
+      RECT 15.340 21.310 15.550 24.030 ;
+      RECT 16.020 22.540 16.230 24.030 ;
+      RECT 16.700 21.310 16.910 24.030 ;
+      RECT 17.380 22.540 17.590 24.030 ;
+      RECT 18.160 22.540 18.370 24.080 ;
+      RECT 18.670 19.260 18.880 24.080 ;
+      RECT 18.415 24.300 18.625 25.280 ;
+      RECT 19.080 21.310 19.290 25.280 ;
+      RECT 12.280 24.210 17.250 24.470 ;
+      RECT 14.320 24.470 14.530 26.100 ;
+      RECT 12.585 18.800 12.795 19.550 ;
+      RECT 13.095 18.800 13.305 22.010 ;
+      RECT 11.940 27.450 12.150 30.530 ;
+      RECT 12.450 29.090 12.660 30.530 ;
+      RECT 12.960 27.450 13.170 30.530 ;
+      RECT 13.740 29.090 13.950 30.530 ;
+      RECT 14.250 27.450 14.460 30.530 ;
+      RECT 14.760 29.090 14.970 30.530 ;
+      RECT 15.270 27.450 15.480 30.530 ;
+      RECT 15.780 29.090 15.990 30.530 ;
+      RECT 16.560 27.450 16.770 30.630 ;
+      RECT 17.240 26.630 17.450 30.630 ;
+      RECT 17.920 27.450 18.130 30.630 ;
+      RECT 12.195 30.710 12.405 32.240 ;
+      RECT 12.705 30.710 12.915 32.240 ;
+      RECT 13.995 30.710 14.715 30.970 ;
+      RECT 13.995 30.970 14.205 32.240 ;
+      RECT 15.015 30.710 15.735 30.970 ;
+      RECT 15.015 30.970 15.225 32.240 ;
+      RECT 13.605 18.800 13.815 19.550 ;
+      RECT 19.760 32.770 19.970 33.080 ;
+      RECT 19.760 33.080 20.650 33.340 ;
+      RECT 12.520 33.560 12.730 35.100 ;
+      RECT 13.880 33.560 14.090 35.100 ;
+      RECT 15.240 33.560 15.450 35.100 ;
+      RECT 16.600 33.560 16.810 35.100 ;
+      RECT 17.960 33.560 18.170 35.100 ;
+      RECT 22.155 29.090 22.365 35.100 ;
+      RECT 11.805 18.650 12.015 19.550 ;
+      RECT 20.100 33.560 20.310 35.920 ;
+      RECT 11.940 22.540 12.150 24.030 ;
+      RECT 12.620 21.310 12.830 24.030 ;
+      RECT 7.760 33.560 7.970 36.115 ;
+      RECT 9.120 33.560 9.330 36.115 ;
+      RECT 10.480 33.560 10.690 36.115 ;
+      RECT 5.520 30.850 6.410 31.110 ;
+      RECT 5.520 31.110 5.730 33.080 ;
+      RECT 10.140 32.770 10.350 33.080 ;
+      RECT 9.240 18.360 10.470 18.620 ;
+      RECT 0.180 22.540 0.390 36.115 ;
+      RECT 2.320 33.560 2.530 36.115 ;
+      RECT 3.680 33.560 3.890 36.115 ;
+      RECT 5.040 33.560 5.250 36.115 ;
+      RECT 6.400 33.560 6.610 36.115 ;
+      RECT 7.760 21.310 7.970 24.030 ;
+      RECT 8.440 22.540 8.650 24.030 ;
+      RECT 9.120 21.310 9.705 22.010 ;
+      RECT 9.495 18.800 9.705 21.310 ;
+      RECT 9.120 22.010 9.330 24.030 ;
+      RECT 4.430 22.540 4.640 24.080 ;
+      RECT 4.940 19.260 5.150 24.080 ;
+      RECT 9.800 22.540 10.010 24.030 ;
+      RECT 5.180 27.450 5.390 30.630 ;
+      RECT 5.860 26.630 6.070 30.630 ;
+      RECT 6.540 27.450 6.750 30.630 ;
+      RECT 10.480 21.310 10.725 22.010 ;
+      RECT 10.480 22.010 10.690 24.030 ;
+      RECT 10.515 18.800 10.725 21.310 ;
+      RECT 4.020 21.310 4.230 25.280 ;
+      RECT 4.685 24.300 4.895 25.280 ;
+      RECT 7.575 30.710 8.295 30.970 ;
+      RECT 7.575 30.970 7.785 32.240 ;
+      RECT 8.595 30.710 9.315 30.970 ;
+      RECT 8.595 30.970 8.805 32.240 ;
+      RECT 10.395 30.710 10.605 32.240 ;
+      RECT 10.905 30.710 11.115 32.240 ;
+      RECT 11.160 22.540 11.370 24.030 ;
+      RECT 11.295 18.650 11.505 20.780 ;
+      RECT 6.060 24.210 11.030 24.470 ;
+      RECT 8.100 24.470 8.310 26.100 ;
+      RECT 8.985 18.800 9.195 19.550 ;
+      RECT 10.005 18.800 10.215 19.550 ;
+      RECT 5.720 22.540 5.930 24.030 ;
+      RECT 0.960 29.090 1.170 35.100 ;
+      RECT 3.000 33.560 3.210 35.100 ;
+      RECT 4.360 33.560 4.570 35.100 ;
+      RECT 5.720 33.560 5.930 35.100 ;
+      RECT 7.080 33.560 7.290 35.100 ;
+      RECT 8.440 33.560 8.650 35.100 ;
+      RECT 9.800 33.560 10.010 35.100 ;
+      RECT 11.160 33.560 11.370 35.100 ;
+      RECT 7.320 29.090 7.530 30.530 ;
+      RECT 7.830 27.450 8.040 30.530 ;
+      RECT 8.340 29.090 8.550 30.530 ;
+      RECT 8.850 27.450 9.060 30.530 ;
+      RECT 9.360 29.090 9.570 30.530 ;
+      RECT 10.140 27.450 10.350 30.530 ;
+      RECT 10.650 29.090 10.860 30.530 ;
+      RECT 11.160 27.450 11.370 30.530 ;
+      RECT 6.400 21.310 6.610 24.030 ;
+      RECT 7.080 22.540 7.290 24.030 ;
+      RECT 4.660 0.330 4.870 1.270 ;
       RECT 11.280 6.910 11.490 8.220 ;
       RECT 4.635 1.270 4.895 1.530 ;
-      RECT 4.660 0.330 4.870 1.270 ;
-      RECT 9.750 16.100 9.960 17.920 ;
       RECT 8.865 11.190 9.075 12.100 ;
       RECT 7.335 12.100 11.115 12.360 ;
       RECT 7.080 12.620 7.290 13.520 ;
@@ -257,7 +258,6 @@ MACRO dr_csl_saff
       RECT 5.025 10.660 5.235 11.500 ;
       RECT 4.875 10.370 5.235 10.660 ;
       RECT 4.515 11.500 6.255 11.760 ;
-      RECT 13.350 16.100 13.560 17.920 ;
       RECT 14.490 12.620 14.700 13.930 ;
       RECT 15.000 12.620 15.210 13.930 ;
       RECT 15.510 12.620 15.720 13.930 ;
@@ -320,25 +320,25 @@ MACRO dr_csl_saff
       RECT 11.510 15.325 20.415 15.525 ;
       RECT 9.710 16.145 19.500 16.345 ;
       RECT 3.810 16.965 13.600 17.165 ;
-      RECT 0.820 18.865 8.455 19.065 ;
-      RECT 8.945 18.865 13.855 19.065 ;
-      RECT 14.855 19.275 22.505 19.475 ;
-      RECT 0.140 20.095 23.185 20.295 ;
-      RECT 12.545 20.915 19.330 21.115 ;
-      RECT 3.980 21.325 10.765 21.525 ;
-      RECT 0.140 22.145 23.185 22.345 ;
-      RECT 18.375 24.185 19.330 24.385 ;
-      RECT 3.980 24.595 4.935 24.795 ;
-      RECT 0.530 25.415 22.795 25.615 ;
-      RECT 0.140 26.235 23.185 26.435 ;
-      RECT 1.700 27.055 18.170 27.255 ;
-      RECT 5.140 27.875 21.625 28.075 ;
-      RECT 0.920 28.695 22.405 28.895 ;
-      RECT 0.820 30.735 15.265 30.935 ;
-      RECT 8.045 31.555 22.505 31.755 ;
-      RECT 0.530 32.375 22.795 32.575 ;
-      RECT 0.920 34.415 22.405 34.615 ;
-      RECT 0.530 35.235 22.795 35.435 ;
+      RECT 0.820 19.305 8.455 19.505 ;
+      RECT 8.945 19.305 13.855 19.505 ;
+      RECT 14.855 19.715 22.505 19.915 ;
+      RECT 0.140 20.535 23.185 20.735 ;
+      RECT 12.545 21.355 19.330 21.555 ;
+      RECT 3.980 21.765 10.765 21.965 ;
+      RECT 0.140 22.585 23.185 22.785 ;
+      RECT 18.375 24.625 19.330 24.825 ;
+      RECT 3.980 25.035 4.935 25.235 ;
+      RECT 0.530 25.855 22.795 26.055 ;
+      RECT 0.140 26.675 23.185 26.875 ;
+      RECT 1.700 27.495 18.170 27.695 ;
+      RECT 5.140 28.315 21.625 28.515 ;
+      RECT 0.920 29.135 22.405 29.335 ;
+      RECT 0.820 31.175 15.265 31.375 ;
+      RECT 8.045 31.995 22.505 32.195 ;
+      RECT 0.530 32.815 22.795 33.015 ;
+      RECT 0.920 34.855 22.405 35.055 ;
+      RECT 0.530 35.675 22.795 35.875 ;
   END
 END dr_csl_saff
 

@@ -30,7 +30,7 @@ XMS   QN   OUT  VSS  VSS  sg13_lv_nmos w=4.8u   l=0.13u ng=4
 XMR   QBN  OUTB VSS  VSS  sg13_lv_nmos w=4.8u   l=0.13u ng=4
 XMN3  QN   QBN  X    VSS  sg13_lv_nmos w=0.9u   l=0.13u ng=3
 XMN4  QBN  QN   X    VSS  sg13_lv_nmos w=0.9u   l=0.13u ng=3
-XMNC  X    CLK  VSS  VSS  sg13_lv_nmos w=0.4u   l=0.13u ng=1
+XMNC  X    CLK  VSS  VSS  sg13_lv_nmos w=0.6u   l=0.13u ng=1
 
 * The low latch node jumps when MNC turns off and kicks the SA output that
 * won the last decision through MS or MR. MK1 and MK2 give the other output
@@ -42,8 +42,8 @@ XMK2  QBN  OUT  K2   VSS  sg13_lv_nmos w=4.8u   l=0.13u ng=8
 
 * ---------------------------------------------------------------- outputs ---
 XMQP  Q    QN   VDD  VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1
-XMQN  Q    QN   VSS  VSS  sg13_lv_nmos w=1.0u   l=0.13u ng=1
+XMQN  Q    QN   VSS  VSS  sg13_lv_nmos w=1.5u   l=0.13u ng=1
 XMQBP QB   QBN  VDD  VDD  sg13_lv_pmos w=1.2u   l=0.13u ng=1
-XMQBN QB   QBN  VSS  VSS  sg13_lv_nmos w=1.0u   l=0.13u ng=1
+XMQBN QB   QBN  VSS  VSS  sg13_lv_nmos w=1.5u   l=0.13u ng=1
 
 .ends dr_csl_saff
