@@ -10,7 +10,7 @@ import shutil
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from time import monotonic
 
@@ -113,6 +113,28 @@ def target(name, table, where):
     return Target(name, table["bench"], table["figure"], tuple(sorted(params.items())),
                   None if low is None else float(low), None if high is None else float(high),
                   flags["absolute"], flags["decision"], unit)
+
+
+def rating(text):
+    """A NAME=VALUE rating of the ratings file, as given on the command line."""
+    name, _, value = text.partition("=")
+    if not re.fullmatch(r"[a-z_]\w*", name):
+        raise MarginsError(f"rating {text!r} is not NAME=VALUE")
+    try:
+        number_value = float(value)
+    except ValueError:
+        raise MarginsError(f"rating {text!r} has no number") from None
+    if not math.isfinite(number_value) or number_value <= 0:
+        raise MarginsError(f"rating {text!r} is not a positive number")
+    if not re.search(rf"^\.param\s+{name}\s*=", RATINGS.read_text(), re.M):
+        raise MarginsError(f"rating {name} is not set in {RATINGS}")
+    return name, number_value
+
+
+def rated(targets, ratings):
+    """Every target with the given ratings, where it sets none of its own."""
+    given = dict(ratings)
+    return [replace(item, params=tuple(sorted({**given, **dict(item.params)}.items()))) for item in targets]
 
 
 def read_targets(path=TARGETS):
@@ -389,13 +411,15 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(RATED))
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once")
     parser.add_argument("--targets", default=str(TARGETS))
+    parser.add_argument("--rating", action="append", default=[], metavar="NAME=VALUE",
+                        help="a rating of benches/ratings.sp in place of its own value (fclk=1.5e9)")
     args = parser.parse_args(argv)
 
     out = Path(args.out)
     for name in ("margins.txt", "margins.csv"):
         (out / name).unlink(missing_ok=True)
     try:
-        targets = read_targets(args.targets)
+        targets = rated(read_targets(args.targets), [rating(text) for text in args.rating])
         corners = [name for name in args.corners.split(",") if name]
         if not corners or len(set(corners)) != len(corners):
             raise MarginsError(f"corners {args.corners!r} are not a list of distinct names")
@@ -421,7 +445,8 @@ def main(argv=None):
 
     rows = rows_of(targets, corners, runs)
     lines = [f"# python3 -m deskew_ring.margins --netlist {args.netlist} --out {args.out} --corners {args.corners}"
-             + ("" if Path(args.targets) == TARGETS else f" --targets {args.targets}"),
+             + ("" if Path(args.targets) == TARGETS else f" --targets {args.targets}")
+             + "".join(f" --rating {text}" for text in args.rating),
              f"netlist {args.netlist} (sha256 {digest(netlist)}), copied to {netlist}",
              f"targets {args.targets}",
              "",

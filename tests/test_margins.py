@@ -234,6 +234,43 @@ def test_rating_set_in_the_ratings_file():
     assert margins.ratings_text(())[0] == margins.RATINGS.read_text()
 
 
+@pytest.mark.parametrize("text, expected", [("fclk=1.5e9", ("fclk", 1.5e9)), ("sens_mvpp=16", ("sens_mvpp", 16.0))])
+def test_rating_read(text, expected):
+    assert margins.rating(text) == expected
+
+
+@pytest.mark.parametrize("text, message", [
+    ("fclk", "no number"),
+    ("fclk=fast", "no number"),
+    ("fclk=nan", "not a positive"),
+    ("fclk=0", "not a positive"),
+    ("fclk=-1e9", "not a positive"),
+    ("=1e9", "not NAME=VALUE"),
+    ("latch_offset=1e-3", "not set in"),
+])
+def test_bad_rating_fails(text, message):
+    with pytest.raises(MarginsError, match=message):
+        margins.rating(text)
+
+
+def test_rating_given_to_every_target_but_its_own():
+    found = {target.name: dict(target.params) for target in margins.rated(margins.read_targets(),
+                                                                            [("fclk", 1.5e9), ("sens_mvpp", 30.0)])}
+
+    assert found["clk_q"] == {"fclk": 1.5e9, "sens_mvpp": 30.0}
+    assert found["resolve_16"] == {"fclk": 1.5e9, "sens_mvpp": 16}
+
+
+def test_rating_changes_the_clock_of_the_run(tmp_path):
+    code = margins.main(["--netlist", str(STANDIN), "--out", str(tmp_path), "--corners", "tt",
+                         "--targets", str(CASES / "standin.toml"), "--jobs", "3", "--rating", "fclk=1e9"])
+    deck = (tmp_path / "tt" / "csl_dynamic_fclk_1e+09" / "ratings.sp").read_text()
+
+    assert code == 0
+    assert re.findall(r"^\.param\s+fclk\s*=.*$", deck, re.M) == [".param fclk = 1e+09"]
+    assert "--rating fclk=1e9" in (tmp_path / "margins.txt").read_text().splitlines()[0]
+
+
 # ---------------------------------------------------------------- command ---
 def run_tool(out, netlist=STANDIN, targets_file=CASES / "standin.toml", corners="tt"):
     return margins.main(["--netlist", str(netlist), "--out", str(out), "--corners", corners,
