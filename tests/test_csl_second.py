@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from deskew_ring import clock as clocking, spice, wiring
+from deskew_ring.cell import read_params
 from deskew_ring.clock import (CLOCKED, CONSTANTS, EDGES, FIGURES, PHASES, STIMULUS, WAVE, edge_levels,
                                 gate_charges, instrumented, level, read_wave, vector)
 
@@ -38,12 +39,9 @@ FIRST_ORDER = 0.20            # wiring plus gate swing, drains held
 POWER       = 0.01
 
 # Devices on CLK in the drawn cell: fingers and finger width (um)
-DRAWN = {
-    "MC1": (2, 0.3),
-    "MC2": (2, 0.3),
-    "MC3": (1, 1.2),
-    "MNC": (1, 0.4),
-}
+DRAWN = {name: (entry["fingers"], entry["w"] / entry["fingers"])
+         for name, entry in read_params(ROOT / "cells" / CELL / "params.toml")[1].items()
+         if name in ("MC1", "MC2", "MC3", "MNC")}
 
 CheckError = clocking.ClockError
 
@@ -67,8 +65,8 @@ def window_mean(times, values, start, stop):
 
 
 # ---------------------------------------------------------------- netlist ---
-def clocked_devices(path):
-    return clocking.clocked_devices(path, DRAWN)
+def clocked_devices(path, drawn=DRAWN):
+    return clocking.clocked_devices(path, drawn)
 
 
 # ---------------------------------------------------------------- extract ---
@@ -371,6 +369,14 @@ def test_missing_wave_fails(tmp_path):
         read_wave(tmp_path / WAVE, 2)
 
 
+# Devices on CLK in the case netlist below, as drawn before the re-sizing for the wiring
+CASE = {
+    "MC1": (2, 0.3),
+    "MC2": (2, 0.3),
+    "MC3": (1, 1.2),
+    "MNC": (1, 0.4),
+}
+
 FINGERS = """\
 .subckt dr_csl_saff CLK D DB Q QB VDD VSS
 X17 VSS CLK out VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -386,7 +392,7 @@ Cw0 CLK VSS 1f
 
 def test_clocked_devices_found(tmp_path):
     (tmp_path / "cell.spice").write_text(FINGERS)
-    found = clocked_devices(tmp_path / "cell.spice")
+    found = clocked_devices(tmp_path / "cell.spice", CASE)
 
     assert {name: [fields[0] for fields in each] for name, each in found.items()} == {
         "MC1": ["X17", "X58"], "MC2": ["X31", "X38"], "MC3": ["X30"], "MNC": ["X61"]}
@@ -404,7 +410,7 @@ def test_clocked_devices_found(tmp_path):
 def test_clocked_devices_wrong_fails(tmp_path, old, new):
     (tmp_path / "cell.spice").write_text(FINGERS.replace(old, new, 1))
     with pytest.raises(CheckError):
-        clocked_devices(tmp_path / "cell.spice")
+        clocked_devices(tmp_path / "cell.spice", CASE)
 
 
 def test_extract_of_unknown_config_fails():
