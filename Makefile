@@ -25,11 +25,13 @@ picture: cells
 	$(PYTHON) -m deskew_ring.picture $(CELLS) --gds $(BUILD)/gds --out $(BUILD)/doc
 
 # ---------------------------------------------------------------- study -----
-# Sizing study of dr_csl_saff on the schematic at tt, ss and ss_cold, the
-# offset referrals and the kit flip-flop beside it
-study: deps
+# Sizing study of dr_csl_saff on the schematic at tt, ss and ss_cold, its
+# clock charge on the wiring schematic, the offset referrals and the kit
+# flip-flop beside it
+study: wired
 	$(PYTHON) -m deskew_ring.threshold --out $(BUILD)/study/vth
 	$(PYTHON) -m deskew_ring.sizing --open $(STUDY_OPEN) --out $(BUILD)/study/sizing
+	$(PYTHON) -m deskew_ring.clock --netlist $(BUILD)/wired/dr_csl_saff.spice --out $(BUILD)/study/clock
 	$(PYTHON) -m deskew_ring.budget --out $(BUILD)/study/offset
 	$(PYTHON) -m deskew_ring.referral --out $(BUILD)/study/referral
 	$(PYTHON) -m deskew_ring.kitref --out $(BUILD)/study/kitref

@@ -97,13 +97,13 @@ The findings, their fixes and their coverage are given in the following table.
      - A 50-sample Monte Carlo run on the schematic and on the extracted
        layout, compared with the budget table.
      - Schematic part in place: the budget of the sizing study (dr_csl_saff
-       sizing study, section 5) gives 6.24 mV at tt and 6.36 mV at ss, and
-       50 samples of the search bench give 6.91 mV and 6.95 mV. MN1/MN2 are
-       3.2/0.13 um (0.42 um²) with an integration gain of 1.76 at tt and
-       1.26 at ss, so MN1/MN2 give 3.9 mV and 4.4 mV. On Magic's netlist
-       the 50 samples of csl_offset_mean give a sigma of 5.40 mV and a mean
-       of 0.42 mV at tt (performance datasheet, section 3.1). They are not
-       compared with the budget yet.
+       sizing study, section 5) gives 6.54 mV at tt and 5.76 mV at ss, and
+       50 samples of the search bench give 6.99 mV and 6.38 mV. MN1/MN2 are
+       4.8/0.13 um (0.62 um²) with an integration gain of 1.95 at tt and
+       1.66 at ss, so MN1/MN2 give 3.1 mV at both. On Magic's netlist of the
+       re-sized cell, still on the floorplan of the old sizes, the 50 samples
+       of csl_offset_mean give a sigma of 5.11 mV and a mean of 2.47 mV at
+       tt. They are not compared with the budget yet.
    * - DR-5
      - high
      - The CSL latch sees set and reset together. Both SA outputs rise to 0.65
@@ -118,15 +118,15 @@ The findings, their fixes and their coverage are given in the following table.
      - The csl_dynamic rows (clk_q, skew, glitch) at tt and ss, and the
        winner and loser levels printed by the sizing bench.
      - Schematic part in place (sizing study, sections 3.3 and 4): the loser
-       ends at 0.13 V (tt) and 0.20 V (ss), the winner stays 20 mV below
-       TAIL until the latch trips, the latch trips 58 mV (tt) and 43 mV (ss)
-       above the common-mode peak, the glitch on a repeat is 41 mV and
-       39 mV, and clock-to-Q is 185 ps and 233 ps with 9 ps of skew. The
-       seed paper's 2 Vthn condition is not met and study:sizing_latch_off
-       stays open. The csl_dynamic rows run on Magic's netlist
-       (performance datasheet, section 3.1). At tt clock-to-Q is 290 ps,
-       skew 62 ps and glitch 697 mV, and at ss Q misses flips, so
-       saff:spec:csl_clk_q, csl_skew and csl_glitch stay open.
+       ends at 0.09 V (tt) and 0.11 V (ss), the winner stays 88 mV below
+       TAIL until the latch trips, the latch trips 37 mV (tt) and 34 mV (ss)
+       above the common-mode peak, the glitch on a repeat is 52 mV and
+       89 mV, and clock-to-Q is 162 ps and 209 ps with 9 ps and 25 ps of
+       skew at 25 mV of input. The seed paper's 2 Vthn condition is not met
+       and study:sizing_latch_off stays open. On Magic's netlist of the
+       re-sized cell at tt, clock-to-Q is 236.8 ps, skew 43.9 ps and glitch
+       86.8 mV, and at ss Q misses flips, so saff:spec:csl_clk_q, csl_skew
+       and csl_glitch stay open.
    * - DR-6
      - medium
      - MP1/MP2 cannot stay saturated over the whole evaluation. The winner
@@ -136,8 +136,8 @@ The findings, their fixes and their coverage are given in the following table.
        and the swing is stated from measured levels.
      - The sizing bench prints the saturation margin over that window at tt,
        ss and ss_cold.
-     - In place (sizing study, section 3.2): 156 mV at tt, 68 mV at ss and
-       90 mV at ss_cold, from the falling edge until the latch trips.
+     - In place (sizing study, section 3.2): 175 mV at tt, 90 mV at ss and
+       107 mV at ss_cold, from the falling edge until the latch trips.
    * - DR-7
      - medium
      - At a common mode of 0.35 V MT leaves saturation and loses 27% of Is at
@@ -150,13 +150,14 @@ The findings, their fixes and their coverage are given in the following table.
        tt and ss.
      - The rows csl_cm_range and cv_cm_range, and the tail margin printed by
        the sizing bench.
-     - Sizing part in place (sizing study, sections 1.2 and 3.4): overdrive
-       0.22 V at tt and ss, VB 0.58 V (tt) and 0.48 V (ss). MT stays
-       saturated up to 0.30 V at tt but only up to 0.20 V at ss and ss_cold,
-       so study:sizing_tail stays open. Every decision is still right at
-       0.30 V on the schematic. csl_cm_range runs on Magic's netlist, where
-       every decision is right only at tt and 0.30 V, and
-       saff:spec:csl_cm_range stays open. cv_cm_range waits for the baseline.
+     - Sizing part in place (sizing study, sections 1.3 and 3.4): VB is
+       0.56 V (tt) and 0.47 V (ss). MT stays saturated up to 0.20 V at tt,
+       0.10 V at ss and 0.15 V at ss_cold, because Is is 254 uA at tt, so
+       study:sizing_tail stays open. Every decision is still right at 0.10 V
+       and 0.30 V on the schematic and on the wiring schematic. csl_cm_range
+       runs on Magic's netlist, where every decision is right at both ends
+       at tt and some are wrong at ss, and saff:spec:csl_cm_range stays
+       open. cv_cm_range waits for the baseline.
    * - DR-8
      - medium
      - A fixed span of ±4 sigma (32 mV) leaves a healthy baseline sample at a
@@ -207,7 +208,7 @@ The findings, their fixes and their coverage are given in the following table.
        rated corners. ss_cold is rated only once the cells meet it.
      - The sizing bench at ss_cold.
      - In place (sizing study, section 3.5): with a pre-discharge level of
-       0.16 V, MC3 is 1.21 kohm at ss_cold (0.78 kohm at tt, 1.73 kohm at
+       0.13 V, MC3 is 1.70 kohm at ss_cold (1.18 kohm at tt, 2.30 kohm at
        ss). The cell is not rated at ss_cold, and study:ss_cold stays open.
    * - DR-12
      - high
@@ -278,6 +279,76 @@ The findings, their fixes and their coverage are given in the following table.
      - The agreement bench run on a deck with a known hysteresis (a
        behavioural stand-in) that must return both crossings.
      - Not built yet. saff:spec and fault:mc3_deleted stay open.
+   * - DR-16
+     - high
+     - The offset budget sized the matched pairs from the yield row alone.
+       The mean row judges 50 samples against plus and minus 2 mV, so at a
+       sigma of 7.1 mV and 1 mV of systematic offset a healthy cell fails
+       about one draw of seeds in six. The floorplanned cell gave a mean of
+       0.42 mV with the project's seeds and 3.08 mV with seed 20261220.
+     - The budget holds the yield, mean and nominal rows together at the
+       targets of 0.5 mV of systematic offset and 2 mV of hysteresis, and
+       says which row binds.
+     - ``python3 -m deskew_ring.budget`` (the three-row table, tested by
+       tests/test_budget.py), with 50 schematic samples at tt and ss. The two
+       further seed sets on the redrawn cell belong to the redraw.
+     - In place (sizing study, section 5.2). The mean row binds at both
+       corners and fails at the targets: the budget sigma is 6.54 mV at tt
+       and 5.76 mV at ss against 5.41 mV allowed. study:offset_budget
+       stays open, and the seed-set rerun stays with the redraw.
+   * - DR-17
+     - high
+     - The yield arithmetic assumed 1 mV of hysteresis and nothing held it.
+       The extracted cell showed 22 mV at tt and 94 mV at ss, and the rate
+       margin was taken at the full 25 mV while the 99th-percentile sample
+       sees about 8 mV.
+     - Hysteresis at most 2 mV at tt and ss on the extracted netlist, and the
+       rate shown at plus and minus 4 mV per input.
+     - ``python3 -m deskew_ring.margins`` on the wiring schematic (targets
+       hysteresis and decisions at 16 mVpp, tested by tests/test_margins.py),
+       and the hysteresis row that comes with the redraw.
+     - Measured, not met (sizing study, section 7.4): 3.46 mV at tt and
+       18.6 mV at ss on the wiring schematic, and the 16 mVpp decisions are
+       wrong at ss. At ss the hysteresis is a settling effect of the rate
+       (1.28 mV at 1 GHz). saff:spec:csl_clk_q stays open.
+   * - DR-18
+     - high
+     - A 20 % margin on the 6 fF clock row is 4.8 fF, below the 5.0 fF that
+       the schematic drew with no wiring, and more current for speed widens
+       MC1 and MC2.
+     - A clock-charge budget by part, a CLK wiring target well below 3 fF,
+       and MC1 and MC2 sized from the current they sink.
+     - ``python3 -m deskew_ring.clock`` (parts of the clock charge and the
+       sink width, tested by tests/test_clock.py, whose gate charge is
+       checked against a hand calculation).
+     - Measured, not met (sizing study, section 7.3): 7.82 fF at tt on the
+       wiring schematic, of which the clocked gates are 4.62 fF against a
+       part of 2.4 fF. MC1 and MC2 at the fewest fingers that sink Id + Is /
+       2 at ss. saff:spec:csl_clock_load stays open.
+   * - DR-19
+     - high
+     - A bar for mc3_deleted set on the schematic cannot separate the fault
+       from the healthy extracted cell, whose hysteresis was ten times the
+       fault's.
+     - The bar is set from runs of the re-sized healthy cell and the fault
+       copy on the extracted netlist at tt and ss.
+     - The [[fault]] entry with both extracted runs, in the Monte Carlo work
+       after the redraw.
+     - Not built yet. fault:mc3_deleted stays open.
+   * - DR-20
+     - high
+     - The per-run times summed to about 90 core-minutes where the wall time
+       allowed 52, and with the agreement rows, the faults, the baseline and
+       characterisation the plan came to about 330 core-minutes against 120.
+     - The spec group is timed pinned to two cores at every change of a
+       bench or a sample count, searches use the fewest steps that resolve a
+       tenth of their bar, and the junction-mended and klayout-pex runs stay
+       out of the gating test.
+     - The two-core time of the spec group in the closing note of each
+       change that touches a bench or a count.
+     - In place. The junction-mended runs are gone with the devices that
+       needed them (sizing study, section 7.6), and ``make test`` runs only
+       pytest and signoff.
 
 
 2 Cases from a second review of the plan
@@ -424,5 +495,6 @@ moves the offset by less than 0.01 mV per mV, they survive LVS and
 extraction, and every decision at 100 MHz and every hold of 20 ns is right at
 tt, ss and ss_cold. Later runs on the compact floorplan found that Magic's
 netlist gives each of them a source junction of the whole latch node, about
-12 um² where 0.4 um² is drawn (performance datasheet, section 3.3). That
-fault of the extraction is open in signoff/pending as a tool row.
+12 um² where 0.4 um² is drawn (performance datasheet, section 3.3). Their
+sources are now the private nodes K1 and K2, and Magic extracts their
+junctions as drawn (sizing study, section 7.6).

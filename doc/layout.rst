@@ -9,7 +9,9 @@ dr_csl_saff layout
 dr_csl_saff is drawn by the generator from cells/dr_csl_saff/params.toml as a
 stack of device rows about one vertical axis, between a substrate tap and VSS
 rail along the bottom edge and a well tap and VDD rail along the top edge. The
-cell is 21.470 um by 35.385 um (759.7 um2). Every figure below comes from the
+cell was 21.470 um by 35.385 um (759.7 um2) at commit e869912, with the sizes
+of that commit. The re-sized cell is drawn on the same floorplan and is
+23.325 um by 36.655 um (855.0 um2). Every figure below comes from the
 netlist that ``signoff extract`` writes with Magic, read by the wiring command
 bench (``python3 -m deskew_ring.wiring``), for the layout built at the commit
 named with it. ``make picture`` draws the cell from its GDS into

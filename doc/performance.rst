@@ -10,9 +10,14 @@ dr_csl_saff is rated at a 2 GHz clock with 50 mVpp of differential input
 about a common mode of 0.10 V to 0.30 V, into 5 fF on each of Q and QB. The
 specification rows are measured by the benches of section 2 on the netlist
 that ``signoff`` extracts with Magic, at tt (1.2 V, 25 C) and ss (1.08 V,
-125 C). At the time of writing the extracted cell misses that rating: it is
-too slow at ss and its hysteresis is too large, so most rows stay open in
-signoff/pending. The runs behind every figure are listed in section 7.
+125 C). The figures below are those of the cell as drawn at commit e869912,
+before its re-sizing for the extracted wiring (sizing study, section 7).
+That cell misses its rating after extraction: it is too slow at ss and its
+hysteresis is too large. The junction-mended figures were made by the module
+deskew_ring.mended of that commit, which is gone with the devices that needed
+it. The re-sized cell keeps the floorplan of the layout datasheet until it is
+redrawn for its sizes, and signoff/pending gives its open rows. The runs
+behind every figure are listed in section 7.
 
 
 1 Ratings

@@ -8,7 +8,7 @@ The cells built today are listed in the following table. Sizes are those of the 
 
 | Cell | Function | Ports | Size |
 |---|---|---|---|
-| dr_csl_saff | CSL-SAFF, captures on the falling edge of CLK | CLK, D, DB, Q, QB, VDD, VSS | 21.470 um x 35.385 um |
+| dr_csl_saff | CSL-SAFF, captures on the falling edge of CLK | CLK, D, DB, Q, QB, VDD, VSS | 23.325 um x 36.655 um |
 
 Every port lies on Metal2 at an edge of the block: VSS along the bottom, VDD along the top, CLK, D and Q at the left and DB and QB at the right. Nothing is drawn above Metal2, so a pad slice keeps Metal3 and up for its rails. Cells that are planned but not built yet are listed in signoff/pending. The floorplan and its wiring are described in the layout datasheet of dr_csl_saff (doc/layout.rst).
 
@@ -31,7 +31,7 @@ make        # build every cell into build/gds and build/lef
 make test   # pytest, then signoff run signoff/saff.toml
 ```
 
-`make picture` draws a PNG of each built cell into build/doc. `make benchmark` prints the time of one build of dr_csl_saff. `make study` runs the sizing study of dr_csl_saff on its schematic at tt, ss and ss_cold: the thresholds of its devices, the sizing conditions and the offset budget with a 50-sample Monte Carlo run. It then measures the offset referrals with the csl_offset bench and simulates the kit's flip-flop sg13g2_dfrbp_1 with the methods of csl_dynamic. On 8 cores the sizing study takes about 12 minutes, the referrals about 5 and the kit flip-flop about 1, and the results are written up in doc/sizing.rst and doc/performance.rst.
+`make picture` draws a PNG of each built cell into build/doc. `make benchmark` prints the time of one build of dr_csl_saff. `make wired` writes build/wired/dr_csl_saff.spice, the schematic with the wiring of the last drawn layout from cells/dr_csl_saff/wiring.csv, scaled as cells/dr_csl_saff/wiring_scale.toml states, and `make margins` judges the sizing targets of cells/dr_csl_saff/margins.toml on it and on Magic's netlist where one has been extracted. `make study` runs the sizing study of dr_csl_saff on its schematic at tt, ss and ss_cold: the thresholds of its devices, the sizing conditions, the clock charge by part on the wiring schematic and the offset budget with a 50-sample Monte Carlo run. It then measures the offset referrals with the csl_offset bench and simulates the kit's flip-flop sg13g2_dfrbp_1 with the methods of csl_dynamic. The results are written up in doc/sizing.rst and doc/performance.rst.
 
 ## 4 Sign-off
 
@@ -49,6 +49,7 @@ The specification rows of signoff/saff.limits.toml are measured by ngspice decks
 | csl_dynamic | clock_ff, clk_q_ps, skew_ps, glitch_mv, power_uw | eleven decisions with alternating and repeated data |
 | csl_offset | search_mv, hysteresis_mv | two 14-step binary searches, after Q = 0 and after Q = 1 |
 | csl_hold | held_low, held_high | Q held through 20 ns of low clock while the input reverses |
+| csl_stop | held_low, held_high | Q held through 20 ns of high clock while the input reverses |
 | wiring | wiring figures by net | `python3 -m deskew_ring.wiring` on the extracted netlist |
 
 MK1 and MK2 have their source on a private middle node (K1 and K2), so no MOS off the rails has its drain and source on one net and Magic's junctions come out as drawn. `python3 -m deskew_ring.junctions` lists every MOS of the extracted netlist off the rails whose drain and source are one net, and prints the source junction of each finger of MK1 and MK2 beside its drain junction. The figures of the benches, the referrals of offset and the comparison with the kit's flip-flop sg13g2_dfrbp_1 (`python3 -m deskew_ring.kitref`) are written up in the performance datasheet of dr_csl_saff (doc/performance.rst).
