@@ -130,15 +130,7 @@ def edge_levels(found, times, waves, nets):
 
 # ---------------------------------------------------------------- netlist ---
 def text_of(path):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise ClockError(f"{path}: not found") from None
-    except IsADirectoryError:
-        raise ClockError(f"{path}: is a folder") from None
-    except UnicodeDecodeError:
-        raise ClockError(f"{path}: not a text file") from None
+    return spice.text_file(path, ClockError)
 
 
 def statements(path):

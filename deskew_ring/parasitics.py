@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import wiring
+from . import spice, wiring
 from .wiring import WiringError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,15 +45,7 @@ def shown(path):
 
 
 def read_text(path, what):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise ParasiticsError(f"{what} {path}: not found") from None
-    except IsADirectoryError:
-        raise ParasiticsError(f"{what} {path}: is a folder") from None
-    except UnicodeDecodeError:
-        raise ParasiticsError(f"{what} {path}: not a text file") from None
+    return spice.text_file(path, ParasiticsError, what)
 
 
 def element_nodes(fields, where):

@@ -40,6 +40,20 @@ CORNERS = {
 }
 
 
+def text_file(path, error=SpiceError, what=""):
+    """The text of a file, or error naming why it cannot be read."""
+    path = Path(path)
+    label = f"{what} {path}".strip()
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise error(f"{label}: not found") from None
+    except IsADirectoryError:
+        raise error(f"{label}: is a folder") from None
+    except UnicodeDecodeError:
+        raise error(f"{label}: not a text file") from None
+
+
 def corner(name):
     try:
         return CORNERS[name]

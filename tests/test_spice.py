@@ -132,3 +132,26 @@ def test_bad_config_fails(tmp_path, text, message):
 def test_missing_config_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="none.toml"):
         spice.may_fail("csl_dynamic", tmp_path / "none.toml")
+
+
+# ---------------------------------------------------------------- files -----
+class OwnError(RuntimeError):
+    pass
+
+
+def test_text_file_read(tmp_path):
+    (tmp_path / "cell.spice").write_text("* cell\n")
+
+    assert spice.text_file(tmp_path / "cell.spice") == "* cell\n"
+
+
+@pytest.mark.parametrize("case, message", [("missing", "not found"), ("folder", "is a folder"),
+                                           ("binary", "not a text file")])
+def test_text_file_fails_with_the_given_error(tmp_path, case, message):
+    path = tmp_path / "input"
+    if case == "folder":
+        path.mkdir()
+    elif case == "binary":
+        path.write_bytes(b"\xff\xfe\x00\x81")
+    with pytest.raises(OwnError, match=f"netlist {path}: {message}"):
+        spice.text_file(path, OwnError, "netlist")
