@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import sizing, wiring
+from . import sizing, spice, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "dr_csl_saff.spice"
@@ -88,12 +88,7 @@ def device(line):
 def read_netlist(path):
     """Every MOS of the netlist, in the order of its lines."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise JunctionError(f"{path}: not found; run signoff extract first") from None
-    except IsADirectoryError:
-        raise JunctionError(f"{path}: is a folder") from None
+    text = spice.text_file(path, JunctionError)
     if not any(line.strip().lower().startswith(".subckt") for line in text.splitlines()):
         raise JunctionError(f"{path}: no subcircuit")
 

@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
+
 CELL = "dr_csl_saff"
 FEMTO = 1e-15
 
@@ -112,16 +114,7 @@ def nodes(fields):
 def read_netlist(path, cell=CELL):
     """Capacitors and nets of the one subcircuit of an extracted netlist."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise WiringError(f"{path}: not found") from None
-    except IsADirectoryError:
-        raise WiringError(f"{path}: is a folder") from None
-    except UnicodeDecodeError:
-        raise WiringError(f"{path}: not a text file") from None
-
-    lines = logical_lines(text)
+    lines = logical_lines(spice.text_file(path, WiringError))
     if not lines:
         raise WiringError(f"{path}: empty netlist")
 
