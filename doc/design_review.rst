@@ -498,3 +498,83 @@ netlist gives each of them a source junction of the whole latch node, about
 12 um² where 0.4 um² is drawn (performance datasheet, section 3.3). Their
 sources are now the private nodes K1 and K2, and Magic extracts their
 junctions as drawn (sizing study, section 7.6).
+
+
+4 Review of the sizing with the wiring
+======================================
+
+The sizing with the wiring in the loop (sizing study, section 7) changed the
+circuit beyond widths: MK1 and MK2 have their sources on floating private
+nodes, and MNC is wider so that the latch holds with CLK stopped high. It was
+reviewed by a reviewer who had no part in it and who read the requirements,
+the plan, the schematic and the sizing study. The figures come from the
+review's own ngspice runs on the wiring schematic with the kit's models,
+mostly with the review's own copy of the offset search. The findings are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run, status
+   * - RV-5
+     - medium
+     - At ss on the wiring schematic the yield row, not the mean row, binds.
+       With the kit's mismatch, seeds 1 to 40, csl_resolve gets one sample
+       of 40 wrong at 50 mVpp, against at most 1 %. The search on the same
+       samples gives a sigma of 5.94 mV and 18.0 mV of hysteresis on average,
+       which leaves the yield row about 4.4 mV of sigma once the resolution
+       gap of RV-6 is counted. The three-row table used the bare schematic's
+       hysteresis.
+     - The sizing study states the yield row at the wiring schematic's
+       hysteresis beside the three-row table.
+     - Sizing study, section 5.2. The 200-sample yield row on the extracted
+       netlist is the specification's, and csl_yield stays open in
+       signoff/pending.
+   * - RV-6
+     - medium
+     - The offset search decides a step by V(Q) > V(QB) at its read, while
+       csl_resolve needs Q and QB beyond 80 % and 20 % of the supply. At ss
+       on the wiring schematic, mismatch off, after Q = 0, +9.0 mV leaves Q
+       at 0.047 V and QB at 0.043 V and is counted as a 0. The search reads
+       +8.96 mV where Q first passes 80 % at +13.05 mV, so search_mv and
+       hysteresis_mv understate what the resolve row needs by about 4.3 mV a
+       side.
+     - The search must treat a step without valid levels as undecided. The
+       bench is mended with the offset and agreement work.
+     - A stand-in latch that leaves both outputs low inside a known band,
+       through the real csl_offset bench (tests/test_csl_offset.py). It
+       fails today and stays in as the listed miss miss:csl_offset_undecided.
+   * - RV-7
+     - medium
+     - With floating K1 and K2 the kickback cancellation depends on the
+       corner. With mismatch off at 2 GHz the hysteresis is 13.3 mV (tt) and
+       21.6 mV (ss) without MK1 and MK2, 3.7 mV and 17.5 mV as drawn, and
+       -5.9 mV and 8.8 mV with their sources tied to the latch node. The
+       drawn devices remove 72 % of the kickback at tt and 19 % at ss, so no
+       width meets 2 mV at both corners.
+     - None in this sizing. A coupling element whose value does not hang on
+       a floating node, such as a metal finger capacitor from OUTB to QN, is
+       to be tuned at tt and ss together with the redraw.
+     - Hysteresis on the wiring schematic and on Magic's netlist (sizing
+       study, section 7.4). Open under saff:spec:csl_clk_q, whose hysteresis
+       at ss it shares.
+   * - RV-8
+     - low
+     - At ss_cold with mismatch, 4 of 12 samples decide late at 50 mVpp: one
+       period after the edge Q reads 0.40 V to 0.66 V. With mismatch off at a
+       common mode of 0.30 V the search at ss_cold shows +14.45 mV.
+     - None while ss_cold is not rated.
+     - csl_stop and csl_resolve with mismatch at ss_cold before that corner
+       is rated. study:ss_cold stays open.
+
+The review found no fault in power-up with CLK high or low (Q and QB come up
+legal and complementary at every corner), in the hold with CLK stopped high
+or low for 20 ns, or in the history of K1 and K2: after a 3 us stop of the
+clock, the search offset moves by 0.4 mV or less at every corner. It found
+that a DC operating point with CLK low lands on the metastable point of the
+sense amplifier, which no bench uses today.

@@ -375,6 +375,13 @@ target of 0.5 mV is kept, because the redrawn layout will add a systematic
 offset of its own, and the budget's miss stays open in signoff/pending. A
 longer input pair would shrink its length term.
 
+These rows use the hysteresis of the bare schematic. On the wiring
+schematic at ss the hysteresis is 18.6 mV (section 7.4), and the yield row
+then allows (25 - 0.26 - 9.3) / 2.576 = 6.0 mV, below the sample sigma of
+6.38 mV, so there the yield row binds and fails. The review of the sizing
+(design review, RV-5) found one sample of 40 wrong at ss on the wiring
+schematic.
+
 5.3 Monte Carlo
 ---------------
 
@@ -591,7 +598,11 @@ no MOS off the rails has its drain and source on one net, and every finger
 of MK1 and MK2 has a source junction of 0.114 um2 or 0.204 um2 and a drain
 junction of the same sizes, as drawn (``python3 -m deskew_ring.junctions``).
 The floating middle nodes cancel less than a shorted device of the same
-width, so MK1 and MK2 are 4.8 um wide.
+width, so MK1 and MK2 are 4.8 um wide. The cancellation depends on the
+corner: the review of the sizing (design review, RV-7) found that the drawn
+devices remove 72 % of the kickback hysteresis at tt and 19 % at ss, so a
+coupling element that does not hang on a floating node is to be tuned at tt
+and ss together with the redraw.
 
 7.7 Power
 ---------
