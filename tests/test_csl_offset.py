@@ -18,17 +18,22 @@ DECK = ROOT / "benches" / "csl_offset.sp"
 RATINGS = ROOT / "benches" / "ratings.sp"
 SCHEMATIC = ROOT / "cells" / "dr_csl_saff" / "dr_csl_saff.spice"
 LATCH = ROOT / "tests" / "cases" / "csl_offset" / "latch.spice"
+UNDECIDED_LATCH = ROOT / "tests" / "cases" / "csl_offset" / "undecided.spice"
+RESOLVE = ROOT / "benches" / "csl_resolve.sp"
 VDD = 1.2
 
 AGREE = 0.1             # mV
 INJECTED = 60.0         # mV, in series with the cell's D
 SPAN = 100.0            # mV, at the rated 50 mVpp sensitivity
 STEPS = 14
+BAND = 10.0             # mV, undecided either side of 0 mV
+EDGE = 0.5              # mV
 
 FIGURES = ("span_mv", "step_mv", "margin_v", "rise_mv", "fall_mv", "search_mv", "hysteresis_mv")
 NO_SWITCH = "Error: csl_offset found no switching point"
 MISSED = "Error: csl_offset setting decision missed"
 ERROR = re.compile(r"^\s*error\b", re.I | re.M)
+UNDECIDED = re.compile(r"^\s*error\b.*undecided", re.I | re.M)
 INSTANCE = "Xdut  CLK D DB Q QB VDD VSS  dr_csl_saff\n"
 
 # Faults patched into a copy of the latch, as (original, replacement)
@@ -75,6 +80,10 @@ def rejected(folder, cell, ratings=None):
     assert "search_mv" not in spice.figures(output)
     assert ERROR.search(output)
     return output
+
+
+def undecided(band_mv):
+    return f".param undecided_band = {band_mv:g}m\n" + UNDECIDED_LATCH.read_text()
 
 
 def rated(sensitivity):
@@ -155,6 +164,45 @@ def test_swapped_sense_fails(tmp_path):
     output = rejected(tmp_path, latch(7.3, 1.2, "swapped"))
 
     assert output.count(NO_SWITCH) == 2
+
+
+# ---------------------------------------------------------------- undecided -
+# Each of the 8 decisions of the resolve bench is plus or minus half of
+# sens_mvpp, so 20 mVpp puts them on the band's edges.
+@pytest.mark.parametrize("sensitivity, correct", [(19.8, 0), (20.2, 1)])
+def test_band_edge_by_resolve(tmp_path, sensitivity, correct):
+    output = standin.simulate(RESOLVE, tmp_path, undecided(BAND), rated(sensitivity))
+
+    assert not ERROR.search(output)
+    assert spice.figures(output, ["correct"])["correct"] == correct
+
+
+# Inside the band Q and QB both stay near VSS at the read, as the cell does
+# near its threshold at ss, and such a step is no decision. A search after
+# Q = 0 must end where Q and QB first lie beyond 80 % and 20 % of the supply,
+# and one after Q = 1 where they first lie beyond 20 % and 80 %, unless the
+# run fails on the undecided steps.
+@pytest.mark.xfail(strict=True, reason="miss:csl_offset_undecided")
+def test_undecided_steps_not_counted(tmp_path):
+    output = simulate(tmp_path, undecided(BAND))
+    found = spice.figures(output)
+
+    if UNDECIDED.search(output):
+        assert not {"rise_mv", "fall_mv", "search_mv", "hysteresis_mv"} & found.keys()
+    else:
+        assert not ERROR.search(output)
+        assert found["rise_mv"] == pytest.approx(BAND, abs=EDGE)
+        assert found["fall_mv"] == pytest.approx(-BAND, abs=EDGE)
+
+
+# The search as it stands takes Q > QB at the read for a decision, so it
+# finds the sign threshold in the middle of the band.
+def test_undecided_band_counted_as_decided(tmp_path):
+    found = searched(tmp_path, undecided(BAND))
+
+    assert found["rise_mv"] == pytest.approx(0.0, abs=AGREE)
+    assert found["fall_mv"] == pytest.approx(0.0, abs=AGREE)
+    assert found["search_mv"] == pytest.approx(0.0, abs=AGREE)
 
 
 # ---------------------------------------------------------------- faults ----
