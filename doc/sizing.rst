@@ -629,10 +629,28 @@ stays about constant. The stretch row csl_power (300 uW) is not met.
 
 The generator draws the new sizes on the floorplan of the layout datasheet,
 which is not redrawn for them yet. The cell is 23.325 um by 36.655 um
-(855.0 um2), and Magic's netlist carries more wiring than the wiring
-schematic assumes. Its figures are given in the performance datasheet and
-in signoff/pending, and the redraw of the floorplan for these sizes is the
-next step.
+(855.0 um2), and Magic's netlist carries 120.3 fF of wiring, with 18.4 fF on
+OUT, 11.4 fF on QN and 7.66 fF on CLK, against the 80.8 fF of the wiring
+schematic. The targets on that netlist are given in the following table.
+
+========================  ========  ===========  ===========
+Target                    Limit     Magic, tt    Magic, ss
+========================  ========  ===========  ===========
+decisions, 50 mVpp        all       right        wrong
+decisions, 16 mVpp        all       right        wrong
+clock-to-Q                160 ps    236.8        missed flips
+skew                      24 ps     43.9         --
+glitch                    96 mV     86.8         --
+clock charge              6 fF      13.07        12.36
+hysteresis                2 mV      3.50         42.4
+offset, mismatch off      0.5 mV    3.04         2.16
+power, not judged         uW        584          373
+========================  ========  ===========  ===========
+
+At tt every decision is right, and at ss Q misses flips. The offset with
+mismatch off comes from the unequal wiring of the old floorplan at the new
+sizes (TAIL couples 1.35 fF more to one output). The redraw of the floorplan
+for these sizes is the next step, and signoff/pending gives every open row.
 
 
 8 Runs
@@ -648,14 +666,15 @@ Run                                                                             
 ``python3 -m deskew_ring.sizing --open latch_paper,tail --schematic build/wired/dr_csl_saff.spice``    section 7.5
 ``python3 -m deskew_ring.budget``                                                                      section 5, tt samples
 ``python3 -m deskew_ring.budget --corners ss --sample-corner ss``                                      section 5, ss samples
-``python3 -m deskew_ring.clock --netlist build/wired/dr_csl_saff.spice``                                section 7.3
-``python3 -m deskew_ring.clock --netlist build/wired/dr_csl_saff.spice --level 0.30``                   section 7.3, sink width
-``python3 -m deskew_ring.clock --netlist cells/dr_csl_saff/dr_csl_saff.spice``                          section 7.3, bare schematic
-``python3 -m deskew_ring.margins --netlist build/wired/dr_csl_saff.spice``                              sections 7.4 and 7.7
-``python3 -m deskew_ring.margins --netlist cells/dr_csl_saff/dr_csl_saff.spice``                        sections 7.4 and 7.7
-``python3 -m deskew_ring.margins --netlist build/wired/dr_csl_saff.spice --corners ss --rating ...``    section 7.4, fclk 1.5e9, 1e9
-``python3 -m deskew_ring.margins --netlist build/wired/dr_csl_saff.spice --rating vcm=...``             section 7.4, vcm 0.1, 0.3
+``python3 -m deskew_ring.clock --netlist build/wired/dr_csl_saff.spice``                               section 7.3
+``python3 -m deskew_ring.clock --netlist build/wired/dr_csl_saff.spice --level 0.30``                  section 7.3, sink width
+``python3 -m deskew_ring.clock --netlist cells/dr_csl_saff/dr_csl_saff.spice``                         section 7.3, bare schematic
+``python3 -m deskew_ring.margins --netlist build/wired/dr_csl_saff.spice``                             sections 7.4 and 7.7
+``python3 -m deskew_ring.margins --netlist cells/dr_csl_saff/dr_csl_saff.spice``                       sections 7.4 and 7.7
+``python3 -m deskew_ring.margins --netlist build/wired/dr_csl_saff.spice --corners ss --rating ...``   section 7.4, fclk 1.5e9, 1e9
+``python3 -m deskew_ring.margins --netlist build/wired/dr_csl_saff.spice --rating vcm=...``            section 7.4, vcm 0.1, 0.3
 ``python3 -m deskew_ring.junctions``                                                                   section 7.6
+``python3 -m deskew_ring.margins --netlist build/extracted/dr_csl_saff.spice``                         section 7.8
 =====================================================================================================  ==========================
 
 The sizing before this round is that of commit e869912. Its wiring schematic
