@@ -27,11 +27,13 @@ picture: cells
 # ---------------------------------------------------------------- study -----
 # Sizing study of dr_csl_saff on the schematic at tt, ss and ss_cold, its
 # clock charge on the wiring schematic, the offset referrals and the kit
-# flip-flop beside it
+# flip-flop beside it. The sink search of MC1 and MC2 runs at the 0.30 V
+# pre-discharge level that the sizing sets, because at the cell's own level it
+# always lands one finger above the drawn count by leakage.
 study: wired
 	$(PYTHON) -m deskew_ring.threshold --out $(BUILD)/study/vth
 	$(PYTHON) -m deskew_ring.sizing --open $(STUDY_OPEN) --out $(BUILD)/study/sizing
-	$(PYTHON) -m deskew_ring.clock --netlist $(BUILD)/wired/dr_csl_saff.spice --out $(BUILD)/study/clock
+	$(PYTHON) -m deskew_ring.clock --netlist $(BUILD)/wired/dr_csl_saff.spice --level 0.30 --out $(BUILD)/study/clock
 	$(PYTHON) -m deskew_ring.budget --out $(BUILD)/study/offset
 	$(PYTHON) -m deskew_ring.referral --out $(BUILD)/study/referral
 	$(PYTHON) -m deskew_ring.kitref --out $(BUILD)/study/kitref
