@@ -8,7 +8,7 @@ CELLS  := dr_csl_saff
 # Sizing conditions that signoff/pending keeps open
 STUDY_OPEN := latch_paper,tail
 
-.PHONY: all deps cells picture study wired margins test pytest signoff benchmark clean
+.PHONY: all deps cells picture study wired margins seeds test pytest signoff benchmark clean
 
 all: cells
 
@@ -62,6 +62,17 @@ pytest: cells
 
 signoff: cells
 	signoff run signoff/saff.toml
+
+# csl_offset_mean drawn again with other seed sets, for review and not
+# gating. Seed 20261220 is the draw of the design review; 1 and 2 are the
+# further sets. Each run judges that row alone, at tt.
+SEEDS := 1 2 20261220
+
+seeds: cells
+	status=0; for seed in $(SEEDS); do \
+		signoff run signoff/saff.toml --only spec --items=csl_offset_mean --seed $$seed \
+			--out $(BUILD)/seeds/$$seed || status=1; \
+	done; exit $$status
 
 benchmark: deps
 	$(PYTHON) tests/bench_build.py
