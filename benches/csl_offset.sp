@@ -43,6 +43,10 @@ Cqb   QB   0  {cload}
 .csparam stop    = {start + 2*period - edge/2}
 .csparam setting = {start + period - edge/2}
 .csparam half    = {vdd/2}
+.csparam moved   = {start + period/2 - edge/2}
+.csparam tested  = {start + period/2 + edge/2}
+.csparam back    = {start + 1.5*period - 1.5*edge}
+.csparam rising  = {start + 1.5*period - edge/2}
 
 * ---------------------------------------------------------------- search ----
 * The held state of the latch moves the threshold by the hysteresis, so a
@@ -60,6 +64,16 @@ Cqb   QB   0  {cload}
 * opposite, each across half supply. Q > QB alone would take an output stuck
 * at a rail for a decision. The end of a step is no place for this check,
 * because near the threshold the cell can leave Q and QB both low.
+*
+* The search cannot tell the capture edge, because the input under test
+* stays on through the rising edge that follows its decision. An edge check
+* after the searches decides the end of the span opposite the setting value
+* and returns the input to the setting value in a ramp that ends as CLK
+* starts to rise, so a cell that captures on the rising edge keeps the held
+* Q and fails the run. The searches keep their own stimulus, because near
+* the threshold the cell is still resolving at that edge, and a return of
+* the input before it raises the hysteresis on Magic's netlist at ss by
+* millivolts.
 .control
 save v(q) v(qb)
 
@@ -77,6 +91,10 @@ let high     = 0
 let found    = 0
 let rise_mv  = 0
 let fall_mv  = 0
+let wanted   = 0
+let kept     = 0
+let q_end    = 0
+let qb_end   = 0
 
 foreach held 0 1
   alter vset dc = (2 * $held - 1) * span
@@ -125,12 +143,30 @@ foreach held 0 1
   end
 end
 
+* ---------------------------------------------------------------- edge ------
+alter @vwin[pwl] = [ 0 0  $&moved 0  $&tested 1  $&back 1  $&rising 0 ]
+foreach held 0 1
+  alter vset dc = (2 * $held - 1) * span
+  alter vtest dc = (1 - 2 * $held) * span
+  let wanted = 1 - $held
+  tran 2p $&stop
+  let last   = length(v(q)) - 1
+  let q_end  = v(q)[last]
+  let qb_end = v(qb)[last]
+  destroy all
+  if ((q_end gt half) eq wanted) and ((qb_end gt half) ne wanted)
+    let kept = kept + 1
+  else
+    echo "Error: csl_offset edge check missed Q = $&wanted after Q = $held"
+  end
+end
+
 * ---------------------------------------------------------------- figures ---
 let span_mv  = span * 1e3
 let step_mv  = (high - low) * 1e3
 let margin_v = weakest
 print span_mv step_mv margin_v
-if found eq 2
+if (found eq 2) and (kept eq 2)
   let search_mv     = (rise_mv + fall_mv) / 2
   let hysteresis_mv = rise_mv - fall_mv
   print rise_mv fall_mv search_mv hysteresis_mv

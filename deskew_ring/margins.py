@@ -35,9 +35,10 @@ PRINTED = {"csl_dynamic": (("power_uw", "uW"),)}
 # the run was given
 ECHOES = {"sens_mvpp": "sensitivity_mvpp"}
 
-# The offset bench reports a cell that never switches, or whose setting
-# decision did not flip, with these lines and no figure.
-MISSES = ("found no switching point", "setting decision missed")
+# The offset bench reports a cell that never switches, whose setting
+# decision did not flip, or that did not keep a decision of the low phase
+# through the rising edge, with these lines and no figure.
+MISSES = ("found no switching point", "setting decision missed", "edge check missed")
 EXITED = re.compile(r"ngspice exited -?\d+$")
 
 

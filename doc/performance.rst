@@ -72,7 +72,11 @@ csl_offset   search_mv, rise_mv, fall_mv,            Two 14-step binary searches
                                                      point. search_mv is the mean of the two thresholds.
                                                      A bracket that ends at either end of the span, or a
                                                      setting decision that leaves Q at the wrong level,
-                                                     fails the run.
+                                                     fails the run. An edge check then decides the end
+                                                     of the span opposite each setting value, with the
+                                                     input returned to the setting value as CLK starts
+                                                     to rise, and a cell that keeps the input of the
+                                                     rising edge fails the run.
 ===========  ======================================  ==================================================
 
 The power is that of the VDD supply alone. The CLK source delivers another
@@ -264,6 +268,8 @@ csl_resolve runs 200 samples at each of tt and ss for csl_yield and
 csl_offset runs 50 samples at tt for csl_offset_mean. The specification
 check took 893 s of the sign-off run's 15 min 13 s. A 2-core machine would
 need about 45 minutes for these 88 core-minutes alone.
+The edge check of csl_offset, added after that run, adds two transients of
+1.04 ns to each of its runs.
 
 
 7 Runs

@@ -32,6 +32,7 @@ EDGE = 0.5              # mV
 FIGURES = ("span_mv", "step_mv", "margin_v", "rise_mv", "fall_mv", "search_mv", "hysteresis_mv")
 NO_SWITCH = "Error: csl_offset found no switching point"
 MISSED = "Error: csl_offset setting decision missed"
+EDGE_MISSED = "Error: csl_offset edge check missed"
 ERROR = re.compile(r"^\s*error\b", re.I | re.M)
 UNDECIDED = re.compile(r"^\s*error\b.*undecided", re.I | re.M)
 INSTANCE = "Xdut  CLK D DB Q QB VDD VSS  dr_csl_saff\n"
@@ -50,6 +51,19 @@ FAULTS = {
     "q_garbled":       [("Bq    Q   VSS  v = v(P)", "Bq    Q   VSS  v = 1.2.0")],
 }
 
+# The latch's master and slave clocks swapped, so that it captures on the
+# rising edge of CLK
+RISING = [("Sm    C   M    CLK  VSS  clocked", "Sm    C   M    CS   VSS  clocked"),
+          ("Ss    MB  S    CS   VSS  clocked", "Ss    MB  S    CLK  VSS  clocked")]
+
+
+def delayed(picoseconds):
+    """The latch's master clocked through a matched delay line."""
+    return [("Sm    C   M    CLK  VSS  clocked\n",
+             "Sm    C   M    CLKD VSS  clocked\n"
+             f"Tclk  CLK VSS  CLKD VSS  z0=50 td={picoseconds:g}p\n"
+             "Rclk  CLKD VSS 50\n")]
+
 
 # ---------------------------------------------------------------- stand-in --
 def patched(text, changes):
@@ -59,8 +73,12 @@ def patched(text, changes):
     return text
 
 
-def latch(offset_mv, hysteresis_mv, fault=None):
+def latch(offset_mv, hysteresis_mv, fault=None, rising=False, delay=None):
     text = patched(LATCH.read_text(), FAULTS[fault]) if fault else LATCH.read_text()
+    if rising:
+        text = patched(text, RISING)
+    if delay is not None:
+        text = patched(text, delayed(delay))
     return (f".param latch_offset = {offset_mv:g}m\n"
             f".param latch_hysteresis = {hysteresis_mv:g}m\n" + text)
 
@@ -121,6 +139,31 @@ def test_weakest_margin_kept(tmp_path, fault):
 
     assert found["margin_v"] == pytest.approx(0.9 * VDD)
     assert found["search_mv"] == pytest.approx(7.3, abs=AGREE)
+
+
+# ---------------------------------------------------------------- edge ------
+# The same latches as test_known_offset_found, capturing on the rising edge.
+# dr_csl_saff decides on the falling edge, so such a cell must fail the run
+# rather than give its offset. Its searches alone still find the offset, so
+# only the edge check fails it.
+@pytest.mark.parametrize("offset, hysteresis", [(7.3, 1.2), (-41.6, 3.5)])
+def test_rising_edge_capture_fails(tmp_path, offset, hysteresis):
+    output = rejected(tmp_path, latch(offset, hysteresis, rising=True))
+
+    assert output.count(EDGE_MISSED) == 2
+    assert NO_SWITCH not in output and MISSED not in output
+
+
+# The edge check returns the input to the setting value from 220 ps to 240 ps
+# after the falling edge, so a master that closes 205 ps after it keeps the
+# decision and one that closes 245 ps after it takes the setting value.
+@pytest.mark.parametrize("delay, kept", [(205, True), (245, False)])
+def test_edge_check_by_capture_delay(tmp_path, delay, kept):
+    cell = latch(7.3, 1.2, delay=delay)
+    if kept:
+        assert searched(tmp_path, cell)["search_mv"] == pytest.approx(7.3, abs=AGREE)
+    else:
+        assert rejected(tmp_path, cell).count(EDGE_MISSED) == 2
 
 
 # ---------------------------------------------------------------- span ------

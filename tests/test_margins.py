@@ -207,6 +207,14 @@ def test_miss_line_of_the_bench_is_excused(tmp_path):
     assert excused(tmp_path, MISS_OUTPUT) == {"span_mv": 100.0}
 
 
+@pytest.mark.parametrize("line", ["Error: csl_offset setting decision missed Q = 0 in 3 steps",
+                                  "Error: csl_offset edge check missed Q = 1 after Q = 0"])
+def test_other_miss_lines_are_excused(tmp_path, line):
+    output = MISS_OUTPUT.replace("Error: csl_offset found no switching point within 0.1 V after Q = 0", line)
+
+    assert excused(tmp_path, output, line) == {"span_mv": 100.0}
+
+
 @pytest.mark.parametrize("extra", ["doAnalyses: TRAN:  Timestep too small\n",
                                    "Error: measure q1 failed!\n",
                                    "Error: csl_resolve found no switching point\n"])
@@ -402,3 +410,21 @@ def test_offset_without_switching_point_missed(tmp_path):
     assert float(rows["offset"]["value"]) == pytest.approx(-0.3, abs=0.02)
     assert float(rows["hysteresis"]["value"]) == pytest.approx(1.0, abs=0.02)
     assert rows["offset"]["limit"] == "-0.5" and rows["hysteresis"]["limit"] == "2"
+
+
+# The latch with its master and slave clocks swapped captures on the rising
+# edge, so its searches find the offset and the edge check misses it.
+def test_rising_edge_latch_missed(tmp_path):
+    netlist = tmp_path / "rising.spice"
+    text = LATCH.read_text()
+    for old, new in (("Sm    C   M    CLK  VSS  clocked", "Sm    C   M    CS   VSS  clocked"),
+                     ("Ss    MB  S    CS   VSS  clocked", "Ss    MB  S    CLK  VSS  clocked")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    netlist.write_text(text)
+
+    assert run_tool(tmp_path / "out", netlist=netlist, targets_file=CASES / "offset.toml", corners="tt") == 0
+    rows = {row["target"]: row for row in read_csv(tmp_path / "out" / "margins.csv")}
+
+    assert (rows["offset"]["result"], rows["hysteresis"]["result"]) == ("missed", "missed")
+    assert "csl_offset edge check missed" in (tmp_path / "out" / "margins.txt").read_text()

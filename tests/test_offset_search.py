@@ -13,6 +13,11 @@ STAND_IN = CASES / "stand_in.spice"
 AGREE = 0.1             # mV
 INJECTED = 0.060        # V
 
+# The stand-in's master and slave clocks swapped, so that it captures on the
+# rising edge of CLK
+RISING = [("Sm    C   M    CLK  VSS  clocked", "Sm    C   M    CS   VSS  clocked"),
+          ("Ss    M   S    CS   VSS  clocked", "Ss    M   S    CLK  VSS  clocked")]
+
 
 def stand_in(folder, known, cell=STAND_IN):
     """search_mv of a behavioural cell whose offset is known (V)."""
@@ -76,6 +81,21 @@ def test_stand_in_at_span_end(tmp_path, known, inside):
 def test_stand_in_far_outside_span_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="both ends of the span"):
         stand_in(tmp_path, 0.150)
+
+
+# dr_csl_saff decides on the falling edge, and the searches alone would give
+# the known offset of a cell that captures on the rising edge.
+@pytest.mark.parametrize("known", [0.0317, -0.0423])
+def test_rising_edge_stand_in_fails(tmp_path, known):
+    text = STAND_IN.read_text()
+    for old, new in RISING:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    cell = tmp_path / "rising.spice"
+    cell.write_text(text)
+
+    with pytest.raises(spice.SpiceError, match="edge check missed"):
+        stand_in(tmp_path / "run", known, cell)
 
 
 def test_swapped_outputs_fail(tmp_path):

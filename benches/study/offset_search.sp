@@ -13,6 +13,7 @@
 .param span  = 100m
 .param cload = 5f
 .csparam span = {span}
+.csparam half = {vdd/2}
 
 Vdd   VDD  0  {vdd}
 Vss   VSS  0  0
@@ -50,6 +51,13 @@ Cqb   QB   0  {cload}
 * Steps 1 and 2 decide at the ends of the span, steps 3 to 16 halve the
 * bracket, and steps 17 and 18 repeat the final bracket ends, which a redrawn
 * or unsteady circuit would not reproduce.
+*
+* The input under test stays on through the rising edge at 1.26 ns, so the
+* search alone cannot tell the capture edge. An edge check after the
+* searches decides the end of the span opposite the setting value and
+* returns the input to the setting value from 1.23 ns to 1.25 ns, so a cell
+* that captures on the rising edge keeps the held Q and fails the run. The
+* searches keep their own stimulus, as in csl_offset.
 .control
 save v(q) v(qb)
 
@@ -71,6 +79,9 @@ let repeat_high = 0
 let valid       = 1
 let rise_mv     = 0
 let fall_mv     = 0
+let wanted      = 0
+let q_end       = 0
+let qb_end      = 0
 
 foreach held 0 1
   alter vset dc = (2 * $held - 1) * span
@@ -148,6 +159,23 @@ foreach held 0 1
     let rise_mv = (low + high) / 2 * 1e3
   else
     let fall_mv = (low + high) / 2 * 1e3
+  end
+end
+
+* ---------------------------------------------------------------- edge ------
+alter @vwin[pwl] = [ 0 0  0.8n 0  0.85n 1  1.23n 1  1.25n 0 ]
+foreach held 0 1
+  alter vset dc = (2 * $held - 1) * span
+  alter vtest dc = (1 - 2 * $held) * span
+  let wanted = 1 - $held
+  tran 2p 1.49n
+  let last   = length(v(q)) - 1
+  let q_end  = v(q)[last]
+  let qb_end = v(qb)[last]
+  destroy all
+  if ((q_end gt half) ne wanted) or ((qb_end gt half) eq wanted)
+    echo "offset_search failed: the edge check missed Q = $&wanted after Q = $held"
+    let valid = 0
   end
 end
 
