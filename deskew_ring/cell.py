@@ -13,6 +13,33 @@ __all__ = ["build_block", "read_params"]
 
 
 # ---------------------------------------------------------------- params ----
+def check_sides(path, row, devices):
+    """Left and right parts of a row: both given, flipped alike, and each
+    group of one the mirror image of the same group of the other, device by
+    device in size."""
+    left, right = row.get("left"), row.get("right")
+    if row["kind"] == "res":
+        raise LayoutError(f"{path}: a res row has no left or right part")
+    for side in (left, right):
+        if not isinstance(side, dict) or not {"groups"} <= set(side) <= {"groups", "flip"} \
+                or not isinstance(side["groups"], list) or not side["groups"] \
+                or not all(isinstance(group, dict) and "column" not in group for group in side["groups"]) \
+                or not isinstance(side.get("flip", False), bool):
+            raise LayoutError(f"{path}: a left or right part needs a list of groups and may flip, "
+                              f"and every row with one has both")
+    if left.get("flip", row.get("flip", False)) != right.get("flip", row.get("flip", False)) \
+            or len(left["groups"]) != len(right["groups"]):
+        raise LayoutError(f"{path}: left and right parts do not mirror each other")
+    size = ("model", "w", "l", "fingers")
+    for first, second in zip(left["groups"], right["groups"]):
+        names = [group.get("pair") or group.get("devices") for group in (first, second)]
+        if set(first) != set(second) or not all(isinstance(found, list) for found in names) \
+                or len(names[0]) != len(names[1]) or first.get("split") != second.get("split") \
+                or not all(a in devices and b in devices and all(devices[a].get(key) == devices[b].get(key) for key in size)
+                           for a, b in zip(*names)):
+            raise LayoutError(f"{path}: left and right parts do not mirror each other")
+
+
 def read_params(path):
     path = Path(path)
     try:
@@ -69,18 +96,24 @@ def read_params(path):
     for row in params["row"]:
         if row.get("kind") not in RAILS:
             raise LayoutError(f"{path}: row of unknown kind {row.get('kind')!r}")
-        groups = row.get("groups")
-        if not {"kind", "groups"} <= set(row) <= {"kind", "groups", "flip"} or not isinstance(groups, list) \
-                or not groups or not all(isinstance(group, dict) for group in groups) \
+        sides = [row[name] for name in ("left", "right") if name in row]
+        groups = row.get("groups", [] if sides else None)
+        if not {"kind"} <= set(row) <= {"kind", "groups", "flip", "left", "right"} \
+                or not isinstance(groups, list) or not (groups or sides) \
+                or not all(isinstance(group, dict) for group in groups) \
                 or not isinstance(row.get("flip", False), bool):
             raise LayoutError(f"{path}: a row needs exactly a kind and a list of groups, and may flip")
-        for group in groups:
+        if sides:
+            check_sides(path, row, devices)
+        for group in groups + [group for side in sides for group in side["groups"]]:
             names = group.get("pair") or group.get("devices")
-            keys = set(group) - {"split", "column"}
+            keys = set(group) - {"split", "column", "strips"}
             if not isinstance(names, list) or not names or keys - {"pair", "devices"} or len(keys) != 1 \
                     or not all(isinstance(name, str) for name in names) \
                     or group.get("split", False) not in (True, False) \
-                    or group.get("column", "core") not in ("core", "side"):
+                    or group.get("column", "core") not in ("core", "side") \
+                    or "strips" in group and ("pair" in group or isinstance(group["strips"], bool)
+                                              or not isinstance(group["strips"], int) or group["strips"] < 1):
                 raise LayoutError(f"{path}: garbled group {group}")
             if "pair" in group and len(names) != 2:
                 raise LayoutError(f"{path}: pair {names} needs two devices")
@@ -93,6 +126,8 @@ def read_params(path):
                     raise LayoutError(f"{path}: {name} ({device['model']}) in a {row['kind']} row")
                 if kind != "res" and device["b"] != RAILS[kind]:
                     raise LayoutError(f"{path}: {name} bulk {device['b']} is not {RAILS[kind]}")
+                if devices[name].get("fingers", 1) % group.get("strips", 1):
+                    raise LayoutError(f"{path}: {name} does not divide into {group['strips']} strips")
                 placed.append(name)
     pins = params.get("pins", {})
     if not isinstance(pins, dict) or not all(net in params["ports"] and side in EDGES for net, side in pins.items()):

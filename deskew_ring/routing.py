@@ -512,11 +512,17 @@ class Strap:
 
 
 # ---------------------------------------------------------------- jumpers ---
-def blocked(obstacles, low, high, pitches):
-    """x intervals where a Metal1 strap from low to high would come too close
-    to a drawn Metal1 shape."""
-    margin = max(pitches.space1 + pitches.stub // 2, pitches.near - pitches.stub // 2)
-    return [(rect.x0 - margin, rect.x1 + margin) for rect in obstacles
+def blocked(obstacles, low, high, pitches, net=None):
+    """x intervals where a Metal1 strap of net from low to high would come
+    too close to a drawn Metal1 shape.
+
+    A shape of the strap's own net keeps a via pitch, because its via may
+    land on the same track; any other keeps Metal1 spacing only.
+    """
+    apart = pitches.space1 + pitches.stub // 2
+    own = max(apart, pitches.near - pitches.stub // 2)
+    return [(rect.x0 - (apart if net is not None and rect.net != net else own),
+             rect.x1 + (apart if net is not None and rect.net != net else own)) for rect in obstacles
             if rect.y1 > low - pitches.space1 and rect.y0 < high + pitches.space1]
 
 
@@ -582,14 +588,14 @@ def hop(net, partner, nodes, index, obstacles, pitches, limits):
     if partner is not None:
         other_low, other_high, other_span = segment(nodes[partner], index, pitches)
         span = other_span = (min(span[0], other_span[0]), max(span[1], other_span[1]))
-        intervals = blocked(obstacles, *span, pitches) + outside(low, high, pitches)
-        other = blocked(obstacles, *other_span, pitches) + outside(other_low, other_high, pitches)
+        intervals = blocked(obstacles, *span, pitches, net) + outside(low, high, pitches)
+        other = blocked(obstacles, *other_span, pitches, partner) + outside(other_low, other_high, pitches)
         x = pick(intervals, preferred, limits, grid, other, pitches.strap)
         if x is None:
             return None
         return [Strap(net, x, *span, ends=[low[1:3], high[1:3]]),
                 Strap(partner, -x, *other_span, ends=[other_low[1:3], other_high[1:3]])]
-    intervals = blocked(obstacles, *span, pitches) + outside(low, high, pitches)
+    intervals = blocked(obstacles, *span, pitches, net) + outside(low, high, pitches)
     if abs(preferred) < pitches.strap:
         if free(0, intervals):
             return [Strap(net, 0, *span, ends=[low[1:3], high[1:3]])]

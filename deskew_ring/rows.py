@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 from .canvas import Canvas, LayoutError, Rect, around, snap
-from .devices import draw_strip, gate_centres, strip_end, stub_width
+from .devices import Gate, draw_strip, gate_centres, strip_end, stub_width
 from .placement import diffusions, pair_order, with_dummies
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -40,6 +40,15 @@ class Row:
         row.canvas.merge(self.canvas, dx, dy)
         return row
 
+    def mirrored(self):
+        """Mirror image in x about x = 0."""
+        row = Row(self.kind, Canvas(), [Pin(p.net, -p.x, p.y, p.facing) for p in self.pins],
+                  self.width, self.top, self.bottom,
+                  [(-c, b, -a, d) for a, b, c, d in self.actives],
+                  {name: (-x, y) for name, (x, y) in self.centroids.items()}, dict(self.fingers))
+        row.canvas.rects = [Rect(r.layer, -r.x1, r.y0, -r.x0, r.y1, r.net) for r in self.canvas.rects]
+        return row
+
     def flipped(self):
         """Mirror image in y about y = 0, so gates face down."""
         row = Row(self.kind, Canvas(), [Pin(p.net, p.x, -p.y, "above" if p.facing == "below" else "below")
@@ -69,8 +78,19 @@ def group_strips(group, devices, rail):
             gates = [first if letter == "A" else second for letter in order]
             strips += [with_dummies(strip, rail) for strip in diffusions(gates, devices)]
         return strips
-    gates = [name for name in names for _ in range(devices[name]["fingers"])]
-    return diffusions(gates, devices)
+    count = group.get("strips", 1)
+    strips = []
+    for name in names:
+        fingers = devices[name]["fingers"]
+        if fingers % count:
+            raise LayoutError(f"{name}: {fingers} fingers do not divide into {count} strips")
+        for _ in range(count):
+            strips += diffusions([name] * (fingers // count), devices)
+    return strips
+
+
+def reversed_strip(strip):
+    return [Gate(gate.device, gate.net, gate.right, gate.left) for gate in reversed(strip)]
 
 
 def row_order(groups, devices, rail):
@@ -85,13 +105,16 @@ def row_order(groups, devices, rail):
     for group in groups:
         names = group.get("pair") or group["devices"]
         if "devices" in group and group.get("split"):
-            strips = [strip for name in names for strip in group_strips({"devices": [name]}, devices, rail)]
+            strips = [strip for name in names
+                      for strip in group_strips({"devices": [name], "strips": group.get("strips", 1)}, devices, rail)]
         else:
             strips = group_strips(group, devices, rail)
         if group.get("split"):
             if len(strips) % 2:
                 raise LayoutError(f"group {names} draws {len(strips)} strips and cannot be split")
             left += [(names, strip) for strip in strips[0::2]]
+            if "devices" in group:
+                strips = [strip if index % 2 == 0 else reversed_strip(strip) for index, strip in enumerate(strips)]
             right = [(names, strip) for strip in strips[1::2]][::-1] + right
         else:
             middle += [(names, strip) for strip in strips]
@@ -230,11 +253,25 @@ def merged(parts, kind):
     return row
 
 
+def row_groups(spec):
+    """Every group of a row spec, its left and right parts' included."""
+    return list(spec.get("groups", [])) + [group for name in ("left", "right") if name in spec
+                                            for group in spec[name]["groups"]]
+
+
 def place_row(spec, devices, rules):
-    """The row's core part and its side part (None where it has none), unplaced."""
+    """The row's parts by name (core, side, left, right), unplaced; a part
+    without groups is left out. The left part is drawn as the right part is,
+    from the axis outward, and then mirrored."""
     if spec["kind"] == "res":
-        return place_res_row(spec["groups"], devices, rules), None
-    core = [group for group in spec["groups"] if group.get("column", "core") == "core"]
-    side = [group for group in spec["groups"] if group.get("column", "core") == "side"]
-    return (place_mos_row(spec["kind"], core, devices, rules) if core else None,
-            place_mos_row(spec["kind"], side, devices, rules) if side else None)
+        return {"core": place_res_row(spec["groups"], devices, rules)}
+    parts = {}
+    for name in ("core", "side"):
+        groups = [group for group in spec.get("groups", []) if group.get("column", "core") == name]
+        if groups:
+            parts[name] = place_mos_row(spec["kind"], groups, devices, rules)
+    for name in ("left", "right"):
+        if name in spec:
+            part = place_mos_row(spec["kind"], spec[name]["groups"], devices, rules)
+            parts[name] = part.mirrored() if name == "left" else part
+    return parts
