@@ -21,20 +21,25 @@ def check_sides(path, row, devices):
     if row["kind"] == "res":
         raise LayoutError(f"{path}: a res row has no left or right part")
     for side in (left, right):
-        if not isinstance(side, dict) or not {"groups"} <= set(side) <= {"groups", "flip"} \
+        if not isinstance(side, dict) or not {"groups"} <= set(side) <= {"groups", "flip", "gap"} \
                 or not isinstance(side["groups"], list) or not side["groups"] \
                 or not all(isinstance(group, dict) and "column" not in group for group in side["groups"]) \
                 or not isinstance(side.get("flip", False), bool):
             raise LayoutError(f"{path}: a left or right part needs a list of groups and may flip, "
                               f"and every row with one has both")
     if left.get("flip", row.get("flip", False)) != right.get("flip", row.get("flip", False)) \
-            or len(left["groups"]) != len(right["groups"]):
+            or left.get("gap") != right.get("gap") or len(left["groups"]) != len(right["groups"]):
         raise LayoutError(f"{path}: left and right parts do not mirror each other")
     size = ("model", "w", "l", "fingers")
     for first, second in zip(left["groups"], right["groups"]):
+        if "space" in first or "space" in second:
+            if first != second:
+                raise LayoutError(f"{path}: left and right parts do not mirror each other")
+            continue
         names = [group.get("pair") or group.get("devices") for group in (first, second)]
         if set(first) != set(second) or not all(isinstance(found, list) for found in names) \
                 or len(names[0]) != len(names[1]) or first.get("split") != second.get("split") \
+                or first.get("strips") != second.get("strips") \
                 or not all(a in devices and b in devices and all(devices[a].get(key) == devices[b].get(key) for key in size)
                            for a, b in zip(*names)):
             raise LayoutError(f"{path}: left and right parts do not mirror each other")
@@ -98,14 +103,24 @@ def read_params(path):
             raise LayoutError(f"{path}: row of unknown kind {row.get('kind')!r}")
         sides = [row[name] for name in ("left", "right") if name in row]
         groups = row.get("groups", [] if sides else None)
-        if not {"kind"} <= set(row) <= {"kind", "groups", "flip", "left", "right"} \
+        if not {"kind"} <= set(row) <= {"kind", "groups", "flip", "left", "right", "gap"} \
                 or not isinstance(groups, list) or not (groups or sides) \
                 or not all(isinstance(group, dict) for group in groups) \
                 or not isinstance(row.get("flip", False), bool):
             raise LayoutError(f"{path}: a row needs exactly a kind and a list of groups, and may flip")
         if sides:
             check_sides(path, row, devices)
+        for owner in [row] + sides:
+            gap = owner.get("gap", 1)
+            if isinstance(gap, bool) or not isinstance(gap, (int, float)) or not math.isfinite(gap) or gap <= 0:
+                raise LayoutError(f"{path}: a strip gap must be a length in um")
         for group in groups + [group for side in sides for group in side["groups"]]:
+            if "space" in group:
+                space = group["space"]
+                if set(group) != {"space"} or isinstance(space, bool) or not isinstance(space, (int, float)) \
+                        or not math.isfinite(space) or space <= 0:
+                    raise LayoutError(f"{path}: garbled group {group}")
+                continue
             names = group.get("pair") or group.get("devices")
             keys = set(group) - {"split", "column", "strips"}
             if not isinstance(names, list) or not names or keys - {"pair", "devices"} or len(keys) != 1 \

@@ -803,12 +803,18 @@ class Plan:
 
 def planner(plan):
     """Spans that slots are shared by: pin to pin, a pair's alike, and a
-    street or an edge for rails, ports and nets in wide."""
+    street or an edge for rails, ports and nets in wide. A matched pair in
+    wide reaches only its own street, its first net the left one."""
+    streets = {net: side for pair in plan.pairs for net, side in zip(pair, ("left", "right"))}
+
     def planned(channel):
         spans = equal_spans(pin_spans(channel), plan.pairs, plan.half)
         for key in spans:
             net = key[0]
-            if net in plan.wide or net in RAILS:
+            if net in plan.wide and net in streets:
+                low, high = spans[key]
+                spans[key] = (-WIDE, high) if streets[net] == "left" else (low, WIDE)
+            elif net in plan.wide or net in RAILS:
                 spans[key] = (-WIDE, WIDE)
             elif plan.chosen.get(net) == channel.index:
                 low, high = spans[key]

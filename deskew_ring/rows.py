@@ -103,6 +103,9 @@ def row_order(groups, devices, rail):
     """
     left, middle, right = [], [], []
     for group in groups:
+        if "space" in group:
+            middle.append(((), round(group["space"] * 1000)))
+            continue
         names = group.get("pair") or group["devices"]
         if "devices" in group and group.get("split"):
             strips = [strip for name in names
@@ -129,12 +132,17 @@ def strip_gap(rules):
     return snap(max(2 * rules.nm("Act.b"), stub_width(rules) + 2 * rules.nm("M1.b") - 2 * edge), rules.nm("grid"))
 
 
-def place_mos_row(kind, groups, devices, rules):
+def place_mos_row(kind, groups, devices, rules, gap=None):
+    """Strips left to right at the given gap (strip_gap by default); an
+    empty group of some width holds that much room and a gap each side."""
     row = Row(kind)
-    gap = strip_gap(rules)
+    gap = strip_gap(rules) if gap is None else gap
     x = 0
     positions = {}
     for names, strip in row_order(groups, devices, RAILS[kind]):
+        if not names:
+            x += strip + gap
+            continue
         sizes = {finger_size(devices[name], rules) for name in names}
         if len(sizes) != 1:
             raise LayoutError(f"group {names} mixes finger sizes {sorted(sizes)}")
@@ -253,6 +261,16 @@ def merged(parts, kind):
     return row
 
 
+def gap_of(spec, rules):
+    """Strip gap of a row or part in nm, on the grid; None for the default."""
+    if "gap" not in spec:
+        return None
+    gap = round(spec["gap"] * 1000)
+    if gap < rules.nm("Act.b") or gap % rules.nm("grid"):
+        raise LayoutError(f"strip gap {spec['gap']} um is below Act.b or off the grid")
+    return gap
+
+
 def row_groups(spec):
     """Every group of a row spec, its left and right parts' included."""
     return list(spec.get("groups", [])) + [group for name in ("left", "right") if name in spec
@@ -269,9 +287,9 @@ def place_row(spec, devices, rules):
     for name in ("core", "side"):
         groups = [group for group in spec.get("groups", []) if group.get("column", "core") == name]
         if groups:
-            parts[name] = place_mos_row(spec["kind"], groups, devices, rules)
+            parts[name] = place_mos_row(spec["kind"], groups, devices, rules, gap_of(spec, rules))
     for name in ("left", "right"):
         if name in spec:
-            part = place_mos_row(spec["kind"], spec[name]["groups"], devices, rules)
+            part = place_mos_row(spec["kind"], spec[name]["groups"], devices, rules, gap_of(spec[name], rules))
             parts[name] = part.mirrored() if name == "left" else part
     return parts
