@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from .canvas import Canvas, LayoutError, around, snap
 from .devices import contact_column
-from .routing import (Pitches, Plan, Unrouted, add_via, order_slots, outer_room, plan_channels, planner,
+from .routing import (Pitches, Plan, Quiet, Unrouted, add_via, order_slots, outer_room, plan_channels, planner,
                       port_channels, port_sides, route)
 from .rows import merged, place_row, row_groups, strip_gap
 
@@ -272,7 +272,7 @@ def build_once(params, devices, rules, wide):
     check_wells(rows)
     channels = plan_channels(rows, params, pairs, pitches)
     sides = port_sides(params, pairs)
-    plan = Plan(pairs=pairs, quiet=frozenset(params.get("quiet", [])), wide=wide, sides=sides,
+    plan = Plan(pairs=pairs, quiet=Quiet(params.get("quiet", []), params.get("shield", [])), wide=wide, sides=sides,
                 half=max(-min(row.canvas.bbox()[0] for row in rows if row.kind != "res"), 0),
                 chosen=port_channels(channels, sides, pairs))
     rows, top_band = stack(rows, channels, plan, rules, pitches, planner(plan))

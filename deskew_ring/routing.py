@@ -112,6 +112,22 @@ class Channel:
 
 
 # ---------------------------------------------------------------- order -----
+class Quiet(frozenset):
+    """Quiet nets, each keeping an empty slot from every other quiet net,
+    and among them the shielded ones, which keep it from every net."""
+
+    def __new__(cls, quiet=(), shield=()):
+        found = super().__new__(cls, set(quiet) | set(shield))
+        found.shield = frozenset(shield)
+        return found
+
+
+def apart(quiet, first, second):
+    """Whether the tracks of two nets keep an empty slot between them."""
+    shield = getattr(quiet, "shield", frozenset())
+    return first in shield or second in shield or (first in quiet and second in quiet)
+
+
 def unit_of(channel, key, keys):
     other = channel.partner(key, keys)
     return key if other is None else min(key, other, key=lambda item: (item[0], item[1] or ""))
@@ -169,8 +185,8 @@ def slot_layout(order, after, first, quiet, spans, pitches, channel):
         while True:
             clash = any(low < other_high + pitches.space2 and other_low < high + pitches.space2
                         for _, other_low, other_high in taken.get(at, []))
-            if not clash and key[0] in quiet:
-                clash = any(other[0] in quiet and low < other_high and other_low < high
+            if not clash:
+                clash = any(apart(quiet, key[0], other[0]) and low < other_high and other_low < high
                             for near in (at - 1, at + 1) for other, other_low, other_high in taken.get(near, []))
             if not clash:
                 break
