@@ -144,6 +144,15 @@ def read_params(path):
                 if devices[name].get("fingers", 1) % group.get("strips", 1):
                     raise LayoutError(f"{path}: {name} does not divide into {group['strips']} strips")
                 placed.append(name)
+    streets = params.get("streets", {})
+    if not isinstance(streets, dict) or not all(isinstance(net, str) and side in ("left", "right")
+                                                for net, side in streets.items()):
+        raise LayoutError(f"{path}: streets must give nets a side, left or right")
+    between = params.get("between", {})
+    if not isinstance(between, dict) or not all(
+            isinstance(pair, list) and pair in params.get("matched", []) and net not in pair
+            for net, pair in between.items()):
+        raise LayoutError(f"{path}: between must give a net a matched pair to run between")
     pins = params.get("pins", {})
     if not isinstance(pins, dict) or not all(net in params["ports"] and side in EDGES for net, side in pins.items()):
         raise LayoutError(f"{path}: pins must give ports an edge, one of {', '.join(EDGES)}")

@@ -274,7 +274,7 @@ def build_once(params, devices, rules, wide):
     sides = port_sides(params, pairs)
     plan = Plan(pairs=pairs, quiet=Quiet(params.get("quiet", []), params.get("shield", [])), wide=wide, sides=sides,
                 half=max(-min(row.canvas.bbox()[0] for row in rows if row.kind != "res"), 0),
-                chosen=port_channels(channels, sides, pairs))
+                chosen=port_channels(channels, sides, pairs), streets=dict(params.get("streets", {})))
     rows, top_band = stack(rows, channels, plan, rules, pitches, planner(plan))
     rebuild_pins(rows, channels)
     frame = Frame.of(rows, top_band, rules)

@@ -68,6 +68,7 @@ class Channel:
     rail_y: int = None       # edge of the rail that rail pins run to
     spans: dict = field(default_factory=dict)
     swap: dict = field(default_factory=dict)
+    between: dict = field(default_factory=dict)   # net that runs between a matched pair's tracks
     paired: bool = True      # a matched pair's stubs run to the outer of its tracks
     base: int = 0            # y of slot 0
     pitch: int = 0
@@ -92,6 +93,14 @@ class Channel:
 
     def keys_of(self, net):
         return [key for key in self.slots if key[0] == net]
+
+    def middle(self, key, slots=None):
+        """Track that runs between the two tracks of key's matched pair."""
+        net = self.between.get(key[0])
+        if net is None:
+            return None
+        slots = self.slots if slots is None else slots
+        return next((found for found in ((net, key[1]), (net, None)) if found in slots), None)
 
     def partner(self, key, slots=None):
         if not self.paired:
@@ -202,7 +211,11 @@ def slot_layout(order, after, first, quiet, spans, pitches, channel):
             return None
         other = channel.partner(key, keys)
         if other is not None and other not in slots:
-            if not place(other, slots[key] + 1):
+            inner = channel.middle(key, keys)
+            if inner is not None and inner not in slots:
+                if not place(inner, slots[key] + 1):
+                    return None
+            if not place(other, slots[inner if inner is not None else key] + 1):
                 return None
     if first is not None and any(slots[key] != 0 for key in slots if key[0] == first):
         return None
@@ -297,13 +310,20 @@ def first_order(keys, channel, after, quiet):
 
 
 def units_of(keys, channel):
-    """Keys grouped so that the two keys of a matched pair move together."""
+    """Keys grouped so that the two keys of a matched pair move together,
+    with the track that runs between them where the channel names one."""
+    present = dict.fromkeys(keys)
     units, seen = [], set()
+    for key in keys:
+        other = channel.partner(key, present)
+        if other is not None and channel.middle(key, present) is not None:
+            seen.add(channel.middle(key, present))
     for key in keys:
         if key in seen:
             continue
-        other = channel.partner(key, dict.fromkeys(keys))
-        unit = (key,) if other is None else (key, other)
+        other = channel.partner(key, present)
+        inner = channel.middle(key, present) if other is not None else None
+        unit = (key,) if other is None else (key, other) if inner is None else (key, inner, other)
         seen |= set(unit)
         units.append(unit)
     return units
@@ -312,9 +332,9 @@ def units_of(keys, channel):
 def unit_orders(units):
     """Every order of the units, each pair either way up."""
     for order in itertools.permutations(units):
-        for turns in itertools.product((False, True), repeat=sum(len(unit) == 2 for unit in order)):
+        for turns in itertools.product((False, True), repeat=sum(len(unit) > 1 for unit in order)):
             flips = iter(turns)
-            yield [key for unit in order for key in (unit[::-1] if len(unit) == 2 and next(flips) else unit)]
+            yield [key for unit in order for key in (unit[::-1] if len(unit) > 1 and next(flips) else unit)]
 
 
 def search_slots(channel, pitches, quiet, spans):
@@ -690,16 +710,18 @@ def strap_nets(channels, pairs, rails, only=None):
     return paired, single, [rail for rail in rails if rail in needed], places
 
 
-def assign_straps(channels, pairs, rails, inner, pitches, edges, only=None, quiet=frozenset()):
+def assign_straps(channels, pairs, rails, inner, pitches, edges, only=None, quiet=frozenset(), streets=None):
     """Straps in the left and right streets, mirrored, from the core outward.
 
     A matched pair takes one slot, its first net on the left and its second
     on the right. Any other net has a strap on each side, so that it
-    couples to the nets of a pair alike.
+    couples to the nets of a pair alike, or only on the side that streets
+    names for it.
     """
     paired, single, rail_nets, places = strap_nets(channels, pairs, rails, only)
+    streets = streets or {}
     straps = []
-    slot = 0
+    slots = [0, 0]
 
     def span(net):
         ys = [channel.y(key) for channel, key in places.get(net, [])]
@@ -708,15 +730,21 @@ def assign_straps(channels, pairs, rails, inner, pitches, edges, only=None, quie
             low, high = min(low, edges[net][0]), max(high, edges[net][1])
         return low, high
 
+    def x_of(side, slot):
+        return inner[0] - slot * pitches.strap if side == 0 else inner[1] + slot * pitches.strap
+
     for first, second in paired:
-        for net, x in ((first, inner[0] - slot * pitches.strap), (second, inner[1] + slot * pitches.strap)):
+        slot = max(slots)
+        for net, side in ((first, 0), (second, 1)):
             if net in places:
-                straps.append(Strap(net, x, *span(net)))
-        slot += 2 if {first, second} & quiet else 1
+                straps.append(Strap(net, x_of(side, slot), *span(net)))
+        slots = [slot + (2 if {first, second} & quiet else 1)] * 2
     for net in single:
-        for x in (inner[0] - slot * pitches.strap, inner[1] + slot * pitches.strap):
-            straps.append(Strap(net, x, *span(net)))
-        slot += 1
+        if net not in streets:
+            slot = max(slots)
+            straps += [Strap(net, x_of(side, slot), *span(net)) for side in (0, 1)]
+            slots = [slot + 1] * 2
+    slot = max(slots)
 
     # rails share their slot where their spans leave Metal1 spacing
     taken = []
@@ -729,6 +757,12 @@ def assign_straps(channels, pairs, rails, inner, pitches, edges, only=None, quie
         taken.append((at, low, high))
         for x in (inner[0] - at * pitches.strap, inner[1] + at * pitches.strap):
             straps.append(Strap(net, x, low, high))
+
+    # a net with one street stands outside the rails, beside them only
+    slot = max([slot - 1] + [at for at, _, _ in taken]) + 1
+    for net in single:
+        if net in streets:
+            straps.append(Strap(net, x_of(0 if streets[net] == "left" else 1, slot), *span(net)))
     return straps, places
 
 
@@ -763,6 +797,7 @@ def plan_channels(rows, params, pairs, pitches):
                             edge="top", drop=(drops["top"] or [None])[0], pitch=pitches.pitch))
     for index, channel in enumerate(channels):
         channel.swap = {a: b for pair in pairs for a, b in (pair, pair[::-1])}
+        channel.between = {net: middle for middle, pair in params.get("between", {}).items() for net in pair}
         channel.lower_faces = faces(rows[index - 1], "top", pitches) if index else []
         channel.upper_faces = faces(rows[index], "bottom", pitches) if index < len(rows) else []
         if channel.drop is not None and channel.drop not in channel.nets:
@@ -815,6 +850,7 @@ class Plan:
     chosen: dict             # channel of each port through a side
     rail_ends: dict = None
     ceiling: int = 0
+    streets: dict = None     # the one street of a net that is given one
 
 
 def planner(plan):
@@ -822,6 +858,7 @@ def planner(plan):
     street or an edge for rails, ports and nets in wide. A matched pair in
     wide reaches only its own street, its first net the left one."""
     streets = {net: side for pair in plan.pairs for net, side in zip(pair, ("left", "right"))}
+    streets.update(plan.streets or {})
 
     def planned(channel):
         spans = equal_spans(pin_spans(channel), plan.pairs, plan.half)
@@ -863,7 +900,7 @@ def place_straps(canvas, channels, spans, core, plan, pitches):
     inner = (snap(min([core[0]] + [s.x - 2 * pitches.strap for s in local]) - clearance, pitches.grid),
              snap(max([core[1]] + [s.x + 2 * pitches.strap for s in local]) + clearance, pitches.grid))
     straps, places = assign_straps(channels, plan.pairs, list(RAILS), inner, pitches, plan.rail_ends,
-                                   only=failed, quiet=plan.quiet)
+                                   only=failed, quiet=plan.quiet, streets=plan.streets)
     straps += local
     for strap in straps:
         for channel, key in places.get(strap.net, []) if strap.ends is None else strap.ends:

@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO dr_csl_saff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 23.325 BY 36.655 ;
+  SIZE 24.550 BY 33.260 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 6.135 0.820 6.335 ;
+        RECT 0.000 16.025 0.820 16.225 ;
     END
   END CLK
   PIN D
@@ -20,7 +20,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 31.175 0.820 31.375 ;
+        RECT 0.000 23.965 0.820 24.165 ;
     END
   END D
   PIN DB
@@ -28,7 +28,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.505 31.995 23.325 32.195 ;
+        RECT 23.730 24.785 24.550 24.985 ;
     END
   END DB
   PIN Q
@@ -36,7 +36,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 19.305 0.820 19.505 ;
+        RECT 0.000 9.885 0.820 10.085 ;
     END
   END Q
   PIN QB
@@ -44,7 +44,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.505 19.715 23.325 19.915 ;
+        RECT 23.730 10.295 24.550 10.495 ;
     END
   END QB
   PIN VSS
@@ -53,7 +53,7 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.000 23.325 0.330 ;
+        RECT 0.000 0.000 24.550 0.330 ;
     END
   END VSS
   PIN VDD
@@ -62,283 +62,284 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 36.115 23.325 36.655 ;
+        RECT 0.000 32.720 24.550 33.260 ;
     END
   END VDD
   OBS
     LAYER Metal1 ;
-      RECT 11.280 8.220 12.000 8.480 ;
-      RECT 11.535 8.670 11.745 10.660 ;
-      RECT 11.550 15.280 11.760 18.390 ;
-      RECT 9.750 16.100 9.960 18.360 ;
-      RECT 13.350 16.100 13.560 18.360 ;
-      RECT 8.205 17.690 8.415 19.960 ;
-      RECT 15.405 17.690 15.615 19.960 ;
-      RECT 7.695 17.690 7.905 20.780 ;
-      RECT 14.895 17.690 15.105 20.780 ;
-      RECT 7.285 16.100 7.495 22.010 ;
-      RECT 15.815 16.100 16.025 22.010 ;
-      RECT 0.180 0.330 0.390 22.160 ;
-      RECT 22.935 0.330 23.145 22.160 ;
-      RECT 0.000 0.000 23.325 0.330 ;
-      RECT 1.740 6.910 1.950 27.740 ;
-      RECT 21.375 7.730 21.585 28.560 ;
-      RECT 2.660 33.080 18.510 33.340 ;
-      RECT 0.570 5.270 0.780 35.920 ;
-      RECT 22.545 5.270 22.755 35.920 ;
-      RECT 0.000 36.115 23.325 36.655 ;
-      RECT 12.840 18.360 14.070 18.620 ;
-      RECT 16.900 30.850 17.790 31.110 ;
-      RECT 11.840 33.560 12.050 36.115 ;
-      RECT 13.200 33.560 13.410 36.115 ;
-      RECT 14.560 33.560 14.770 36.115 ;
-      RECT 15.920 33.560 16.130 36.115 ;
-      RECT 17.280 33.560 17.490 36.115 ;
-      RECT 18.640 33.560 18.850 36.115 ;
-      RECT 19.420 33.560 19.630 36.115 ;
-      RECT 20.780 33.560 20.990 36.115 ;
-      RECT 16.900 31.110 17.110 33.080 ;
-      RECT 22.935 22.540 23.145 36.115 ;
-      RECT 13.300 22.540 13.510 24.030 ;
-      RECT 13.980 21.310 14.325 22.010 ;
-      RECT 13.980 22.010 14.190 24.030 ;
-      RECT 14.115 18.800 14.325 21.310 ;
-      RECT 14.660 22.540 14.870 24.030 ;
-      RECT 15.340 21.310 15.550 24.030 ;
-      RECT 16.020 22.540 16.230 24.030 ;
-      RECT 16.700 21.310 16.910 24.030 ;
-      RECT 17.380 22.540 17.590 24.030 ;
-      RECT 18.160 22.540 18.370 24.080 ;
-      RECT 18.670 19.260 18.880 24.080 ;
-      RECT 18.415 24.300 18.625 25.280 ;
-      RECT 19.080 21.310 19.290 25.280 ;
-      RECT 12.280 24.210 17.250 24.470 ;
-      RECT 14.320 24.470 14.530 26.100 ;
-      RECT 12.585 18.800 12.795 19.550 ;
-      RECT 13.095 18.800 13.305 22.010 ;
-      RECT 11.940 27.450 12.150 30.530 ;
-      RECT 12.450 29.090 12.660 30.530 ;
-      RECT 12.960 27.450 13.170 30.530 ;
-      RECT 13.740 29.090 13.950 30.530 ;
-      RECT 14.250 27.450 14.460 30.530 ;
-      RECT 14.760 29.090 14.970 30.530 ;
-      RECT 15.270 27.450 15.480 30.530 ;
-      RECT 15.780 29.090 15.990 30.530 ;
-      RECT 16.560 27.450 16.770 30.630 ;
-      RECT 17.240 26.630 17.450 30.630 ;
-      RECT 17.920 27.450 18.130 30.630 ;
-      RECT 12.195 30.710 12.405 32.240 ;
-      RECT 12.705 30.710 12.915 32.240 ;
-      RECT 13.995 30.710 14.715 30.970 ;
-      RECT 13.995 30.970 14.205 32.240 ;
-      RECT 15.015 30.710 15.735 30.970 ;
-      RECT 15.015 30.970 15.225 32.240 ;
-      RECT 13.605 18.800 13.815 19.550 ;
-      RECT 19.760 32.770 19.970 33.080 ;
-      RECT 19.760 33.080 20.650 33.340 ;
-      RECT 12.520 33.560 12.730 35.100 ;
-      RECT 13.880 33.560 14.090 35.100 ;
-      RECT 15.240 33.560 15.450 35.100 ;
-      RECT 16.600 33.560 16.810 35.100 ;
-      RECT 17.960 33.560 18.170 35.100 ;
-      RECT 22.155 29.090 22.365 35.100 ;
-      RECT 11.805 18.650 12.015 19.550 ;
-      RECT 20.100 33.560 20.310 35.920 ;
-      RECT 11.940 22.540 12.150 24.030 ;
-      RECT 12.620 21.310 12.830 24.030 ;
-      RECT 7.760 33.560 7.970 36.115 ;
-      RECT 9.120 33.560 9.330 36.115 ;
-      RECT 10.480 33.560 10.690 36.115 ;
-      RECT 5.520 30.850 6.410 31.110 ;
-      RECT 5.520 31.110 5.730 33.080 ;
-      RECT 10.140 32.770 10.350 33.080 ;
-      RECT 9.240 18.360 10.470 18.620 ;
-      RECT 0.180 22.540 0.390 36.115 ;
-      RECT 2.320 33.560 2.530 36.115 ;
-      RECT 3.680 33.560 3.890 36.115 ;
-      RECT 5.040 33.560 5.250 36.115 ;
-      RECT 6.400 33.560 6.610 36.115 ;
-      RECT 7.760 21.310 7.970 24.030 ;
-      RECT 8.440 22.540 8.650 24.030 ;
-      RECT 9.120 21.310 9.705 22.010 ;
-      RECT 9.495 18.800 9.705 21.310 ;
-      RECT 9.120 22.010 9.330 24.030 ;
-      RECT 4.430 22.540 4.640 24.080 ;
-      RECT 4.940 19.260 5.150 24.080 ;
-      RECT 9.800 22.540 10.010 24.030 ;
-      RECT 5.180 27.450 5.390 30.630 ;
-      RECT 5.860 26.630 6.070 30.630 ;
-      RECT 6.540 27.450 6.750 30.630 ;
-      RECT 10.480 21.310 10.725 22.010 ;
-      RECT 10.480 22.010 10.690 24.030 ;
-      RECT 10.515 18.800 10.725 21.310 ;
-      RECT 4.020 21.310 4.230 25.280 ;
-      RECT 4.685 24.300 4.895 25.280 ;
-      RECT 7.575 30.710 8.295 30.970 ;
-      RECT 7.575 30.970 7.785 32.240 ;
-      RECT 8.595 30.710 9.315 30.970 ;
-      RECT 8.595 30.970 8.805 32.240 ;
-      RECT 10.395 30.710 10.605 32.240 ;
-      RECT 10.905 30.710 11.115 32.240 ;
-      RECT 11.160 22.540 11.370 24.030 ;
-      RECT 11.295 18.650 11.505 20.780 ;
-      RECT 6.060 24.210 11.030 24.470 ;
-      RECT 8.100 24.470 8.310 26.100 ;
-      RECT 8.985 18.800 9.195 19.550 ;
-      RECT 10.005 18.800 10.215 19.550 ;
-      RECT 5.720 22.540 5.930 24.030 ;
-      RECT 0.960 29.090 1.170 35.100 ;
-      RECT 3.000 33.560 3.210 35.100 ;
-      RECT 4.360 33.560 4.570 35.100 ;
-      RECT 5.720 33.560 5.930 35.100 ;
-      RECT 7.080 33.560 7.290 35.100 ;
-      RECT 8.440 33.560 8.650 35.100 ;
-      RECT 9.800 33.560 10.010 35.100 ;
-      RECT 11.160 33.560 11.370 35.100 ;
-      RECT 7.320 29.090 7.530 30.530 ;
-      RECT 7.830 27.450 8.040 30.530 ;
-      RECT 8.340 29.090 8.550 30.530 ;
-      RECT 8.850 27.450 9.060 30.530 ;
-      RECT 9.360 29.090 9.570 30.530 ;
-      RECT 10.140 27.450 10.350 30.530 ;
-      RECT 10.650 29.090 10.860 30.530 ;
-      RECT 11.160 27.450 11.370 30.530 ;
-      RECT 6.400 21.310 6.610 24.030 ;
-      RECT 7.080 22.540 7.290 24.030 ;
-      RECT 4.660 0.330 4.870 1.270 ;
-      RECT 11.280 6.910 11.490 8.220 ;
-      RECT 4.635 1.270 4.895 1.530 ;
-      RECT 8.865 11.190 9.075 12.100 ;
-      RECT 7.335 12.100 11.115 12.360 ;
-      RECT 7.080 12.620 7.290 13.520 ;
-      RECT 8.100 12.620 8.310 13.520 ;
-      RECT 9.120 12.620 9.330 13.520 ;
-      RECT 10.140 12.620 10.350 13.520 ;
-      RECT 11.160 12.620 11.370 13.520 ;
-      RECT 4.770 11.980 4.980 13.930 ;
-      RECT 5.790 11.980 6.000 13.930 ;
-      RECT 7.590 12.620 7.800 13.930 ;
-      RECT 8.610 12.620 8.820 13.930 ;
-      RECT 9.630 12.620 9.840 13.930 ;
-      RECT 10.650 12.620 10.860 13.930 ;
-      RECT 4.260 11.980 4.470 14.750 ;
-      RECT 5.280 11.980 5.490 14.750 ;
-      RECT 6.300 11.980 6.510 14.750 ;
-      RECT 3.850 13.230 4.060 17.210 ;
-      RECT 7.950 16.100 8.160 17.490 ;
-      RECT 6.420 6.910 6.630 8.220 ;
-      RECT 6.420 8.220 7.140 8.480 ;
-      RECT 7.440 6.910 7.650 8.220 ;
-      RECT 7.440 8.220 8.160 8.480 ;
-      RECT 10.260 6.910 10.470 8.220 ;
-      RECT 10.260 8.220 10.980 8.480 ;
-      RECT 4.635 2.350 4.895 3.690 ;
-      RECT 3.600 8.650 4.830 8.910 ;
-      RECT 4.110 6.090 4.320 8.650 ;
-      RECT 3.345 9.090 3.555 9.840 ;
-      RECT 4.365 9.090 4.575 9.840 ;
-      RECT 5.655 8.220 6.120 8.480 ;
-      RECT 5.655 8.480 5.865 9.840 ;
-      RECT 6.165 8.670 6.375 9.840 ;
-      RECT 7.185 8.670 7.395 9.840 ;
-      RECT 8.205 8.670 8.415 9.840 ;
-      RECT 8.715 8.480 8.925 9.840 ;
-      RECT 8.460 8.220 8.925 8.480 ;
-      RECT 9.495 8.220 9.960 8.480 ;
-      RECT 9.495 8.480 9.705 9.840 ;
-      RECT 10.005 8.670 10.215 9.840 ;
-      RECT 11.025 8.670 11.235 9.840 ;
-      RECT 3.855 9.090 4.065 10.660 ;
-      RECT 6.675 8.670 6.885 10.660 ;
-      RECT 4.660 4.770 4.870 5.560 ;
-      RECT 4.635 4.510 4.895 4.770 ;
-      RECT 7.695 8.670 7.905 11.480 ;
-      RECT 10.515 8.670 10.725 11.480 ;
-      RECT 4.875 9.090 5.085 10.370 ;
-      RECT 5.025 10.660 5.235 11.500 ;
-      RECT 4.875 10.370 5.235 10.660 ;
-      RECT 4.515 11.500 6.255 11.760 ;
-      RECT 14.490 12.620 14.700 13.930 ;
-      RECT 15.000 12.620 15.210 13.930 ;
-      RECT 15.510 12.620 15.720 13.930 ;
-      RECT 16.020 12.620 16.230 13.930 ;
-      RECT 17.310 11.980 17.520 13.930 ;
-      RECT 18.330 11.980 18.540 13.930 ;
-      RECT 17.445 8.670 17.655 10.660 ;
-      RECT 17.190 6.090 17.400 8.480 ;
-      RECT 17.195 3.430 17.455 4.770 ;
-      RECT 16.800 11.980 17.010 14.750 ;
-      RECT 17.820 11.980 18.030 14.750 ;
-      RECT 18.840 11.980 19.050 14.750 ;
-      RECT 20.165 6.090 20.375 15.570 ;
-      RECT 14.355 8.670 14.565 11.480 ;
-      RECT 19.250 13.230 19.460 17.210 ;
-      RECT 15.135 8.670 15.345 11.480 ;
-      RECT 15.150 16.100 15.360 17.490 ;
-      RECT 19.755 9.090 19.965 11.480 ;
-      RECT 18.480 8.650 19.710 8.910 ;
-      RECT 18.990 6.090 19.200 8.650 ;
-      RECT 16.935 8.670 17.145 11.500 ;
-      RECT 17.565 11.190 17.775 11.500 ;
-      RECT 16.935 11.500 18.945 11.760 ;
-      RECT 18.735 9.090 18.945 11.500 ;
-      RECT 17.195 1.270 17.455 2.610 ;
-      RECT 13.725 10.660 13.935 12.100 ;
-      RECT 12.195 12.100 15.975 12.360 ;
-      RECT 13.335 8.670 13.545 10.370 ;
-      RECT 13.335 10.370 13.935 10.660 ;
-      RECT 13.590 6.910 13.800 8.480 ;
-      RECT 12.045 8.670 12.255 9.840 ;
-      RECT 12.555 8.480 12.765 9.840 ;
-      RECT 12.300 8.220 12.765 8.480 ;
-      RECT 13.845 8.670 14.055 9.840 ;
-      RECT 15.645 8.670 15.855 9.840 ;
-      RECT 18.225 9.090 18.435 9.840 ;
-      RECT 19.245 9.090 19.455 9.840 ;
-      RECT 14.100 6.910 14.310 8.480 ;
-      RECT 15.390 6.910 15.600 8.480 ;
-      RECT 15.900 6.910 16.110 8.480 ;
-      RECT 16.155 8.670 16.365 10.660 ;
-      RECT 11.940 12.620 12.150 13.930 ;
-      RECT 12.450 12.620 12.660 13.930 ;
-      RECT 12.960 12.620 13.170 13.930 ;
-      RECT 13.470 12.620 13.680 13.930 ;
-      RECT 13.980 12.620 14.190 13.930 ;
+      RECT 12.110 11.070 12.320 14.020 ;
+      RECT 5.195 15.140 5.405 17.090 ;
+      RECT 9.035 14.540 9.245 17.090 ;
+      RECT 15.185 14.540 15.395 17.090 ;
+      RECT 19.025 15.140 19.235 17.090 ;
+      RECT 6.755 15.160 6.965 17.270 ;
+      RECT 7.775 15.160 7.985 17.270 ;
+      RECT 10.325 15.160 10.535 17.530 ;
+      RECT 10.835 15.160 11.045 17.530 ;
+      RECT 12.365 14.280 12.575 17.530 ;
+      RECT 13.895 15.160 14.105 17.530 ;
+      RECT 14.405 15.160 14.615 17.530 ;
+      RECT 16.445 15.160 16.655 17.270 ;
+      RECT 17.465 15.160 17.675 17.270 ;
+      RECT 4.205 15.980 4.415 17.700 ;
+      RECT 20.525 15.980 20.735 17.700 ;
+      RECT 12.110 17.720 12.320 19.710 ;
+      RECT 11.720 15.160 11.930 20.530 ;
+      RECT 13.010 15.160 13.220 20.530 ;
+      RECT 22.990 10.250 23.200 20.530 ;
+      RECT 0.960 0.330 1.170 21.500 ;
+      RECT 23.770 0.330 23.980 21.500 ;
+      RECT 0.000 0.000 24.550 0.330 ;
+      RECT 1.740 9.840 1.950 22.170 ;
+      RECT 2.520 6.090 2.730 27.890 ;
+      RECT 22.210 5.270 22.420 28.300 ;
+      RECT 0.180 5.270 0.390 32.390 ;
+      RECT 0.000 32.720 24.550 33.260 ;
+      RECT 16.445 17.270 17.165 17.530 ;
+      RECT 20.015 17.700 21.245 17.960 ;
+      RECT 17.465 17.270 18.185 17.530 ;
+      RECT 24.160 21.060 24.370 32.720 ;
+      RECT 19.760 18.140 19.970 19.710 ;
+      RECT 20.780 18.140 20.990 19.710 ;
+      RECT 15.680 17.270 16.145 17.530 ;
+      RECT 15.680 17.530 15.890 18.890 ;
+      RECT 12.620 17.720 12.830 20.530 ;
+      RECT 16.190 17.720 16.400 18.890 ;
+      RECT 17.720 17.720 17.930 20.530 ;
+      RECT 17.210 17.720 17.420 18.890 ;
+      RECT 18.230 17.720 18.440 18.890 ;
+      RECT 18.740 17.530 18.950 18.890 ;
+      RECT 18.485 17.270 18.950 17.530 ;
+      RECT 13.640 17.720 13.850 23.320 ;
+      RECT 14.150 21.880 14.360 23.320 ;
+      RECT 14.660 17.720 14.870 23.320 ;
+      RECT 15.680 21.880 15.890 23.320 ;
+      RECT 16.190 19.420 16.400 23.320 ;
+      RECT 16.700 21.880 16.910 23.320 ;
+      RECT 17.210 20.240 17.420 23.320 ;
+      RECT 17.720 21.880 17.930 23.320 ;
+      RECT 18.740 19.420 18.950 23.420 ;
+      RECT 19.420 21.060 19.630 23.420 ;
+      RECT 20.100 20.240 20.310 23.420 ;
+      RECT 21.120 20.240 21.330 23.420 ;
+      RECT 21.630 21.060 21.840 23.420 ;
+      RECT 13.895 23.500 14.105 25.030 ;
+      RECT 14.405 23.500 14.615 25.030 ;
+      RECT 15.935 23.500 16.655 23.760 ;
+      RECT 15.935 23.760 16.145 25.030 ;
+      RECT 16.955 23.500 17.675 23.760 ;
+      RECT 16.955 23.760 17.165 25.030 ;
+      RECT 21.375 23.640 21.585 25.030 ;
+      RECT 13.095 25.560 13.305 26.130 ;
+      RECT 16.595 25.560 16.805 25.960 ;
+      RECT 19.080 23.640 19.970 23.900 ;
+      RECT 19.080 23.900 19.290 25.850 ;
+      RECT 14.555 25.960 19.525 26.220 ;
+      RECT 19.080 25.850 19.315 25.960 ;
+      RECT 20.270 18.140 20.480 18.890 ;
+      RECT 14.895 26.400 15.105 28.300 ;
+      RECT 16.255 26.400 16.465 28.300 ;
+      RECT 17.615 26.400 17.825 28.300 ;
+      RECT 18.975 26.400 19.185 28.300 ;
+      RECT 21.290 18.140 21.500 18.890 ;
+      RECT 12.755 26.350 12.965 28.710 ;
+      RECT 13.435 26.350 13.645 29.530 ;
+      RECT 12.365 21.880 12.575 30.350 ;
+      RECT 12.755 29.240 12.965 31.600 ;
+      RECT 13.435 30.060 13.645 31.600 ;
+      RECT 14.115 29.240 14.425 29.530 ;
+      RECT 14.115 29.530 14.325 31.600 ;
+      RECT 14.215 26.400 14.425 29.240 ;
+      RECT 14.795 30.060 15.005 31.600 ;
+      RECT 15.475 29.240 15.785 29.530 ;
+      RECT 15.475 29.530 15.685 31.600 ;
+      RECT 15.575 26.400 15.785 29.240 ;
+      RECT 16.155 30.060 16.365 31.600 ;
+      RECT 16.835 29.240 17.145 29.530 ;
+      RECT 16.835 29.530 17.045 31.600 ;
+      RECT 16.935 26.400 17.145 29.240 ;
+      RECT 17.515 30.060 17.725 31.600 ;
+      RECT 18.195 29.240 18.505 29.530 ;
+      RECT 18.195 29.530 18.405 31.600 ;
+      RECT 18.295 26.400 18.505 29.240 ;
+      RECT 18.875 30.060 19.085 31.600 ;
+      RECT 19.555 29.240 19.865 29.530 ;
+      RECT 19.555 29.530 19.765 31.600 ;
+      RECT 19.655 26.400 19.865 29.240 ;
+      RECT 20.235 30.060 20.445 31.600 ;
+      RECT 20.915 29.240 21.125 31.600 ;
+      RECT 14.150 17.720 14.360 18.890 ;
+      RECT 16.495 32.080 16.705 32.390 ;
+      RECT 13.095 31.820 20.785 32.080 ;
+      RECT 16.700 17.720 16.910 19.710 ;
+      RECT 0.570 21.060 0.780 32.720 ;
+      RECT 3.695 17.700 4.925 17.960 ;
+      RECT 7.775 17.270 8.495 17.530 ;
+      RECT 6.755 17.270 7.475 17.530 ;
+      RECT 10.070 17.720 10.280 23.320 ;
+      RECT 10.580 21.880 10.790 23.320 ;
+      RECT 4.970 23.640 5.860 23.900 ;
+      RECT 4.970 23.900 5.180 25.850 ;
+      RECT 11.635 25.560 11.845 26.130 ;
+      RECT 11.090 17.720 11.300 23.320 ;
+      RECT 5.415 25.960 10.385 26.220 ;
+      RECT 7.455 25.560 7.665 25.960 ;
+      RECT 5.990 17.270 6.455 17.530 ;
+      RECT 5.990 17.530 6.200 18.890 ;
+      RECT 6.500 17.720 6.710 18.890 ;
+      RECT 5.755 26.400 5.965 28.300 ;
+      RECT 7.115 26.400 7.325 28.300 ;
+      RECT 8.475 26.400 8.685 28.300 ;
+      RECT 9.835 26.400 10.045 28.300 ;
+      RECT 3.950 18.140 4.160 20.530 ;
+      RECT 7.010 17.720 7.220 20.530 ;
+      RECT 7.520 17.720 7.730 18.890 ;
+      RECT 8.540 17.720 8.750 18.890 ;
+      RECT 9.050 17.530 9.260 18.890 ;
+      RECT 8.795 17.270 9.260 17.530 ;
+      RECT 11.975 26.350 12.185 28.710 ;
+      RECT 10.580 17.720 10.790 18.890 ;
+      RECT 11.295 26.350 11.505 29.530 ;
+      RECT 3.100 21.060 3.310 23.420 ;
+      RECT 3.610 21.880 3.820 23.420 ;
+      RECT 3.815 29.240 4.025 31.600 ;
+      RECT 4.495 30.060 4.705 31.600 ;
+      RECT 5.175 29.530 5.385 31.600 ;
+      RECT 5.075 26.400 5.285 29.240 ;
+      RECT 5.075 29.240 5.385 29.530 ;
+      RECT 5.855 30.060 6.065 31.600 ;
+      RECT 6.535 29.530 6.745 31.600 ;
+      RECT 6.435 26.400 6.645 29.240 ;
+      RECT 6.435 29.240 6.745 29.530 ;
+      RECT 7.215 30.060 7.425 31.600 ;
+      RECT 7.895 29.530 8.105 31.600 ;
+      RECT 7.795 26.400 8.005 29.240 ;
+      RECT 7.795 29.240 8.105 29.530 ;
+      RECT 8.575 30.060 8.785 31.600 ;
+      RECT 9.255 29.530 9.465 31.600 ;
+      RECT 9.155 26.400 9.365 29.240 ;
+      RECT 9.155 29.240 9.465 29.530 ;
+      RECT 9.935 30.060 10.145 31.600 ;
+      RECT 10.615 29.530 10.825 31.600 ;
+      RECT 10.515 26.400 10.725 29.240 ;
+      RECT 10.515 29.240 10.825 29.530 ;
+      RECT 11.295 30.060 11.505 31.600 ;
+      RECT 11.975 29.240 12.185 31.600 ;
+      RECT 4.630 20.240 5.180 20.530 ;
+      RECT 4.630 20.530 4.840 23.420 ;
+      RECT 4.970 18.140 5.180 20.240 ;
+      RECT 5.310 21.060 5.520 23.420 ;
+      RECT 5.990 19.420 6.200 23.420 ;
+      RECT 8.030 17.720 8.240 19.710 ;
+      RECT 3.440 18.140 3.650 18.890 ;
+      RECT 4.460 18.140 4.670 18.890 ;
+      RECT 7.010 21.880 7.220 23.320 ;
+      RECT 7.520 20.240 7.730 23.320 ;
+      RECT 3.355 23.640 3.565 25.030 ;
+      RECT 7.265 23.500 7.985 23.760 ;
+      RECT 7.265 23.760 7.475 25.030 ;
+      RECT 8.285 23.500 9.005 23.760 ;
+      RECT 8.285 23.760 8.495 25.030 ;
+      RECT 10.325 23.500 10.535 25.030 ;
+      RECT 10.835 23.500 11.045 25.030 ;
+      RECT 8.030 21.880 8.240 23.320 ;
+      RECT 7.555 32.080 7.765 32.390 ;
+      RECT 4.155 31.820 11.845 32.080 ;
+      RECT 8.540 19.420 8.750 23.320 ;
+      RECT 9.050 21.880 9.260 23.320 ;
+      RECT 5.450 1.270 5.710 1.530 ;
+      RECT 5.475 0.330 5.685 1.270 ;
+      RECT 4.685 14.880 6.425 15.140 ;
+      RECT 7.505 14.280 11.285 14.540 ;
+      RECT 8.270 11.890 8.480 14.020 ;
+      RECT 8.780 12.710 8.990 14.020 ;
+      RECT 9.290 11.890 9.500 14.020 ;
+      RECT 9.800 12.710 10.010 14.020 ;
+      RECT 10.310 11.890 10.520 14.020 ;
+      RECT 10.820 12.710 11.030 14.020 ;
+      RECT 11.330 11.890 11.540 14.020 ;
+      RECT 5.450 2.350 5.710 3.690 ;
+      RECT 4.430 11.070 4.640 14.660 ;
+      RECT 4.940 12.710 5.150 14.660 ;
+      RECT 5.450 11.070 5.660 14.660 ;
+      RECT 5.960 12.710 6.170 14.660 ;
+      RECT 6.470 11.070 6.680 14.660 ;
+      RECT 5.475 4.770 5.685 5.560 ;
+      RECT 5.450 4.510 5.710 4.770 ;
+      RECT 9.410 5.270 9.620 6.840 ;
+      RECT 10.700 7.710 11.930 7.970 ;
+      RECT 11.210 5.270 11.420 7.710 ;
+      RECT 10.955 8.150 11.165 9.310 ;
+      RECT 11.975 8.150 12.185 9.310 ;
+      RECT 10.445 8.150 10.655 10.130 ;
+      RECT 11.465 8.150 11.675 10.130 ;
+      RECT 9.665 7.040 9.875 10.540 ;
+      RECT 9.155 7.040 9.365 11.360 ;
+      RECT 7.250 11.890 7.460 14.020 ;
+      RECT 7.760 12.710 7.970 14.020 ;
+      RECT 13.655 14.280 17.435 14.540 ;
+      RECT 18.515 14.880 20.255 15.140 ;
+      RECT 13.400 11.890 13.610 14.020 ;
+      RECT 13.910 12.710 14.120 14.020 ;
+      RECT 14.420 11.890 14.630 14.020 ;
+      RECT 14.930 12.710 15.140 14.020 ;
+      RECT 15.440 11.890 15.650 14.020 ;
+      RECT 15.950 12.710 16.160 14.020 ;
+      RECT 16.460 11.890 16.670 14.020 ;
+      RECT 16.970 12.710 17.180 14.020 ;
+      RECT 17.480 11.890 17.690 14.020 ;
+      RECT 12.755 8.150 12.965 9.310 ;
+      RECT 13.775 8.150 13.985 9.310 ;
+      RECT 18.010 1.270 18.270 2.610 ;
+      RECT 13.010 7.710 14.240 7.970 ;
+      RECT 13.520 5.270 13.730 7.710 ;
+      RECT 13.265 8.150 13.475 10.130 ;
+      RECT 18.260 11.070 18.470 14.660 ;
+      RECT 18.770 12.710 18.980 14.660 ;
+      RECT 19.280 11.070 19.490 14.660 ;
+      RECT 19.790 12.710 20.000 14.660 ;
+      RECT 20.300 11.070 20.510 14.660 ;
+      RECT 14.285 8.150 14.495 10.130 ;
+      RECT 18.010 3.430 18.270 4.770 ;
+      RECT 15.065 7.040 15.275 10.540 ;
+      RECT 15.320 5.270 15.530 6.840 ;
+      RECT 15.575 7.040 15.785 11.360 ;
+      RECT 12.620 9.840 12.830 14.020 ;
     LAYER Metal2 ;
-      RECT 0.530 5.315 22.795 5.515 ;
-      RECT 0.820 6.135 20.415 6.335 ;
-      RECT 1.700 6.955 16.930 7.155 ;
-      RECT 6.380 7.775 21.625 7.975 ;
-      RECT 0.140 9.595 23.185 9.795 ;
-      RECT 1.700 10.415 17.695 10.615 ;
-      RECT 5.615 11.235 21.625 11.435 ;
-      RECT 7.040 13.275 11.410 13.475 ;
-      RECT 12.410 13.275 19.500 13.475 ;
-      RECT 3.810 13.685 10.900 13.885 ;
-      RECT 11.900 13.685 16.270 13.885 ;
-      RECT 0.140 14.505 23.185 14.705 ;
-      RECT 11.510 15.325 20.415 15.525 ;
-      RECT 9.710 16.145 19.500 16.345 ;
-      RECT 3.810 16.965 13.600 17.165 ;
-      RECT 0.820 19.305 8.455 19.505 ;
-      RECT 8.945 19.305 13.855 19.505 ;
-      RECT 14.855 19.715 22.505 19.915 ;
-      RECT 0.140 20.535 23.185 20.735 ;
-      RECT 12.545 21.355 19.330 21.555 ;
-      RECT 3.980 21.765 10.765 21.965 ;
-      RECT 0.140 22.585 23.185 22.785 ;
-      RECT 18.375 24.625 19.330 24.825 ;
-      RECT 3.980 25.035 4.935 25.235 ;
-      RECT 0.530 25.855 22.795 26.055 ;
-      RECT 0.140 26.675 23.185 26.875 ;
-      RECT 1.700 27.495 18.170 27.695 ;
-      RECT 5.140 28.315 21.625 28.515 ;
-      RECT 0.920 29.135 22.405 29.335 ;
-      RECT 0.820 31.175 15.265 31.375 ;
-      RECT 8.045 31.995 22.505 32.195 ;
-      RECT 0.530 32.815 22.795 33.015 ;
-      RECT 0.920 34.855 22.405 35.055 ;
-      RECT 0.530 35.675 22.795 35.875 ;
+      RECT 0.140 5.315 5.725 5.515 ;
+      RECT 11.170 5.315 22.460 5.515 ;
+      RECT 2.480 6.135 13.770 6.335 ;
+      RECT 12.715 8.655 22.460 8.855 ;
+      RECT 2.480 9.065 12.225 9.265 ;
+      RECT 0.820 9.885 9.915 10.085 ;
+      RECT 10.405 9.885 14.535 10.085 ;
+      RECT 15.025 10.295 23.730 10.495 ;
+      RECT 0.920 11.115 24.020 11.315 ;
+      RECT 7.210 11.935 11.580 12.135 ;
+      RECT 13.360 11.935 17.730 12.135 ;
+      RECT 13.870 12.755 22.460 12.955 ;
+      RECT 2.480 13.165 11.070 13.365 ;
+      RECT 5.155 15.205 18.225 15.405 ;
+      RECT 0.820 16.025 20.775 16.225 ;
+      RECT 6.715 16.845 19.785 17.045 ;
+      RECT 0.920 18.645 24.020 18.845 ;
+      RECT 4.590 19.465 21.030 19.665 ;
+      RECT 3.910 20.285 20.350 20.485 ;
+      RECT 21.080 20.285 23.240 20.485 ;
+      RECT 0.530 21.105 24.410 21.305 ;
+      RECT 1.700 21.925 3.860 22.125 ;
+      RECT 6.970 21.925 17.970 22.125 ;
+      RECT 0.820 23.965 17.715 24.165 ;
+      RECT 21.335 23.965 22.460 24.165 ;
+      RECT 2.480 24.785 3.605 24.985 ;
+      RECT 7.225 24.785 23.730 24.985 ;
+      RECT 0.140 25.605 19.330 25.805 ;
+      RECT 2.480 27.645 10.085 27.845 ;
+      RECT 14.855 28.055 22.460 28.255 ;
+      RECT 0.140 28.465 13.005 28.665 ;
+      RECT 0.530 29.285 24.410 29.485 ;
+      RECT 4.455 30.105 20.485 30.305 ;
+      RECT 0.140 32.145 16.745 32.345 ;
   END
 END dr_csl_saff
 
