@@ -12,6 +12,7 @@ RAILS = ("VSS", "VDD")
 SEARCH_LIMIT = 6     # keys or pairs of keys in a channel ordered by full search
 WIDE = 10 ** 9       # span of a track that reaches a street or an edge
 RETRIES = 200        # orders tried in a larger channel before it is given up
+QUIET_END = 3        # track pitches between the ends of two quiet tracks in one slot
 
 
 @dataclass(frozen=True)
@@ -192,8 +193,9 @@ def slot_layout(order, after, first, quiet, spans, pitches, channel):
                 at = max(at, max(slots[item] for item in below) + 2)
         low, high = extent(spans[key], pitches)
         while True:
-            clash = any(low < other_high + pitches.space2 and other_low < high + pitches.space2
-                        for _, other_low, other_high in taken.get(at, []))
+            clash = any(low < other_high + gap and other_low < high + gap
+                        for other, other_low, other_high in taken.get(at, [])
+                        for gap in [QUIET_END * pitches.pitch if apart(quiet, key[0], other[0]) else pitches.space2])
             if not clash:
                 clash = any(apart(quiet, key[0], other[0]) and low < other_high and other_low < high
                             for near in (at - 1, at + 1) for other, other_low, other_high in taken.get(near, []))
@@ -215,7 +217,8 @@ def slot_layout(order, after, first, quiet, spans, pitches, channel):
             if inner is not None and inner not in slots:
                 if not place(inner, slots[key] + 1):
                     return None
-            if not place(other, slots[inner if inner is not None else key] + 1):
+            # a partner whose track clears the first one's may share its slot
+            if not place(other, slots[inner] + 1 if inner is not None else slots[key]):
                 return None
     if first is not None and any(slots[key] != 0 for key in slots if key[0] == first):
         return None
