@@ -13,38 +13,6 @@ __all__ = ["build_block", "read_params"]
 
 
 # ---------------------------------------------------------------- params ----
-def check_sides(path, row, devices):
-    """Left and right parts of a row: both given, flipped alike, and each
-    group of one the mirror image of the same group of the other, device by
-    device in size."""
-    left, right = row.get("left"), row.get("right")
-    if row["kind"] == "res":
-        raise LayoutError(f"{path}: a res row has no left or right part")
-    for side in (left, right):
-        if not isinstance(side, dict) or not {"groups"} <= set(side) <= {"groups", "flip", "gap"} \
-                or not isinstance(side["groups"], list) or not side["groups"] \
-                or not all(isinstance(group, dict) and "column" not in group for group in side["groups"]) \
-                or not isinstance(side.get("flip", False), bool):
-            raise LayoutError(f"{path}: a left or right part needs a list of groups and may flip, "
-                              f"and every row with one has both")
-    if left.get("flip", row.get("flip", False)) != right.get("flip", row.get("flip", False)) \
-            or left.get("gap") != right.get("gap") or len(left["groups"]) != len(right["groups"]):
-        raise LayoutError(f"{path}: left and right parts do not mirror each other")
-    size = ("model", "w", "l", "fingers")
-    for first, second in zip(left["groups"], right["groups"]):
-        if "space" in first or "space" in second:
-            if first != second:
-                raise LayoutError(f"{path}: left and right parts do not mirror each other")
-            continue
-        names = [group.get("pair") or group.get("devices") for group in (first, second)]
-        if set(first) != set(second) or not all(isinstance(found, list) for found in names) \
-                or len(names[0]) != len(names[1]) or first.get("split") != second.get("split") \
-                or first.get("strips") != second.get("strips") \
-                or not all(a in devices and b in devices and all(devices[a].get(key) == devices[b].get(key) for key in size)
-                           for a, b in zip(*names)):
-            raise LayoutError(f"{path}: left and right parts do not mirror each other")
-
-
 def read_params(path):
     path = Path(path)
     try:
@@ -101,24 +69,20 @@ def read_params(path):
     for row in params["row"]:
         if row.get("kind") not in RAILS:
             raise LayoutError(f"{path}: row of unknown kind {row.get('kind')!r}")
-        sides = [row[name] for name in ("left", "right") if name in row]
-        groups = row.get("groups", [] if sides else None)
-        if not {"kind"} <= set(row) <= {"kind", "groups", "flip", "left", "right", "gap"} \
-                or not isinstance(groups, list) or not (groups or sides) \
-                or not all(isinstance(group, dict) for group in groups) \
+        groups = row.get("groups")
+        if not {"kind", "groups"} <= set(row) <= {"kind", "groups", "flip", "gap"} or not isinstance(groups, list) \
+                or not groups or not all(isinstance(group, dict) for group in groups) \
                 or not isinstance(row.get("flip", False), bool):
             raise LayoutError(f"{path}: a row needs exactly a kind and a list of groups, and may flip")
-        if sides:
-            check_sides(path, row, devices)
-        for owner in [row] + sides:
-            gap = owner.get("gap", 1)
-            if isinstance(gap, bool) or not isinstance(gap, (int, float)) or not math.isfinite(gap) or gap <= 0:
-                raise LayoutError(f"{path}: a strip gap must be a length in um")
-        for group in groups + [group for side in sides for group in side["groups"]]:
+        gap = row.get("gap", 1)
+        if isinstance(gap, bool) or not isinstance(gap, (int, float)) or not math.isfinite(gap) or gap <= 0 \
+                or "gap" in row and row["kind"] == "res":
+            raise LayoutError(f"{path}: a strip gap must be a length in um, in a MOS row")
+        for group in groups:
             if "space" in group:
                 space = group["space"]
                 if set(group) != {"space"} or isinstance(space, bool) or not isinstance(space, (int, float)) \
-                        or not math.isfinite(space) or space <= 0:
+                        or not math.isfinite(space) or space <= 0 or row["kind"] == "res":
                     raise LayoutError(f"{path}: garbled group {group}")
                 continue
             names = group.get("pair") or group.get("devices")
@@ -144,6 +108,10 @@ def read_params(path):
                 if devices[name].get("fingers", 1) % group.get("strips", 1):
                     raise LayoutError(f"{path}: {name} does not divide into {group['strips']} strips")
                 placed.append(name)
+    for key in ("quiet", "shield"):
+        nets = params.get(key, [])
+        if not isinstance(nets, list) or not all(isinstance(net, str) and net for net in nets):
+            raise LayoutError(f"{path}: {key} must be a list of nets")
     streets = params.get("streets", {})
     if not isinstance(streets, dict) or not all(isinstance(net, str) and side in ("left", "right")
                                                 for net, side in streets.items()):

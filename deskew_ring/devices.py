@@ -135,8 +135,10 @@ def draw_strip(rules, gates, width, length):
         if run and (head is None or head[0] != run[-1][0] or head[1] - run[-1][1] != pitch):
             if len(run) > 1:
                 canvas.add("Metal1", run[0][2], bottom, run[-1][3], run[0][4], run[0][0])
-            middle = run[(len(run) - 1) // 2]
-            terminals.append(Terminal(middle[0], middle[1], middle[4], "gate"))
+            # the terminal stands at the middle of the bar, so that a strip
+            # drawn end for end puts it at the mirrored place
+            centre = (run[0][1] + run[-1][1]) // 2 // grid * grid
+            terminals.append(Terminal(run[0][0], centre, run[0][4], "gate"))
             run = []
         if head is not None:
             run.append(head)

@@ -7,7 +7,7 @@ from .canvas import Canvas, LayoutError, around, snap
 from .devices import contact_column
 from .routing import (Pitches, Plan, Quiet, Unrouted, add_via, order_slots, outer_room, plan_channels, planner,
                       port_channels, port_sides, route)
-from .rows import merged, place_row, row_groups, strip_gap
+from .rows import merged, place_row
 
 EDGES = ("left", "right", "bottom", "top")
 
@@ -25,35 +25,21 @@ class Block:
 
 # ---------------------------------------------------------------- rows ------
 def assemble(params, devices, rules):
-    """Rows with their core parts centred on x = 0, their side parts in one
-    column to the right, and their left and right parts in two columns that
-    mirror each other about x = 0, each part flipped where asked."""
+    """Rows with their core parts centred on x = 0 and their side parts in
+    one column to the right, flipped where asked."""
     grid = rules.nm("grid")
     parts = [place_row(spec, devices, rules) for spec in params["row"]]
-    half = max((found["core"].width + 1) // 2 for found in parts if "core" in found)
+    half = max((core.width + 1) // 2 for core, _ in parts if core is not None)
     start = snap(half + round(params.get("column_gap", 0) * 1000), grid)
-    beside = [found["core"].width for found in parts if "core" in found and "left" in found]
-    inner = snap((max(beside) + 1) // 2 + strip_gap(rules) + round(params.get("part_gap", 0) * 1000), grid) \
-        if beside else 0
     rows = []
-    for spec, found in zip(params["row"], parts):
+    for spec, (core, side) in zip(params["row"], parts):
         placed = []
-        for name, part in found.items():
-            flip = spec.get(name, {}).get("flip", spec.get("flip", False)) if name in ("left", "right") \
-                else spec.get("flip", False)
-            if flip:
-                part = part.flipped()
-                part = part.moved(0, -min(a[1] for a in part.actives))
-            if name == "core":
-                part = part.moved(-(part.width // 2 // grid) * grid, 0)
-            elif name == "side":
-                part = part.moved(start, 0)
-            elif name == "left":
-                part = part.moved(-inner, 0)
-            else:
-                part = part.moved(inner, 0)
-            placed.append(part)
-        rows.append(merged(placed, spec["kind"]))
+        if core is not None:
+            placed.append(core.moved(-(core.width // 2 // grid) * grid, 0))
+        if side is not None:
+            placed.append(side.moved(start, 0))
+        row = merged(placed, spec["kind"])
+        rows.append(row.flipped() if spec.get("flip") else row)
     return rows
 
 
@@ -312,5 +298,5 @@ def finish(params, canvas, rows, routed, grid):
              for name, boxes in routed.ports.items()}
     centroids = {name: (x - x0, y - y0) for row in rows for name, (x, y) in row.centroids.items()}
     fingers = {name: count for row in rows for name, count in row.fingers.items()}
-    listed = [tuple(group["pair"]) for spec in params["row"] for group in row_groups(spec) if "pair" in group]
+    listed = [tuple(group["pair"]) for spec in params["row"] for group in spec["groups"] if "pair" in group]
     return Block(params["cell"], shifted, size, ports, centroids, fingers, listed)

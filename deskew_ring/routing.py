@@ -911,9 +911,11 @@ def place_straps(canvas, channels, spans, core, plan, pitches):
             spans[channel.index][key] = (min(low, strap.x), max(high, strap.x))
     draw_straps(canvas, straps, places, pitches)
     margin = pitches.stub // 2 + pitches.space1
-    extent = (snap(min([s.x for s in straps] + [inner[0]]) - margin, pitches.grid),
-              snap(max([s.x for s in straps] + [inner[1]]) + margin, pitches.grid))
-    return straps, extent
+    # the edges stand alike about the axis, so that ports on either side get
+    # tracks of one length where a net has a street on one side only
+    half = max(-snap(min([s.x for s in straps] + [inner[0]]) - margin, pitches.grid),
+               snap(max([s.x for s in straps] + [inner[1]]) + margin, pitches.grid))
+    return straps, (-half, half)
 
 
 def edge_port(canvas, port, side, channels, spans, plan, pitches, gaps):

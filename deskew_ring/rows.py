@@ -40,15 +40,6 @@ class Row:
         row.canvas.merge(self.canvas, dx, dy)
         return row
 
-    def mirrored(self):
-        """Mirror image in x about x = 0."""
-        row = Row(self.kind, Canvas(), [Pin(p.net, -p.x, p.y, p.facing) for p in self.pins],
-                  self.width, self.top, self.bottom,
-                  [(-c, b, -a, d) for a, b, c, d in self.actives],
-                  {name: (-x, y) for name, (x, y) in self.centroids.items()}, dict(self.fingers))
-        row.canvas.rects = [Rect(r.layer, -r.x1, r.y0, -r.x0, r.y1, r.net) for r in self.canvas.rects]
-        return row
-
     def flipped(self):
         """Mirror image in y about y = 0, so gates face down."""
         row = Row(self.kind, Canvas(), [Pin(p.net, p.x, -p.y, "above" if p.facing == "below" else "below")
@@ -271,25 +262,12 @@ def gap_of(spec, rules):
     return gap
 
 
-def row_groups(spec):
-    """Every group of a row spec, its left and right parts' included."""
-    return list(spec.get("groups", [])) + [group for name in ("left", "right") if name in spec
-                                            for group in spec[name]["groups"]]
-
-
 def place_row(spec, devices, rules):
-    """The row's parts by name (core, side, left, right), unplaced; a part
-    without groups is left out. The left part is drawn as the right part is,
-    from the axis outward, and then mirrored."""
+    """The row's core part and its side part (None where it has none), unplaced."""
     if spec["kind"] == "res":
-        return {"core": place_res_row(spec["groups"], devices, rules)}
-    parts = {}
-    for name in ("core", "side"):
-        groups = [group for group in spec.get("groups", []) if group.get("column", "core") == name]
-        if groups:
-            parts[name] = place_mos_row(spec["kind"], groups, devices, rules, gap_of(spec, rules))
-    for name in ("left", "right"):
-        if name in spec:
-            part = place_mos_row(spec["kind"], spec[name]["groups"], devices, rules, gap_of(spec[name], rules))
-            parts[name] = part.mirrored() if name == "left" else part
-    return parts
+        return place_res_row(spec["groups"], devices, rules), None
+    core = [group for group in spec["groups"] if group.get("column", "core") == "core"]
+    side = [group for group in spec["groups"] if group.get("column", "core") == "side"]
+    gap = gap_of(spec, rules)
+    return (place_mos_row(spec["kind"], core, devices, rules, gap) if core else None,
+            place_mos_row(spec["kind"], side, devices, rules, gap) if side else None)

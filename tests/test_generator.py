@@ -306,12 +306,11 @@ def wiring(block, net):
     return area["Metal1"], area["Metal2"], len(vias)
 
 
-# The rows mirror each device onto itself, not one net of a pair onto the
-# other, so OUT and OUTB (and QN and QBN) get stubs of other lengths. At the
-# re-sized cell's width Q and QB, and D and DB, also differ by 0.003 um2 of
-# Metal2. Listed as a miss in signoff/pending; the wiring bench judges the
-# capacitances.
-ROUTED_APART = {("OUT", "OUTB"), ("QN", "QBN"), ("Q", "QB"), ("D", "DB")}
+# MC3 (OUT to OUTB) stands alone on the axis, and the crossed gates of MN3
+# and MN4 put QN and QBN on tracks in different slots of one channel, so
+# OUT and OUTB, and QN and QBN, get Metal1 of other lengths. Listed as a
+# miss in signoff/pending; the wiring bench judges the capacitances.
+ROUTED_APART = {("OUT", "OUTB"), ("QN", "QBN")}
 
 
 @pytest.mark.parametrize("pair", [pytest.param(pair, marks=pytest.mark.xfail(
@@ -546,7 +545,27 @@ REFUSED = [
     ("pin_edge_unknown",     "pins must give ports an edge"),
     ("split_one_strip",      "cannot be split"),
     ("pmos_below_nmos",      "pmos rows must lie above"),
+    ("gap_below_act_b",      "strip gap 0.205 um is below Act.b"),
+    ("gap_garbled",          "a strip gap must be a length in um"),
+    ("space_negative",       "garbled group"),
+    ("strips_not_dividing",  "MN does not divide into 3 strips"),
+    ("strips_on_pair",       "garbled group"),
+    ("streets_side_unknown", "streets must give nets a side"),
+    ("between_not_pair",     "between must give a net a matched pair"),
+    ("shield_not_list",      "shield must be a list of nets"),
 ]
+
+
+def test_gap_at_act_b_builds(tmp_path):
+    tree = case_tree(tmp_path, "gap_at_act_b")
+    result = run_cli(tree, "gap_at_act_b", tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    layout = read_layout(tmp_path / "out" / "gds" / "gap_at_act_b.gds")
+    # MN's two strips, each one finger of 0.5 um
+    strips = sorted((box.left, box.right) for box in (polygon.bbox() for polygon in kdb.Region(
+        layout.top_cell().begin_shapes_rec(layout.find_layer(1, 0))).merged().each()) if box.height() == 500)
+    assert len(strips) == 2, strips
+    assert strips[1][0] - strips[0][1] == rule_table.load().nm("Act.b")
 
 
 def test_control_case_builds(tmp_path):

@@ -5,8 +5,9 @@ import pytest
 
 from deskew_ring import rules as rule_table
 from deskew_ring.canvas import Canvas, LayoutError, Rect
-from deskew_ring.routing import (Channel, Pitches, Strap, candidates, draw_stubs, equal_spans, extent, free, join,
-                                 jumpers, order_slots, outer_room, pin_spans, pick)
+from deskew_ring.routing import (QUIET_END, WIDE, Channel, Pitches, Plan, Quiet, Strap, apart, assign_straps, blocked,
+                                 candidates, draw_stubs, equal_spans, extent, free, join, jumpers, order_slots,
+                                 outer_room, pin_spans, pick, planner)
 from deskew_ring.rows import Pin
 
 PITCHES = Pitches.from_rules(rule_table.load())
@@ -96,6 +97,72 @@ def test_quiet_beside_other_net_is_adjacent():
     found = channel([("A", 0), ("B", 1000), ("A", 2000)], [])
     slots = slots_of(found, frozenset({"A"}))
     assert abs(slots[("A", None)] - slots[("B", None)]) == 1
+
+
+def test_shielded_net_keeps_an_empty_slot_from_any_net():
+    found = channel([("A", 0), ("B", 1000), ("A", 2000)], [])
+    slots = slots_of(found, Quiet(shield={"A"}))
+    assert abs(slots[("A", None)] - slots[("B", None)]) >= 2
+
+
+@pytest.mark.parametrize("first, second", [("A", "B"), ("B", "A")])
+def test_apart_either_order(first, second):
+    assert apart(Quiet(shield={"A"}), first, second)
+    assert apart(Quiet({"A", "B"}), first, second)
+    assert not apart(Quiet({"A"}), first, second)
+    assert not apart(frozenset({"A"}), first, second)
+
+
+def quiet_ends(gap):
+    """Two quiet tracks in line, their via centres gap apart."""
+    found = channel([("A", 0), ("B", gap)], [])
+    return slots_of(found, Quiet({"A", "B"}))
+
+
+def test_quiet_track_ends_apart_share_a_slot():
+    low, high = extent((0, 0), PITCHES)
+    gap = QUIET_END * PITCHES.pitch + (high - low)
+    slots = quiet_ends(gap)
+    assert slots[("A", None)] == slots[("B", None)]
+
+
+def test_quiet_track_ends_just_too_close_take_two_slots():
+    low, high = extent((0, 0), PITCHES)
+    gap = QUIET_END * PITCHES.pitch + (high - low) - PITCHES.grid
+    slots = quiet_ends(gap)
+    assert slots[("A", None)] != slots[("B", None)]
+
+
+def test_pair_clear_of_each_other_shares_a_slot():
+    found = channel([("OUT", -20000), ("OUTB", 20000)], [])
+    slots = slots_of(found)
+    assert slots[("OUT", None)] == slots[("OUTB", None)]
+
+
+def test_pair_overlapping_takes_neighbouring_slots():
+    found = channel([("OUT", 0), ("OUTB", 1000), ("OUT", 2000)], [])
+    slots = slots_of(found)
+    assert abs(slots[("OUT", None)] - slots[("OUTB", None)]) == 1
+
+
+def between_channel(middle):
+    found = channel([("OUT", -2000), ("OUTB", -1000), ("CLK", 0), ("OUTB", 1000), ("OUT", 2000)], [])
+    found.between = {"OUT": middle, "OUTB": middle} if middle else {}
+    return found
+
+
+def test_between_net_runs_between_pair():
+    found = between_channel("CLK")
+    slots = slots_of(found, Quiet(shield={"OUT", "OUTB", "CLK"}))
+    low, high = sorted((slots[("OUT", None)], slots[("OUTB", None)]))
+    assert low < slots[("CLK", None)] < high
+
+
+def test_net_not_named_between_stays_outside_pair():
+    found = between_channel(None)
+    slots = slots_of(found, Quiet(shield={"OUT", "OUTB", "CLK"}))
+    low, high = sorted((slots[("OUT", None)], slots[("OUTB", None)]))
+    assert not low < slots[("CLK", None)] < high
 
 
 # ---------------------------------------------------------------- outer -----
@@ -263,3 +330,77 @@ def test_jumper_without_room_fails():
 
 def test_strap_dataclass_ends_default():
     assert Strap("A", 0, 0, 1).ends is None
+
+
+# ---------------------------------------------------------------- margins ---
+def strap_free(x, net, shape_net):
+    """Whether a strap of net at x clears a Metal1 shape of shape_net whose
+    left edge stands at 0."""
+    shape = Rect("Metal1", 0, 0, 1000, 1000, shape_net)
+    return free(x, blocked([shape], 0, 1000, PITCHES, net))
+
+
+def test_strap_at_metal1_spacing_from_other_net():
+    x = -(PITCHES.space1 + PITCHES.stub // 2)
+    assert strap_free(x, "A", "B")
+    assert not strap_free(x + PITCHES.grid, "A", "B")
+
+
+def test_strap_keeps_via_pitch_from_own_net():
+    x = -(PITCHES.space1 + PITCHES.stub // 2)
+    assert not strap_free(x, "A", "A")
+    assert strap_free(-(PITCHES.near - PITCHES.stub // 2), "A", "A")
+
+
+def test_strap_of_no_net_keeps_via_pitch():
+    x = -(PITCHES.space1 + PITCHES.stub // 2)
+    assert not strap_free(x, None, "B")
+
+
+# ---------------------------------------------------------------- streets ---
+def street_plan(wide, streets=None):
+    return Plan(pairs=[("QN", "QBN")], quiet=Quiet(), wide=frozenset(wide), sides={}, half=10 ** 6, chosen={},
+                streets=streets)
+
+
+def test_wide_pair_reaches_its_own_street_only():
+    found = channel([("QN", -3000), ("QBN", 3000)], [])
+    spans = planner(street_plan({"QN", "QBN"}))(found)
+    assert spans[("QN", None)] == (-WIDE, -3000)
+    assert spans[("QBN", None)] == (3000, WIDE)
+
+
+def test_wide_net_without_a_street_reaches_both():
+    found = channel([("VB", -3000), ("VB", 2000)], [])
+    assert planner(street_plan({"VB"}))(found)[("VB", None)] == (-WIDE, WIDE)
+
+
+def test_wide_net_given_a_street_reaches_it_only():
+    found = channel([("VB", -3000), ("VB", 2000)], [])
+    assert planner(street_plan({"VB"}, {"VB": "right"}))(found)[("VB", None)] == (-3000, WIDE)
+
+
+def street_straps(streets):
+    found = [channel([("VB", 0), ("VSS", 500)], []), channel([("VB", 0), ("VSS", 500)], [])]
+    for index, item in enumerate(found):
+        item.index = index
+        item.base = 3000 * index
+        item.slots = {("VB", None): 0, ("VSS", None): 1}
+    straps, _ = assign_straps(found, [], ["VSS", "VDD"], (-5000, 5000), PITCHES, {}, streets=streets)
+    return {net: sorted(strap.x for strap in straps if strap.net == net) for net in ("VB", "VSS")}
+
+
+def test_net_with_one_street_stands_outside_the_rails():
+    found = street_straps({"VB": "left"})
+    assert len(found["VB"]) == 1 and found["VB"][0] < min(found["VSS"])
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_net_with_one_street_takes_its_side(side):
+    found = street_straps({"VB": side})
+    assert (found["VB"][0] < 0) == (side == "left")
+
+
+def test_net_without_a_street_has_one_each_side():
+    found = street_straps({})
+    assert len(found["VB"]) == 2 and found["VB"][0] == -found["VB"][1]
