@@ -103,6 +103,15 @@ class Channel:
         slots = self.slots if slots is None else slots
         return next((found for found in ((net, key[1]), (net, None)) if found in slots), None)
 
+    def flank(self, key, slots=None):
+        """The track named to run between key's matched pair and the pair's
+        other key, or two Nones; a pair keeps its middle track whether or
+        not its stubs run to the outer track."""
+        slots = self.slots if slots is None else slots
+        mate = (self.swap.get(key[0]), key[1])
+        inner = self.middle(key, slots)
+        return (inner, mate) if inner is not None and mate in slots else (None, None)
+
     def partner(self, key, slots=None):
         if not self.paired:
             return None
@@ -212,8 +221,10 @@ def slot_layout(order, after, first, quiet, spans, pitches, channel):
         if not place(key, 0):
             return None
         other = channel.partner(key, keys)
+        inner, mate = channel.flank(key, keys)
+        if inner is not None:
+            other = mate
         if other is not None and other not in slots:
-            inner = channel.middle(key, keys)
             if inner is not None and inner not in slots:
                 if not place(inner, slots[key] + 1):
                     return None
@@ -318,15 +329,13 @@ def units_of(keys, channel):
     present = dict.fromkeys(keys)
     units, seen = [], set()
     for key in keys:
-        other = channel.partner(key, present)
-        if other is not None and channel.middle(key, present) is not None:
-            seen.add(channel.middle(key, present))
+        seen.add(channel.flank(key, present)[0])
     for key in keys:
         if key in seen:
             continue
         other = channel.partner(key, present)
-        inner = channel.middle(key, present) if other is not None else None
-        unit = (key,) if other is None else (key, other) if inner is None else (key, inner, other)
+        inner, mate = channel.flank(key, present)
+        unit = (key, inner, mate) if inner is not None else (key,) if other is None else (key, other)
         seen |= set(unit)
         units.append(unit)
     return units

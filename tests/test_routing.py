@@ -158,6 +158,16 @@ def test_between_net_runs_between_pair():
     assert low < slots[("CLK", None)] < high
 
 
+def test_between_net_kept_where_pair_stubs_face():
+    # OUTB below facing OUT above leaves the pair's stubs on their own tracks
+    found = channel([("OUTB", -4000), ("CLK", 0), ("CLK", 600), ("CLK", 1200), ("OUT", 4000)],
+                    [("OUT", -3900), ("OUTB", 6000)])
+    found.between = {"OUT": "CLK", "OUTB": "CLK"}
+    slots = slots_of(found, Quiet(shield={"OUT", "OUTB", "CLK"}))
+    assert not found.paired
+    assert slots[("OUTB", None)] < slots[("CLK", None)] < slots[("OUT", None)]
+
+
 def test_net_not_named_between_stays_outside_pair():
     found = between_channel(None)
     slots = slots_of(found, Quiet(shield={"OUT", "OUTB", "CLK"}))
