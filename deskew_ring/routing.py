@@ -201,15 +201,16 @@ def slot_layout(order, after, first, quiet, spans, pitches, channel):
                     return False
                 at = max(at, max(slots[item] for item in below) + 2)
         low, high = extent(spans[key], pitches)
-        while True:
-            clash = any(low < other_high + gap and other_low < high + gap
-                        for other, other_low, other_high in taken.get(at, [])
-                        for gap in [QUIET_END * pitches.pitch if apart(quiet, key[0], other[0]) else pitches.space2])
-            if not clash:
-                clash = any(apart(quiet, key[0], other[0]) and low < other_high and other_low < high
-                            for near in (at - 1, at + 1) for other, other_low, other_high in taken.get(near, []))
-            if not clash:
-                break
+
+        def clash(at):
+            for other, other_low, other_high in taken.get(at, []):
+                gap = QUIET_END * pitches.pitch if apart(quiet, key[0], other[0]) else pitches.space2
+                if low < other_high + gap and other_low < high + gap:
+                    return True
+            return any(apart(quiet, key[0], other[0]) and low < other_high and other_low < high
+                       for near in (at - 1, at + 1) for other, other_low, other_high in taken.get(near, []))
+
+        while clash(at):
             at += 1
         slots[key] = at
         taken.setdefault(at, []).append((key, low, high))
@@ -327,9 +328,8 @@ def units_of(keys, channel):
     """Keys grouped so that the two keys of a matched pair move together,
     with the track that runs between them where the channel names one."""
     present = dict.fromkeys(keys)
-    units, seen = [], set()
-    for key in keys:
-        seen.add(channel.flank(key, present)[0])
+    units = []
+    seen = {channel.flank(key, present)[0] for key in keys} - {None}
     for key in keys:
         if key in seen:
             continue
@@ -567,11 +567,14 @@ def blocked(obstacles, low, high, pitches, net=None):
     A shape of the strap's own net keeps a via pitch, because its via may
     land on the same track; any other keeps Metal1 spacing only.
     """
-    apart = pitches.space1 + pitches.stub // 2
-    own = max(apart, pitches.near - pitches.stub // 2)
-    return [(rect.x0 - (apart if net is not None and rect.net != net else own),
-             rect.x1 + (apart if net is not None and rect.net != net else own)) for rect in obstacles
-            if rect.y1 > low - pitches.space1 and rect.y0 < high + pitches.space1]
+    spacing = pitches.space1 + pitches.stub // 2
+    own = max(spacing, pitches.near - pitches.stub // 2)
+    found = []
+    for rect in obstacles:
+        if rect.y1 > low - pitches.space1 and rect.y0 < high + pitches.space1:
+            margin = spacing if net is not None and rect.net != net else own
+            found.append((rect.x0 - margin, rect.x1 + margin))
+    return found
 
 
 def free(x, intervals):

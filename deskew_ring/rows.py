@@ -90,7 +90,9 @@ def row_order(groups, devices, rail):
     A split group sends its even strips to the left end and its odd strips,
     in reverse, to the right end, around every group listed after it. A
     pair's odd strips mirror its even ones, so a split pair is symmetric
-    about the middle of the row.
+    about the middle of the row, and a split group of devices draws its odd
+    strips end for end, so each mirrors the one before it. A space group
+    stands in the middle as an empty name list and its width in nm.
     """
     left, middle, right = [], [], []
     for group in groups:
@@ -253,7 +255,7 @@ def merged(parts, kind):
 
 
 def gap_of(spec, rules):
-    """Strip gap of a row or part in nm, on the grid; None for the default."""
+    """Strip gap of a row in nm, on the grid; None for the default."""
     if "gap" not in spec:
         return None
     gap = round(spec["gap"] * 1000)
