@@ -48,11 +48,12 @@ channels only, the boundary channel and the gate channel of row 3. The
 strips of both rows stand 0.72 um apart, two contact pitches of a 0.13 um
 finger, so their contact columns keep one grid, and each drain of MN1, MN2,
 MI1 and MI2 faces a drain of its own net or a source. MI2 is the first of
-its pair, so that the middle strips of MN1/MN2 and MI1/MI2 put OUT over
+its pair, so that the inner strips of MN1/MN2 and MI1/MI2 put OUT over
 OUT. MC1, MC3 and MC2 stand on the axis between the halves of MN1/MN2, and
-MP1/MP2 between the halves of MI1/MI2 with a space as wide as MC3, so CLK
-reaches MC1 to MC3 from the middle and TAIL has its strap on the axis
-through rows 4 and 5 to MT.
+MP1/MP2 between the halves of MI1/MI2 with a 1.15 um space between them,
+which makes the two middle blocks equally wide. CLK therefore reaches MC1
+to MC3 in the middle, and TAIL has its strap on the axis through rows 4
+and 5 to MT.
 
 The latch nMOS stands below the core. MS, MR, MK1 and MK2 face the gate
 channel of row 3 with their gates, so OUT and OUTB reach them there, and
