@@ -18,7 +18,7 @@ rules/sg13g2_rules.toml holds every rule value that the generators draw, each wi
 
 The generator draws each transistor as fingers of one width. A matched pair is split into units of two fingers that share a drain and is drawn as strips in which the two devices share a centroid (AABB and BBAA for four fingers each, AB and BA for two). A split group sends half of its strips to each end of its row, mirrored, so that a pair of the core is symmetric about the axis of the cell. A split group of two single devices puts them at mirrored places, one in each half of the row, the second drawn end for end, which is how the latch pairs and MC1/MC2 are drawn. A row may set the gap between its strips, which lets the contact columns of two facing rows keep one grid, and may hold empty room in its middle, and a device may be drawn as several strips. Unequal pairs (N + 1 fingers against N) are interleaved in one strip as evenly as their counts allow. A dummy finger stands only beside rail diffusion and is gated and tied to that rail, so no dummy loads a signal net. Neighbouring gates of one net share a Metal1 bar.
 
-The rows are stacked about the axis from the params file, nMOS and rppd rows below and pMOS rows above in one well, and a row may be flipped so that its gates face down. Each pair of neighbouring rows shares one channel of Metal2 tracks, which a Metal1 stub joins to every diffusion or gate that faces it. Tracks share a slot where they do not overlap, the order of the tracks keeps the facing stubs of different nets apart with the least stub length, and a quiet net (params key quiet) keeps an empty slot from another quiet net. A net with tracks in more than one channel is joined by a Metal1 strap placed beside its pins where the rows leave room, a matched pair at mirrored positions. Rails, and nets that find no such room, use straps in a street at each side of the cell, and substrate taps under the VSS straps tie the rows far from the bottom rail. A track runs only between its outermost terminals and straps, and only the rails and ports reach the cell edge. The LEF is written from the same geometry.
+The rows are stacked about the axis from the params file, nMOS and rppd rows below and pMOS rows above in one well, and a row may be flipped so that its gates face down. Each pair of neighbouring rows shares one channel of Metal2 tracks, which a Metal1 stub joins to every diffusion or gate that faces it. Tracks share a slot where they do not overlap, the order of the tracks keeps the facing stubs of different nets apart with the least stub length, a quiet net (params key quiet) keeps an empty slot from another quiet net, and a shielded net (key shield) from every net. A net named in between runs its track between the tracks of a matched pair. A net with tracks in more than one channel is joined by a Metal1 strap placed beside its pins where the rows leave room, a matched pair at mirrored positions. Rails, and nets that find no such room, use straps in a street at each side of the cell, a matched pair one street each and a net named in streets only the street it names, and substrate taps under the VSS straps tie the rows far from the bottom rail. A track runs only between its outermost terminals and straps, and only the rails and ports reach the cell edge. The LEF is written from the same geometry.
 
 ## 3 Setting up and running
 
