@@ -70,17 +70,29 @@ def read_params(path):
         if row.get("kind") not in RAILS:
             raise LayoutError(f"{path}: row of unknown kind {row.get('kind')!r}")
         groups = row.get("groups")
-        if not {"kind", "groups"} <= set(row) <= {"kind", "groups", "flip"} or not isinstance(groups, list) \
+        if not {"kind", "groups"} <= set(row) <= {"kind", "groups", "flip", "gap"} or not isinstance(groups, list) \
                 or not groups or not all(isinstance(group, dict) for group in groups) \
                 or not isinstance(row.get("flip", False), bool):
             raise LayoutError(f"{path}: a row needs exactly a kind and a list of groups, and may flip")
+        gap = row.get("gap", 1)
+        if isinstance(gap, bool) or not isinstance(gap, (int, float)) or not math.isfinite(gap) or gap <= 0 \
+                or "gap" in row and row["kind"] == "res":
+            raise LayoutError(f"{path}: a strip gap must be a length in um, in a MOS row")
         for group in groups:
+            if "space" in group:
+                space = group["space"]
+                if set(group) != {"space"} or isinstance(space, bool) or not isinstance(space, (int, float)) \
+                        or not math.isfinite(space) or space <= 0 or row["kind"] == "res":
+                    raise LayoutError(f"{path}: garbled group {group}")
+                continue
             names = group.get("pair") or group.get("devices")
-            keys = set(group) - {"split", "column"}
+            keys = set(group) - {"split", "column", "strips"}
             if not isinstance(names, list) or not names or keys - {"pair", "devices"} or len(keys) != 1 \
                     or not all(isinstance(name, str) for name in names) \
                     or group.get("split", False) not in (True, False) \
-                    or group.get("column", "core") not in ("core", "side"):
+                    or group.get("column", "core") not in ("core", "side") \
+                    or "strips" in group and ("pair" in group or isinstance(group["strips"], bool)
+                                              or not isinstance(group["strips"], int) or group["strips"] < 1):
                 raise LayoutError(f"{path}: garbled group {group}")
             if "pair" in group and len(names) != 2:
                 raise LayoutError(f"{path}: pair {names} needs two devices")
@@ -93,7 +105,22 @@ def read_params(path):
                     raise LayoutError(f"{path}: {name} ({device['model']}) in a {row['kind']} row")
                 if kind != "res" and device["b"] != RAILS[kind]:
                     raise LayoutError(f"{path}: {name} bulk {device['b']} is not {RAILS[kind]}")
+                if devices[name].get("fingers", 1) % group.get("strips", 1):
+                    raise LayoutError(f"{path}: {name} does not divide into {group['strips']} strips")
                 placed.append(name)
+    for key in ("quiet", "shield"):
+        nets = params.get(key, [])
+        if not isinstance(nets, list) or not all(isinstance(net, str) and net for net in nets):
+            raise LayoutError(f"{path}: {key} must be a list of nets")
+    streets = params.get("streets", {})
+    if not isinstance(streets, dict) or not all(isinstance(net, str) and side in ("left", "right")
+                                                for net, side in streets.items()):
+        raise LayoutError(f"{path}: streets must give nets a side, left or right")
+    between = params.get("between", {})
+    if not isinstance(between, dict) or not all(
+            isinstance(pair, list) and pair in params.get("matched", []) and net not in pair
+            for net, pair in between.items()):
+        raise LayoutError(f"{path}: between must give a net a matched pair to run between")
     pins = params.get("pins", {})
     if not isinstance(pins, dict) or not all(net in params["ports"] and side in EDGES for net, side in pins.items()):
         raise LayoutError(f"{path}: pins must give ports an edge, one of {', '.join(EDGES)}")

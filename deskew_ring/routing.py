@@ -12,6 +12,7 @@ RAILS = ("VSS", "VDD")
 SEARCH_LIMIT = 6     # keys or pairs of keys in a channel ordered by full search
 WIDE = 10 ** 9       # span of a track that reaches a street or an edge
 RETRIES = 200        # orders tried in a larger channel before it is given up
+QUIET_END = 3        # track pitches between the ends of two quiet tracks in one slot
 
 
 @dataclass(frozen=True)
@@ -68,6 +69,7 @@ class Channel:
     rail_y: int = None       # edge of the rail that rail pins run to
     spans: dict = field(default_factory=dict)
     swap: dict = field(default_factory=dict)
+    between: dict = field(default_factory=dict)   # net that runs between a matched pair's tracks
     paired: bool = True      # a matched pair's stubs run to the outer of its tracks
     base: int = 0            # y of slot 0
     pitch: int = 0
@@ -93,6 +95,23 @@ class Channel:
     def keys_of(self, net):
         return [key for key in self.slots if key[0] == net]
 
+    def middle(self, key, slots=None):
+        """Track that runs between the two tracks of key's matched pair."""
+        net = self.between.get(key[0])
+        if net is None:
+            return None
+        slots = self.slots if slots is None else slots
+        return next((found for found in ((net, key[1]), (net, None)) if found in slots), None)
+
+    def flank(self, key, slots=None):
+        """The track named to run between key's matched pair and the pair's
+        other key, or two Nones; a pair keeps its middle track whether or
+        not its stubs run to the outer track."""
+        slots = self.slots if slots is None else slots
+        mate = (self.swap.get(key[0]), key[1])
+        inner = self.middle(key, slots)
+        return (inner, mate) if inner is not None and mate in slots else (None, None)
+
     def partner(self, key, slots=None):
         if not self.paired:
             return None
@@ -112,6 +131,22 @@ class Channel:
 
 
 # ---------------------------------------------------------------- order -----
+class Quiet(frozenset):
+    """Quiet nets, each keeping an empty slot from every other quiet net,
+    and among them the shielded ones, which keep it from every net."""
+
+    def __new__(cls, quiet=(), shield=()):
+        found = super().__new__(cls, set(quiet) | set(shield))
+        found.shield = frozenset(shield)
+        return found
+
+
+def apart(quiet, first, second):
+    """Whether the tracks of two nets keep an empty slot between them."""
+    shield = getattr(quiet, "shield", frozenset())
+    return first in shield or second in shield or (first in quiet and second in quiet)
+
+
 def unit_of(channel, key, keys):
     other = channel.partner(key, keys)
     return key if other is None else min(key, other, key=lambda item: (item[0], item[1] or ""))
@@ -166,14 +201,16 @@ def slot_layout(order, after, first, quiet, spans, pitches, channel):
                     return False
                 at = max(at, max(slots[item] for item in below) + 2)
         low, high = extent(spans[key], pitches)
-        while True:
-            clash = any(low < other_high + pitches.space2 and other_low < high + pitches.space2
-                        for _, other_low, other_high in taken.get(at, []))
-            if not clash and key[0] in quiet:
-                clash = any(other[0] in quiet and low < other_high and other_low < high
-                            for near in (at - 1, at + 1) for other, other_low, other_high in taken.get(near, []))
-            if not clash:
-                break
+
+        def clash(at):
+            for other, other_low, other_high in taken.get(at, []):
+                gap = QUIET_END * pitches.pitch if apart(quiet, key[0], other[0]) else pitches.space2
+                if low < other_high + gap and other_low < high + gap:
+                    return True
+            return any(apart(quiet, key[0], other[0]) and low < other_high and other_low < high
+                       for near in (at - 1, at + 1) for other, other_low, other_high in taken.get(near, []))
+
+        while clash(at):
             at += 1
         slots[key] = at
         taken.setdefault(at, []).append((key, low, high))
@@ -185,8 +222,15 @@ def slot_layout(order, after, first, quiet, spans, pitches, channel):
         if not place(key, 0):
             return None
         other = channel.partner(key, keys)
+        inner, mate = channel.flank(key, keys)
+        if inner is not None:
+            other = mate
         if other is not None and other not in slots:
-            if not place(other, slots[key] + 1):
+            if inner is not None and inner not in slots:
+                if not place(inner, slots[key] + 1):
+                    return None
+            # a partner whose track clears the first one's may share its slot
+            if not place(other, slots[inner] + 1 if inner is not None else slots[key]):
                 return None
     if first is not None and any(slots[key] != 0 for key in slots if key[0] == first):
         return None
@@ -281,13 +325,17 @@ def first_order(keys, channel, after, quiet):
 
 
 def units_of(keys, channel):
-    """Keys grouped so that the two keys of a matched pair move together."""
-    units, seen = [], set()
+    """Keys grouped so that the two keys of a matched pair move together,
+    with the track that runs between them where the channel names one."""
+    present = dict.fromkeys(keys)
+    units = []
+    seen = {channel.flank(key, present)[0] for key in keys} - {None}
     for key in keys:
         if key in seen:
             continue
-        other = channel.partner(key, dict.fromkeys(keys))
-        unit = (key,) if other is None else (key, other)
+        other = channel.partner(key, present)
+        inner, mate = channel.flank(key, present)
+        unit = (key, inner, mate) if inner is not None else (key,) if other is None else (key, other)
         seen |= set(unit)
         units.append(unit)
     return units
@@ -296,9 +344,9 @@ def units_of(keys, channel):
 def unit_orders(units):
     """Every order of the units, each pair either way up."""
     for order in itertools.permutations(units):
-        for turns in itertools.product((False, True), repeat=sum(len(unit) == 2 for unit in order)):
+        for turns in itertools.product((False, True), repeat=sum(len(unit) > 1 for unit in order)):
             flips = iter(turns)
-            yield [key for unit in order for key in (unit[::-1] if len(unit) == 2 and next(flips) else unit)]
+            yield [key for unit in order for key in (unit[::-1] if len(unit) > 1 and next(flips) else unit)]
 
 
 def search_slots(channel, pitches, quiet, spans):
@@ -512,12 +560,21 @@ class Strap:
 
 
 # ---------------------------------------------------------------- jumpers ---
-def blocked(obstacles, low, high, pitches):
-    """x intervals where a Metal1 strap from low to high would come too close
-    to a drawn Metal1 shape."""
-    margin = max(pitches.space1 + pitches.stub // 2, pitches.near - pitches.stub // 2)
-    return [(rect.x0 - margin, rect.x1 + margin) for rect in obstacles
-            if rect.y1 > low - pitches.space1 and rect.y0 < high + pitches.space1]
+def blocked(obstacles, low, high, pitches, net=None):
+    """x intervals where a Metal1 strap of net from low to high would come
+    too close to a drawn Metal1 shape.
+
+    A shape of the strap's own net keeps a via pitch, because its via may
+    land on the same track; any other keeps Metal1 spacing only.
+    """
+    spacing = pitches.space1 + pitches.stub // 2
+    own = max(spacing, pitches.near - pitches.stub // 2)
+    found = []
+    for rect in obstacles:
+        if rect.y1 > low - pitches.space1 and rect.y0 < high + pitches.space1:
+            margin = spacing if net is not None and rect.net != net else own
+            found.append((rect.x0 - margin, rect.x1 + margin))
+    return found
 
 
 def free(x, intervals):
@@ -582,14 +639,14 @@ def hop(net, partner, nodes, index, obstacles, pitches, limits):
     if partner is not None:
         other_low, other_high, other_span = segment(nodes[partner], index, pitches)
         span = other_span = (min(span[0], other_span[0]), max(span[1], other_span[1]))
-        intervals = blocked(obstacles, *span, pitches) + outside(low, high, pitches)
-        other = blocked(obstacles, *other_span, pitches) + outside(other_low, other_high, pitches)
+        intervals = blocked(obstacles, *span, pitches, net) + outside(low, high, pitches)
+        other = blocked(obstacles, *other_span, pitches, partner) + outside(other_low, other_high, pitches)
         x = pick(intervals, preferred, limits, grid, other, pitches.strap)
         if x is None:
             return None
         return [Strap(net, x, *span, ends=[low[1:3], high[1:3]]),
                 Strap(partner, -x, *other_span, ends=[other_low[1:3], other_high[1:3]])]
-    intervals = blocked(obstacles, *span, pitches) + outside(low, high, pitches)
+    intervals = blocked(obstacles, *span, pitches, net) + outside(low, high, pitches)
     if abs(preferred) < pitches.strap:
         if free(0, intervals):
             return [Strap(net, 0, *span, ends=[low[1:3], high[1:3]])]
@@ -668,16 +725,18 @@ def strap_nets(channels, pairs, rails, only=None):
     return paired, single, [rail for rail in rails if rail in needed], places
 
 
-def assign_straps(channels, pairs, rails, inner, pitches, edges, only=None, quiet=frozenset()):
+def assign_straps(channels, pairs, rails, inner, pitches, edges, only=None, quiet=frozenset(), streets=None):
     """Straps in the left and right streets, mirrored, from the core outward.
 
     A matched pair takes one slot, its first net on the left and its second
     on the right. Any other net has a strap on each side, so that it
-    couples to the nets of a pair alike.
+    couples to the nets of a pair alike, or only on the side that streets
+    names for it.
     """
     paired, single, rail_nets, places = strap_nets(channels, pairs, rails, only)
+    streets = streets or {}
     straps = []
-    slot = 0
+    slots = [0, 0]
 
     def span(net):
         ys = [channel.y(key) for channel, key in places.get(net, [])]
@@ -686,15 +745,21 @@ def assign_straps(channels, pairs, rails, inner, pitches, edges, only=None, quie
             low, high = min(low, edges[net][0]), max(high, edges[net][1])
         return low, high
 
+    def x_of(side, slot):
+        return inner[0] - slot * pitches.strap if side == 0 else inner[1] + slot * pitches.strap
+
     for first, second in paired:
-        for net, x in ((first, inner[0] - slot * pitches.strap), (second, inner[1] + slot * pitches.strap)):
+        slot = max(slots)
+        for net, side in ((first, 0), (second, 1)):
             if net in places:
-                straps.append(Strap(net, x, *span(net)))
-        slot += 2 if {first, second} & quiet else 1
+                straps.append(Strap(net, x_of(side, slot), *span(net)))
+        slots = [slot + (2 if {first, second} & quiet else 1)] * 2
     for net in single:
-        for x in (inner[0] - slot * pitches.strap, inner[1] + slot * pitches.strap):
-            straps.append(Strap(net, x, *span(net)))
-        slot += 1
+        if net not in streets:
+            slot = max(slots)
+            straps += [Strap(net, x_of(side, slot), *span(net)) for side in (0, 1)]
+            slots = [slot + 1] * 2
+    slot = max(slots)
 
     # rails share their slot where their spans leave Metal1 spacing
     taken = []
@@ -707,6 +772,12 @@ def assign_straps(channels, pairs, rails, inner, pitches, edges, only=None, quie
         taken.append((at, low, high))
         for x in (inner[0] - at * pitches.strap, inner[1] + at * pitches.strap):
             straps.append(Strap(net, x, low, high))
+
+    # a net with one street stands outside the rails, beside them only
+    slot = max([slot - 1] + [at for at, _, _ in taken]) + 1
+    for net in single:
+        if net in streets:
+            straps.append(Strap(net, x_of(0 if streets[net] == "left" else 1, slot), *span(net)))
     return straps, places
 
 
@@ -741,6 +812,7 @@ def plan_channels(rows, params, pairs, pitches):
                             edge="top", drop=(drops["top"] or [None])[0], pitch=pitches.pitch))
     for index, channel in enumerate(channels):
         channel.swap = {a: b for pair in pairs for a, b in (pair, pair[::-1])}
+        channel.between = {net: middle for middle, pair in params.get("between", {}).items() for net in pair}
         channel.lower_faces = faces(rows[index - 1], "top", pitches) if index else []
         channel.upper_faces = faces(rows[index], "bottom", pitches) if index < len(rows) else []
         if channel.drop is not None and channel.drop not in channel.nets:
@@ -793,16 +865,24 @@ class Plan:
     chosen: dict             # channel of each port through a side
     rail_ends: dict = None
     ceiling: int = 0
+    streets: dict = None     # the one street of a net that is given one
 
 
 def planner(plan):
     """Spans that slots are shared by: pin to pin, a pair's alike, and a
-    street or an edge for rails, ports and nets in wide."""
+    street or an edge for rails, ports and nets in wide. A matched pair in
+    wide reaches only its own street, its first net the left one."""
+    streets = {net: side for pair in plan.pairs for net, side in zip(pair, ("left", "right"))}
+    streets.update(plan.streets or {})
+
     def planned(channel):
         spans = equal_spans(pin_spans(channel), plan.pairs, plan.half)
         for key in spans:
             net = key[0]
-            if net in plan.wide or net in RAILS:
+            if net in plan.wide and net in streets:
+                low, high = spans[key]
+                spans[key] = (-WIDE, high) if streets[net] == "left" else (low, WIDE)
+            elif net in plan.wide or net in RAILS:
                 spans[key] = (-WIDE, WIDE)
             elif plan.chosen.get(net) == channel.index:
                 low, high = spans[key]
@@ -835,7 +915,7 @@ def place_straps(canvas, channels, spans, core, plan, pitches):
     inner = (snap(min([core[0]] + [s.x - 2 * pitches.strap for s in local]) - clearance, pitches.grid),
              snap(max([core[1]] + [s.x + 2 * pitches.strap for s in local]) + clearance, pitches.grid))
     straps, places = assign_straps(channels, plan.pairs, list(RAILS), inner, pitches, plan.rail_ends,
-                                   only=failed, quiet=plan.quiet)
+                                   only=failed, quiet=plan.quiet, streets=plan.streets)
     straps += local
     for strap in straps:
         for channel, key in places.get(strap.net, []) if strap.ends is None else strap.ends:
@@ -843,9 +923,11 @@ def place_straps(canvas, channels, spans, core, plan, pitches):
             spans[channel.index][key] = (min(low, strap.x), max(high, strap.x))
     draw_straps(canvas, straps, places, pitches)
     margin = pitches.stub // 2 + pitches.space1
-    extent = (snap(min([s.x for s in straps] + [inner[0]]) - margin, pitches.grid),
-              snap(max([s.x for s in straps] + [inner[1]]) + margin, pitches.grid))
-    return straps, extent
+    # the edges stand alike about the axis, so that ports on either side get
+    # tracks of one length where a net has a street on one side only
+    half = max(-snap(min([s.x for s in straps] + [inner[0]]) - margin, pitches.grid),
+               snap(max([s.x for s in straps] + [inner[1]]) + margin, pitches.grid))
+    return straps, (-half, half)
 
 
 def edge_port(canvas, port, side, channels, spans, plan, pitches, gaps):

@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 from .canvas import Canvas, LayoutError, Rect, around, snap
-from .devices import draw_strip, gate_centres, strip_end, stub_width
+from .devices import Gate, draw_strip, gate_centres, strip_end, stub_width
 from .placement import diffusions, pair_order, with_dummies
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -69,8 +69,19 @@ def group_strips(group, devices, rail):
             gates = [first if letter == "A" else second for letter in order]
             strips += [with_dummies(strip, rail) for strip in diffusions(gates, devices)]
         return strips
-    gates = [name for name in names for _ in range(devices[name]["fingers"])]
-    return diffusions(gates, devices)
+    count = group.get("strips", 1)
+    strips = []
+    for name in names:
+        fingers = devices[name]["fingers"]
+        if fingers % count:
+            raise LayoutError(f"{name}: {fingers} fingers do not divide into {count} strips")
+        for _ in range(count):
+            strips += diffusions([name] * (fingers // count), devices)
+    return strips
+
+
+def reversed_strip(strip):
+    return [Gate(gate.device, gate.net, gate.right, gate.left) for gate in reversed(strip)]
 
 
 def row_order(groups, devices, rail):
@@ -79,19 +90,27 @@ def row_order(groups, devices, rail):
     A split group sends its even strips to the left end and its odd strips,
     in reverse, to the right end, around every group listed after it. A
     pair's odd strips mirror its even ones, so a split pair is symmetric
-    about the middle of the row.
+    about the middle of the row, and a split group of devices draws its odd
+    strips end for end, so each mirrors the one before it. A space group
+    stands in the middle as an empty name list and its width in nm.
     """
     left, middle, right = [], [], []
     for group in groups:
+        if "space" in group:
+            middle.append(((), round(group["space"] * 1000)))
+            continue
         names = group.get("pair") or group["devices"]
         if "devices" in group and group.get("split"):
-            strips = [strip for name in names for strip in group_strips({"devices": [name]}, devices, rail)]
+            strips = [strip for name in names
+                      for strip in group_strips({"devices": [name], "strips": group.get("strips", 1)}, devices, rail)]
         else:
             strips = group_strips(group, devices, rail)
         if group.get("split"):
             if len(strips) % 2:
                 raise LayoutError(f"group {names} draws {len(strips)} strips and cannot be split")
             left += [(names, strip) for strip in strips[0::2]]
+            if "devices" in group:
+                strips = [strip if index % 2 == 0 else reversed_strip(strip) for index, strip in enumerate(strips)]
             right = [(names, strip) for strip in strips[1::2]][::-1] + right
         else:
             middle += [(names, strip) for strip in strips]
@@ -106,12 +125,17 @@ def strip_gap(rules):
     return snap(max(2 * rules.nm("Act.b"), stub_width(rules) + 2 * rules.nm("M1.b") - 2 * edge), rules.nm("grid"))
 
 
-def place_mos_row(kind, groups, devices, rules):
+def place_mos_row(kind, groups, devices, rules, gap=None):
+    """Strips left to right at the given gap (strip_gap by default); an
+    empty group of some width holds that much room and a gap each side."""
     row = Row(kind)
-    gap = strip_gap(rules)
+    gap = strip_gap(rules) if gap is None else gap
     x = 0
     positions = {}
     for names, strip in row_order(groups, devices, RAILS[kind]):
+        if not names:
+            x += strip + gap
+            continue
         sizes = {finger_size(devices[name], rules) for name in names}
         if len(sizes) != 1:
             raise LayoutError(f"group {names} mixes finger sizes {sorted(sizes)}")
@@ -230,11 +254,22 @@ def merged(parts, kind):
     return row
 
 
+def gap_of(spec, rules):
+    """Strip gap of a row in nm, on the grid; None for the default."""
+    if "gap" not in spec:
+        return None
+    gap = round(spec["gap"] * 1000)
+    if gap < rules.nm("Act.b") or gap % rules.nm("grid"):
+        raise LayoutError(f"strip gap {spec['gap']} um is below Act.b or off the grid")
+    return gap
+
+
 def place_row(spec, devices, rules):
     """The row's core part and its side part (None where it has none), unplaced."""
     if spec["kind"] == "res":
         return place_res_row(spec["groups"], devices, rules), None
     core = [group for group in spec["groups"] if group.get("column", "core") == "core"]
     side = [group for group in spec["groups"] if group.get("column", "core") == "side"]
-    return (place_mos_row(spec["kind"], core, devices, rules) if core else None,
-            place_mos_row(spec["kind"], side, devices, rules) if side else None)
+    gap = gap_of(spec, rules)
+    return (place_mos_row(spec["kind"], core, devices, rules, gap) if core else None,
+            place_mos_row(spec["kind"], side, devices, rules, gap) if side else None)

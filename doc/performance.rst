@@ -178,50 +178,54 @@ specification rows are judged on Magic's netlist as it is.
 ==================
 
 What a node error on OUT is worth at the input was measured on the
-schematic with csl_offset, by the shift of search_mv in a copy with one
-change (``python3 -m deskew_ring.referral``). The hand formula divides a
-node error dV = dQ / C_out by the integration gain G = gm_in (Vthn - Vpre) /
-I, with the figures of the sizing study, section 5 (G is 1.764 at tt and
-1.261 at ss, C_out 15.96 fF and 16.67 fF). The referrals are given in the
-following table, in mV of search_mv per unit.
+schematic of the re-sized cell with csl_offset, by the shift of search_mv in
+a copy with one change (``python3 -m deskew_ring.referral``). The hand
+formula divides a node error dV = dQ / C_out by the integration gain G =
+gm_in (Vthn - Vpre) / I, with the operating point that the same command
+prints (G is 1.947 at tt and 1.662 at ss, C_out 18.08 fF and 18.39 fF). The
+referrals are given in the following table, in mV of search_mv per unit.
 
 =================================  ======  ==========  ==========  ==========  ==========
 Change                             Unit    tt, hand    tt, sim     ss, hand    ss, sim
 =================================  ======  ==========  ==========  ==========  ==========
-1 fF from OUT to VSS               fF      10.25       6.73        9.96        5.13
-0.4 fC out of OUT at the edge      fC      35.52       13.67       47.55       16.97
-0.4 fC into OUT at the edge        fC      35.52       14.19       47.55       17.73
-0.2 fC out of OUT at the edge      fC      35.52       13.82       47.55       17.15
-10 mV delvto on MN1                mV      -0.567      -0.427      -0.793      -0.485
+1 fF from OUT to VSS               fF      8.72        4.98        8.41        3.94
+0.4 fC out of OUT at the edge      fC      28.41       9.98        32.72       11.12
+0.4 fC into OUT at the edge        fC      28.41       10.25       32.72       11.48
+0.2 fC out of OUT at the edge      fC      28.41       9.92        32.72       11.23
+10 mV delvto on MN1                mV      -0.513      -0.412      -0.602      -0.409
 =================================  ======  ==========  ==========  ==========  ==========
 
-The charge step is 2.6 to 2.8 times smaller than the hand formula, because
-the formula integrates only until the outputs reach Vthn (about 40 ps),
-while a pulse 100 ps after the edge still moves the threshold by 5.1 mV per
-fC at tt and 7.8 mV at ss. The charge referral is therefore checked by a
-second simulation: 0.3 fF from CLK to OUT moves the threshold by 23.0 mV per
-fF at tt and 23.3 mV at ss, against 23.5 mV and 23.8 mV predicted from the
-load and charge referrals with CLK's full swing.
+The charge step is 2.8 to 2.9 times smaller than the hand formula, because
+the formula integrates only until the outputs reach Vthn (38 ps at tt),
+while a step 100 ps after the edge still moves the threshold by 3.2 mV per
+fC at tt and 5.1 mV at ss. The charge referral is therefore checked by a
+second simulation: 0.3 fF from CLK to OUT moves the threshold by 16.7 mV to
+16.8 mV per fF at tt and 15.7 mV to 15.9 mV at ss, against 17.1 mV to 17.2
+mV and 15.9 mV to 16.2 mV predicted from the load and charge referrals with
+CLK's full swing.
 
 Each wiring limit is worth the shift that its coupling gives, with the
 swing of the coupled net at the falling edge taken from a schematic
 waveform and weighted by the delay referral. The limits worth more than
-0.1 mV are given in the following table.
+0.1 mV are given in the following table, at the worse of the two held
+states.
 
 ===========================  ==========  ==========  ==========  ===============
 Row                          Limit, fF   tt, mV      ss, mV      0.5 mV at, fF
 ===========================  ==========  ==========  ==========  ===============
-csl_wiring_out_apart         0.07        0.471       0.359       0.074
-csl_wiring_clk_apart         0.025       0.418       0.462       0.027
-csl_wiring_x_apart           0.05        0.283       0.259       0.088
-csl_wiring_qn_pair           0.05        0.221       0.177       0.113
-csl_wiring_qn_out            0.1         0.441       0.352       0.113
-csl_wiring_qbn_out           0.1         0.440       0.354       0.114
+csl_wiring_out_apart         0.07        0.349       0.276       0.100
+csl_wiring_clk_apart         0.025       0.304       0.303       0.041
+csl_wiring_x_apart           0.05        0.192       0.175       0.130
+csl_wiring_qn_pair           0.05        0.143       0.117       0.174
+csl_wiring_qn_out            0.1         0.287       0.235       0.174
+csl_wiring_qbn_out           0.1         0.286       0.234       0.175
 ===========================  ==========  ==========  ==========  ===============
 
-The CLK limit was 0.05 fF, worth 0.84 mV at tt and 0.93 mV at ss, and is
-tightened to 0.025 fF in signoff/saff.toml. Every other limit is worth less
-than 0.5 mV.
+The limits on OUT against OUTB (the plan's 0.2 fF) and on CLK (0.05 fF)
+were tightened from the referrals of the older sizes, and the re-sized
+cell's referrals still put the plan's values above 0.5 mV (1.0 mV and 0.61
+mV at tt), so the tightened limits stand. Every limit is worth less than 0.5
+mV.
 
 
 5 Second measurements

@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO dr_csl_saff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 23.325 BY 36.655 ;
+  SIZE 24.780 BY 29.820 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 6.135 0.820 6.335 ;
+        RECT 0.000 13.565 0.820 13.765 ;
     END
   END CLK
   PIN D
@@ -20,7 +20,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 31.175 0.820 31.375 ;
+        RECT 0.000 21.345 0.820 21.545 ;
     END
   END D
   PIN DB
@@ -28,7 +28,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.505 31.995 23.325 32.195 ;
+        RECT 23.960 22.165 24.780 22.365 ;
     END
   END DB
   PIN Q
@@ -36,7 +36,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 19.305 0.820 19.505 ;
+        RECT 0.000 8.655 0.820 8.855 ;
     END
   END Q
   PIN QB
@@ -44,7 +44,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 22.505 19.715 23.325 19.915 ;
+        RECT 23.960 8.655 24.780 8.855 ;
     END
   END QB
   PIN VSS
@@ -53,7 +53,7 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.000 23.325 0.330 ;
+        RECT 0.000 0.000 24.780 0.330 ;
     END
   END VSS
   PIN VDD
@@ -62,283 +62,275 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 36.115 23.325 36.655 ;
+        RECT 0.000 29.280 24.780 29.820 ;
     END
   END VDD
   OBS
     LAYER Metal1 ;
-      RECT 11.280 8.220 12.000 8.480 ;
-      RECT 11.535 8.670 11.745 10.660 ;
-      RECT 11.550 15.280 11.760 18.390 ;
-      RECT 9.750 16.100 9.960 18.360 ;
-      RECT 13.350 16.100 13.560 18.360 ;
-      RECT 8.205 17.690 8.415 19.960 ;
-      RECT 15.405 17.690 15.615 19.960 ;
-      RECT 7.695 17.690 7.905 20.780 ;
-      RECT 14.895 17.690 15.105 20.780 ;
-      RECT 7.285 16.100 7.495 22.010 ;
-      RECT 15.815 16.100 16.025 22.010 ;
-      RECT 0.180 0.330 0.390 22.160 ;
-      RECT 22.935 0.330 23.145 22.160 ;
-      RECT 0.000 0.000 23.325 0.330 ;
-      RECT 1.740 6.910 1.950 27.740 ;
-      RECT 21.375 7.730 21.585 28.560 ;
-      RECT 2.660 33.080 18.510 33.340 ;
-      RECT 0.570 5.270 0.780 35.920 ;
-      RECT 22.545 5.270 22.755 35.920 ;
-      RECT 0.000 36.115 23.325 36.655 ;
-      RECT 12.840 18.360 14.070 18.620 ;
-      RECT 16.900 30.850 17.790 31.110 ;
-      RECT 11.840 33.560 12.050 36.115 ;
-      RECT 13.200 33.560 13.410 36.115 ;
-      RECT 14.560 33.560 14.770 36.115 ;
-      RECT 15.920 33.560 16.130 36.115 ;
-      RECT 17.280 33.560 17.490 36.115 ;
-      RECT 18.640 33.560 18.850 36.115 ;
-      RECT 19.420 33.560 19.630 36.115 ;
-      RECT 20.780 33.560 20.990 36.115 ;
-      RECT 16.900 31.110 17.110 33.080 ;
-      RECT 22.935 22.540 23.145 36.115 ;
-      RECT 13.300 22.540 13.510 24.030 ;
-      RECT 13.980 21.310 14.325 22.010 ;
-      RECT 13.980 22.010 14.190 24.030 ;
-      RECT 14.115 18.800 14.325 21.310 ;
-      RECT 14.660 22.540 14.870 24.030 ;
-      RECT 15.340 21.310 15.550 24.030 ;
-      RECT 16.020 22.540 16.230 24.030 ;
-      RECT 16.700 21.310 16.910 24.030 ;
-      RECT 17.380 22.540 17.590 24.030 ;
-      RECT 18.160 22.540 18.370 24.080 ;
-      RECT 18.670 19.260 18.880 24.080 ;
-      RECT 18.415 24.300 18.625 25.280 ;
-      RECT 19.080 21.310 19.290 25.280 ;
-      RECT 12.280 24.210 17.250 24.470 ;
-      RECT 14.320 24.470 14.530 26.100 ;
-      RECT 12.585 18.800 12.795 19.550 ;
-      RECT 13.095 18.800 13.305 22.010 ;
-      RECT 11.940 27.450 12.150 30.530 ;
-      RECT 12.450 29.090 12.660 30.530 ;
-      RECT 12.960 27.450 13.170 30.530 ;
-      RECT 13.740 29.090 13.950 30.530 ;
-      RECT 14.250 27.450 14.460 30.530 ;
-      RECT 14.760 29.090 14.970 30.530 ;
-      RECT 15.270 27.450 15.480 30.530 ;
-      RECT 15.780 29.090 15.990 30.530 ;
-      RECT 16.560 27.450 16.770 30.630 ;
-      RECT 17.240 26.630 17.450 30.630 ;
-      RECT 17.920 27.450 18.130 30.630 ;
-      RECT 12.195 30.710 12.405 32.240 ;
-      RECT 12.705 30.710 12.915 32.240 ;
-      RECT 13.995 30.710 14.715 30.970 ;
-      RECT 13.995 30.970 14.205 32.240 ;
-      RECT 15.015 30.710 15.735 30.970 ;
-      RECT 15.015 30.970 15.225 32.240 ;
-      RECT 13.605 18.800 13.815 19.550 ;
-      RECT 19.760 32.770 19.970 33.080 ;
-      RECT 19.760 33.080 20.650 33.340 ;
-      RECT 12.520 33.560 12.730 35.100 ;
-      RECT 13.880 33.560 14.090 35.100 ;
-      RECT 15.240 33.560 15.450 35.100 ;
-      RECT 16.600 33.560 16.810 35.100 ;
-      RECT 17.960 33.560 18.170 35.100 ;
-      RECT 22.155 29.090 22.365 35.100 ;
-      RECT 11.805 18.650 12.015 19.550 ;
-      RECT 20.100 33.560 20.310 35.920 ;
-      RECT 11.940 22.540 12.150 24.030 ;
-      RECT 12.620 21.310 12.830 24.030 ;
-      RECT 7.760 33.560 7.970 36.115 ;
-      RECT 9.120 33.560 9.330 36.115 ;
-      RECT 10.480 33.560 10.690 36.115 ;
-      RECT 5.520 30.850 6.410 31.110 ;
-      RECT 5.520 31.110 5.730 33.080 ;
-      RECT 10.140 32.770 10.350 33.080 ;
-      RECT 9.240 18.360 10.470 18.620 ;
-      RECT 0.180 22.540 0.390 36.115 ;
-      RECT 2.320 33.560 2.530 36.115 ;
-      RECT 3.680 33.560 3.890 36.115 ;
-      RECT 5.040 33.560 5.250 36.115 ;
-      RECT 6.400 33.560 6.610 36.115 ;
-      RECT 7.760 21.310 7.970 24.030 ;
-      RECT 8.440 22.540 8.650 24.030 ;
-      RECT 9.120 21.310 9.705 22.010 ;
-      RECT 9.495 18.800 9.705 21.310 ;
-      RECT 9.120 22.010 9.330 24.030 ;
-      RECT 4.430 22.540 4.640 24.080 ;
-      RECT 4.940 19.260 5.150 24.080 ;
-      RECT 9.800 22.540 10.010 24.030 ;
-      RECT 5.180 27.450 5.390 30.630 ;
-      RECT 5.860 26.630 6.070 30.630 ;
-      RECT 6.540 27.450 6.750 30.630 ;
-      RECT 10.480 21.310 10.725 22.010 ;
-      RECT 10.480 22.010 10.690 24.030 ;
-      RECT 10.515 18.800 10.725 21.310 ;
-      RECT 4.020 21.310 4.230 25.280 ;
-      RECT 4.685 24.300 4.895 25.280 ;
-      RECT 7.575 30.710 8.295 30.970 ;
-      RECT 7.575 30.970 7.785 32.240 ;
-      RECT 8.595 30.710 9.315 30.970 ;
-      RECT 8.595 30.970 8.805 32.240 ;
-      RECT 10.395 30.710 10.605 32.240 ;
-      RECT 10.905 30.710 11.115 32.240 ;
-      RECT 11.160 22.540 11.370 24.030 ;
-      RECT 11.295 18.650 11.505 20.780 ;
-      RECT 6.060 24.210 11.030 24.470 ;
-      RECT 8.100 24.470 8.310 26.100 ;
-      RECT 8.985 18.800 9.195 19.550 ;
-      RECT 10.005 18.800 10.215 19.550 ;
-      RECT 5.720 22.540 5.930 24.030 ;
-      RECT 0.960 29.090 1.170 35.100 ;
-      RECT 3.000 33.560 3.210 35.100 ;
-      RECT 4.360 33.560 4.570 35.100 ;
-      RECT 5.720 33.560 5.930 35.100 ;
-      RECT 7.080 33.560 7.290 35.100 ;
-      RECT 8.440 33.560 8.650 35.100 ;
-      RECT 9.800 33.560 10.010 35.100 ;
-      RECT 11.160 33.560 11.370 35.100 ;
-      RECT 7.320 29.090 7.530 30.530 ;
-      RECT 7.830 27.450 8.040 30.530 ;
-      RECT 8.340 29.090 8.550 30.530 ;
-      RECT 8.850 27.450 9.060 30.530 ;
-      RECT 9.360 29.090 9.570 30.530 ;
-      RECT 10.140 27.450 10.350 30.530 ;
-      RECT 10.650 29.090 10.860 30.530 ;
-      RECT 11.160 27.450 11.370 30.530 ;
-      RECT 6.400 21.310 6.610 24.030 ;
-      RECT 7.080 22.540 7.290 24.030 ;
-      RECT 4.660 0.330 4.870 1.270 ;
-      RECT 11.280 6.910 11.490 8.220 ;
-      RECT 4.635 1.270 4.895 1.530 ;
-      RECT 8.865 11.190 9.075 12.100 ;
-      RECT 7.335 12.100 11.115 12.360 ;
-      RECT 7.080 12.620 7.290 13.520 ;
-      RECT 8.100 12.620 8.310 13.520 ;
-      RECT 9.120 12.620 9.330 13.520 ;
-      RECT 10.140 12.620 10.350 13.520 ;
-      RECT 11.160 12.620 11.370 13.520 ;
-      RECT 4.770 11.980 4.980 13.930 ;
-      RECT 5.790 11.980 6.000 13.930 ;
-      RECT 7.590 12.620 7.800 13.930 ;
-      RECT 8.610 12.620 8.820 13.930 ;
-      RECT 9.630 12.620 9.840 13.930 ;
-      RECT 10.650 12.620 10.860 13.930 ;
-      RECT 4.260 11.980 4.470 14.750 ;
-      RECT 5.280 11.980 5.490 14.750 ;
-      RECT 6.300 11.980 6.510 14.750 ;
-      RECT 3.850 13.230 4.060 17.210 ;
-      RECT 7.950 16.100 8.160 17.490 ;
-      RECT 6.420 6.910 6.630 8.220 ;
-      RECT 6.420 8.220 7.140 8.480 ;
-      RECT 7.440 6.910 7.650 8.220 ;
-      RECT 7.440 8.220 8.160 8.480 ;
-      RECT 10.260 6.910 10.470 8.220 ;
-      RECT 10.260 8.220 10.980 8.480 ;
-      RECT 4.635 2.350 4.895 3.690 ;
-      RECT 3.600 8.650 4.830 8.910 ;
-      RECT 4.110 6.090 4.320 8.650 ;
-      RECT 3.345 9.090 3.555 9.840 ;
-      RECT 4.365 9.090 4.575 9.840 ;
-      RECT 5.655 8.220 6.120 8.480 ;
-      RECT 5.655 8.480 5.865 9.840 ;
-      RECT 6.165 8.670 6.375 9.840 ;
-      RECT 7.185 8.670 7.395 9.840 ;
-      RECT 8.205 8.670 8.415 9.840 ;
-      RECT 8.715 8.480 8.925 9.840 ;
-      RECT 8.460 8.220 8.925 8.480 ;
-      RECT 9.495 8.220 9.960 8.480 ;
-      RECT 9.495 8.480 9.705 9.840 ;
-      RECT 10.005 8.670 10.215 9.840 ;
-      RECT 11.025 8.670 11.235 9.840 ;
-      RECT 3.855 9.090 4.065 10.660 ;
-      RECT 6.675 8.670 6.885 10.660 ;
-      RECT 4.660 4.770 4.870 5.560 ;
-      RECT 4.635 4.510 4.895 4.770 ;
-      RECT 7.695 8.670 7.905 11.480 ;
-      RECT 10.515 8.670 10.725 11.480 ;
-      RECT 4.875 9.090 5.085 10.370 ;
-      RECT 5.025 10.660 5.235 11.500 ;
-      RECT 4.875 10.370 5.235 10.660 ;
-      RECT 4.515 11.500 6.255 11.760 ;
-      RECT 14.490 12.620 14.700 13.930 ;
-      RECT 15.000 12.620 15.210 13.930 ;
-      RECT 15.510 12.620 15.720 13.930 ;
-      RECT 16.020 12.620 16.230 13.930 ;
-      RECT 17.310 11.980 17.520 13.930 ;
-      RECT 18.330 11.980 18.540 13.930 ;
-      RECT 17.445 8.670 17.655 10.660 ;
-      RECT 17.190 6.090 17.400 8.480 ;
-      RECT 17.195 3.430 17.455 4.770 ;
-      RECT 16.800 11.980 17.010 14.750 ;
-      RECT 17.820 11.980 18.030 14.750 ;
-      RECT 18.840 11.980 19.050 14.750 ;
-      RECT 20.165 6.090 20.375 15.570 ;
-      RECT 14.355 8.670 14.565 11.480 ;
-      RECT 19.250 13.230 19.460 17.210 ;
-      RECT 15.135 8.670 15.345 11.480 ;
-      RECT 15.150 16.100 15.360 17.490 ;
-      RECT 19.755 9.090 19.965 11.480 ;
-      RECT 18.480 8.650 19.710 8.910 ;
-      RECT 18.990 6.090 19.200 8.650 ;
-      RECT 16.935 8.670 17.145 11.500 ;
-      RECT 17.565 11.190 17.775 11.500 ;
-      RECT 16.935 11.500 18.945 11.760 ;
-      RECT 18.735 9.090 18.945 11.500 ;
-      RECT 17.195 1.270 17.455 2.610 ;
-      RECT 13.725 10.660 13.935 12.100 ;
-      RECT 12.195 12.100 15.975 12.360 ;
-      RECT 13.335 8.670 13.545 10.370 ;
-      RECT 13.335 10.370 13.935 10.660 ;
-      RECT 13.590 6.910 13.800 8.480 ;
-      RECT 12.045 8.670 12.255 9.840 ;
-      RECT 12.555 8.480 12.765 9.840 ;
-      RECT 12.300 8.220 12.765 8.480 ;
-      RECT 13.845 8.670 14.055 9.840 ;
-      RECT 15.645 8.670 15.855 9.840 ;
-      RECT 18.225 9.090 18.435 9.840 ;
-      RECT 19.245 9.090 19.455 9.840 ;
-      RECT 14.100 6.910 14.310 8.480 ;
-      RECT 15.390 6.910 15.600 8.480 ;
-      RECT 15.900 6.910 16.110 8.480 ;
-      RECT 16.155 8.670 16.365 10.660 ;
-      RECT 11.940 12.620 12.150 13.930 ;
-      RECT 12.450 12.620 12.660 13.930 ;
-      RECT 12.960 12.620 13.170 13.930 ;
-      RECT 13.470 12.620 13.680 13.930 ;
-      RECT 13.980 12.620 14.190 13.930 ;
+      RECT 12.285 11.820 12.495 14.910 ;
+      RECT 10.245 13.520 10.455 15.080 ;
+      RECT 14.325 13.520 14.535 15.080 ;
+      RECT 2.950 8.610 3.160 17.500 ;
+      RECT 21.620 8.610 21.830 17.500 ;
+      RECT 11.620 12.700 11.830 17.910 ;
+      RECT 12.950 12.700 13.160 17.910 ;
+      RECT 0.960 0.330 1.170 18.880 ;
+      RECT 23.610 0.330 23.820 18.880 ;
+      RECT 0.000 0.000 24.780 0.330 ;
+      RECT 1.740 6.090 1.950 24.050 ;
+      RECT 22.830 5.270 23.040 24.050 ;
+      RECT 0.180 5.270 0.390 26.910 ;
+      RECT 12.285 19.260 12.495 28.950 ;
+      RECT 0.000 29.280 24.780 29.820 ;
+      RECT 13.815 15.080 15.045 15.340 ;
+      RECT 18.150 14.910 18.360 16.270 ;
+      RECT 12.675 27.410 12.885 29.280 ;
+      RECT 14.035 27.410 14.245 29.280 ;
+      RECT 15.395 27.410 15.605 29.280 ;
+      RECT 16.755 27.410 16.965 29.280 ;
+      RECT 18.115 27.410 18.325 29.280 ;
+      RECT 19.475 27.410 19.685 29.280 ;
+      RECT 20.835 27.410 21.045 29.280 ;
+      RECT 21.210 14.910 21.420 16.270 ;
+      RECT 24.000 18.440 24.210 29.280 ;
+      RECT 18.660 15.100 18.870 16.270 ;
+      RECT 19.680 15.100 19.890 16.270 ;
+      RECT 14.580 15.520 14.790 17.910 ;
+      RECT 19.170 15.100 19.380 17.910 ;
+      RECT 20.700 15.100 20.910 16.270 ;
+      RECT 16.110 15.100 16.320 20.700 ;
+      RECT 16.620 19.260 16.830 20.700 ;
+      RECT 17.130 15.100 17.340 20.700 ;
+      RECT 18.150 19.260 18.360 20.700 ;
+      RECT 18.660 17.620 18.870 20.700 ;
+      RECT 19.170 19.260 19.380 20.700 ;
+      RECT 19.680 16.800 19.890 20.700 ;
+      RECT 20.190 19.260 20.400 20.700 ;
+      RECT 13.730 17.910 13.940 20.800 ;
+      RECT 13.560 15.520 13.770 17.620 ;
+      RECT 13.560 17.620 13.940 17.910 ;
+      RECT 14.410 18.440 14.620 20.800 ;
+      RECT 15.090 16.800 15.300 20.800 ;
+      RECT 21.210 17.210 21.420 20.800 ;
+      RECT 21.720 18.440 21.930 20.800 ;
+      RECT 16.365 20.880 16.575 22.410 ;
+      RECT 16.875 20.880 17.085 22.410 ;
+      RECT 18.660 21.140 18.870 22.410 ;
+      RECT 18.405 20.880 19.125 21.140 ;
+      RECT 19.680 21.140 19.890 22.410 ;
+      RECT 19.425 20.880 20.145 21.140 ;
+      RECT 14.410 21.280 14.620 23.230 ;
+      RECT 14.070 21.020 14.960 21.280 ;
+      RECT 15.090 15.520 15.300 16.270 ;
+      RECT 21.465 21.020 21.675 24.050 ;
+      RECT 12.540 15.100 12.750 17.090 ;
+      RECT 14.135 24.580 14.345 26.070 ;
+      RECT 14.815 23.760 15.025 26.070 ;
+      RECT 15.495 24.580 15.705 26.070 ;
+      RECT 16.175 23.760 16.385 26.070 ;
+      RECT 16.855 24.580 17.065 26.070 ;
+      RECT 17.535 23.760 17.745 26.070 ;
+      RECT 18.215 24.580 18.425 26.070 ;
+      RECT 18.895 23.760 19.105 26.070 ;
+      RECT 19.575 24.580 19.785 26.070 ;
+      RECT 12.675 22.940 12.885 26.120 ;
+      RECT 13.355 24.580 13.565 26.120 ;
+      RECT 20.190 15.100 20.400 17.090 ;
+      RECT 13.015 26.340 13.225 26.930 ;
+      RECT 13.015 26.930 20.705 27.190 ;
+      RECT 16.625 26.910 17.095 26.930 ;
+      RECT 16.755 26.620 17.065 26.910 ;
+      RECT 16.725 26.510 17.195 26.620 ;
+      RECT 14.475 26.250 19.445 26.510 ;
+      RECT 16.620 15.100 16.830 16.270 ;
+      RECT 13.355 27.410 13.565 28.950 ;
+      RECT 14.715 27.410 14.925 28.950 ;
+      RECT 16.075 27.410 16.285 28.950 ;
+      RECT 17.435 27.410 17.645 28.950 ;
+      RECT 18.795 27.410 19.005 28.950 ;
+      RECT 20.155 27.410 20.365 28.950 ;
+      RECT 14.070 15.520 14.280 16.270 ;
+      RECT 3.360 14.910 3.570 16.270 ;
+      RECT 6.420 14.910 6.630 16.270 ;
+      RECT 9.735 15.080 10.965 15.340 ;
+      RECT 0.570 18.440 0.780 29.280 ;
+      RECT 3.735 27.410 3.945 29.280 ;
+      RECT 5.095 27.410 5.305 29.280 ;
+      RECT 6.455 27.410 6.665 29.280 ;
+      RECT 7.815 27.410 8.025 29.280 ;
+      RECT 9.175 27.410 9.385 29.280 ;
+      RECT 10.535 27.410 10.745 29.280 ;
+      RECT 11.895 27.410 12.105 29.280 ;
+      RECT 5.910 17.620 6.120 20.700 ;
+      RECT 6.420 19.260 6.630 20.700 ;
+      RECT 7.440 15.100 7.650 20.700 ;
+      RECT 10.160 21.280 10.370 23.230 ;
+      RECT 9.820 21.020 10.710 21.280 ;
+      RECT 7.950 19.260 8.160 20.700 ;
+      RECT 8.460 15.100 8.670 20.700 ;
+      RECT 3.105 21.020 3.315 24.050 ;
+      RECT 3.870 15.100 4.080 16.270 ;
+      RECT 7.950 15.100 8.160 16.270 ;
+      RECT 4.995 24.580 5.205 26.070 ;
+      RECT 5.675 23.760 5.885 26.070 ;
+      RECT 6.355 24.580 6.565 26.070 ;
+      RECT 7.035 23.760 7.245 26.070 ;
+      RECT 7.715 24.580 7.925 26.070 ;
+      RECT 8.395 23.760 8.605 26.070 ;
+      RECT 9.075 24.580 9.285 26.070 ;
+      RECT 9.755 23.760 9.965 26.070 ;
+      RECT 10.435 24.580 10.645 26.070 ;
+      RECT 9.480 15.520 9.690 16.270 ;
+      RECT 10.500 15.520 10.710 16.270 ;
+      RECT 5.400 15.100 5.610 17.910 ;
+      RECT 4.890 15.100 5.100 16.270 ;
+      RECT 12.030 15.100 12.240 17.910 ;
+      RECT 5.910 15.100 6.120 16.270 ;
+      RECT 2.850 18.440 3.060 20.800 ;
+      RECT 3.360 17.210 3.570 20.800 ;
+      RECT 9.480 16.800 9.690 20.800 ;
+      RECT 11.215 24.580 11.425 26.120 ;
+      RECT 11.895 22.940 12.105 26.120 ;
+      RECT 10.160 18.440 10.370 20.800 ;
+      RECT 10.840 17.620 11.050 20.800 ;
+      RECT 4.380 15.100 4.590 17.090 ;
+      RECT 7.715 26.620 8.025 26.910 ;
+      RECT 7.685 26.910 8.155 26.930 ;
+      RECT 7.585 26.510 8.055 26.620 ;
+      RECT 5.335 26.250 10.305 26.510 ;
+      RECT 4.075 26.930 11.765 27.190 ;
+      RECT 11.555 26.340 11.765 26.930 ;
+      RECT 9.990 15.520 10.200 17.090 ;
+      RECT 4.415 27.410 4.625 28.950 ;
+      RECT 5.775 27.410 5.985 28.950 ;
+      RECT 7.135 27.410 7.345 28.950 ;
+      RECT 8.495 27.410 8.705 28.950 ;
+      RECT 9.855 27.410 10.065 28.950 ;
+      RECT 11.215 27.410 11.425 28.950 ;
+      RECT 11.010 15.520 11.220 17.090 ;
+      RECT 4.380 19.260 4.590 20.700 ;
+      RECT 4.890 16.800 5.100 20.700 ;
+      RECT 4.890 21.140 5.100 22.410 ;
+      RECT 4.635 20.880 5.355 21.140 ;
+      RECT 5.910 21.140 6.120 22.410 ;
+      RECT 5.655 20.880 6.375 21.140 ;
+      RECT 7.695 20.880 7.905 22.410 ;
+      RECT 8.205 20.880 8.415 22.410 ;
+      RECT 5.400 19.260 5.610 20.700 ;
+      RECT 6.165 14.650 6.630 14.910 ;
+      RECT 5.370 1.270 5.630 1.530 ;
+      RECT 5.395 0.330 5.605 1.270 ;
+      RECT 3.360 14.650 3.825 14.910 ;
+      RECT 4.125 14.650 4.845 14.910 ;
+      RECT 4.380 12.700 4.590 14.650 ;
+      RECT 5.145 14.650 5.865 14.910 ;
+      RECT 5.400 14.340 5.610 14.650 ;
+      RECT 7.695 12.700 7.905 14.910 ;
+      RECT 8.205 14.340 8.415 14.910 ;
+      RECT 5.370 2.350 5.630 3.690 ;
+      RECT 5.395 4.770 5.605 5.560 ;
+      RECT 5.370 4.510 5.630 4.770 ;
+      RECT 8.685 5.270 8.895 6.840 ;
+      RECT 9.975 7.710 11.205 7.970 ;
+      RECT 10.485 5.270 10.695 7.710 ;
+      RECT 8.940 7.040 9.150 8.900 ;
+      RECT 9.720 8.150 9.930 9.310 ;
+      RECT 10.740 8.150 10.950 9.310 ;
+      RECT 11.250 8.150 11.460 10.130 ;
+      RECT 3.460 9.020 3.670 11.560 ;
+      RECT 3.970 9.840 4.180 11.560 ;
+      RECT 4.480 9.020 4.690 11.560 ;
+      RECT 4.990 9.840 5.200 11.560 ;
+      RECT 5.500 9.020 5.710 11.560 ;
+      RECT 6.010 9.840 6.220 11.560 ;
+      RECT 6.520 9.020 6.730 11.560 ;
+      RECT 7.030 9.840 7.240 11.560 ;
+      RECT 7.540 9.020 7.750 11.560 ;
+      RECT 12.030 10.660 12.240 11.560 ;
+      RECT 8.440 10.950 8.650 12.200 ;
+      RECT 8.430 7.040 8.640 10.660 ;
+      RECT 8.430 10.660 8.650 10.950 ;
+      RECT 8.950 9.840 9.160 12.200 ;
+      RECT 9.460 10.660 9.670 12.200 ;
+      RECT 9.970 9.840 10.440 10.130 ;
+      RECT 9.970 10.130 10.180 12.200 ;
+      RECT 10.230 8.150 10.440 9.840 ;
+      RECT 10.480 10.660 10.690 12.200 ;
+      RECT 5.500 12.080 5.710 12.990 ;
+      RECT 3.715 11.820 7.495 12.080 ;
+      RECT 9.460 12.680 9.670 14.630 ;
+      RECT 8.695 12.420 10.435 12.680 ;
+      RECT 18.150 14.650 18.615 14.910 ;
+      RECT 20.955 14.650 21.420 14.910 ;
+      RECT 19.935 14.650 20.655 14.910 ;
+      RECT 20.190 12.700 20.400 14.650 ;
+      RECT 18.560 9.840 18.770 11.560 ;
+      RECT 19.070 9.020 19.280 11.560 ;
+      RECT 19.580 9.840 19.790 11.560 ;
+      RECT 20.090 9.020 20.300 11.560 ;
+      RECT 20.600 9.840 20.810 11.560 ;
+      RECT 21.110 9.020 21.320 11.560 ;
+      RECT 15.885 5.270 16.095 6.840 ;
+      RECT 17.930 1.270 18.190 2.610 ;
+      RECT 13.830 8.150 14.040 9.310 ;
+      RECT 14.850 8.150 15.060 9.310 ;
+      RECT 13.575 7.710 14.805 7.970 ;
+      RECT 14.085 5.270 14.295 7.710 ;
+      RECT 14.090 10.660 14.300 12.200 ;
+      RECT 14.600 10.130 14.810 12.200 ;
+      RECT 14.340 8.150 14.550 9.840 ;
+      RECT 14.340 9.840 14.810 10.130 ;
+      RECT 15.110 10.660 15.320 12.200 ;
+      RECT 15.620 9.840 15.830 12.200 ;
+      RECT 16.130 10.660 16.350 10.950 ;
+      RECT 16.130 10.950 16.340 12.200 ;
+      RECT 16.140 7.040 16.350 10.660 ;
+      RECT 13.320 8.150 13.530 10.130 ;
+      RECT 15.110 12.680 15.320 12.990 ;
+      RECT 14.345 12.420 16.085 12.680 ;
+      RECT 17.930 3.430 18.190 4.770 ;
+      RECT 15.630 7.040 15.840 8.900 ;
+      RECT 12.540 9.020 12.750 11.560 ;
+      RECT 17.030 9.020 17.240 11.560 ;
+      RECT 17.540 9.840 17.750 11.560 ;
+      RECT 18.050 9.020 18.260 11.560 ;
+      RECT 16.365 14.340 16.575 14.910 ;
+      RECT 16.875 12.700 17.085 14.910 ;
+      RECT 19.070 12.080 19.280 14.340 ;
+      RECT 19.070 14.340 19.380 14.630 ;
+      RECT 18.915 14.650 19.635 14.910 ;
+      RECT 19.070 14.630 19.425 14.650 ;
+      RECT 17.285 11.820 21.065 12.080 ;
     LAYER Metal2 ;
-      RECT 0.530 5.315 22.795 5.515 ;
-      RECT 0.820 6.135 20.415 6.335 ;
-      RECT 1.700 6.955 16.930 7.155 ;
-      RECT 6.380 7.775 21.625 7.975 ;
-      RECT 0.140 9.595 23.185 9.795 ;
-      RECT 1.700 10.415 17.695 10.615 ;
-      RECT 5.615 11.235 21.625 11.435 ;
-      RECT 7.040 13.275 11.410 13.475 ;
-      RECT 12.410 13.275 19.500 13.475 ;
-      RECT 3.810 13.685 10.900 13.885 ;
-      RECT 11.900 13.685 16.270 13.885 ;
-      RECT 0.140 14.505 23.185 14.705 ;
-      RECT 11.510 15.325 20.415 15.525 ;
-      RECT 9.710 16.145 19.500 16.345 ;
-      RECT 3.810 16.965 13.600 17.165 ;
-      RECT 0.820 19.305 8.455 19.505 ;
-      RECT 8.945 19.305 13.855 19.505 ;
-      RECT 14.855 19.715 22.505 19.915 ;
-      RECT 0.140 20.535 23.185 20.735 ;
-      RECT 12.545 21.355 19.330 21.555 ;
-      RECT 3.980 21.765 10.765 21.965 ;
-      RECT 0.140 22.585 23.185 22.785 ;
-      RECT 18.375 24.625 19.330 24.825 ;
-      RECT 3.980 25.035 4.935 25.235 ;
-      RECT 0.530 25.855 22.795 26.055 ;
-      RECT 0.140 26.675 23.185 26.875 ;
-      RECT 1.700 27.495 18.170 27.695 ;
-      RECT 5.140 28.315 21.625 28.515 ;
-      RECT 0.920 29.135 22.405 29.335 ;
-      RECT 0.820 31.175 15.265 31.375 ;
-      RECT 8.045 31.995 22.505 32.195 ;
-      RECT 0.530 32.815 22.795 33.015 ;
-      RECT 0.920 34.855 22.405 35.055 ;
-      RECT 0.530 35.675 22.795 35.875 ;
+      RECT 0.140 5.315 5.645 5.515 ;
+      RECT 10.445 5.315 23.080 5.515 ;
+      RECT 1.700 6.135 14.335 6.335 ;
+      RECT 0.820 8.655 9.190 8.855 ;
+      RECT 15.590 8.655 23.960 8.855 ;
+      RECT 3.420 9.065 7.790 9.265 ;
+      RECT 9.680 9.065 15.100 9.265 ;
+      RECT 16.990 9.065 21.360 9.265 ;
+      RECT 1.700 9.885 11.500 10.085 ;
+      RECT 13.280 9.885 23.080 10.085 ;
+      RECT 0.920 10.705 23.860 10.905 ;
+      RECT 4.340 12.745 20.440 12.945 ;
+      RECT 0.820 13.565 14.575 13.765 ;
+      RECT 4.340 14.385 20.440 14.585 ;
+      RECT 0.920 16.025 23.860 16.225 ;
+      RECT 4.340 16.845 20.440 17.045 ;
+      RECT 2.900 17.255 3.620 17.455 ;
+      RECT 21.160 17.255 21.880 17.455 ;
+      RECT 4.340 17.665 20.440 17.865 ;
+      RECT 0.530 18.485 24.250 18.685 ;
+      RECT 4.340 19.305 20.440 19.505 ;
+      RECT 0.820 21.345 19.930 21.545 ;
+      RECT 4.850 22.165 23.960 22.365 ;
+      RECT 0.140 22.985 14.660 23.185 ;
+      RECT 1.700 23.805 10.005 24.005 ;
+      RECT 14.775 23.805 23.080 24.005 ;
+      RECT 0.530 24.625 24.250 24.825 ;
+      RECT 0.140 26.665 17.105 26.865 ;
+      RECT 4.375 28.705 20.405 28.905 ;
   END
 END dr_csl_saff
 
