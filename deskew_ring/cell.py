@@ -81,7 +81,8 @@ def read_params(path):
         for group in groups:
             if "space" in group:
                 space = group["space"]
-                if set(group) != {"space"} or isinstance(space, bool) or not isinstance(space, (int, float)) \
+                if not {"space"} <= set(group) <= {"space", "split"} or group.get("split", False) not in (True, False) \
+                        or isinstance(space, bool) or not isinstance(space, (int, float)) \
                         or not math.isfinite(space) or space <= 0 or row["kind"] == "res":
                     raise LayoutError(f"{path}: garbled group {group}")
                 continue

@@ -238,16 +238,21 @@ def check_tie_reach(rows, band, top_band, stripes, rules):
 
 # ---------------------------------------------------------------- block -----
 def build_block(params, devices, rules):
-    """The block, built again with a track of its own for every net whose
-    straps found no room beside the tracks that share its slot."""
-    wide = set()
+    """The block, built again with a street for every net whose straps found
+    no room beside the tracks that share its slot, reaching the tracks on
+    each side of the missing straps."""
+    wide = {}
     for _ in range(4):
         try:
-            return build_once(params, devices, rules, frozenset(wide))
+            return build_once(params, devices, rules, dict(wide))
         except Unrouted as error:
-            if error.nets <= wide:
+            grown = dict(wide)
+            for net, found in error.landings.items():
+                known = wide.get(net, frozenset())
+                grown[net] = None if found is None or known is None else known | found
+            if grown == wide:
                 raise LayoutError(str(error)) from None
-            wide |= error.nets
+            wide = grown
     raise LayoutError(f"no room for straps of {', '.join(sorted(wide))}")
 
 

@@ -658,20 +658,23 @@ def hop(net, partner, nodes, index, obstacles, pitches, limits):
     return None if x is None else [Strap(net, x, *span, ends=[low[1:3], high[1:3]])]
 
 
-def jumpers(channels, pairs, obstacles, pitches, limits, skip, quiet=frozenset()):
+def jumpers(channels, pairs, obstacles, pitches, limits, skip, quiet=frozenset(), partial=False):
     """Straps between the tracks of each net that has more than one, placed
     beside its pins where Metal1 leaves room. A quiet net's strap keeps a
     strap pitch more from another quiet net's.
 
     Returns the straps and the nets that found no room, which go to the
-    streets instead.
+    streets instead. With partial, a net keeps the straps of every step that
+    found room, and the nets that found none come back mapped to the
+    channels of the tracks on each side of a missing step, which the street
+    strap joins.
     """
     swap = {}
     for first, second in pairs:
         swap[first], swap[second] = second, first
     nets = sorted({key[0] for channel in channels for key in channel.slots} - set(skip),
                   key=lambda net: (net not in swap, net))
-    straps, failed, done = [], [], set()
+    straps, failed, landings, done = [], [], {}, set()
     for net in nets:
         if net in done:
             continue
@@ -684,17 +687,25 @@ def jumpers(channels, pairs, obstacles, pitches, limits, skip, quiet=frozenset()
         if len(nodes[net]) < 2:
             continue
         grow = pitches.strap if net in quiet else 0
-        placed = []
+        placed, cuts = [], []
         for index in range(len(nodes[net]) - 1):
             near = [strap_rect(strap, pitches, grow if strap.net in quiet else 0) for strap in straps + placed]
             found = hop(net, partner, nodes, index, near + list(obstacles), pitches, limits)
             if found is None:
-                failed += group
-                break
+                cuts.append(index)
+                if not partial:
+                    break
+                continue
             placed += found
-        else:
+        if not cuts:
             straps += placed
-    return straps, failed
+            continue
+        failed += group
+        if partial:
+            straps += placed
+            for name in group:
+                landings[name] = frozenset(nodes[name][at][1].index for index in cuts for at in (index, index + 1))
+    return straps, (landings if partial else failed)
 
 
 def outside(low, high, pitches):
@@ -725,24 +736,47 @@ def strap_nets(channels, pairs, rails, only=None):
     return paired, single, [rail for rail in rails if rail in needed], places
 
 
-def assign_straps(channels, pairs, rails, inner, pitches, edges, only=None, quiet=frozenset(), streets=None):
+def assign_straps(channels, pairs, rails, inner, pitches, edges, only=None, quiet=frozenset(), streets=None,
+                  landings=None):
     """Straps in the left and right streets, mirrored, from the core outward.
 
     A matched pair takes one slot, its first net on the left and its second
     on the right. Any other net has a strap on each side, so that it
     couples to the nets of a pair alike, or only on the side that streets
-    names for it.
+    names for it. A net in landings reaches only the tracks in the channels
+    that it names.
     """
     paired, single, rail_nets, places = strap_nets(channels, pairs, rails, only)
+    for net, found in (landings or {}).items():
+        if found is not None and net in places:
+            places[net] = [(channel, key) for channel, key in places[net] if channel.index in found]
     streets = streets or {}
     straps = []
     slots = [0, 0]
 
-    def span(net):
+    def own(net):
         ys = [channel.y(key) for channel, key in places.get(net, [])]
-        low, high = min(ys) - pitches.landing, max(ys) + pitches.landing
+        return min(ys) - pitches.landing, max(ys) + pitches.landing
+
+    def span(net):
+        low, high = own(net)
         if net in edges:
             low, high = min(low, edges[net][0]), max(high, edges[net][1])
+        return low, high
+
+    def trimmed(net):
+        """A rail's span, its reach towards its edge stopped a Metal1 space
+        short of the other rail's tracks, so the two can share a slot."""
+        low, high = span(net)
+        tracks = own(net)
+        for other in rail_nets:
+            if other == net or other not in places:
+                continue
+            other_low, other_high = own(other)
+            if tracks[1] + pitches.space1 <= other_low < high + pitches.space1:
+                high = other_low - pitches.space1
+            if low - pitches.space1 < other_high <= tracks[0] - pitches.space1:
+                low = other_high + pitches.space1
         return low, high
 
     def x_of(side, slot):
@@ -764,7 +798,7 @@ def assign_straps(channels, pairs, rails, inner, pitches, edges, only=None, quie
     # rails share their slot where their spans leave Metal1 spacing
     taken = []
     for net in rail_nets:
-        low, high = span(net)
+        low, high = trimmed(net)
         at = slot
         while any(other == at and not (high + pitches.space1 <= other_low or other_high + pitches.space1 <= low)
                   for other, other_low, other_high in taken):
@@ -792,9 +826,13 @@ def draw_straps(canvas, straps, places, pitches):
 
 # ---------------------------------------------------------------- plan ------
 class Unrouted(LayoutError):
+    """Nets without room for local straps, each mapped to the channels whose
+    tracks its street strap must reach (None for all of them)."""
+
     def __init__(self, nets):
         super().__init__(f"no room for straps of {', '.join(sorted(nets))}")
-        self.nets = set(nets)
+        self.landings = dict(nets) if isinstance(nets, dict) else dict.fromkeys(nets)
+        self.nets = set(self.landings)
 
 
 def plan_channels(rows, params, pairs, pitches):
@@ -859,13 +897,24 @@ class Plan:
     """What the router is told about the block."""
     pairs: list
     quiet: frozenset
-    wide: frozenset          # nets whose tracks share no slot
+    wide: dict               # nets whose tracks reach a street, to the channels named (None for all)
     sides: dict              # edge of each signal port
     half: int                # half width of the core part of the rows
     chosen: dict             # channel of each port through a side
     rail_ends: dict = None
     ceiling: int = 0
     streets: dict = None     # the one street of a net that is given one
+
+    def __post_init__(self):
+        if not isinstance(self.wide, dict):
+            self.wide = dict.fromkeys(self.wide)
+
+    def lands(self, net, index):
+        """Whether the net's track in channel index reaches its street."""
+        return net in self.wide and (self.wide[net] is None or index in self.wide[net])
+
+    def covers(self, net, found):
+        return net in self.wide and (self.wide[net] is None or found <= self.wide[net])
 
 
 def planner(plan):
@@ -879,10 +928,10 @@ def planner(plan):
         spans = equal_spans(pin_spans(channel), plan.pairs, plan.half)
         for key in spans:
             net = key[0]
-            if net in plan.wide and net in streets:
+            if plan.lands(net, channel.index) and net in streets:
                 low, high = spans[key]
                 spans[key] = (-WIDE, high) if streets[net] == "left" else (low, WIDE)
-            elif net in plan.wide or net in RAILS:
+            elif plan.lands(net, channel.index) or net in RAILS:
                 spans[key] = (-WIDE, WIDE)
             elif plan.chosen.get(net) == channel.index:
                 low, high = spans[key]
@@ -908,14 +957,15 @@ def core_extent(rows, spans):
 def place_straps(canvas, channels, spans, core, plan, pitches):
     """Local straps first, then street straps for rails and for nets that found no room."""
     obstacles = canvas.on("Metal1")
-    local, failed = jumpers(channels, plan.pairs, obstacles, pitches, core, list(RAILS), plan.quiet)
-    if set(failed) - plan.wide:
-        raise Unrouted(failed)
+    local, failed = jumpers(channels, plan.pairs, obstacles, pitches, core, list(RAILS), plan.quiet, partial=True)
+    missing = {net: found for net, found in failed.items() if not plan.covers(net, found)}
+    if missing:
+        raise Unrouted(missing)
     clearance = pitches.via // 2 + pitches.cap2 + pitches.space1 + pitches.stub // 2
     inner = (snap(min([core[0]] + [s.x - 2 * pitches.strap for s in local]) - clearance, pitches.grid),
              snap(max([core[1]] + [s.x + 2 * pitches.strap for s in local]) + clearance, pitches.grid))
     straps, places = assign_straps(channels, plan.pairs, list(RAILS), inner, pitches, plan.rail_ends,
-                                   only=failed, quiet=plan.quiet, streets=plan.streets)
+                                   only=failed, quiet=plan.quiet, streets=plan.streets, landings=failed)
     straps += local
     for strap in straps:
         for channel, key in places.get(strap.net, []) if strap.ends is None else strap.ends:

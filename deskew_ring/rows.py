@@ -92,12 +92,18 @@ def row_order(groups, devices, rail):
     pair's odd strips mirror its even ones, so a split pair is symmetric
     about the middle of the row, and a split group of devices draws its odd
     strips end for end, so each mirrors the one before it. A space group
-    stands in the middle as an empty name list and its width in nm.
+    stands in the middle as an empty name list and its width in nm, or as
+    one at each end where it is split.
     """
     left, middle, right = [], [], []
     for group in groups:
         if "space" in group:
-            middle.append(((), round(group["space"] * 1000)))
+            space = ((), round(group["space"] * 1000))
+            if group.get("split"):
+                left.append(space)
+                right.insert(0, space)
+            else:
+                middle.append(space)
             continue
         names = group.get("pair") or group["devices"]
         if "devices" in group and group.get("split"):

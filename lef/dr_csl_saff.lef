@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 MACRO dr_csl_saff
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 24.780 BY 29.820 ;
+  SIZE 24.000 BY 30.230 ;
   SYMMETRY X Y ;
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 13.565 0.820 13.765 ;
+        RECT 0.000 13.975 0.820 14.175 ;
     END
   END CLK
   PIN D
@@ -20,7 +20,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 21.345 0.820 21.545 ;
+        RECT 0.000 21.755 0.820 21.955 ;
     END
   END D
   PIN DB
@@ -28,7 +28,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 23.960 22.165 24.780 22.365 ;
+        RECT 23.180 22.575 24.000 22.775 ;
     END
   END DB
   PIN Q
@@ -44,7 +44,7 @@ MACRO dr_csl_saff
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 23.960 8.655 24.780 8.855 ;
+        RECT 23.180 8.655 24.000 8.855 ;
     END
   END QB
   PIN VSS
@@ -53,7 +53,7 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.000 24.780 0.330 ;
+        RECT 0.000 0.000 24.000 0.330 ;
     END
   END VSS
   PIN VDD
@@ -62,275 +62,277 @@ MACRO dr_csl_saff
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 29.280 24.780 29.820 ;
+        RECT 0.000 29.690 24.000 30.230 ;
     END
   END VDD
   OBS
     LAYER Metal1 ;
-      RECT 12.285 11.820 12.495 14.910 ;
-      RECT 10.245 13.520 10.455 15.080 ;
-      RECT 14.325 13.520 14.535 15.080 ;
-      RECT 2.950 8.610 3.160 17.500 ;
-      RECT 21.620 8.610 21.830 17.500 ;
-      RECT 11.620 12.700 11.830 17.910 ;
-      RECT 12.950 12.700 13.160 17.910 ;
-      RECT 0.960 0.330 1.170 18.880 ;
-      RECT 23.610 0.330 23.820 18.880 ;
-      RECT 0.000 0.000 24.780 0.330 ;
-      RECT 1.740 6.090 1.950 24.050 ;
-      RECT 22.830 5.270 23.040 24.050 ;
-      RECT 0.180 5.270 0.390 26.910 ;
-      RECT 12.285 19.260 12.495 28.950 ;
-      RECT 0.000 29.280 24.780 29.820 ;
-      RECT 13.815 15.080 15.045 15.340 ;
-      RECT 18.150 14.910 18.360 16.270 ;
-      RECT 12.675 27.410 12.885 29.280 ;
-      RECT 14.035 27.410 14.245 29.280 ;
-      RECT 15.395 27.410 15.605 29.280 ;
-      RECT 16.755 27.410 16.965 29.280 ;
-      RECT 18.115 27.410 18.325 29.280 ;
-      RECT 19.475 27.410 19.685 29.280 ;
-      RECT 20.835 27.410 21.045 29.280 ;
-      RECT 21.210 14.910 21.420 16.270 ;
-      RECT 24.000 18.440 24.210 29.280 ;
-      RECT 18.660 15.100 18.870 16.270 ;
-      RECT 19.680 15.100 19.890 16.270 ;
-      RECT 14.580 15.520 14.790 17.910 ;
-      RECT 19.170 15.100 19.380 17.910 ;
-      RECT 20.700 15.100 20.910 16.270 ;
-      RECT 16.110 15.100 16.320 20.700 ;
-      RECT 16.620 19.260 16.830 20.700 ;
-      RECT 17.130 15.100 17.340 20.700 ;
-      RECT 18.150 19.260 18.360 20.700 ;
-      RECT 18.660 17.620 18.870 20.700 ;
-      RECT 19.170 19.260 19.380 20.700 ;
-      RECT 19.680 16.800 19.890 20.700 ;
-      RECT 20.190 19.260 20.400 20.700 ;
-      RECT 13.730 17.910 13.940 20.800 ;
-      RECT 13.560 15.520 13.770 17.620 ;
-      RECT 13.560 17.620 13.940 17.910 ;
-      RECT 14.410 18.440 14.620 20.800 ;
-      RECT 15.090 16.800 15.300 20.800 ;
-      RECT 21.210 17.210 21.420 20.800 ;
-      RECT 21.720 18.440 21.930 20.800 ;
-      RECT 16.365 20.880 16.575 22.410 ;
-      RECT 16.875 20.880 17.085 22.410 ;
-      RECT 18.660 21.140 18.870 22.410 ;
-      RECT 18.405 20.880 19.125 21.140 ;
-      RECT 19.680 21.140 19.890 22.410 ;
-      RECT 19.425 20.880 20.145 21.140 ;
-      RECT 14.410 21.280 14.620 23.230 ;
-      RECT 14.070 21.020 14.960 21.280 ;
-      RECT 15.090 15.520 15.300 16.270 ;
-      RECT 21.465 21.020 21.675 24.050 ;
-      RECT 12.540 15.100 12.750 17.090 ;
-      RECT 14.135 24.580 14.345 26.070 ;
-      RECT 14.815 23.760 15.025 26.070 ;
-      RECT 15.495 24.580 15.705 26.070 ;
-      RECT 16.175 23.760 16.385 26.070 ;
-      RECT 16.855 24.580 17.065 26.070 ;
-      RECT 17.535 23.760 17.745 26.070 ;
-      RECT 18.215 24.580 18.425 26.070 ;
-      RECT 18.895 23.760 19.105 26.070 ;
-      RECT 19.575 24.580 19.785 26.070 ;
-      RECT 12.675 22.940 12.885 26.120 ;
-      RECT 13.355 24.580 13.565 26.120 ;
-      RECT 20.190 15.100 20.400 17.090 ;
-      RECT 13.015 26.340 13.225 26.930 ;
-      RECT 13.015 26.930 20.705 27.190 ;
-      RECT 16.625 26.910 17.095 26.930 ;
-      RECT 16.755 26.620 17.065 26.910 ;
-      RECT 16.725 26.510 17.195 26.620 ;
-      RECT 14.475 26.250 19.445 26.510 ;
-      RECT 16.620 15.100 16.830 16.270 ;
-      RECT 13.355 27.410 13.565 28.950 ;
-      RECT 14.715 27.410 14.925 28.950 ;
-      RECT 16.075 27.410 16.285 28.950 ;
-      RECT 17.435 27.410 17.645 28.950 ;
-      RECT 18.795 27.410 19.005 28.950 ;
-      RECT 20.155 27.410 20.365 28.950 ;
-      RECT 14.070 15.520 14.280 16.270 ;
-      RECT 3.360 14.910 3.570 16.270 ;
-      RECT 6.420 14.910 6.630 16.270 ;
-      RECT 9.735 15.080 10.965 15.340 ;
-      RECT 0.570 18.440 0.780 29.280 ;
-      RECT 3.735 27.410 3.945 29.280 ;
-      RECT 5.095 27.410 5.305 29.280 ;
-      RECT 6.455 27.410 6.665 29.280 ;
-      RECT 7.815 27.410 8.025 29.280 ;
-      RECT 9.175 27.410 9.385 29.280 ;
-      RECT 10.535 27.410 10.745 29.280 ;
-      RECT 11.895 27.410 12.105 29.280 ;
-      RECT 5.910 17.620 6.120 20.700 ;
-      RECT 6.420 19.260 6.630 20.700 ;
-      RECT 7.440 15.100 7.650 20.700 ;
-      RECT 10.160 21.280 10.370 23.230 ;
-      RECT 9.820 21.020 10.710 21.280 ;
-      RECT 7.950 19.260 8.160 20.700 ;
-      RECT 8.460 15.100 8.670 20.700 ;
-      RECT 3.105 21.020 3.315 24.050 ;
-      RECT 3.870 15.100 4.080 16.270 ;
-      RECT 7.950 15.100 8.160 16.270 ;
-      RECT 4.995 24.580 5.205 26.070 ;
-      RECT 5.675 23.760 5.885 26.070 ;
-      RECT 6.355 24.580 6.565 26.070 ;
-      RECT 7.035 23.760 7.245 26.070 ;
-      RECT 7.715 24.580 7.925 26.070 ;
-      RECT 8.395 23.760 8.605 26.070 ;
-      RECT 9.075 24.580 9.285 26.070 ;
-      RECT 9.755 23.760 9.965 26.070 ;
-      RECT 10.435 24.580 10.645 26.070 ;
-      RECT 9.480 15.520 9.690 16.270 ;
-      RECT 10.500 15.520 10.710 16.270 ;
-      RECT 5.400 15.100 5.610 17.910 ;
-      RECT 4.890 15.100 5.100 16.270 ;
-      RECT 12.030 15.100 12.240 17.910 ;
-      RECT 5.910 15.100 6.120 16.270 ;
-      RECT 2.850 18.440 3.060 20.800 ;
-      RECT 3.360 17.210 3.570 20.800 ;
-      RECT 9.480 16.800 9.690 20.800 ;
-      RECT 11.215 24.580 11.425 26.120 ;
-      RECT 11.895 22.940 12.105 26.120 ;
-      RECT 10.160 18.440 10.370 20.800 ;
-      RECT 10.840 17.620 11.050 20.800 ;
-      RECT 4.380 15.100 4.590 17.090 ;
-      RECT 7.715 26.620 8.025 26.910 ;
-      RECT 7.685 26.910 8.155 26.930 ;
-      RECT 7.585 26.510 8.055 26.620 ;
-      RECT 5.335 26.250 10.305 26.510 ;
-      RECT 4.075 26.930 11.765 27.190 ;
-      RECT 11.555 26.340 11.765 26.930 ;
-      RECT 9.990 15.520 10.200 17.090 ;
-      RECT 4.415 27.410 4.625 28.950 ;
-      RECT 5.775 27.410 5.985 28.950 ;
-      RECT 7.135 27.410 7.345 28.950 ;
-      RECT 8.495 27.410 8.705 28.950 ;
-      RECT 9.855 27.410 10.065 28.950 ;
-      RECT 11.215 27.410 11.425 28.950 ;
-      RECT 11.010 15.520 11.220 17.090 ;
-      RECT 4.380 19.260 4.590 20.700 ;
-      RECT 4.890 16.800 5.100 20.700 ;
-      RECT 4.890 21.140 5.100 22.410 ;
-      RECT 4.635 20.880 5.355 21.140 ;
-      RECT 5.910 21.140 6.120 22.410 ;
-      RECT 5.655 20.880 6.375 21.140 ;
-      RECT 7.695 20.880 7.905 22.410 ;
-      RECT 8.205 20.880 8.415 22.410 ;
-      RECT 5.400 19.260 5.610 20.700 ;
-      RECT 6.165 14.650 6.630 14.910 ;
-      RECT 5.370 1.270 5.630 1.530 ;
-      RECT 5.395 0.330 5.605 1.270 ;
-      RECT 3.360 14.650 3.825 14.910 ;
-      RECT 4.125 14.650 4.845 14.910 ;
-      RECT 4.380 12.700 4.590 14.650 ;
-      RECT 5.145 14.650 5.865 14.910 ;
-      RECT 5.400 14.340 5.610 14.650 ;
-      RECT 7.695 12.700 7.905 14.910 ;
-      RECT 8.205 14.340 8.415 14.910 ;
-      RECT 5.370 2.350 5.630 3.690 ;
-      RECT 5.395 4.770 5.605 5.560 ;
-      RECT 5.370 4.510 5.630 4.770 ;
-      RECT 8.685 5.270 8.895 6.840 ;
-      RECT 9.975 7.710 11.205 7.970 ;
-      RECT 10.485 5.270 10.695 7.710 ;
-      RECT 8.940 7.040 9.150 8.900 ;
-      RECT 9.720 8.150 9.930 9.310 ;
-      RECT 10.740 8.150 10.950 9.310 ;
-      RECT 11.250 8.150 11.460 10.130 ;
-      RECT 3.460 9.020 3.670 11.560 ;
-      RECT 3.970 9.840 4.180 11.560 ;
-      RECT 4.480 9.020 4.690 11.560 ;
-      RECT 4.990 9.840 5.200 11.560 ;
-      RECT 5.500 9.020 5.710 11.560 ;
-      RECT 6.010 9.840 6.220 11.560 ;
-      RECT 6.520 9.020 6.730 11.560 ;
-      RECT 7.030 9.840 7.240 11.560 ;
-      RECT 7.540 9.020 7.750 11.560 ;
-      RECT 12.030 10.660 12.240 11.560 ;
-      RECT 8.440 10.950 8.650 12.200 ;
-      RECT 8.430 7.040 8.640 10.660 ;
-      RECT 8.430 10.660 8.650 10.950 ;
-      RECT 8.950 9.840 9.160 12.200 ;
-      RECT 9.460 10.660 9.670 12.200 ;
-      RECT 9.970 9.840 10.440 10.130 ;
-      RECT 9.970 10.130 10.180 12.200 ;
-      RECT 10.230 8.150 10.440 9.840 ;
-      RECT 10.480 10.660 10.690 12.200 ;
-      RECT 5.500 12.080 5.710 12.990 ;
-      RECT 3.715 11.820 7.495 12.080 ;
-      RECT 9.460 12.680 9.670 14.630 ;
-      RECT 8.695 12.420 10.435 12.680 ;
-      RECT 18.150 14.650 18.615 14.910 ;
-      RECT 20.955 14.650 21.420 14.910 ;
-      RECT 19.935 14.650 20.655 14.910 ;
-      RECT 20.190 12.700 20.400 14.650 ;
-      RECT 18.560 9.840 18.770 11.560 ;
-      RECT 19.070 9.020 19.280 11.560 ;
-      RECT 19.580 9.840 19.790 11.560 ;
-      RECT 20.090 9.020 20.300 11.560 ;
-      RECT 20.600 9.840 20.810 11.560 ;
-      RECT 21.110 9.020 21.320 11.560 ;
-      RECT 15.885 5.270 16.095 6.840 ;
-      RECT 17.930 1.270 18.190 2.610 ;
-      RECT 13.830 8.150 14.040 9.310 ;
-      RECT 14.850 8.150 15.060 9.310 ;
-      RECT 13.575 7.710 14.805 7.970 ;
-      RECT 14.085 5.270 14.295 7.710 ;
-      RECT 14.090 10.660 14.300 12.200 ;
-      RECT 14.600 10.130 14.810 12.200 ;
-      RECT 14.340 8.150 14.550 9.840 ;
-      RECT 14.340 9.840 14.810 10.130 ;
-      RECT 15.110 10.660 15.320 12.200 ;
-      RECT 15.620 9.840 15.830 12.200 ;
-      RECT 16.130 10.660 16.350 10.950 ;
-      RECT 16.130 10.950 16.340 12.200 ;
-      RECT 16.140 7.040 16.350 10.660 ;
-      RECT 13.320 8.150 13.530 10.130 ;
-      RECT 15.110 12.680 15.320 12.990 ;
-      RECT 14.345 12.420 16.085 12.680 ;
-      RECT 17.930 3.430 18.190 4.770 ;
-      RECT 15.630 7.040 15.840 8.900 ;
-      RECT 12.540 9.020 12.750 11.560 ;
-      RECT 17.030 9.020 17.240 11.560 ;
-      RECT 17.540 9.840 17.750 11.560 ;
-      RECT 18.050 9.020 18.260 11.560 ;
-      RECT 16.365 14.340 16.575 14.910 ;
-      RECT 16.875 12.700 17.085 14.910 ;
-      RECT 19.070 12.080 19.280 14.340 ;
-      RECT 19.070 14.340 19.380 14.630 ;
-      RECT 18.915 14.650 19.635 14.910 ;
-      RECT 19.070 14.630 19.425 14.650 ;
-      RECT 17.285 11.820 21.065 12.080 ;
+      RECT 3.735 15.060 4.455 15.320 ;
+      RECT 4.755 15.060 5.475 15.320 ;
+      RECT 7.305 13.110 7.515 15.320 ;
+      RECT 7.815 14.750 8.025 15.320 ;
+      RECT 11.895 12.230 12.105 15.320 ;
+      RECT 15.975 14.750 16.185 15.320 ;
+      RECT 16.485 13.110 16.695 15.320 ;
+      RECT 18.525 15.060 19.245 15.320 ;
+      RECT 19.545 15.060 20.265 15.320 ;
+      RECT 9.855 13.930 10.065 15.490 ;
+      RECT 13.935 13.930 14.145 15.490 ;
+      RECT 2.970 15.060 3.435 15.320 ;
+      RECT 5.775 15.060 6.240 15.320 ;
+      RECT 17.760 15.060 18.225 15.320 ;
+      RECT 20.565 15.060 21.030 15.320 ;
+      RECT 2.560 8.610 2.770 17.910 ;
+      RECT 21.230 8.610 21.440 17.910 ;
+      RECT 11.230 13.110 11.440 18.320 ;
+      RECT 12.560 13.110 12.770 18.320 ;
+      RECT 0.570 0.330 0.780 18.670 ;
+      RECT 23.220 0.330 23.430 18.670 ;
+      RECT 0.000 0.000 24.000 0.330 ;
+      RECT 0.180 5.270 0.390 23.640 ;
+      RECT 1.350 9.430 1.560 24.460 ;
+      RECT 22.440 9.430 22.650 24.460 ;
+      RECT 11.895 19.670 12.105 29.360 ;
+      RECT 0.000 29.690 24.000 30.230 ;
+      RECT 17.760 15.320 17.970 16.680 ;
+      RECT 20.820 15.320 21.030 16.680 ;
+      RECT 12.285 27.820 12.495 29.690 ;
+      RECT 13.645 27.820 13.855 29.690 ;
+      RECT 15.005 27.820 15.215 29.690 ;
+      RECT 16.365 27.820 16.575 29.690 ;
+      RECT 17.725 27.820 17.935 29.690 ;
+      RECT 19.085 27.820 19.295 29.690 ;
+      RECT 20.445 27.820 20.655 29.690 ;
+      RECT 13.425 15.490 14.655 15.750 ;
+      RECT 23.220 18.850 23.430 29.690 ;
+      RECT 18.270 15.510 18.480 16.680 ;
+      RECT 19.290 15.510 19.500 16.680 ;
+      RECT 14.190 15.930 14.400 18.320 ;
+      RECT 18.780 15.510 18.990 18.320 ;
+      RECT 20.310 15.510 20.520 16.680 ;
+      RECT 15.720 15.510 15.930 21.110 ;
+      RECT 16.230 19.670 16.440 21.110 ;
+      RECT 16.740 15.510 16.950 21.110 ;
+      RECT 17.760 19.670 17.970 21.110 ;
+      RECT 18.270 18.030 18.480 21.110 ;
+      RECT 18.780 19.670 18.990 21.110 ;
+      RECT 19.290 17.210 19.500 21.110 ;
+      RECT 19.800 19.670 20.010 21.110 ;
+      RECT 13.340 18.320 13.550 21.210 ;
+      RECT 13.170 15.930 13.380 18.030 ;
+      RECT 13.170 18.030 13.550 18.320 ;
+      RECT 14.020 18.850 14.230 21.210 ;
+      RECT 14.700 17.210 14.910 21.210 ;
+      RECT 20.820 17.620 21.030 21.210 ;
+      RECT 21.330 18.850 21.540 21.210 ;
+      RECT 15.975 21.290 16.185 22.820 ;
+      RECT 16.485 21.290 16.695 22.820 ;
+      RECT 18.270 21.550 18.480 22.820 ;
+      RECT 18.015 21.290 18.735 21.550 ;
+      RECT 19.290 21.550 19.500 22.820 ;
+      RECT 19.035 21.290 19.755 21.550 ;
+      RECT 14.700 15.930 14.910 16.680 ;
+      RECT 14.020 21.690 14.230 23.640 ;
+      RECT 13.680 21.430 14.570 21.690 ;
+      RECT 12.150 15.510 12.360 17.500 ;
+      RECT 21.075 21.430 21.285 24.460 ;
+      RECT 19.800 15.510 20.010 17.500 ;
+      RECT 13.745 24.990 13.955 26.480 ;
+      RECT 14.425 24.170 14.635 26.480 ;
+      RECT 15.105 24.990 15.315 26.480 ;
+      RECT 15.785 24.170 15.995 26.480 ;
+      RECT 16.465 24.990 16.675 26.480 ;
+      RECT 17.145 24.170 17.355 26.480 ;
+      RECT 17.825 24.990 18.035 26.480 ;
+      RECT 18.505 24.170 18.715 26.480 ;
+      RECT 19.185 24.990 19.395 26.480 ;
+      RECT 12.285 23.350 12.495 26.530 ;
+      RECT 12.965 24.990 13.175 26.530 ;
+      RECT 20.515 23.350 20.725 27.320 ;
+      RECT 12.625 26.750 12.835 27.340 ;
+      RECT 12.625 27.340 20.315 27.600 ;
+      RECT 16.235 27.320 16.705 27.340 ;
+      RECT 16.365 27.030 16.675 27.320 ;
+      RECT 16.335 26.920 16.805 27.030 ;
+      RECT 14.085 26.660 19.055 26.920 ;
+      RECT 16.230 15.510 16.440 16.680 ;
+      RECT 12.965 27.820 13.175 29.360 ;
+      RECT 14.325 27.820 14.535 29.360 ;
+      RECT 15.685 27.820 15.895 29.360 ;
+      RECT 17.045 27.820 17.255 29.360 ;
+      RECT 18.405 27.820 18.615 29.360 ;
+      RECT 19.765 27.820 19.975 29.360 ;
+      RECT 13.680 15.930 13.890 16.680 ;
+      RECT 6.030 15.320 6.240 16.680 ;
+      RECT 9.345 15.490 10.575 15.750 ;
+      RECT 0.570 18.850 0.780 29.690 ;
+      RECT 3.345 27.820 3.555 29.690 ;
+      RECT 4.705 27.820 4.915 29.690 ;
+      RECT 6.065 27.820 6.275 29.690 ;
+      RECT 7.425 27.820 7.635 29.690 ;
+      RECT 8.785 27.820 8.995 29.690 ;
+      RECT 10.145 27.820 10.355 29.690 ;
+      RECT 11.505 27.820 11.715 29.690 ;
+      RECT 2.970 15.320 3.180 16.680 ;
+      RECT 6.030 19.670 6.240 21.110 ;
+      RECT 7.050 15.510 7.260 21.110 ;
+      RECT 7.560 19.670 7.770 21.110 ;
+      RECT 9.770 21.690 9.980 23.640 ;
+      RECT 9.430 21.430 10.320 21.690 ;
+      RECT 8.070 15.510 8.280 21.110 ;
+      RECT 3.480 15.510 3.690 16.680 ;
+      RECT 2.715 21.430 2.925 24.460 ;
+      RECT 7.560 15.510 7.770 16.680 ;
+      RECT 9.090 15.930 9.300 16.680 ;
+      RECT 4.605 24.990 4.815 26.480 ;
+      RECT 5.285 24.170 5.495 26.480 ;
+      RECT 5.965 24.990 6.175 26.480 ;
+      RECT 6.645 24.170 6.855 26.480 ;
+      RECT 7.325 24.990 7.535 26.480 ;
+      RECT 8.005 24.170 8.215 26.480 ;
+      RECT 8.685 24.990 8.895 26.480 ;
+      RECT 9.365 24.170 9.575 26.480 ;
+      RECT 10.045 24.990 10.255 26.480 ;
+      RECT 10.110 15.930 10.320 16.680 ;
+      RECT 5.010 15.510 5.220 18.320 ;
+      RECT 4.500 15.510 4.710 16.680 ;
+      RECT 11.640 15.510 11.850 18.320 ;
+      RECT 5.520 15.510 5.730 16.680 ;
+      RECT 2.460 18.850 2.670 21.210 ;
+      RECT 2.970 17.620 3.180 21.210 ;
+      RECT 9.090 17.210 9.300 21.210 ;
+      RECT 9.770 18.850 9.980 21.210 ;
+      RECT 10.825 24.990 11.035 26.530 ;
+      RECT 11.505 23.350 11.715 26.530 ;
+      RECT 10.450 18.030 10.660 21.210 ;
+      RECT 3.990 15.510 4.200 17.500 ;
+      RECT 3.275 23.350 3.485 27.320 ;
+      RECT 9.600 15.930 9.810 17.500 ;
+      RECT 7.325 27.030 7.635 27.320 ;
+      RECT 7.295 27.320 7.765 27.340 ;
+      RECT 7.195 26.920 7.665 27.030 ;
+      RECT 4.945 26.660 9.915 26.920 ;
+      RECT 3.685 27.340 11.375 27.600 ;
+      RECT 11.165 26.750 11.375 27.340 ;
+      RECT 10.620 15.930 10.830 17.500 ;
+      RECT 4.025 27.820 4.235 29.360 ;
+      RECT 5.385 27.820 5.595 29.360 ;
+      RECT 6.745 27.820 6.955 29.360 ;
+      RECT 8.105 27.820 8.315 29.360 ;
+      RECT 9.465 27.820 9.675 29.360 ;
+      RECT 10.825 27.820 11.035 29.360 ;
+      RECT 3.990 19.670 4.200 21.110 ;
+      RECT 4.500 17.210 4.710 21.110 ;
+      RECT 4.500 21.550 4.710 22.820 ;
+      RECT 4.245 21.290 4.965 21.550 ;
+      RECT 5.520 21.550 5.730 22.820 ;
+      RECT 5.265 21.290 5.985 21.550 ;
+      RECT 7.305 21.290 7.515 22.820 ;
+      RECT 7.815 21.290 8.025 22.820 ;
+      RECT 5.010 19.670 5.220 21.110 ;
+      RECT 5.520 18.030 5.730 21.110 ;
+      RECT 5.005 0.330 5.215 1.270 ;
+      RECT 5.010 14.750 5.220 15.060 ;
+      RECT 3.990 13.110 4.200 15.060 ;
+      RECT 4.980 1.270 5.240 1.530 ;
+      RECT 5.110 11.070 5.320 11.970 ;
+      RECT 5.620 9.430 5.830 11.970 ;
+      RECT 6.130 11.070 6.340 11.970 ;
+      RECT 6.640 9.430 6.850 11.970 ;
+      RECT 7.150 11.070 7.360 11.970 ;
+      RECT 11.640 10.250 11.850 11.970 ;
+      RECT 8.050 10.250 8.260 12.610 ;
+      RECT 8.560 9.430 8.770 12.610 ;
+      RECT 9.070 10.250 9.280 12.610 ;
+      RECT 9.580 9.430 10.050 9.720 ;
+      RECT 9.580 9.720 9.790 12.610 ;
+      RECT 9.840 8.150 10.050 9.430 ;
+      RECT 10.090 10.250 10.300 12.610 ;
+      RECT 5.110 12.490 5.320 13.400 ;
+      RECT 3.325 12.230 7.105 12.490 ;
+      RECT 9.070 13.090 9.280 15.040 ;
+      RECT 8.305 12.830 10.045 13.090 ;
+      RECT 4.980 2.350 5.240 3.690 ;
+      RECT 5.005 4.770 5.215 5.560 ;
+      RECT 4.980 4.510 5.240 4.770 ;
+      RECT 3.315 5.270 3.525 6.840 ;
+      RECT 9.585 7.710 10.815 7.970 ;
+      RECT 10.095 5.270 10.305 7.710 ;
+      RECT 3.570 7.040 3.780 8.900 ;
+      RECT 9.330 8.150 9.540 8.900 ;
+      RECT 10.350 8.150 10.560 8.900 ;
+      RECT 7.955 5.270 8.165 9.720 ;
+      RECT 10.860 8.150 11.070 9.720 ;
+      RECT 3.060 7.040 3.270 10.540 ;
+      RECT 3.070 11.070 3.280 11.970 ;
+      RECT 3.580 9.430 3.790 11.970 ;
+      RECT 4.090 11.070 4.300 11.970 ;
+      RECT 4.600 9.430 4.810 11.970 ;
+      RECT 18.680 12.490 18.890 14.750 ;
+      RECT 18.680 15.040 19.035 15.060 ;
+      RECT 16.895 12.230 20.675 12.490 ;
+      RECT 18.680 14.750 18.990 15.040 ;
+      RECT 19.800 13.110 20.010 15.060 ;
+      RECT 13.700 10.250 13.910 12.610 ;
+      RECT 14.210 9.720 14.420 12.610 ;
+      RECT 13.950 8.150 14.160 9.430 ;
+      RECT 13.950 9.430 14.420 9.720 ;
+      RECT 14.720 10.250 14.930 12.610 ;
+      RECT 15.230 9.430 15.440 12.610 ;
+      RECT 15.740 10.250 15.950 12.610 ;
+      RECT 17.540 3.430 17.800 4.770 ;
+      RECT 14.720 13.090 14.930 13.400 ;
+      RECT 13.955 12.830 15.695 13.090 ;
+      RECT 12.930 8.150 13.140 9.720 ;
+      RECT 15.835 5.270 16.045 9.720 ;
+      RECT 20.475 5.270 20.685 6.840 ;
+      RECT 20.730 7.040 20.940 10.540 ;
+      RECT 12.150 8.610 12.360 11.970 ;
+      RECT 16.640 11.070 16.850 11.970 ;
+      RECT 17.150 9.430 17.360 11.970 ;
+      RECT 17.660 11.070 17.870 11.970 ;
+      RECT 18.170 9.430 18.380 11.970 ;
+      RECT 18.680 11.070 18.890 11.970 ;
+      RECT 19.190 9.430 19.400 11.970 ;
+      RECT 19.700 11.070 19.910 11.970 ;
+      RECT 20.210 9.430 20.420 11.970 ;
+      RECT 20.720 11.070 20.930 11.970 ;
+      RECT 17.540 1.270 17.800 2.610 ;
+      RECT 13.440 8.150 13.650 8.900 ;
+      RECT 14.460 8.150 14.670 8.900 ;
+      RECT 20.220 7.040 20.430 8.900 ;
+      RECT 13.185 7.710 14.415 7.970 ;
+      RECT 13.695 5.270 13.905 7.710 ;
     LAYER Metal2 ;
-      RECT 0.140 5.315 5.645 5.515 ;
-      RECT 10.445 5.315 23.080 5.515 ;
-      RECT 1.700 6.135 14.335 6.335 ;
-      RECT 0.820 8.655 9.190 8.855 ;
-      RECT 15.590 8.655 23.960 8.855 ;
-      RECT 3.420 9.065 7.790 9.265 ;
-      RECT 9.680 9.065 15.100 9.265 ;
-      RECT 16.990 9.065 21.360 9.265 ;
-      RECT 1.700 9.885 11.500 10.085 ;
-      RECT 13.280 9.885 23.080 10.085 ;
-      RECT 0.920 10.705 23.860 10.905 ;
-      RECT 4.340 12.745 20.440 12.945 ;
-      RECT 0.820 13.565 14.575 13.765 ;
-      RECT 4.340 14.385 20.440 14.585 ;
-      RECT 0.920 16.025 23.860 16.225 ;
-      RECT 4.340 16.845 20.440 17.045 ;
-      RECT 2.900 17.255 3.620 17.455 ;
-      RECT 21.160 17.255 21.880 17.455 ;
-      RECT 4.340 17.665 20.440 17.865 ;
-      RECT 0.530 18.485 24.250 18.685 ;
-      RECT 4.340 19.305 20.440 19.505 ;
-      RECT 0.820 21.345 19.930 21.545 ;
-      RECT 4.850 22.165 23.960 22.365 ;
-      RECT 0.140 22.985 14.660 23.185 ;
-      RECT 1.700 23.805 10.005 24.005 ;
-      RECT 14.775 23.805 23.080 24.005 ;
-      RECT 0.530 24.625 24.250 24.825 ;
-      RECT 0.140 26.665 17.105 26.865 ;
-      RECT 4.375 28.705 20.405 28.905 ;
+      RECT 0.140 5.315 5.255 5.515 ;
+      RECT 10.055 5.315 20.725 5.515 ;
+      RECT 3.275 6.135 13.945 6.335 ;
+      RECT 0.820 8.655 3.820 8.855 ;
+      RECT 9.290 8.655 14.710 8.855 ;
+      RECT 20.180 8.655 23.180 8.855 ;
+      RECT 1.310 9.475 11.110 9.675 ;
+      RECT 12.890 9.475 22.690 9.675 ;
+      RECT 0.530 10.295 23.470 10.495 ;
+      RECT 3.030 11.115 7.400 11.315 ;
+      RECT 16.600 11.115 20.970 11.315 ;
+      RECT 3.950 13.155 20.050 13.355 ;
+      RECT 0.820 13.975 14.185 14.175 ;
+      RECT 3.950 14.795 20.050 14.995 ;
+      RECT 0.530 16.435 23.470 16.635 ;
+      RECT 3.950 17.255 20.050 17.455 ;
+      RECT 2.510 17.665 3.230 17.865 ;
+      RECT 20.770 17.665 21.490 17.865 ;
+      RECT 3.950 18.075 20.050 18.275 ;
+      RECT 0.530 18.895 23.470 19.095 ;
+      RECT 3.950 19.715 20.050 19.915 ;
+      RECT 0.820 21.755 19.540 21.955 ;
+      RECT 4.460 22.575 23.180 22.775 ;
+      RECT 0.140 23.395 20.765 23.595 ;
+      RECT 1.310 24.215 9.615 24.415 ;
+      RECT 14.385 24.215 22.690 24.415 ;
+      RECT 0.530 25.035 23.470 25.235 ;
+      RECT 3.235 27.075 20.765 27.275 ;
+      RECT 3.985 29.115 20.015 29.315 ;
   END
 END dr_csl_saff
 

@@ -548,6 +548,7 @@ REFUSED = [
     ("gap_below_act_b",      "strip gap 0.205 um is below Act.b"),
     ("gap_garbled",          "a strip gap must be a length in um"),
     ("space_negative",       "garbled group"),
+    ("space_split_garbled",  "garbled group"),
     ("strips_not_dividing",  "MN does not divide into 3 strips"),
     ("strips_on_pair",       "garbled group"),
     ("streets_side_unknown", "streets must give nets a side"),

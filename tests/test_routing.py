@@ -7,7 +7,7 @@ from deskew_ring import rules as rule_table
 from deskew_ring.canvas import Canvas, LayoutError, Rect
 from deskew_ring.routing import (QUIET_END, WIDE, Channel, Pitches, Plan, Quiet, Strap, apart, assign_straps, blocked,
                                  candidates, draw_stubs, equal_spans, extent, free, join, jumpers, order_slots,
-                                 outer_room, pin_spans, pick, planner)
+                                 outer_room, pin_spans, pick, planner, Unrouted)
 from deskew_ring.rows import Pin
 
 PITCHES = Pitches.from_rules(rule_table.load())
@@ -338,6 +338,75 @@ def test_jumper_without_room_fails():
     assert failed == ["A"] and not straps
 
 
+def three_channels(net):
+    found = []
+    for index in range(3):
+        item = channel([(net, 0)], [])
+        item.index = index
+        item.slots = {(net, None): 0}
+        item.spans = {(net, None): (0, 0)}
+        item.base = 4000 * index
+        found.append(item)
+    return found
+
+
+def test_partial_jumpers_keep_the_step_with_room():
+    # a Metal1 wall across every x between the second and third tracks only
+    wall = [Rect("Metal1", -6000, 5000, 6000, 7000, "B")]
+    straps, landings = jumpers(three_channels("A"), [], wall, PITCHES, (-5000, 5000), ["VSS", "VDD"], partial=True)
+    assert len(straps) == 1 and straps[0].high < 5000 - PITCHES.space1
+    assert landings == {"A": frozenset({1, 2})}
+
+
+def test_partial_jumpers_report_nothing_when_every_step_fits():
+    straps, landings = jumpers(three_channels("A"), [], [], PITCHES, (-5000, 5000), ["VSS", "VDD"], partial=True)
+    assert landings == {}
+    assert min(strap.low for strap in straps) < 0 and max(strap.high for strap in straps) > 8000
+
+
+def test_jumpers_without_partial_drop_the_straps_of_a_failed_net():
+    wall = [Rect("Metal1", -6000, 5000, 6000, 7000, "B")]
+    straps, failed = jumpers(three_channels("A"), [], wall, PITCHES, (-5000, 5000), ["VSS", "VDD"])
+    assert failed == ["A"] and not straps
+
+
+def test_unrouted_from_names_reaches_every_track():
+    error = Unrouted(["QN", "QBN"])
+    assert error.landings == {"QN": None, "QBN": None} and error.nets == {"QN", "QBN"}
+
+
+def test_plan_lands_only_in_named_channels():
+    plan = street_plan({})
+    plan.wide = {"QN": frozenset({2, 5})}
+    assert plan.lands("QN", 2) and plan.lands("QN", 5)
+    assert not plan.lands("QN", 3) and not plan.lands("QBN", 2)
+
+
+@pytest.mark.parametrize("found, covered", [({2}, True), ({2, 5}, True), ({2, 6}, False), ({1}, False)])
+def test_plan_covers_landings(found, covered):
+    plan = street_plan({})
+    plan.wide = {"QN": frozenset({2, 5})}
+    assert plan.covers("QN", frozenset(found)) == covered
+
+
+def test_planner_widens_landing_channels_only():
+    plan = street_plan({})
+    plan.wide = {"QN": frozenset({2})}
+    found = channel([("QN", -3000), ("QBN", 3000)], [])
+    found.index = 2
+    assert planner(plan)(found)[("QN", None)] == (-WIDE, -3000)
+    found.index = 3
+    assert planner(plan)(found)[("QN", None)] == (-3000, -3000)
+
+
+def test_street_strap_meets_landing_tracks_only():
+    found = three_channels("A")
+    straps, places = assign_straps(found, [], ["VSS", "VDD"], (-5000, 5000), PITCHES, {}, only=["A"],
+                                   landings={"A": frozenset({1, 2})})
+    assert [channel.index for channel, _ in places["A"]] == [1, 2]
+    assert all(strap.low > 4000 - PITCHES.pitch for strap in straps if strap.net == "A")
+
+
 def test_strap_dataclass_ends_default():
     assert Strap("A", 0, 0, 1).ends is None
 
@@ -398,6 +467,28 @@ def street_straps(streets):
         item.slots = {("VB", None): 0, ("VSS", None): 1}
     straps, _ = assign_straps(found, [], ["VSS", "VDD"], (-5000, 5000), PITCHES, {}, streets=streets)
     return {net: sorted(strap.x for strap in straps if strap.net == net) for net in ("VB", "VSS")}
+
+
+def rail_straps(gap):
+    """Street straps of a VSS track at 0 reaching its edge at 10000 and a
+    VDD track gap nm above the VSS track's landing."""
+    found = [channel([("VSS", 0)], []), channel([("VDD", 0)], [])]
+    for index, item in enumerate(found):
+        item.index = index
+        item.slots = {(item.lower[0].net, None): 0}
+    found[1].base = 2 * PITCHES.landing + gap
+    straps, _ = assign_straps(found, [], ["VSS", "VDD"], (-5000, 5000), PITCHES, {"VSS": (0, 10000)})
+    return {net: sorted(strap.x for strap in straps if strap.net == net) for net in ("VSS", "VDD")}
+
+
+def test_rails_share_a_slot_where_the_edge_reach_is_trimmed():
+    found = rail_straps(PITCHES.space1)
+    assert found["VSS"] == found["VDD"]
+
+
+def test_rails_take_two_slots_where_their_tracks_stand_too_close():
+    found = rail_straps(PITCHES.space1 - PITCHES.grid)
+    assert found["VSS"] != found["VDD"]
 
 
 def test_net_with_one_street_stands_outside_the_rails():

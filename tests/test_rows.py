@@ -84,6 +84,24 @@ def test_space_group_holds_its_width_and_a_gap():
     assert spaced.width - plain.width == 810 + strip_gap(RULES)
 
 
+def test_split_space_holds_room_at_each_end():
+    groups = [{"devices": ["MS", "MR"], "split": True}, {"space": 0.5, "split": True}, {"devices": ["MT"]}]
+    order = row_order(groups, DEVICES, "VSS")
+    assert [names for names, _ in order][1] == () and [names for names, _ in order][-2] == ()
+    assert order[1][1] == order[-2][1] == 500
+    plain = place_mos_row("nmos", [groups[0], groups[2]], DEVICES, RULES)
+    spaced = place_mos_row("nmos", groups, DEVICES, RULES)
+    assert spaced.width - plain.width == 2 * (500 + strip_gap(RULES))
+
+
+def test_split_space_keeps_the_row_mirrored():
+    groups = [{"devices": ["MS", "MR"], "split": True}, {"space": 0.5, "split": True}, {"devices": ["MT"]}]
+    row = place_mos_row("nmos", groups, DEVICES, RULES)
+    middle = row.width / 2
+    assert abs((row.centroids["MS"][0] - middle) + (row.centroids["MR"][0] - middle)) < RULES.nm("grid")
+    assert abs(row.centroids["MT"][0] - middle) < RULES.nm("grid")
+
+
 # ---------------------------------------------------------------- heads -----
 @pytest.mark.parametrize("count", [2, 3, 4])
 def test_gate_terminal_at_bar_middle(count):

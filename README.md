@@ -8,7 +8,7 @@ The cells built today are listed in the following table. Sizes are those of the 
 
 | Cell | Function | Ports | Size |
 |---|---|---|---|
-| dr_csl_saff | CSL-SAFF, captures on the falling edge of CLK | CLK, D, DB, Q, QB, VDD, VSS | 24.780 um x 29.820 um |
+| dr_csl_saff | CSL-SAFF, captures on the falling edge of CLK | CLK, D, DB, Q, QB, VDD, VSS | 24.000 um x 30.230 um |
 
 Every port lies on Metal2 at an edge of the block: VSS along the bottom, VDD along the top, CLK, D and Q at the left and DB and QB at the right. Nothing is drawn above Metal2, so a pad slice keeps Metal3 and up for its rails. Cells that are planned but not built yet are listed in signoff/pending. The floorplan and its wiring are described in the layout datasheet of dr_csl_saff (doc/layout.rst).
 
@@ -16,9 +16,9 @@ Every port lies on Metal2 at an edge of the block: VSS along the bottom, VDD alo
 
 rules/sg13g2_rules.toml holds every rule value that the generators draw, each with the name of the rule in the SG13G2 layout rules and the key under which the kit's KLayout DRC deck reads its value. A test requires each value to equal the deck's. cells/CELL/params.toml gives the devices (model, width, length, fingers and nets) and the floorplan as rows of groups. A group is either a matched pair or a sequence of devices.
 
-The generator draws each transistor as fingers of one width. A matched pair is split into units of two fingers that share a drain and is drawn as strips in which the two devices share a centroid (AABB and BBAA for four fingers each, AB and BA for two). A split group sends half of its strips to each end of its row, mirrored, so that a pair of the core is symmetric about the axis of the cell. A split group of two single devices puts them at mirrored places, one in each half of the row, the second drawn end for end, which is how the latch pairs and MC1/MC2 are drawn. A row may set the gap between its strips, which lets the contact columns of two facing rows keep one grid, and may hold empty room in its middle, and a device may be drawn as several strips. Unequal pairs (N + 1 fingers against N) are interleaved in one strip as evenly as their counts allow. A dummy finger stands only beside rail diffusion and is gated and tied to that rail, so no dummy loads a signal net. Neighbouring gates of one net share a Metal1 bar.
+The generator draws each transistor as fingers of one width. A matched pair is split into units of two fingers that share a drain and is drawn as strips in which the two devices share a centroid (AABB and BBAA for four fingers each, AB and BA for two). A split group sends half of its strips to each end of its row, mirrored, so that a pair of the core is symmetric about the axis of the cell. A split group of two single devices puts them at mirrored places, one in each half of the row, the second drawn end for end, which is how the latch pairs and MC1/MC2 are drawn. A row may set the gap between its strips, which lets the contact columns of two facing rows keep one grid, and may hold empty room in its middle or, split, at each end, and a device may be drawn as several strips. Unequal pairs (N + 1 fingers against N) are interleaved in one strip as evenly as their counts allow. A dummy finger stands only beside rail diffusion and is gated and tied to that rail, so no dummy loads a signal net. Neighbouring gates of one net share a Metal1 bar.
 
-The rows are stacked about the axis from the params file, nMOS and rppd rows below and pMOS rows above in one well, and a row may be flipped so that its gates face down. Each pair of neighbouring rows shares one channel of Metal2 tracks, which a Metal1 stub joins to every diffusion or gate that faces it. Tracks share a slot where they do not overlap, the order of the tracks keeps the facing stubs of different nets apart with the least stub length, a quiet net (params key quiet) keeps an empty slot from another quiet net, and a shielded net (key shield) from every net. A net named in between runs its track between the tracks of a matched pair. A net with tracks in more than one channel is joined by a Metal1 strap placed beside its pins where the rows leave room, a matched pair at mirrored positions. Rails, and nets that find no such room, use straps in a street at each side of the cell, a matched pair one street each and a net named in streets only the street it names, and substrate taps under the VSS straps tie the rows far from the bottom rail. A track runs only between its outermost terminals and straps, and only the rails and ports reach the cell edge. The LEF is written from the same geometry.
+The rows are stacked about the axis from the params file, nMOS and rppd rows below and pMOS rows above in one well, and a row may be flipped so that its gates face down. Each pair of neighbouring rows shares one channel of Metal2 tracks, which a Metal1 stub joins to every diffusion or gate that faces it. Tracks share a slot where they do not overlap, the order of the tracks keeps the facing stubs of different nets apart with the least stub length, a quiet net (params key quiet) keeps an empty slot from another quiet net, and a shielded net (key shield) from every net. A net named in between runs its track between the tracks of a matched pair. A net with tracks in more than one channel is joined by a Metal1 strap placed beside its pins where the rows leave room, a matched pair at mirrored positions. Rails, and nets that find no such room, use straps in a street at each side of the cell, a matched pair one street each and a net named in streets only the street it names, and substrate taps under the VSS straps tie the rows far from the bottom rail. A net keeps the local straps that found room, and its street strap reaches only the tracks on each side of a missing one. VSS and VDD share a street where the reach of VSS towards the well stops a Metal1 space short of the lowest VDD track. A track runs only between its outermost terminals and straps, and only the rails and ports reach the cell edge. The LEF is written from the same geometry.
 
 ## 3 Setting up and running
 
