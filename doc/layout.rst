@@ -9,9 +9,11 @@ dr_csl_saff layout
 dr_csl_saff is drawn by the generator from cells/dr_csl_saff/params.toml as a
 stack of device rows about one vertical axis, between a substrate tap and VSS
 rail along the bottom edge and a well tap and VDD rail along the top edge.
-The cell is 24.780 um by 29.820 um (738.9 um2) at commit b75cddd. The
-floorplan before it, drawn for older sizes and kept through the re-sizing,
-was 23.325 um by 36.655 um (855.0 um2) at commit a2097a9. Every figure below
+The cell is 24.000 um by 30.230 um (725.5 um2) at commit f40f5d7. The
+first redraw of the floorplan was 24.780 um by 29.820 um (738.9 um2) at
+commit 7acce3a, and the floorplan before it, drawn for older sizes and kept
+through the re-sizing, 23.325 um by 36.655 um (855.0 um2) at commit
+a2097a9. Every figure below
 comes from the netlist that ``signoff extract`` writes with Magic, read by
 the wiring command bench (``python3 -m deskew_ring.wiring``), for the layout
 built at the commit named with it. ``make picture`` draws the cell from its
@@ -28,19 +30,20 @@ The rows are given in the following table, bottom to top. A flipped row has
 its gates below its diffusions, so that two neighbouring rows face one
 channel of tracks with the nets that they share. A device named with its
 partner is split, one at each end of its part of the row, the partner drawn
-as the mirror image.
+as the mirror image. A split space stands at each end of the groups listed
+after it.
 
-======  ======  ==================================================  ============  ============
-Row     Kind    Devices, outside in                                 Below         Above
-======  ======  ==================================================  ============  ============
-0       rppd    RB, four segments of 12 um along the row            VSS end       VB end
-1       nMOS    MQN and MQBN, MN3 and MN4, a 0.81 um space          gates         diffusions
-2       nMOS    MK1 and MK2, MS and MR, MNC                         diffusions    gates
-3       nMOS    MN1/MN2, MC1 and MC2, MC3                           gates         diffusions
-4       pMOS    MQP and MQBP, MI1/MI2, MP1/MP2, a 1.15 um space     diffusions    gates
-5       pMOS    MPS1 and MPS2, MB1 in two strips                    diffusions    gates
-6       pMOS    MT in two strips                                    gates         diffusions
-======  ======  ==================================================  ============  ============
+======  ======  ==========================================================  ============  ============
+Row     Kind    Devices, outside in                                         Below         Above
+======  ======  ==========================================================  ============  ============
+0       rppd    RB, four segments of 12 um along the row                    VSS end       VB end
+1       nMOS    MQN and MQBN, 4.5 um spaces, MN3 and MN4, a 0.81 um space   gates         diffusions
+2       nMOS    MK1 and MK2, MS and MR, MNC                                 diffusions    gates
+3       nMOS    MN1/MN2, MC1 and MC2, MC3                                   gates         diffusions
+4       pMOS    MQP and MQBP, MI1/MI2, MP1/MP2, a 1.15 um space             diffusions    gates
+5       pMOS    MPS1 and MPS2, MB1 in two strips                            diffusions    gates
+6       pMOS    MT in two strips                                            gates         diffusions
+======  ======  ==========================================================  ============  ============
 
 The sense-amplifier core is rows 3 and 4, which face each other with their
 diffusions across the well boundary, so OUT and OUTB have tracks in two
@@ -63,7 +66,9 @@ lets the CLK track run between the OUT and OUTB tracks. MN3 and MN4 share
 X with MNC across the channel below row 2. MPS1 and MPS2 face the gates of
 row 4 with their drains, and MT faces their gates across the channel above
 them, so the gates on VB meet in two neighbouring channels. MQP and MQBP
-stand at the ends of row 4 beside the Q and QB ports.
+stand at the ends of row 4, and MQN and MQBN at the ends of row 1, where
+the 4.5 um spaces put them under the straps of Q and QB, so the Q and QB
+tracks below row 2 run only from the cell edge to MQN and MQBN.
 
 MN1/MN2, MP1/MP2 and MI1/MI2 are placed common-centroid, their strips split
 half to each end of their part of the row. Every other pair (MC1 and MC2,
@@ -88,11 +93,16 @@ lies as near to one as to the other.
 
 A net with tracks in two channels is joined by a Metal1 strap beside its
 pins where the rows leave room, at mirrored positions for a matched pair.
-OUT, OUTB, TAIL, Q and QB are joined so. QN and QBN, which reach from the
-channel below row 1 to the one above row 4, and the rails use straps in the
-streets at each side of the cell, QN on the left and QBN on the right. VB, from the end of RB to the gates of
-the pMOS rows, has one street strap on the left, outside the rails. The
-cell's edges stand alike about the axis. Every port is on Metal2 at an
+OUT, OUTB, TAIL, Q and QB are joined so. A net that finds no such room for
+one step keeps the local straps of its other steps, and a street strap
+joins only the tracks on each side of the missing step. QN and QBN cross
+row 1 by local straps and reach from the channel above row 1 to the one
+above row 4 by straps in the streets, QN on the left and QBN on the right.
+VB crosses row 5 by local straps, and its one street strap, on the left
+outside the rails, joins the end of RB to the channel above row 4. VSS and
+VDD share one street slot on each side, because the VSS strap, which
+carries the substrate taps, stops a Metal1 space short of the lowest VDD
+track. The cell's edges stand alike about the axis. Every port is on Metal2 at an
 edge: VSS along the bottom, VDD along the top, CLK, D and Q at the left, DB
 and QB at the right.
 
@@ -100,60 +110,60 @@ and QB at the right.
 2 Wiring capacitance
 ====================
 
-The wiring figures of the floorplan at commit a2097a9 and of this floorplan
-at commit b75cddd are given in the following table. A difference is the
+The wiring figures of the floorplans at commits a2097a9 and 7acce3a and of
+this floorplan at commit f40f5d7 are given in the following table. A difference is the
 absolute difference of the two couplings. A paired coupling compares
 C(N, OUT) + C(NB, OUT) with C(N, OUTB) + C(NB, OUTB). Each column was made
 by ``python3 -m deskew_ring dr_csl_saff``, ``signoff extract
 signoff/saff.toml`` and ``python3 -m deskew_ring.wiring`` on the layout of
 its commit.
 
-====================================  ==========  ==========  ========
-Quantity                              a2097a9     b75cddd     Limit
-====================================  ==========  ==========  ========
-wiring on OUT, fF                     18.36       14.93       10
-wiring on OUTB, fF                    18.05       14.93       10
-OUT against OUTB, fF                  0.309       0.005       0.07
-CLK to OUT against OUTB, fF           0.153       0.082       0.025
-TAIL to OUT against OUTB, fF          1.350       0.030       0.05
-X to OUT against OUTB, fF             0.000       0.001       0.05
-VB to OUT against OUTB, fF            0.015       0.000       0.05
-D and DB paired, fF                   0.001       0.002       0.05
-QN and QBN paired, fF                 0.132       0.040       0.05
-Q and QB paired, fF                   0.002       0.040       0.05
-QN to OUT against OUTB, fF            0.076       0.067       0.1
-QBN to OUT against OUTB, fF           0.209       0.028       0.1
-wiring on QN, fF                      11.37       12.69       10
-wiring on QBN, fF                     11.89       12.28       10
-QN against QBN, fF                    0.522       0.413       0.3
-wiring on CLK, fF                     7.66        4.00        3
-all wiring, fF                        120.3       98.2        80
-cell area, um2                        855.0       738.9       500
-====================================  ==========  ==========  ========
+====================================  ==========  ==========  ==========  ========
+Quantity                              a2097a9     7acce3a     f40f5d7     Limit
+====================================  ==========  ==========  ==========  ========
+wiring on OUT, fF                     18.36       14.93       14.92       10
+wiring on OUTB, fF                    18.05       14.93       14.89       10
+OUT against OUTB, fF                  0.309       0.005       0.024       0.07
+CLK to OUT against OUTB, fF           0.153       0.082       0.082       0.025
+TAIL to OUT against OUTB, fF          1.350       0.030       0.030       0.05
+X to OUT against OUTB, fF             0.000       0.001       0.001       0.05
+VB to OUT against OUTB, fF            0.015       0.000       0.000       0.05
+D and DB paired, fF                   0.001       0.002       0.002       0.05
+QN and QBN paired, fF                 0.132       0.040       0.042       0.05
+Q and QB paired, fF                   0.002       0.040       0.040       0.05
+QN to OUT against OUTB, fF            0.076       0.067       0.074       0.1
+QBN to OUT against OUTB, fF           0.209       0.028       0.033       0.1
+wiring on QN, fF                      11.37       12.69       12.14       10
+wiring on QBN, fF                     11.89       12.28       11.97       10
+QN against QBN, fF                    0.522       0.413       0.168       0.3
+wiring on CLK, fF                     7.66        4.00        3.97        3
+all wiring, fF                        120.3       98.2        97.2        80
+cell area, um2                        855.0       738.9       725.5       500
+====================================  ==========  ==========  ==========  ========
 
 The wiring on each net, the sum of every capacitor of the netlist with the
-net at one end, is given in the following table for the same two layouts.
+net at one end, is given in the following table for the same three layouts.
 
-========  ==========  ==========
-Net       a2097a9     b75cddd
-========  ==========  ==========
-VSS       47.06       37.97
-VB        44.01       19.17
-VDD       40.29       31.45
-OUT       18.36       14.93
-OUTB      18.05       14.93
-TAIL      15.23       14.33
-QN        11.37       12.69
-QBN       11.89       12.28
-CLK       7.66        4.00
-D         3.48        4.18
-DB        3.91        4.51
-Q         1.94        4.06
-QB        2.82        4.00
-K1        2.35        3.99
-K2        3.01        3.99
-X         1.44        2.15
-========  ==========  ==========
+========  ==========  ==========  ==========
+Net       a2097a9     7acce3a     f40f5d7
+========  ==========  ==========  ==========
+VSS       47.06       37.97       41.06
+VB        44.01       19.17       22.11
+VDD       40.29       31.45       31.06
+OUT       18.36       14.93       14.92
+OUTB      18.05       14.93       14.89
+TAIL      15.23       14.33       14.36
+QN        11.37       12.69       12.14
+QBN       11.89       12.28       11.97
+CLK       7.66        4.00        3.97
+D         3.48        4.18        4.15
+DB        3.91        4.51        4.71
+Q         1.94        4.06        2.89
+QB        2.82        4.00        2.86
+K1        2.35        3.99        1.82
+K2        3.01        3.99        1.82
+X         1.44        2.15        1.92
+========  ==========  ==========  ==========
 
 The limit on OUT against OUTB is 0.07 fF rather than the plan's 0.2 fF, and
 the limit on CLK against OUT and OUTB is 0.025 fF rather than 0.05 fF,
@@ -165,11 +175,11 @@ kickback cancellation (the review of the re-sizing, RV-3).
 2.1 Limits not met
 ------------------
 
-Nine of the eighteen limits, the area among them, are not met, and each
+Eight of the eighteen limits, the area among them, are not met, and each
 keeps its row open in signoff/pending with the figure above. The causes
 are traced to the following shapes.
 
-* OUT and OUTB: about 7.2 fF each to VSS and VDD together, mostly in the
+* OUT and OUTB: about 7.1 fF each to VSS and VDD together, mostly in the
   boundary channel, whose VSS and VDD tracks (the sources of MN1/MN2 and
   MP1/MP2), each kept a slot away from its neighbours, make it nine slots
   tall, so every OUT and OUTB stub crosses about half of it. OUT couples
@@ -178,15 +188,22 @@ are traced to the following shapes.
 * CLK against OUT and OUTB: MC3 (OUT to OUTB) stands alone on the axis,
   and the CLK stubs of MC1 to MC3 cross the OUT track while the one of MNC
   crosses the OUTB track (1.23 fF against 1.15 fF).
-* QN and QBN: their street straps reach from the channel below row 1 to
-  the one above row 4, about 18 um each, because MPS1 and MPS2 lie three
-  rows above the latch nMOS. QN against QBN comes from VB, whose single street
-  and track in the channel above row 4 lie on the QN side.
+* QN and QBN: their street straps reach from the channel above row 1 to
+  the one above row 4, about 15 um each, because MPS1 and MPS2 lie three
+  rows above the latch nMOS, and their tracks in those two channels run
+  out to the streets, about 9.5 um and 8 um on each side. Of the 12.1 fF on
+  QN, 5.0 fF is to VSS (the substrate under these tracks, the VSS track two
+  slots above QN's in the channel above row 1 and the shared rail street
+  beside QN's), 2.7 fF to VDD, mostly the interleaved drains and sources
+  of MPS1, and 1.3 fF to VB, whose track runs two slots below QN's in the
+  channel above row 4.
 * CLK: the port track runs from the axis to the left edge in the gate
   channel of row 3, about 14 um.
 * All wiring and area: the inner VSS and VDD tracks with their street
-  straps, VB's gate bars over the well (10.8 fF between VB and VDD), and
-  the 5 um tall row of RB, which is 13 um long in a 24.8 um wide cell.
+  straps, VB's gate bars over the well (10.5 fF between VB and VDD), VB's
+  street beside the shared rail street (VB carries 22.1 fF against 19.2 fF
+  at commit 7acce3a), and the 5 um tall row of RB, which is 13 um long in
+  a 24.0 um wide cell.
 
 2.2 Check of the extraction
 ---------------------------
@@ -209,3 +226,37 @@ two Metal2 tracks 20 um long at 1.0 um, coupling    847.5       845.0
 The hand figures use 18.18 aF/um2 of area, 34.80 aF/um of perimeter and a
 sidewall coefficient of 40.98 aF/um over the spacing less 0.033 um. The test
 allows 10 %.
+
+2.3 Clock-to-Q
+--------------
+
+The latch nodes set most of the wiring's cost in speed. Clock-to-Q and the
+difference of rising and falling clock-to-Q on Magic's netlist are given
+in the following table, each the clk_q_ps and skew_ps figures of the
+csl_dynamic bench run by ``python3 -m deskew_ring.margins --netlist
+build/extracted/dr_csl_saff.spice`` on the layout of the commit named. The
+limits are the specification's.
+
+==============================  ==========  ==========  ========
+Quantity                        7acce3a     f40f5d7     Limit
+==============================  ==========  ==========  ========
+clock-to-Q at tt, ps            256.9       251.4       200
+clock-to-Q at ss, ps            282.1       282.4       200
+skew at tt, ps                  13.5        10.9        30
+skew at ss, ps                  299.6       232.3       30
+==============================  ==========  ==========  ========
+
+With MQN and MQBN under the Q and QB straps, Q and QB carry 1.2 fF less.
+QN and QBN carry 0.55 fF and 0.31 fF less, with K1 and K2 on the slots
+nearest row 2 (0.91 fF from QN to K1 against 1.98 fF) and the local straps
+across row 1, but QN keeps 12.1 fF because MPS1 stays three rows above
+the latch nMOS.
+
+The rows of commit f40f5d7 with MQN and MQBN moved to the ends of row 3,
+beside MQP and MQBP, were built and measured the same way but are not
+drawn. Q carries 1.5 fF and clock-to-Q is 238.6 ps at tt and 282.3 ps at
+ss, but MQN and MQBN then stand beside MN1 at both ends of the
+common-centroid core, and the layout loses four limits that this floorplan
+meets: OUT against OUTB (0.133 fF), QN and QBN paired (0.131 fF), Q and QB
+paired (0.113 fF) and QN to OUT against OUTB (0.142 fF). OUT, OUTB and CLK
+also carry more (15.26 fF, 15.39 fF and 4.32 fF).

@@ -306,11 +306,10 @@ def wiring(block, net):
     return area["Metal1"], area["Metal2"], len(vias)
 
 
-# MC3 (OUT to OUTB) stands alone on the axis, and the crossed gates of MN3
-# and MN4 put QN and QBN on tracks in different slots of one channel, so
-# OUT and OUTB, and QN and QBN, get Metal1 of other lengths. Listed as a
-# miss in signoff/pending; the wiring bench judges the capacitances.
-ROUTED_APART = {("OUT", "OUTB"), ("QN", "QBN")}
+# MC3 (OUT to OUTB) stands alone on the axis, so OUT and OUTB get Metal1 of
+# other lengths. Listed as a miss in signoff/pending; the wiring bench
+# judges the capacitances.
+ROUTED_APART = {("OUT", "OUTB")}
 
 
 @pytest.mark.parametrize("pair", [pytest.param(pair, marks=pytest.mark.xfail(
