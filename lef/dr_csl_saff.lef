@@ -89,9 +89,9 @@ MACRO dr_csl_saff
       RECT 0.570 0.330 0.780 18.670 ;
       RECT 23.220 0.330 23.430 18.670 ;
       RECT 0.000 0.000 24.000 0.330 ;
-      RECT 0.180 5.270 0.390 23.640 ;
-      RECT 1.350 9.430 1.560 24.460 ;
-      RECT 22.440 9.430 22.650 24.460 ;
+      RECT 1.780 9.430 1.990 24.460 ;
+      RECT 22.010 9.430 22.220 24.460 ;
+      RECT 0.180 5.270 0.390 27.320 ;
       RECT 11.895 19.670 12.105 29.360 ;
       RECT 0.000 29.690 24.000 30.230 ;
       RECT 17.760 15.320 17.970 16.680 ;
@@ -131,30 +131,28 @@ MACRO dr_csl_saff
       RECT 18.015 21.290 18.735 21.550 ;
       RECT 19.290 21.550 19.500 22.820 ;
       RECT 19.035 21.290 19.755 21.550 ;
-      RECT 14.700 15.930 14.910 16.680 ;
       RECT 14.020 21.690 14.230 23.640 ;
       RECT 13.680 21.430 14.570 21.690 ;
-      RECT 12.150 15.510 12.360 17.500 ;
+      RECT 14.700 15.930 14.910 16.680 ;
       RECT 21.075 21.430 21.285 24.460 ;
-      RECT 19.800 15.510 20.010 17.500 ;
-      RECT 13.745 24.990 13.955 26.480 ;
-      RECT 14.425 24.170 14.635 26.480 ;
-      RECT 15.105 24.990 15.315 26.480 ;
-      RECT 15.785 24.170 15.995 26.480 ;
-      RECT 16.465 24.990 16.675 26.480 ;
-      RECT 17.145 24.170 17.355 26.480 ;
-      RECT 17.825 24.990 18.035 26.480 ;
-      RECT 18.505 24.170 18.715 26.480 ;
-      RECT 19.185 24.990 19.395 26.480 ;
+      RECT 12.150 15.510 12.360 17.500 ;
+      RECT 16.725 24.990 16.935 26.480 ;
+      RECT 17.405 24.170 17.615 26.480 ;
+      RECT 18.085 24.990 18.295 26.480 ;
+      RECT 18.765 24.170 18.975 26.480 ;
+      RECT 19.445 24.990 19.655 26.480 ;
+      RECT 20.125 24.170 20.335 26.480 ;
+      RECT 20.805 24.990 21.015 26.480 ;
+      RECT 21.485 24.170 21.695 26.480 ;
+      RECT 22.165 24.990 22.375 26.480 ;
       RECT 12.285 23.350 12.495 26.530 ;
       RECT 12.965 24.990 13.175 26.530 ;
-      RECT 20.515 23.350 20.725 27.320 ;
+      RECT 19.800 15.510 20.010 17.500 ;
       RECT 12.625 26.750 12.835 27.340 ;
+      RECT 16.365 27.030 16.575 27.340 ;
       RECT 12.625 27.340 20.315 27.600 ;
-      RECT 16.235 27.320 16.705 27.340 ;
-      RECT 16.365 27.030 16.675 27.320 ;
-      RECT 16.335 26.920 16.805 27.030 ;
-      RECT 14.085 26.660 19.055 26.920 ;
+      RECT 19.445 26.920 19.655 27.340 ;
+      RECT 17.065 26.660 22.035 26.920 ;
       RECT 16.230 15.510 16.440 16.680 ;
       RECT 12.965 27.820 13.175 29.360 ;
       RECT 14.325 27.820 14.535 29.360 ;
@@ -163,6 +161,8 @@ MACRO dr_csl_saff
       RECT 18.405 27.820 18.615 29.360 ;
       RECT 19.765 27.820 19.975 29.360 ;
       RECT 13.680 15.930 13.890 16.680 ;
+      RECT 11.505 27.820 11.715 29.690 ;
+      RECT 2.970 15.320 3.180 16.680 ;
       RECT 6.030 15.320 6.240 16.680 ;
       RECT 9.345 15.490 10.575 15.750 ;
       RECT 0.570 18.850 0.780 29.690 ;
@@ -172,27 +172,26 @@ MACRO dr_csl_saff
       RECT 7.425 27.820 7.635 29.690 ;
       RECT 8.785 27.820 8.995 29.690 ;
       RECT 10.145 27.820 10.355 29.690 ;
-      RECT 11.505 27.820 11.715 29.690 ;
-      RECT 2.970 15.320 3.180 16.680 ;
+      RECT 5.520 18.030 5.730 21.110 ;
       RECT 6.030 19.670 6.240 21.110 ;
       RECT 7.050 15.510 7.260 21.110 ;
-      RECT 7.560 19.670 7.770 21.110 ;
       RECT 9.770 21.690 9.980 23.640 ;
       RECT 9.430 21.430 10.320 21.690 ;
+      RECT 7.560 19.670 7.770 21.110 ;
       RECT 8.070 15.510 8.280 21.110 ;
-      RECT 3.480 15.510 3.690 16.680 ;
       RECT 2.715 21.430 2.925 24.460 ;
+      RECT 3.480 15.510 3.690 16.680 ;
       RECT 7.560 15.510 7.770 16.680 ;
+      RECT 1.625 24.990 1.835 26.480 ;
+      RECT 2.305 24.170 2.515 26.480 ;
+      RECT 2.985 24.990 3.195 26.480 ;
+      RECT 3.665 24.170 3.875 26.480 ;
+      RECT 4.345 24.990 4.555 26.480 ;
+      RECT 5.025 24.170 5.235 26.480 ;
+      RECT 5.705 24.990 5.915 26.480 ;
+      RECT 6.385 24.170 6.595 26.480 ;
+      RECT 7.065 24.990 7.275 26.480 ;
       RECT 9.090 15.930 9.300 16.680 ;
-      RECT 4.605 24.990 4.815 26.480 ;
-      RECT 5.285 24.170 5.495 26.480 ;
-      RECT 5.965 24.990 6.175 26.480 ;
-      RECT 6.645 24.170 6.855 26.480 ;
-      RECT 7.325 24.990 7.535 26.480 ;
-      RECT 8.005 24.170 8.215 26.480 ;
-      RECT 8.685 24.990 8.895 26.480 ;
-      RECT 9.365 24.170 9.575 26.480 ;
-      RECT 10.045 24.990 10.255 26.480 ;
       RECT 10.110 15.930 10.320 16.680 ;
       RECT 5.010 15.510 5.220 18.320 ;
       RECT 4.500 15.510 4.710 16.680 ;
@@ -201,26 +200,24 @@ MACRO dr_csl_saff
       RECT 2.460 18.850 2.670 21.210 ;
       RECT 2.970 17.620 3.180 21.210 ;
       RECT 9.090 17.210 9.300 21.210 ;
-      RECT 9.770 18.850 9.980 21.210 ;
       RECT 10.825 24.990 11.035 26.530 ;
       RECT 11.505 23.350 11.715 26.530 ;
+      RECT 9.770 18.850 9.980 21.210 ;
       RECT 10.450 18.030 10.660 21.210 ;
       RECT 3.990 15.510 4.200 17.500 ;
-      RECT 3.275 23.350 3.485 27.320 ;
-      RECT 9.600 15.930 9.810 17.500 ;
-      RECT 7.325 27.030 7.635 27.320 ;
-      RECT 7.295 27.320 7.765 27.340 ;
-      RECT 7.195 26.920 7.665 27.030 ;
-      RECT 4.945 26.660 9.915 26.920 ;
+      RECT 4.345 26.920 4.555 27.340 ;
+      RECT 1.965 26.660 6.935 26.920 ;
+      RECT 7.425 27.030 7.635 27.340 ;
       RECT 3.685 27.340 11.375 27.600 ;
       RECT 11.165 26.750 11.375 27.340 ;
-      RECT 10.620 15.930 10.830 17.500 ;
+      RECT 9.600 15.930 9.810 17.500 ;
       RECT 4.025 27.820 4.235 29.360 ;
       RECT 5.385 27.820 5.595 29.360 ;
       RECT 6.745 27.820 6.955 29.360 ;
       RECT 8.105 27.820 8.315 29.360 ;
       RECT 9.465 27.820 9.675 29.360 ;
       RECT 10.825 27.820 11.035 29.360 ;
+      RECT 10.620 15.930 10.830 17.500 ;
       RECT 3.990 19.670 4.200 21.110 ;
       RECT 4.500 17.210 4.710 21.110 ;
       RECT 4.500 21.550 4.710 22.820 ;
@@ -230,11 +227,12 @@ MACRO dr_csl_saff
       RECT 7.305 21.290 7.515 22.820 ;
       RECT 7.815 21.290 8.025 22.820 ;
       RECT 5.010 19.670 5.220 21.110 ;
-      RECT 5.520 18.030 5.730 21.110 ;
       RECT 5.005 0.330 5.215 1.270 ;
       RECT 5.010 14.750 5.220 15.060 ;
       RECT 3.990 13.110 4.200 15.060 ;
       RECT 4.980 1.270 5.240 1.530 ;
+      RECT 4.090 11.070 4.300 11.970 ;
+      RECT 4.600 9.430 4.810 11.970 ;
       RECT 5.110 11.070 5.320 11.970 ;
       RECT 5.620 9.430 5.830 11.970 ;
       RECT 6.130 11.070 6.340 11.970 ;
@@ -266,13 +264,14 @@ MACRO dr_csl_saff
       RECT 3.060 7.040 3.270 10.540 ;
       RECT 3.070 11.070 3.280 11.970 ;
       RECT 3.580 9.430 3.790 11.970 ;
-      RECT 4.090 11.070 4.300 11.970 ;
-      RECT 4.600 9.430 4.810 11.970 ;
-      RECT 18.680 12.490 18.890 14.750 ;
       RECT 18.680 15.040 19.035 15.060 ;
       RECT 16.895 12.230 20.675 12.490 ;
       RECT 18.680 14.750 18.990 15.040 ;
       RECT 19.800 13.110 20.010 15.060 ;
+      RECT 18.680 12.490 18.890 14.750 ;
+      RECT 20.220 7.040 20.430 8.900 ;
+      RECT 13.185 7.710 14.415 7.970 ;
+      RECT 13.695 5.270 13.905 7.710 ;
       RECT 13.700 10.250 13.910 12.610 ;
       RECT 14.210 9.720 14.420 12.610 ;
       RECT 13.950 8.150 14.160 9.430 ;
@@ -300,9 +299,6 @@ MACRO dr_csl_saff
       RECT 17.540 1.270 17.800 2.610 ;
       RECT 13.440 8.150 13.650 8.900 ;
       RECT 14.460 8.150 14.670 8.900 ;
-      RECT 20.220 7.040 20.430 8.900 ;
-      RECT 13.185 7.710 14.415 7.970 ;
-      RECT 13.695 5.270 13.905 7.710 ;
     LAYER Metal2 ;
       RECT 0.140 5.315 5.255 5.515 ;
       RECT 10.055 5.315 20.725 5.515 ;
@@ -310,8 +306,8 @@ MACRO dr_csl_saff
       RECT 0.820 8.655 3.820 8.855 ;
       RECT 9.290 8.655 14.710 8.855 ;
       RECT 20.180 8.655 23.180 8.855 ;
-      RECT 1.310 9.475 11.110 9.675 ;
-      RECT 12.890 9.475 22.690 9.675 ;
+      RECT 1.740 9.475 11.110 9.675 ;
+      RECT 12.890 9.475 22.260 9.675 ;
       RECT 0.530 10.295 23.470 10.495 ;
       RECT 3.030 11.115 7.400 11.315 ;
       RECT 16.600 11.115 20.970 11.315 ;
@@ -327,11 +323,11 @@ MACRO dr_csl_saff
       RECT 3.950 19.715 20.050 19.915 ;
       RECT 0.820 21.755 19.540 21.955 ;
       RECT 4.460 22.575 23.180 22.775 ;
-      RECT 0.140 23.395 20.765 23.595 ;
-      RECT 1.310 24.215 9.615 24.415 ;
-      RECT 14.385 24.215 22.690 24.415 ;
+      RECT 0.140 23.395 14.270 23.595 ;
+      RECT 1.740 24.215 6.635 24.415 ;
+      RECT 17.365 24.215 22.260 24.415 ;
       RECT 0.530 25.035 23.470 25.235 ;
-      RECT 3.235 27.075 20.765 27.275 ;
+      RECT 0.140 27.075 19.695 27.275 ;
       RECT 3.985 29.115 20.015 29.315 ;
   END
 END dr_csl_saff
