@@ -9,7 +9,7 @@ dr_csl_saff layout
 dr_csl_saff is drawn by the generator from cells/dr_csl_saff/params.toml as a
 stack of device rows about one vertical axis, between a substrate tap and VSS
 rail along the bottom edge and a well tap and VDD rail along the top edge.
-The cell is 24.000 um by 30.230 um (725.5 um2) at commit f40f5d7. The
+The cell is 24.000 um by 30.230 um (725.5 um2) at commit 6bbcf5e. The
 first redraw of the floorplan was 24.780 um by 29.820 um (738.9 um2) at
 commit 7acce3a, and the floorplan before it, drawn for older sizes and kept
 through the re-sizing, 23.325 um by 36.655 um (855.0 um2) at commit
@@ -41,7 +41,7 @@ Row     Kind    Devices, outside in                                         Belo
 2       nMOS    MK1 and MK2, MS and MR, MNC                                 diffusions    gates
 3       nMOS    MN1/MN2, MC1 and MC2, MC3                                   gates         diffusions
 4       pMOS    MQP and MQBP, MI1/MI2, MP1/MP2, a 1.15 um space             diffusions    gates
-5       pMOS    MPS1 and MPS2, MB1 in two strips                            diffusions    gates
+5       pMOS    MPS1 and MPS2, 2.5 um spaces, MB1 in two strips             diffusions    gates
 6       pMOS    MT in two strips                                            gates         diffusions
 ======  ======  ==========================================================  ============  ============
 
@@ -65,7 +65,9 @@ MNC keep the gate terminals of MS and MR off those of MN1 and MN2, which
 lets the CLK track run between the OUT and OUTB tracks. MN3 and MN4 share
 X with MNC across the channel below row 2. MPS1 and MPS2 face the gates of
 row 4 with their drains, and MT faces their gates across the channel above
-them, so the gates on VB meet in two neighbouring channels. MQP and MQBP
+them, so the gates on VB meet in two neighbouring channels. The 2.5 um
+spaces of row 5 move MPS1 and MPS2 out over MQP and MQBP, next to the
+ends of rows 2 to 4. MQP and MQBP
 stand at the ends of row 4, and MQN and MQBN at the ends of row 1, where
 the 4.5 um spaces put them under the straps of Q and QB, so the Q and QB
 tracks below row 2 run only from the cell edge to MQN and MQBN.
@@ -94,32 +96,32 @@ lies as near to one as to the other.
 A net with tracks in two channels is joined by a Metal1 strap beside its
 pins where the rows leave room, at mirrored positions for a matched pair.
 OUT, OUTB, TAIL, Q and QB are joined so. A net that finds no such room for
-one step keeps the local straps of its other steps, and a street strap
-joins only the tracks on each side of the missing step. QN and QBN cross
-row 1 by local straps and reach from the channel above row 1 to the one
-above row 4 by straps in the streets, QN on the left and QBN on the right.
-VB crosses row 5 by local straps, and its one street strap, on the left
-outside the rails, joins the end of RB to the channel above row 4. VSS and
-VDD share one street slot on each side, because the VSS strap, which
-carries the substrate taps, stops a Metal1 space short of the lowest VDD
-track. The cell's edges stand alike about the axis. Every port is on Metal2 at an
-edge: VSS along the bottom, VDD along the top, CLK, D and Q at the left, DB
-and QB at the right.
+one step keeps the local straps of its other steps, and a street strap joins
+only the tracks on each side of the missing step. QN and QBN are joined by
+local straps only, across row 1 beside MN3 and MN4 and from the channel
+above row 1 to the one above row 4 just outside the ends of rows 2 to 4, QN
+on the left and QBN on the right. VB has one street strap, on the left
+outside the rails, from the end of RB to the channel above row 5. VSS and
+VDD share one street slot on each side, because the VSS strap, which carries
+the substrate taps, stops a Metal1 space short of the lowest VDD track. The
+cell's edges stand alike about the axis. Every port is on Metal2 at an edge:
+VSS along the bottom, VDD along the top, CLK, D and Q at the left, DB and QB
+at the right.
 
 
 2 Wiring capacitance
 ====================
 
 The wiring figures of the floorplans at commits a2097a9 and 7acce3a and of
-this floorplan at commit f40f5d7 are given in the following table. A difference is the
-absolute difference of the two couplings. A paired coupling compares
-C(N, OUT) + C(NB, OUT) with C(N, OUTB) + C(NB, OUTB). Each column was made
-by ``python3 -m deskew_ring dr_csl_saff``, ``signoff extract
+this floorplan at commit 6bbcf5e are given in the following table. A
+difference is the absolute difference of the two couplings. A paired
+coupling compares C(N, OUT) + C(NB, OUT) with C(N, OUTB) + C(NB, OUTB). Each
+column was made by ``python3 -m deskew_ring dr_csl_saff``, ``signoff extract
 signoff/saff.toml`` and ``python3 -m deskew_ring.wiring`` on the layout of
 its commit.
 
 ====================================  ==========  ==========  ==========  ========
-Quantity                              a2097a9     7acce3a     f40f5d7     Limit
+Quantity                              a2097a9     7acce3a     6bbcf5e     Limit
 ====================================  ==========  ==========  ==========  ========
 wiring on OUT, fF                     18.36       14.93       14.92       10
 wiring on OUTB, fF                    18.05       14.93       14.89       10
@@ -127,17 +129,17 @@ OUT against OUTB, fF                  0.309       0.005       0.024       0.07
 CLK to OUT against OUTB, fF           0.153       0.082       0.082       0.025
 TAIL to OUT against OUTB, fF          1.350       0.030       0.030       0.05
 X to OUT against OUTB, fF             0.000       0.001       0.001       0.05
-VB to OUT against OUTB, fF            0.015       0.000       0.000       0.05
+VB to OUT against OUTB, fF            0.015       0.000       0.005       0.05
 D and DB paired, fF                   0.001       0.002       0.002       0.05
-QN and QBN paired, fF                 0.132       0.040       0.042       0.05
+QN and QBN paired, fF                 0.132       0.040       0.039       0.05
 Q and QB paired, fF                   0.002       0.040       0.040       0.05
-QN to OUT against OUTB, fF            0.076       0.067       0.074       0.1
-QBN to OUT against OUTB, fF           0.209       0.028       0.033       0.1
-wiring on QN, fF                      11.37       12.69       12.14       10
-wiring on QBN, fF                     11.89       12.28       11.97       10
-QN against QBN, fF                    0.522       0.413       0.168       0.3
+QN to OUT against OUTB, fF            0.076       0.067       0.073       0.1
+QBN to OUT against OUTB, fF           0.209       0.028       0.034       0.1
+wiring on QN, fF                      11.37       12.69       11.38       10
+wiring on QBN, fF                     11.89       12.28       11.09       10
+QN against QBN, fF                    0.522       0.413       0.286       0.3
 wiring on CLK, fF                     7.66        4.00        3.97        3
-all wiring, fF                        120.3       98.2        97.2        80
+all wiring, fF                        120.3       98.2        96.1        80
 cell area, um2                        855.0       738.9       725.5       500
 ====================================  ==========  ==========  ==========  ========
 
@@ -145,21 +147,21 @@ The wiring on each net, the sum of every capacitor of the netlist with the
 net at one end, is given in the following table for the same three layouts.
 
 ========  ==========  ==========  ==========
-Net       a2097a9     7acce3a     f40f5d7
+Net       a2097a9     7acce3a     6bbcf5e
 ========  ==========  ==========  ==========
-VSS       47.06       37.97       41.06
-VB        44.01       19.17       22.11
-VDD       40.29       31.45       31.06
+VSS       47.06       37.97       40.47
+VB        44.01       19.17       21.77
+VDD       40.29       31.45       31.36
 OUT       18.36       14.93       14.92
 OUTB      18.05       14.93       14.89
 TAIL      15.23       14.33       14.36
-QN        11.37       12.69       12.14
-QBN       11.89       12.28       11.97
+QN        11.37       12.69       11.38
+QBN       11.89       12.28       11.09
 CLK       7.66        4.00        3.97
 D         3.48        4.18        4.15
-DB        3.91        4.51        4.71
-Q         1.94        4.06        2.89
-QB        2.82        4.00        2.86
+DB        3.91        4.51        4.45
+Q         1.94        4.06        3.04
+QB        2.82        4.00        3.01
 K1        2.35        3.99        1.82
 K2        3.01        3.99        1.82
 X         1.44        2.15        1.92
@@ -188,20 +190,20 @@ are traced to the following shapes.
 * CLK against OUT and OUTB: MC3 (OUT to OUTB) stands alone on the axis,
   and the CLK stubs of MC1 to MC3 cross the OUT track while the one of MNC
   crosses the OUTB track (1.23 fF against 1.15 fF).
-* QN and QBN: their street straps reach from the channel above row 1 to
-  the one above row 4, about 15 um each, because MPS1 and MPS2 lie three
-  rows above the latch nMOS, and their tracks in those two channels run
-  out to the streets, about 9.5 um and 8 um on each side. Of the 12.1 fF on
-  QN, 5.0 fF is to VSS (the substrate under these tracks, the VSS track two
-  slots above QN's in the channel above row 1 and the shared rail street
-  beside QN's), 2.7 fF to VDD, mostly the interleaved drains and sources
-  of MPS1, and 1.3 fF to VB, whose track runs two slots below QN's in the
-  channel above row 4.
+* QN and QBN: their straps reach from the channel above row 1 to the one
+  above row 4, about 15 um each, because MPS1 and MPS2 lie three rows
+  above the latch nMOS, and their tracks run about 9 um in the channel
+  above row 1 and about 10 um below row 1, from MQN to the gate of MN4
+  across the axis. Of the 11.4 fF on QN, 4.7 fF is to VSS (the substrate
+  under these tracks, the VSS track two slots above QN's in the channel
+  above row 1 and the shared rail street beside the strap), 2.3 fF to VDD,
+  mostly the interleaved drains and sources of MPS1, 0.9 fF to VB and
+  0.75 fF to Q.
 * CLK: the port track runs from the axis to the left edge in the gate
   channel of row 3, about 14 um.
 * All wiring and area: the inner VSS and VDD tracks with their street
-  straps, VB's gate bars over the well (10.5 fF between VB and VDD), VB's
-  street beside the shared rail street (VB carries 22.1 fF against 19.2 fF
+  straps, VB's gate bars over the well (11.4 fF between VB and VDD), VB's
+  street beside the shared rail street (VB carries 21.8 fF against 19.2 fF
   at commit 7acce3a), and the 5 um tall row of RB, which is 13 um long in
   a 24.0 um wide cell.
 
@@ -238,21 +240,24 @@ build/extracted/dr_csl_saff.spice`` on the layout of the commit named. The
 limits are the specification's.
 
 ==============================  ==========  ==========  ========
-Quantity                        7acce3a     f40f5d7     Limit
+Quantity                        7acce3a     6bbcf5e     Limit
 ==============================  ==========  ==========  ========
-clock-to-Q at tt, ps            256.9       251.4       200
-clock-to-Q at ss, ps            282.1       282.4       200
-skew at tt, ps                  13.5        10.9        30
-skew at ss, ps                  299.6       232.3       30
+clock-to-Q at tt, ps            256.9       249.3       200
+clock-to-Q at ss, ps            282.1       283.4       200
+skew at tt, ps                  13.5        14.3        30
+skew at ss, ps                  299.6       215.0       30
 ==============================  ==========  ==========  ========
 
-With MQN and MQBN under the Q and QB straps, Q and QB carry 1.2 fF less.
-QN and QBN carry 0.55 fF and 0.31 fF less, with K1 and K2 on the slots
-nearest row 2 (0.91 fF from QN to K1 against 1.98 fF) and the local straps
-across row 1, but QN keeps 12.1 fF because MPS1 stays three rows above
-the latch nMOS.
+With MQN and MQBN under the Q and QB straps, Q and QB carry 1.0 fF less.
+QN and QBN carry 1.31 fF and 1.19 fF less, with K1 and K2 on the slots
+nearest row 2 (0.91 fF from QN to K1 against 1.98 fF), local straps in
+place of the streets and MPS1 and MPS2 moved out, but QN keeps 11.4 fF
+because MPS1 stays three rows above the latch nMOS. At ss clock-to-Q is
+1.3 ps longer than at commit 7acce3a; the wiring of the latch sets little
+of it there.
 
-The rows of commit f40f5d7 with MQN and MQBN moved to the ends of row 3,
+The rows of commit f40f5d7 (MPS1 and MPS2 not yet moved out) with MQN
+and MQBN moved to the ends of row 3,
 beside MQP and MQBP, were built and measured the same way but are not
 drawn. Q carries 1.5 fF and clock-to-Q is 238.6 ps at tt and 282.3 ps at
 ss, but MQN and MQBN then stand beside MN1 at both ends of the
