@@ -8,7 +8,7 @@ CELLS  := dr_csl_saff
 # Sizing conditions that signoff/pending keeps open
 STUDY_OPEN := latch_paper,tail
 
-.PHONY: all deps cells picture study wired margins seeds test pytest signoff benchmark clean
+.PHONY: all deps cells picture study wired margins wiring-cost seeds test pytest signoff benchmark clean
 
 all: cells
 
@@ -62,6 +62,22 @@ pytest: cells
 
 signoff: cells
 	signoff run signoff/saff.toml
+
+# What each net's wiring costs in clock-to-Q: the schematic with the wiring
+# of Magic's netlist of the built cell, once whole and once for each scale
+# file with one net's wiring nearly removed.
+COST := cells/dr_csl_saff/wiring_cost
+
+wiring-cost: cells
+	signoff extract signoff/saff.toml --to $(BUILD)/extracted
+	$(PYTHON) -m deskew_ring.parasitics table --out $(BUILD)/wiring_cost/wiring.csv
+	for scale in $(COST)/scale_*.toml; do \
+		name=$$(basename $$scale .toml); \
+		$(PYTHON) -m deskew_ring.parasitics schematic --table $(BUILD)/wiring_cost/wiring.csv \
+			--scale $$scale --out $(BUILD)/wiring_cost/$$name.spice || exit 1; \
+		$(PYTHON) -m deskew_ring.margins --netlist $(BUILD)/wiring_cost/$$name.spice \
+			--targets $(COST).toml --out $(BUILD)/wiring_cost/$$name --jobs 2 || exit 1; \
+	done
 
 # csl_offset_mean drawn again with other seed sets, for review and not
 # gating. Seed 20261220 is the draw of the design review; 1 and 2 are the

@@ -31,7 +31,7 @@ make        # build every cell into build/gds and build/lef
 make test   # pytest, then signoff run signoff/saff.toml
 ```
 
-`make picture` draws a PNG of each built cell into build/doc. `make benchmark` prints the time of one build of dr_csl_saff. `make wired` writes build/wired/dr_csl_saff.spice, the schematic with the wiring of the last drawn layout from cells/dr_csl_saff/wiring.csv, scaled as cells/dr_csl_saff/wiring_scale.toml states, and `make margins` judges the sizing targets of cells/dr_csl_saff/margins.toml on it and on Magic's netlist where one has been extracted. `make study` runs the sizing study of dr_csl_saff on its schematic at tt, ss and ss_cold: the thresholds of its devices, the sizing conditions, the clock charge by part on the wiring schematic and the offset budget with a 50-sample Monte Carlo run. It then measures the offset referrals with the csl_offset bench and simulates the kit's flip-flop sg13g2_dfrbp_1 with the methods of csl_dynamic. The results are written up in doc/sizing.rst and doc/performance.rst.
+`make picture` draws a PNG of each built cell into build/doc. `make benchmark` prints the time of one build of dr_csl_saff. `make wired` writes build/wired/dr_csl_saff.spice, the schematic with the wiring of the last drawn layout from cells/dr_csl_saff/wiring.csv, scaled as cells/dr_csl_saff/wiring_scale.toml states, and `make margins` judges the sizing targets of cells/dr_csl_saff/margins.toml on it and on Magic's netlist where one has been extracted. `make study` runs the sizing study of dr_csl_saff on its schematic at tt, ss and ss_cold: the thresholds of its devices, the sizing conditions, the clock charge by part on the wiring schematic and the offset budget with a 50-sample Monte Carlo run. It then measures the offset referrals with the csl_offset bench and simulates the kit's flip-flop sg13g2_dfrbp_1 with the methods of csl_dynamic. The results are written up in doc/sizing.rst and doc/performance.rst. `make wiring-cost` puts the wiring of Magic's netlist of the built cell on the schematic and measures clock-to-Q with each net's wiring in turn nearly removed (cells/dr_csl_saff/wiring_cost). `make seeds` draws the 50 mismatch samples of csl_offset_mean again with the seed sets 1, 2 and 20261220 (`signoff run --seed`), for review and without gating.
 
 ## 4 Sign-off
 
