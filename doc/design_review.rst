@@ -290,12 +290,15 @@ The findings, their fixes and their coverage are given in the following table.
        targets of 0.5 mV of systematic offset and 2 mV of hysteresis, and
        says which row binds.
      - ``python3 -m deskew_ring.budget`` (the three-row table, tested by
-       tests/test_budget.py), with 50 schematic samples at tt and ss. The two
-       further seed sets on the redrawn cell belong to the redraw.
+       tests/test_budget.py), with 50 schematic samples at tt and ss, and
+       ``make seeds`` for the two further seed sets on the redrawn cell.
      - In place (sizing study, section 5.2). The mean row binds at both
        corners and fails at the targets: the budget sigma is 6.54 mV at tt
        and 5.76 mV at ss against 5.41 mV allowed. study:offset_budget
-       stays open, and the seed-set rerun stays with the redraw.
+       stays open. On Magic's netlist of the redrawn cell the mean row
+       passes with signoff's seeds (1.47 mV, sigma 3.83 mV), and ``make
+       seeds`` gives 1.77 mV with seed set 1, 1.34 mV with seed set 2 and
+       0.70 mV with seed 20261220 (performance datasheet, section 3.3).
    * - DR-17
      - high
      - The yield arithmetic assumed 1 mV of hysteresis and nothing held it.
@@ -310,7 +313,10 @@ The findings, their fixes and their coverage are given in the following table.
      - Measured, not met (sizing study, section 7.4): 3.46 mV at tt and
        18.6 mV at ss on the wiring schematic, and the 16 mVpp decisions are
        wrong at ss. At ss the hysteresis is a settling effect of the rate
-       (1.28 mV at 1 GHz). saff:spec:csl_clk_q stays open.
+       (1.28 mV at 1 GHz). The row csl_hysteresis of signoff/saff.toml holds
+       it within plus and minus 2 mV at tt and ss; on Magic's netlist of
+       the redrawn cell it is 3.37 mV and 34.97 mV (performance datasheet,
+       section 3.1), and saff:spec:csl_hysteresis stays open.
    * - DR-18
      - high
      - A 20 % margin on the 6 fF clock row is 4.8 fF, below the 5.0 fF that
@@ -348,7 +354,10 @@ The findings, their fixes and their coverage are given in the following table.
        change that touches a bench or a count.
      - In place. The junction-mended runs are gone with the devices that
        needed them (sizing study, section 7.6), and ``make test`` runs only
-       pytest and signoff.
+       pytest and signoff. Pinned to two cores the spec group of the
+       redrawn cell took 3332 s (performance datasheet, section 6), so
+       CI on a two-core machine does not fit 60 minutes with the counts of
+       the specification.
 
 
 2 Cases from a second review of the plan

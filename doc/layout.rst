@@ -248,13 +248,38 @@ skew at tt, ps                  13.5        14.3        30
 skew at ss, ps                  299.6       215.0       30
 ==============================  ==========  ==========  ========
 
+What each net's wiring costs is measured on the schematic with the wiring
+of Magic's netlist of this layout, once whole and once with one group of
+nets' wiring scaled to 0.001 (``make wiring-cost``, scale files in
+cells/dr_csl_saff/wiring_cost). The results are given in the following
+table, in ps of csl_dynamic's clock-to-Q.
+
+==============================  ==========  ==========  ==========  ==========
+Wiring nearly removed           tt          ss          tt, gain    ss, gain
+==============================  ==========  ==========  ==========  ==========
+none                            257.9       288.7       --          --
+QN and QBN                      197.4       279.0       60.5        9.7
+OUT and OUTB                    220.7       278.6       37.2        10.1
+Q and QB                        240.0       284.8       17.9        3.9
+TAIL and VB                     251.8       300.9       6.1         -12.2
+X                               253.2       292.1       4.7         -3.4
+CLK                             254.5       315.5       3.4         -26.8
+K1 and K2                       257.2       288.7       0.7         0.0
+D and DB                        257.4       292.2       0.5         -3.5
+==============================  ==========  ==========  ==========  ==========
+
+The wiring schematic is 8.6 ps slower than Magic's netlist at tt and 5.3 ps
+at ss. At tt the latch nodes cost the most, then OUT and OUTB. At ss no
+one group gives back more than 10 ps, and without its wiring on CLK the
+cell is 27 ps slower, which has not been traced yet. The schematic without any wiring needs 161.7 ps at tt
+and 208.2 ps at ss (performance datasheet, section 3.1).
+
 With MQN and MQBN under the Q and QB straps, Q and QB carry 1.0 fF less.
 QN and QBN carry 1.31 fF and 1.19 fF less, with K1 and K2 on the slots
 nearest row 2 (0.91 fF from QN to K1 against 1.98 fF), local straps in
 place of the streets and MPS1 and MPS2 moved out, but QN keeps 11.4 fF
 because MPS1 stays three rows above the latch nMOS. At ss clock-to-Q is
-1.3 ps longer than at commit 7acce3a; the wiring of the latch sets little
-of it there.
+1.3 ps longer than at commit 7acce3a.
 
 The rows of commit f40f5d7 (MPS1 and MPS2 not yet moved out) with MQN
 and MQBN moved to the ends of row 3,

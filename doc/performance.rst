@@ -10,14 +10,13 @@ dr_csl_saff is rated at a 2 GHz clock with 50 mVpp of differential input
 about a common mode of 0.10 V to 0.30 V, into 5 fF on each of Q and QB. The
 specification rows are measured by the benches of section 2 on the netlist
 that ``signoff`` extracts with Magic, at tt (1.2 V, 25 C) and ss (1.08 V,
-125 C). The figures below are those of the cell as drawn at commit e869912,
-before its re-sizing for the extracted wiring (sizing study, section 7).
-That cell misses its rating after extraction: it is too slow at ss and its
-hysteresis is too large. The junction-mended figures were made by the module
-deskew_ring.mended of that commit, which is gone with the devices that needed
-it. The re-sized cell keeps the floorplan of the layout datasheet until it is
-redrawn for its sizes, and signoff/pending gives its open rows. The runs
-behind every figure are listed in section 7.
+125 C). The figures below are those of the re-sized cell (sizing study,
+section 7) on the floorplan redrawn for its sizes (layout datasheet), as
+built at commit f6d7ff9. At tt the cell resolves every decision and meets
+its offset rows, but it is too slow for the 2 GHz rating: its clock-to-Q is
+249 ps at tt and 283 ps at ss against 200 ps, and at ss a high Q falls short
+of its level by the next edge. signoff/pending gives every open row. The
+runs behind every figure are listed in section 7.
 
 
 1 Ratings
@@ -77,10 +76,16 @@ csl_offset   search_mv, rise_mv, fall_mv,            Two 14-step binary searches
                                                      input returned to the setting value as CLK starts
                                                      to rise, and a cell that keeps the input of the
                                                      rising edge fails the run.
+csl_hold     held_low, held_high                     A decision to each level, then CLK held low for 20
+                                                     ns while the input reverses 1 ns after the edge.
+                                                     Held means Q and QB still show the decision.
+csl_stop     held_low, held_high                     The same with CLK held high for 20 ns.
 ===========  ======================================  ==================================================
 
 The power is that of the VDD supply alone. The CLK source delivers another
-clock_ff VDD^2 fclk, about 14 uW at tt on the schematic.
+clock_ff VDD^2 fclk, about 27 uW at tt on Magic's netlist. The hysteresis
+row holds hysteresis_mv of csl_offset within plus and minus 2 mV, because
+the yield row's margin loses half of it.
 
 
 3 Results
@@ -90,43 +95,43 @@ clock_ff VDD^2 fclk, about 14 uW at tt on the schematic.
 ----------------------
 
 The rows at tt and ss are given in the following table. Magic's netlist is
-the one that signoff judges. The junction-mended netlist is the same
-netlist with the source junctions of MK1 and MK2 set to their drawn size
-(section 3.3). The schematic figures come from the same benches on
-cells/dr_csl_saff/dr_csl_saff.spice, which has no junction or wiring
-capacitance. A dash is a figure that the bench does not print, because the
-cell missed a decision or a flip.
+the one that signoff judges. The schematic figures come from the same
+benches on cells/dr_csl_saff/dr_csl_saff.spice, which has no junction or
+wiring capacitance. The figures of the cell on the floorplan of commit
+a2097a9, before the redraw, are given beside them.
 
 =============================  ========  ==========  ==========  ==========  ==========  ==========  ==========
-Row, figure                    Limit     Magic tt    Magic ss    Mended tt   Mended ss   Schem. tt   Schem. ss
+Row, figure                    Limit     Magic tt    Magic ss    a2097a9 tt  a2097a9 ss  Schem. tt   Schem. ss
 =============================  ========  ==========  ==========  ==========  ==========  ==========  ==========
-csl_sensitivity, correct       1         0           0           1           0           1           1
-csl_cm_range, at 0.10 V        1         0           0           --          --          1           1
-csl_cm_range, at 0.30 V        1         1           0           --          --          1           1
-csl_offset_nominal, mV         +-2       1.66        4.22        1.05        2.28        0.00        0.00
-hysteresis, mV                 --        22.06       93.86       13.73       39.21       0.11        1.43
-csl_clock_load, fF             6         10.75       10.04       10.73       10.04       5.00        4.31
-csl_clk_q, ps                  200       289.8       --          261.4       --          184.6       232.2
-csl_skew, ps                   30        61.6        --          45.1        --          6.2         3.9
-csl_glitch, mV                 120       696.8       --          104.6       --          38.6        30.1
-csl_power, uW (stretch)        300       432.5       268.8       417.7       271.7       402.9       273.0
+csl_sensitivity, correct       1         1           0           1           0           1           1
+csl_cm_range, at 0.10 V        1         1           0           1           0           1           1
+csl_cm_range, at 0.30 V        1         1           0           1           0           1           1
+csl_offset_nominal, mV         +-2       1.06        0.60        3.04        2.15        0.00        0.00
+csl_hysteresis, mV             +-2       3.37        34.97       3.50        42.41       0.62        2.45
+csl_clock_load, fF             6         9.24        8.54        13.07       12.36       5.44        4.86
+csl_clk_q, ps                  200       249.3       283.4       236.8       --          161.7       208.2
+csl_skew, ps                   30        14.3        215.0       43.9        --          6.3         17.8
+csl_glitch, mV                 120       50.2        351.0       86.8        --          45.0        44.1
+csl_hold_low, csl_hold_high    1         1, 1        1, 1        1, 1        1, 1        1, 1        1, 1
+csl_stop_low, csl_stop_high    1         1, 1        1, 1        1, 1        1, 1        1, 1        1, 1
+csl_power, uW (stretch)        300       583.5       380.5       583.7       373.2       557.9       364.3
 =============================  ========  ==========  ==========  ==========  ==========  ==========  ==========
 
-On Magic's netlist at tt, rising Q takes 320.6 ps and falling Q 259.0 ps.
-The Monte Carlo rows of the same run (kit mismatch sections, seeds 1 to N)
-give a yield of 0.135 of 200 samples at tt and 0 at ss for csl_yield, and a
-mean offset of 0.42 mV with a sigma of 5.40 mV over 50 samples at tt for
-csl_offset_mean. That mean meets its 2 mV limit.
+A dash is a figure that the bench does not print, because Q missed a flip.
+At tt every row but the clock load, clock-to-Q and hysteresis is met. At ss
+every decision has the right sign, but Q rises 390.9 ps after the edge
+(falling Q 175.9 ps), so a high Q reaches only 0.66 V to 0.79 V by the read
+at the next falling edge, against 80 % of the supply, and the resolve rows
+fail. The skew and the glitch at ss follow from the same slow rise. At tt
+rising Q takes 256.5 ps and falling Q 242.2 ps.
 
-The cell is too slow at 2 GHz after extraction. The schematic already needs
-232 ps at ss against the 200 ps limit (sizing study, section 4), and the
-101 fF of wiring (15.0 fF and 15.4 fF on OUT and OUTB, 6.7 fF and 7.0 fF on
-QN and QBN, layout datasheet, section 2) adds 77 ps at tt on the
-junction-mended netlist. At ss Q
-misses flips, and the setting decision of csl_offset is still settling when
-the decision under test starts, which gives the large hysteresis. The clock
-load is twice the limit because of 6.2 fF of wiring on CLK and 1.4 fF of
-Miller charge from OUT, OUTB and the latch nodes (section 5).
+The wiring costs the cell 88 ps of clock-to-Q at tt and 75 ps at ss over the
+schematic, and the schematic itself needs 208 ps at ss. Which net's wiring
+costs what is measured in the layout datasheet, section 2.3. At ss the
+setting decision of csl_offset is still settling when the decision under
+test starts, which gives the large hysteresis there (sizing study, section
+7.4). The clock load is 1.5 times the limit because of 3.97 fF of wiring on
+CLK and the Miller charge of OUT, OUTB and the latch nodes (section 5).
 
 3.2 Against the kit's flip-flop
 -------------------------------
@@ -140,38 +145,65 @@ Magic's netlist at the same clock.
 ==============================  ===========  ===========  ===========  ===========
 Figure                          Kit, tt      Kit, ss      CSL, tt      CSL, ss
 ==============================  ===========  ===========  ===========  ===========
-clock charge, fF, 2 GHz         3.75         3.49         10.75        10.04
-clock-to-Q, ps, 2 GHz           175.8        288.8        289.8        --
-skew, ps, 2 GHz                 19.1         34.3         61.6         --
-power, uW, 2 GHz                110.5        87.3         432.5        268.8
-clock charge, fF, 500 MHz       3.75         3.56         10.54        10.01
-clock-to-Q, ps, 500 MHz         175.4        276.9        327.4        406.3
-skew, ps, 500 MHz               19.5         26.4         27.1         25.3
-power, uW, 500 MHz              27.7         22.2         370.6        243.5
+clock charge, fF, 2 GHz         3.75         3.49         9.24         8.54
+clock-to-Q, ps, 2 GHz           175.8        288.8        249.3        283.4
+skew, ps, 2 GHz                 19.1         34.3         14.3         215.0
+power, uW, 2 GHz                110.5        87.3         583.5        380.5
+clock charge, fF, 500 MHz       3.75         3.56         9.17         8.71
+clock-to-Q, ps, 500 MHz         175.4        276.9        244.4        290.8
+skew, ps, 500 MHz               19.5         26.4         18.5         107.5
+power, uW, 500 MHz              27.7         22.2         503.6        318.8
 ==============================  ===========  ===========  ===========  ===========
 
 At 500 MHz and tt the kit's flip-flop takes 166 ps for falling Q and 185 ps
 for rising Q. At ss and 2 GHz its rising Q (306 ps) comes after the next
-falling edge of CLK. dr_csl_saff draws static current in its current
-sources, so its power falls little with the clock. On Magic's netlist its
-clock-to-Q is longer at 500 MHz than at 2 GHz, which has not been traced
-yet.
+falling edge of CLK. At 2 GHz dr_csl_saff is 73 ps slower than the kit's
+flip-flop at tt and 5 ps faster at ss, draws 2.5 times its clock charge and
+5.3 times its power at tt. It draws static current in its current sources,
+so its power falls little with the clock. At ss its rising Q is 391 ps at 2
+GHz and 345 ps at 500 MHz, so the slow rise of section 3.1 is not only the
+short period.
 
-3.3 Junctions of MK1 and MK2
+3.3 Monte Carlo rows
+--------------------
+
+The Monte Carlo rows draw the kit's mismatch sections with signoff's fixed
+seeds, 200 samples of csl_resolve at each of tt and ss for csl_yield and 50
+samples of csl_offset at tt for csl_offset_mean. Their figures are given in
+the following table, with two further seed sets and the seed set of the
+design review drawn by ``make seeds`` (``signoff run --seed N``, which
+judges csl_offset_mean alone).
+
+=====================================  ============  ============  ==========
+Row, figure                            Seed set      Value         Limit
+=====================================  ============  ============  ==========
+csl_yield, share right at tt           signoff's     1.000         0.99
+csl_yield, share right at ss           signoff's     0.005         0.99
+csl_offset_mean, mV at tt              signoff's     1.47          +-2
+csl_offset_sigma_goal, mV at tt        signoff's     3.83          4
+csl_offset_mean, mV at tt              1             1.77          +-2
+csl_offset_mean, mV at tt              2             1.34          +-2
+csl_offset_mean, mV at tt              20261220      0.70          +-2
+csl_offset_mean, mV at tt, a2097a9     20261220      2.15          +-2
+=====================================  ============  ============  ==========
+
+Every decision of every sample is right at tt, and at ss one sample of 200
+resolves, for the reason of section 3.1. The mean offset meets its row with
+each of the four seed sets, and seed 20261220, with which the floorplan of
+commit a2097a9 gave 2.15 mV, gives 0.70 mV on the redrawn cell. The sigma
+of 3.83 mV over signoff's 50 samples on Magic's netlist is well below the
+6.99 mV of 50 schematic samples with the same seed numbers in the sizing
+study (section 5.2). Magic's netlist has a device for each finger, so one
+seed draws other numbers there, and the difference has not been traced yet.
+
+3.4 Junctions of MK1 and MK2
 ----------------------------
 
-MK1 and MK2 are nMOS capacitors whose drain and source are both on QN or
-QBN. Magic merges the two sides of such a device into one terminal, and the
-netlist that ``signoff extract`` writes then gives the other terminal the
-whole node's area: a source junction of 12.05 um2 and 120 um on QN, and
-11.69 um2 and 116 um on QBN, where each finger has about 0.2 um2 of
-diffusion on each side of its gate. The junction capacitance of that area
-loads each latch node. ``make mended`` writes the same netlist with the source
-junction of every such device off the rails set to its drain junction and
-runs csl_resolve, csl_dynamic and csl_offset on it
-(``python3 -m deskew_ring.mended``). It prints the figures and judges
-nothing. The fault stays open in signoff/pending as a tool row, and the
-specification rows are judged on Magic's netlist as it is.
+MK1 and MK2 have their sources on private nodes (K1 and K2), so no device
+off the rails has its drain and source on one net, and Magic's netlist
+gives every finger its drawn junctions (``python3 -m deskew_ring.junctions``).
+Each finger of 0.6 um has 0.114 um2 of drain and source, and the fingers at
+the ends of their strips 0.204 um2 on their outer side.
 
 
 4 Offset referrals
@@ -237,61 +269,70 @@ point with a second measurement, in the tests named in the following table.
 =============  ===============================================  ==============  ==============  ========================
 Figure         Second measurement                               Bench           Second          Test
 =============  ===============================================  ==============  ==============  ========================
-clock_ff       wiring on CLK plus the gate charge of MC1, MC2,  10.75 fF        9.39 fF         test_csl_second.py
+clock_ff       wiring on CLK plus the gate charge of MC1, MC2,  9.24 fF         7.79 fF         test_csl_second.py
                MC3 and MNC, Magic's netlist, tt
-clock_ff       charge balance of every CLK capacitor and gate   10.75 fF        10.75 fF        test_csl_second.py
-power_uw       i(vdd) integrated from a separate run, schem.    402.87 uW       402.84 uW       test_csl_second.py
-clk_q_ps       crossings read from the waveform, schematic      187.73 ps rise  187.73 ps rise  test_csl_dynamic.py
-search_mv      60 mV in series with D, schematic, tt            60.010 mV       60 mV           test_csl_offset.py
+clock_ff       charge balance of every CLK capacitor and gate   9.24 fF         9.24 fF         test_csl_second.py
+power_uw       i(vdd) integrated from a separate run, schem.    557.94 uW       557.88 uW       test_csl_second.py
+clk_q_ps       crossings read from the waveform, schematic      164.86 ps rise  164.86 ps rise  test_csl_dynamic.py
+search_mv      60 mV in series with D, schematic, tt            shift of 60 mV  within 0.1 mV   test_csl_offset.py
 correct        a stand-in that decides one bit wrong            0               0               test_csl_resolve.py
 =============  ===============================================  ==============  ==============  ========================
 
-The wiring and gate charges fall 1.36 fF short of the bench, which is the
+The wiring and gate charges fall 1.45 fF short of the bench, which is the
 Miller charge of OUT, OUTB and the latch nodes moving during the edge. The
-waveform gives 181.49 ps for falling Q, equal to the bench's figure.
+waveform gives 158.60 ps for falling Q, equal to the bench's figure.
 
 
 6 Run budget
 ============
 
 The seconds per run of each bench on Magic's netlist are given in the
-following table, from the sign-off run of section 7 on the 8-core machine
-with six runs at a time.
+following table, from the file times of the run folders of the sign-off run
+of section 7, which ran six at a time on six cores of the 8-core machine.
 
-===========  ============  ============  ==========  ============
-Bench        Simulated     Seconds       Runs in     Core-minutes
-             time, ns      a run, tt     sign-off
-===========  ============  ============  ==========  ============
-csl_resolve  4.25          7.8           406         48.7
-csl_offset   29.1          42.5          52          37.0
-csl_dynamic  5.75          15.3          2           0.5
-csl_hold     43.6          49.2          2           1.7
-===========  ============  ============  ==========  ============
+===========  ==========  ==========  ============
+Bench        Seconds     Runs in     Core-minutes
+             a run       sign-off
+===========  ==========  ==========  ============
+csl_resolve  9.3         406         63.3
+csl_offset   56.5        52          48.9
+csl_dynamic  19.9        2           0.7
+csl_hold     61.6        2           2.1
+csl_stop     54.5        2           1.8
+===========  ==========  ==========  ============
 
-csl_resolve runs 200 samples at each of tt and ss for csl_yield and
+csl_resolve runs 200 samples at each of tt and ss for csl_yield, and
 csl_offset runs 50 samples at tt for csl_offset_mean. The specification
-check took 893 s of the sign-off run's 15 min 13 s. A 2-core machine would
-need about 45 minutes for these 88 core-minutes alone.
-The edge check of csl_offset, added after that run, adds two transients of
-1.04 ns to each of its runs.
+check took 1201 s of that run. Pinned to two cores (``taskset -c 0,1
+signoff run signoff/saff.toml --only spec`` on a clean clone), it took
+3332 s (55.5 minutes) at commit f6d7ff9, with runs of 8.7 s for
+csl_resolve and 55.7 s for csl_offset, so CI on a two-core machine does
+not fit 60 minutes with these counts. The edge check of csl_offset adds
+two transients of 1.04 ns to each of its runs.
 
 
 7 Runs
 ======
 
-Every figure above comes from one of the runs in the following table, all
-on the layout and schematic of commit aa75064.
+Every figure above comes from one of the runs in the following table, on
+the layout and schematic of commit f6d7ff9 (the bench and study files of
+later commits change no figure) unless the table names another commit.
 
-========================================================================  ==============================
-Run                                                                       Figures
-========================================================================  ==============================
-``signoff run signoff/saff.toml -j 6``                                    sections 3.1 (Magic), 6
-``python3 -m deskew_ring.mended`` (``make mended``)                       section 3.1 (mended)
-``signoff sim signoff/saff.toml csl_resolve csl_dynamic csl_offset``      section 3.1 (schematic)
-``--schematic --samples 0 --corner tt,ss``
-``signoff sim signoff/saff.toml csl_dynamic --at fclk=0.5g``              section 3.2 (500 MHz)
+=========================================================================  =====================================
+Run                                                                        Figures
+=========================================================================  =====================================
+``signoff run signoff/saff.toml -j 6``                                     sections 3.1 (Magic), 3.3, 6
+``signoff sim signoff/saff.toml csl_resolve csl_dynamic csl_offset``       section 3.1 (a2097a9), on the
+``csl_hold csl_stop --samples 0 --corner tt,ss``                           layout of commit a2097a9
+``signoff sim signoff/saff.toml csl_resolve csl_dynamic csl_offset``       section 3.1 (schematic)
+``csl_hold csl_stop --schematic --samples 0 --corner tt,ss``
+``signoff sim signoff/saff.toml csl_dynamic --at fclk=0.5g``               section 3.2 (500 MHz)
 ``--samples 0 --corner tt,ss``
-``python3 -m deskew_ring.kitref``                                         section 3.2 (kit)
-``python3 -m deskew_ring.referral``                                       section 4
-``python3 -m pytest tests/test_csl_second.py tests/test_csl_offset.py``   section 5
-========================================================================  ==============================
+``python3 -m deskew_ring.kitref``                                          section 3.2 (kit), commit aa75064
+``make seeds``                                                             section 3.3 (seed sets)
+``python3 -m deskew_ring.junctions``                                       section 3.4
+``python3 -m deskew_ring.referral``                                        section 4, on the schematic, which
+                                                                           is unchanged since commit 4c7be01
+``python3 -m pytest -s tests/test_csl_second.py``                          section 5
+``tests/test_csl_dynamic.py tests/test_csl_offset.py``
+=========================================================================  =====================================

@@ -649,8 +649,33 @@ power, not judged         uW        584          373
 
 At tt every decision is right, and at ss Q misses flips. The offset with
 mismatch off comes from the unequal wiring of the old floorplan at the new
-sizes (TAIL couples 1.35 fF more to one output). The redraw of the floorplan
-for these sizes is the next step, and signoff/pending gives every open row.
+sizes, mostly CLK's 0.153 fF more to one output and OUT against OUTB's
+0.309 fF (performance datasheet, section 4).
+
+The floorplan redrawn for these sizes (layout datasheet) is 24.000 um by
+30.230 um (725.5 um2) at commit f6d7ff9, and Magic's netlist carries 96.1
+fF of wiring, with 14.9 fF on OUT, 11.4 fF on QN and 3.97 fF on CLK. The
+targets on that netlist are given in the following table.
+
+========================  ========  ===========  ===========
+Target                    Limit     Magic, tt    Magic, ss
+========================  ========  ===========  ===========
+decisions, 50 mVpp        all       right        wrong
+decisions, 16 mVpp        all       right        wrong
+clock-to-Q                160 ps    249.3        283.4
+skew                      24 ps     14.3         215.0
+glitch                    96 mV     50.2         351.0
+clock charge              6 fF      9.24         8.54
+hysteresis                2 mV      3.37         34.97
+offset, mismatch off      0.5 mV    1.06         0.60
+power, not judged         uW        583          381
+========================  ========  ===========  ===========
+
+The redraw brings the offset within the nominal row's 2 mV and gives every
+flip at ss, but clock-to-Q at tt is 12.5 ps longer than on the old
+floorplan, and at ss a high Q rises too late for the read at the next
+falling edge, so the decisions there count as wrong. signoff/pending gives
+every open row.
 
 
 8 Runs
@@ -674,7 +699,7 @@ Run                                                                             
 ``python3 -m deskew_ring.margins --netlist build/wired/dr_csl_saff.spice --corners ss --rating ...``   section 7.4, fclk 1.5e9, 1e9
 ``python3 -m deskew_ring.margins --netlist build/wired/dr_csl_saff.spice --rating vcm=...``            section 7.4, vcm 0.1, 0.3
 ``python3 -m deskew_ring.junctions``                                                                   section 7.6
-``python3 -m deskew_ring.margins --netlist build/extracted/dr_csl_saff.spice``                         section 7.8
+``python3 -m deskew_ring.margins --netlist build/extracted/dr_csl_saff.spice``                         section 7.8, layouts of a2097a9, f6d7ff9
 =====================================================================================================  ==========================
 
 The sizing before this round is that of commit e869912. Its wiring schematic
