@@ -14,9 +14,11 @@ that ``signoff`` extracts with Magic, at tt (1.2 V, 25 C) and ss (1.08 V,
 section 7) on the floorplan redrawn for its sizes (layout datasheet), as
 built at commit f6d7ff9. At tt the cell resolves every decision and meets
 its offset rows, but it is too slow for the 2 GHz rating: its clock-to-Q is
-249 ps at tt and 283 ps at ss against 200 ps, and at ss a high Q falls short
-of its level by the next edge. signoff/pending gives every open row. The
-runs behind every figure are listed in section 7.
+249 ps at tt and 283 ps at ss against 200 ps. At ss, with the ideal clock
+and alternating data of the benches, a high Q falls short of its level by
+the next edge, and with CLK edges of 150 ps decisions come out with the
+wrong sign (section 3.1). signoff/pending gives every open row. The runs
+behind every figure are listed in section 7.
 
 
 1 Ratings
@@ -36,8 +38,13 @@ load on each of Q and QB            cload        5 fF
 ==================================  ===========  ==========
 
 D and DB each move by 12.5 mV about vcm, so V(D) - V(DB) is plus or minus
-25 mV. The common-mode row runs the resolve bench with vcm at 0.10 V and
-0.30 V. The kit's flip-flop is measured at the same load (section 3.2).
+25 mV. D and DB must be held after the falling edge of CLK until the
+decision is taken, and an input that changes soon after that edge is decided
+wrongly. csl_resolve, csl_dynamic and csl_offset change the input at the
+rising edge, mid-way between decisions, and setup and hold are not
+characterised yet (saff:arcs). The common-mode row runs the resolve bench
+with vcm at 0.10 V and 0.30 V. The kit's flip-flop is measured at the same
+load (section 3.2).
 
 
 2 Benches
@@ -82,6 +89,8 @@ csl_hold     held_low, held_high                     A decision to each level, t
 csl_stop     held_low, held_high                     The same with CLK held high for 20 ns.
 ===========  ======================================  ==================================================
 
+CLK comes from an ideal source with 20 ps edges, at 50 % duty in
+csl_resolve, csl_dynamic and csl_offset.
 The power is that of the VDD supply alone. The CLK source delivers another
 clock_ff VDD^2 fclk, about 27 uW at tt on Magic's netlist. The hysteresis
 row holds hysteresis_mv of csl_offset within plus and minus 2 mV, because
@@ -118,12 +127,15 @@ csl_power, uW (stretch)        300       583.5       380.5       583.7       373
 =============================  ========  ==========  ==========  ==========  ==========  ==========  ==========
 
 A dash is a figure that the bench does not print, because Q missed a flip.
-At tt every row but the clock load, clock-to-Q and hysteresis is met. At ss
-every decision has the right sign, but Q rises 390.9 ps after the edge
-(falling Q 175.9 ps), so a high Q reaches only 0.66 V to 0.79 V by the read
-at the next falling edge, against 80 % of the supply, and the resolve rows
-fail. The skew and the glitch at ss follow from the same slow rise. At tt
-rising Q takes 256.5 ps and falling Q 242.2 ps.
+At tt every row but the clock load, clock-to-Q and hysteresis is met. At ss,
+with the clock of section 2 and alternating data, Q rises 390.9 ps after the
+edge (falling Q 175.9 ps), so a high Q reaches only 0.66 V to 0.79 V by the
+read at the next falling edge, against 80 % of the supply, and the resolve
+rows fail. Falling Q at ss therefore starts from a high that has not
+settled. With CLK edges of 150 ps at ss the latch keeps its previous state
+and decisions come out with the wrong sign. The skew and the glitch at ss
+follow from the same slow rise. At tt rising Q takes 256.5 ps and falling Q
+242.2 ps.
 
 The wiring costs the cell 88 ps of clock-to-Q at tt and 75 ps at ss over the
 schematic, and the schematic itself needs 208 ps at ss. Which net's wiring
@@ -158,11 +170,12 @@ power, uW, 500 MHz              27.7         22.2         503.6        318.8
 At 500 MHz and tt the kit's flip-flop takes 166 ps for falling Q and 185 ps
 for rising Q. At ss and 2 GHz its rising Q (306 ps) comes after the next
 falling edge of CLK. At 2 GHz dr_csl_saff is 73 ps slower than the kit's
-flip-flop at tt and 5 ps faster at ss, draws 2.5 times its clock charge and
-5.3 times its power at tt. It draws static current in its current sources,
-so its power falls little with the clock. At ss its rising Q is 391 ps at 2
-GHz and 345 ps at 500 MHz, so the slow rise of section 3.1 is not only the
-short period.
+flip-flop at tt, and draws 2.5 times its clock charge and 5.3 times its
+power at tt. At ss it misses its read level (section 3.1), so its ss
+clock-to-Q is not comparable. It draws static current in its current
+sources, so its power falls little with the clock. At ss its rising Q is 391
+ps at 2 GHz and 345 ps at 500 MHz, so the slow rise of section 3.1 is not
+only the short period.
 
 3.3 Monte Carlo rows
 --------------------
@@ -316,7 +329,10 @@ two transients of 1.04 ns to each of its runs.
 
 Every figure above comes from one of the runs in the following table, on
 the layout and schematic of commit f6d7ff9 (the bench and study files of
-later commits change no figure) unless the table names another commit.
+later commits change no figure) unless the table names another commit. The
+two failing cases that sections 1 and 3.1 give in words, an input that
+changes soon after the falling edge and CLK edges of 150 ps, were run on
+Magic's netlist with copies of csl_resolve that are not committed.
 
 =========================================================================  =====================================
 Run                                                                        Figures
