@@ -15,8 +15,8 @@ section 7) on the floorplan redrawn for its sizes (layout datasheet), as
 built at commit f6d7ff9. At tt the cell resolves every decision and meets
 its offset rows, but it is too slow for the 2 GHz rating: its clock-to-Q is
 249 ps at tt and 283 ps at ss against 200 ps. At ss, with the ideal clock
-and alternating data of the benches, a high Q falls short of its level by
-the next edge, and with CLK edges of 150 ps decisions come out with the
+and bit patterns of the benches, a high Q falls short of its level by the
+next edge, and with CLK edges of 150 ps decisions come out with the
 wrong sign (section 3.1). signoff/pending gives every open row. The runs
 behind every figure are listed in section 7.
 
@@ -128,7 +128,7 @@ csl_power, uW (stretch)        300       583.5       380.5       583.7       373
 
 A dash is a figure that the bench does not print, because Q missed a flip.
 At tt every row but the clock load, clock-to-Q and hysteresis is met. At ss,
-with the clock of section 2 and alternating data, Q rises 390.9 ps after the
+with the clock and bit patterns of section 2, Q rises 390.9 ps after the
 edge (falling Q 175.9 ps), so a high Q reaches only 0.66 V to 0.79 V by the
 read at the next falling edge, against 80 % of the supply, and the resolve
 rows fail. Falling Q at ss therefore starts from a high that has not
